@@ -1,0 +1,63 @@
+# Every SKY130 fact that the labscaledloop primitives and checks use; no layer or rule is named outside kits/.
+# Lengths are in um. Layer names are Magic's (sky130A tech) unless under gds, which holds GDS layer/datatype pairs.
+
+set kit [dict create]
+
+dict set kit name        sky130
+dict set kit signoff_kit sky130
+dict set kit magicrc     {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
+dict set kit grid        0.005
+dict set kit vdd         1.8
+
+# Routing metals, lowest first: minimum width and spacing.
+dict set kit metal li {width 0.17 space 0.17}
+dict set kit metal m1 {width 0.14 space 0.14}
+dict set kit metal m2 {width 0.14 space 0.14}
+dict set kit metal m3 {width 0.30 space 0.30}
+dict set kit metal m4 {width 0.30 space 0.30}
+dict set kit metal m5 {width 1.60 space 1.60}
+dict set kit metal_order {li m1 m2 m3 m4 m5}
+
+# Contacts between neighbouring metals: Magic contact type, its drawn size and the metal around it on every side.
+dict set kit via {li m1} {type mcon size 0.17 enclosure 0.06}
+dict set kit via {m1 m2} {type via1 size 0.26 enclosure 0.05}
+dict set kit via {m2 m3} {type via2 size 0.28 enclosure 0.05}
+dict set kit via {m3 m4} {type via3 size 0.32 enclosure 0.06}
+dict set kit via {m4 m5} {type via4 size 1.18 enclosure 0.12}
+
+# Substrate and well taps: diffusion and contact types, the strip they need, and the well around an n-tap.
+dict set kit tap p {diff psd contact psc well {}}
+dict set kit tap n {diff nsd contact nsc well nwell}
+dict set kit tap_rules {width 0.41 contact 0.17 li_width 0.33 well_enclosure 0.18 device_space 0.27 cap_space 1.0}
+dict set kit tap_metal {conductor li first_metal m1}
+
+# MIM capacitor: Magic's generator, the SPICE device, the plates and where each plate is reached.
+dict set kit cap generator  sky130::sky130_fd_pr__cap_mim_m3_1
+dict set kit cap device     sky130_fd_pr__cap_mim_m3_1
+dict set kit cap unit       {w 5.0 l 5.0}
+dict set kit cap density    {area_ff_um2 2.00 perimeter_ff_um 0.19}
+dict set kit cap plate_layer m3
+dict set kit cap top_contact mimcc
+# Bottom-plate stubs run on the plate metal and meet tracks one metal lower; top-plate stubs likewise one metal lower.
+dict set kit cap bottom_route {stub m3 track m2}
+dict set kit cap top_route    {stub m4 track m3}
+# Clearance from a unit's bottom plate to any unrelated plate-metal shape (capm.2b 1.2 um; capm.11 1.34 um from
+# the capm edge, which lies 0.2 um inside the plate).
+dict set kit cap unit_gap 1.2
+
+# Transistors from Magic's generators.
+dict set kit nfet {generator sky130::sky130_fd_pr__nfet_01v8 device sky130_fd_pr__nfet_01v8 lmin 0.15 params {guard 0}}
+dict set kit pfet {generator sky130::sky130_fd_pr__pfet_01v8 device sky130_fd_pr__pfet_01v8 lmin 0.15 params {guard 0}}
+
+# GDS layers that checks/structure.py reads.
+dict set kit gds ring_diff  {65 44}
+dict set kit gds contact    {66 44}
+dict set kit gds conductor  {67 20}
+dict set kit gds nwell      {64 20}
+dict set kit gds cap        {89 44}
+dict set kit gds_label_metal {68 5}
+# Longest run of a ring side that may hold no contact before the ring counts as not contacted there.
+dict set kit ring_contact_gap 1.0
+
+# Magic's saved-file name of each metal, as lsl::mag_rects reads it back.
+dict set kit mag_type {li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5}

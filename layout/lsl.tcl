@@ -1,0 +1,137 @@
+# labscaledloop primitive library: layout primitives written once, parameterised by kits/<kit>.tcl.
+# Source inside Magic after the kit's magicrc: `source layout/lsl.tcl; lsl::load_kit sky130`.
+
+namespace eval lsl {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable kit {}
+    variable here {}
+}
+
+# Read the kit's facts; every primitive asks lsl::fact for them.
+proc lsl::load_kit {name} {
+    variable root
+    variable kit
+    set path [file join $root kits $name.tcl]
+    if {![file exists $path]} { error "lsl: no kit file kits/$name.tcl" }
+    source $path
+    set lsl::kit $kit
+}
+
+proc lsl::fact {args} {
+    variable kit
+    if {![dict exists $kit {*}$args]} { error "lsl: kit has no fact '$args'" }
+    return [dict get $kit {*}$args]
+}
+
+# Round a length to the kit's manufacturing grid.
+proc lsl::snap {v} {
+    set g [fact grid]
+    return [expr {round(double($v) / $g) * $g}]
+}
+
+# Paint one layer on a rectangle given in um.
+proc lsl::rect {layer x0 y0 x1 y1} {
+    box [snap [expr {min($x0,$x1)}]]um [snap [expr {min($y0,$y1)}]]um \
+        [snap [expr {max($x0,$x1)}]]um [snap [expr {max($y0,$y1)}]]um
+    paint $layer
+}
+
+# A wire of a metal's width (or wider) centred on a horizontal or vertical segment.
+proc lsl::wire {layer x0 y0 x1 y1 {width {}}} {
+    if {$width eq {}} { set width [fact metal $layer width] }
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x0,$x1) - $h}] [expr {min($y0,$y1) - $h}] \
+                [expr {max($x0,$x1) + $h}] [expr {max($y0,$y1) + $h}]
+}
+
+# Width a track needs so that a via lands on it with the kit's enclosure.
+proc lsl::landing {lower upper} {
+    set v [fact via [list $lower $upper]]
+    set need [expr {[dict get $v size] + 2 * [dict get $v enclosure]}]
+    return [expr {max($need, [fact metal $lower width], [fact metal $upper width])}]
+}
+
+# One contact between neighbouring metals at (x, y), with both metals enclosing it.
+proc lsl::via {lower upper x y} {
+    set v [fact via [list $lower $upper]]
+    set h [expr {[dict get $v size] / 2.0}]
+    set e [expr {$h + [dict get $v enclosure]}]
+    rect $lower [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
+    rect $upper [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
+    rect [dict get $v type] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Contacts through every metal from one layer to another (either order) at (x, y).
+proc lsl::via_stack {from to x y} {
+    set order [fact metal_order]
+    set i [lsearch $order $from]
+    set j [lsearch $order $to]
+    if {$i < 0 || $j < 0} { error "lsl: via_stack between unknown metals $from $to" }
+    if {$i > $j} { lassign [list $i $j] j i }
+    for {set k $i} {$k < $j} {incr k} {
+        via [lindex $order $k] [lindex $order [expr {$k + 1}]] $x $y
+    }
+}
+
+# A port label on a metal rectangle, made a port so that extraction keeps the name.
+proc lsl::pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    magic::port make
+}
+
+# Start a fresh cell and make it the edit cell; lsl::here remembers it (Magic's 'self' follows the selection).
+proc lsl::new_cell {name} {
+    variable here
+    if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
+    cellname create $name
+    load $name -silent
+    box values 0 0 0 0
+    set here $name
+}
+
+# Run a script with another cell loaded, then come back to the edit cell.
+proc lsl::inside {cell script} {
+    variable here
+    load $cell -silent
+    set code [catch {uplevel 1 $script} result]
+    load $here -silent
+    return -code $code $result
+}
+
+# Bounding box, in um, of a layer inside a cell.
+proc lsl::layer_bbox {cell layer} {
+    inside $cell {
+        select top cell
+        select area $layer
+        set b [select bbox]
+        select clear
+    }
+    if {[lindex $b 0] == [lindex $b 2]} { error "lsl: no $layer in $cell" }
+    return [lmap v $b {magic::i2u $v}]
+}
+
+# Bounding box, in um, of a whole cell.
+proc lsl::cell_bbox {cell} {
+    inside $cell {
+        select top cell
+        set b [lmap v [select bbox] {magic::i2u $v}]
+        select clear
+    }
+    return $b
+}
+
+# Place a cell with its bounding box's lower-left corner at (x, y) um.
+proc lsl::place {cell x y} {
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell
+    select clear
+}
+
+# Place a cell so that its own coordinates are the parent's (its ports keep their positions).
+proc lsl::place_as_is {cell} {
+    lassign [cell_bbox $cell] x0 y0
+    place $cell $x0 $y0
+}
+
+foreach prim [glob -nocomplain [file join $lsl::root layout prim *.tcl]] { source $prim }

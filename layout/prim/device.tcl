@@ -1,0 +1,73 @@
+# lsl::device — one transistor from the kit's own Magic generator, with its terminals found on first metal.
+
+namespace eval lsl {}
+
+# Rectangles (um) of one Magic type in the edit cell, read back from the cell as Magic saves it.
+proc lsl::mag_rects {cell type} {
+    set dir [file join [pwd] build tmp mag]
+    file mkdir $dir
+    # Saving from inside the folder keeps the cell's name a plain name.
+    set old [pwd]
+    cd $dir
+    save $cell
+    cd $old
+    set f [open [file join $dir $cell.mag]]
+    set text [read $f]
+    close $f
+    # A saved file counts in lambda times its magscale ratio.
+    set a 1
+    set b 1
+    regexp {\nmagscale (\d+) (\d+)} $text -> a b
+    set unit [expr {[magic::l2u 1] * $a / double($b)}]
+    set rects {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> t]} { set inside [expr {$t eq $type}]; continue }
+        if {$inside && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+            lappend rects [lmap v [list $x0 $y0 $x1 $y1] {expr {$v * $unit}}]
+        }
+    }
+    return $rects
+}
+
+# Merge rectangles that touch or overlap into their bounding boxes (enough for a device's pads).
+proc lsl::merge_touching {rects} {
+    set out {}
+    foreach r $rects {
+        set merged 1
+        while {$merged} {
+            set merged 0
+            set keep {}
+            foreach o $out {
+                lassign $r a0 b0 a1 b1
+                lassign $o c0 d0 c1 d1
+                if {$a0 <= $c1 && $c0 <= $a1 && $b0 <= $d1 && $d0 <= $b1} {
+                    set r [list [expr {min($a0,$c0)}] [expr {min($b0,$d0)}] [expr {max($a1,$c1)}] [expr {max($b1,$d1)}]]
+                    set merged 1
+                } else { lappend keep $o }
+            }
+            set out $keep
+        }
+        lappend out $r
+    }
+    return $out
+}
+
+# Place a one-finger transistor (kind nfet or pfet) at the box's lower-left corner; returns its
+# terminals {S box D box G box} on first metal, in the parent's um: S leftmost, D rightmost, G topmost.
+proc lsl::device {kind name x y args} {
+    set k [fact $kind]
+    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    set parent $lsl::here
+    # The generator puts the device's lower-left corner at the box.
+    magic::gencell [dict get $k generator] $name {*}[dict get $k params] {*}$args
+    set def [lindex [cellname list children $parent] end]
+    set pads [merge_touching [inside $def {mag_rects $def [fact mag_type [dict get [fact tap_metal] first_metal]]}]]
+    set bb [cell_bbox $def]
+    set dx [expr {$x - [lindex $bb 0]}]
+    set dy [expr {$y - [lindex $bb 1]}]
+    set pads [lmap p $pads {list [expr {[lindex $p 0] + $dx}] [expr {[lindex $p 1] + $dy}] [expr {[lindex $p 2] + $dx}] [expr {[lindex $p 3] + $dy}]}]
+    set byx [lsort -real -index 0 $pads]
+    set byy [lsort -real -index 3 $pads]
+    return [dict create S [lindex $byx 0] D [lindex $byx end] G [lindex $byy end]]
+}
