@@ -5,7 +5,8 @@ set kit [dict create]
 
 dict set kit name        sky130
 dict set kit signoff_kit sky130
-dict set kit magicrc     {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
+# Magic set-up, under $PDK_ROOT.
+dict set kit magicrc     sky130A/libs.tech/magic/sky130A.magicrc
 dict set kit grid        0.005
 dict set kit vdd         1.8
 

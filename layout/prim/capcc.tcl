@@ -106,12 +106,13 @@ proc lsl::capcc_centroids {grid} {
     }]
 }
 
-# The common-centroid rule: every group (spare cells aside) within half a pitch of the centre.
+# The common-centroid rule: every group (spare cells aside) within half a pitch of the centre, counted
+# in pitches of each axis.
 proc lsl::capcc_check {grid} {
     dict for {g d} [capcc_centroids $grid] {
         if {$g eq "DUMMY"} continue
         lassign $d dx dy
-        if {abs($dx) > 0.5 || abs($dy) > 0.5} {
+        if {hypot($dx, $dy) > 0.5} {
             error "lsl::capcc: group $g centroid off centre by ($dx, $dy) pitches"
         }
     }
@@ -133,98 +134,126 @@ proc lsl::capcc_units {name w l} {
         bot_x [expr {($x1 - $x0) / 2.0}]]
 }
 
+# Channel and pitch geometry, in um, shared by the unit and spine drawing.
+proc lsl::capcc_geometry {unit groups rows cols} {
+    set g [dict create unit $unit R [expr {$rows + 2}] C [expr {$cols + 2}]]
+    # A dummy track at each edge of every channel shields each group's top tracks from bottom-plate metal.
+    dict set g tracks [concat DUMMY [dict keys $groups] DUMMY]
+    dict set g nets [concat DUMMY [dict keys $groups]]
+    foreach side {top bottom} {
+        set route [fact cap ${side}_route]
+        set stub [dict get $route stub]
+        set track [dict get $route track]
+        set w [landing $track $stub]
+        dict set g $side [dict create stub $stub track $track w $w pitch [expr {$w + [fact metal $track space]}] \
+            spine_pitch [expr {$w + [fact metal $stub space]}]]
+    }
+    set n [llength [dict get $g tracks]]
+    set gap [expr {max([fact cap unit_gap], [fact metal [dict get $g top track] space], [fact metal [dict get $g top stub] space])}]
+    dict set g gap $gap
+    dict set g hb [expr {$gap + $n * [dict get $g bottom pitch]}]
+    dict set g px [expr {[dict get $unit w] + [fact cap unit_gap]}]
+    dict set g py [snap [expr {[dict get $g hb] + [dict get $unit h] + $gap + $n * [dict get $g top pitch]}]]
+    return $g
+}
+
+# Centre height of track t in row r's top or bottom channel.
+proc lsl::capcc_track_y {g side r t} {
+    set base [expr {$r * [dict get $g py] + [dict get $g gap] + ($t + 0.5) * [dict get $g $side pitch]}]
+    if {$side eq "top"} { set base [expr {$base + [dict get $g hb] + [dict get $g unit h]}] }
+    return $base
+}
+
+# One unit at row r, column c: the cell, its two full-length stubs and the vias onto its group's tracks.
+proc lsl::capcc_unit {name g r c group} {
+    set u [dict get $g unit]
+    set x [expr {$c * [dict get $g px]}]
+    set yu [expr {$r * [dict get $g py] + [dict get $g hb]}]
+    place ${name}_[expr {$group eq "DUMMY" ? "capdummy" : "capunit"}] $x $yu
+    set t [lsearch [dict get $g tracks] $group]
+    set last [expr {[llength [dict get $g tracks]] - 1}]
+    dict with g top {
+        set xt [expr {$x + [dict get $u top_x]}]
+        wire $stub $xt [expr {$yu + [dict get $u top_y1] - $w / 2.0}] $xt [capcc_track_y $g top $r $last] $w
+        via $track $stub $xt [capcc_track_y $g top $r $t]
+    }
+    dict with g bottom {
+        set xb [expr {$x + [dict get $u bot_x]}]
+        wire $stub $xb [expr {$yu + $w / 2.0}] $xb [capcc_track_y $g bottom $r 0] $w
+        via $track $stub $xb [capcc_track_y $g bottom $r $t]
+    }
+}
+
+# Tracks of one net in every row, joined on its spine: top spines right of the array, bottom spines left,
+# the dummy net's innermost. Returns the spine's top end {x y} on each side.
+proc lsl::capcc_spine {g k} {
+    set u [dict get $g unit]
+    set net [lindex [dict get $g nets] $k]
+    set tidx [lsearch -all [dict get $g tracks] $net]
+    set xend [expr {([dict get $g C] - 1) * [dict get $g px]}]
+    set xs(top) [expr {$xend + [dict get $u w] + [dict get $g gap] + ($k + 0.5) * [dict get $g top spine_pitch]}]
+    set xs(bottom) [expr {-[dict get $g gap] - ($k + 0.5) * [dict get $g bottom spine_pitch]}]
+    set from(top) [dict get $u top_x]
+    set from(bottom) [expr {$xend + [dict get $u bot_x]}]
+    set ends {}
+    foreach side {top bottom} {
+        set ys {}
+        dict with g $side {
+            for {set r 0} {$r < [dict get $g R]} {incr r} {
+                foreach t $tidx {
+                    set y [capcc_track_y $g $side $r $t]
+                    wire $track [expr {$from($side) - $w / 2.0}] $y $xs($side) $y $w
+                    via $track $stub $xs($side) $y
+                    lappend ys $y
+                }
+            }
+            set ys [lsort -real $ys]
+            wire $stub $xs($side) [lindex $ys 0] $xs($side) [lindex $ys end] $w
+        }
+        lappend ends $xs($side) [lindex $ys end] [lindex $ys 0]
+    }
+    return $ends
+}
+
 # Draw the array cell; returns a dict of ports: name -> {layer x y}.
 proc lsl::capcc {name args} {
     set p [dict merge [capcc_defaults] $args]
-    dict with p {}
-    set grid [capcc_assign $groups $rows $cols]
+    set grid [capcc_assign [dict get $p groups] [dict get $p rows] [dict get $p cols]]
     capcc_check $grid
-    set unit [capcc_units $name $w $l]
-    set nets [concat DUMMY [dict keys $groups]]
-    set T [llength $nets]
-
-    lassign [dict get [fact cap top_route] stub] tstub
-    lassign [dict get [fact cap top_route] track] ttrack
-    lassign [dict get [fact cap bottom_route] stub] bstub
-    lassign [dict get [fact cap bottom_route] track] btrack
-    set plate [fact cap plate_layer]
-    set tw [landing $ttrack $tstub]
-    set bw [landing $btrack $bstub]
-    set tpitch [expr {$tw + [fact metal $ttrack space]}]
-    set bpitch [expr {$bw + [fact metal $btrack space]}]
-    set gap [expr {max([fact cap unit_gap], [fact metal $ttrack space], [fact metal $tstub space])}]
-    set hb [expr {$gap + $T * $bpitch}]
-    set ht [expr {$gap + $T * $tpitch}]
-    set uw [dict get $unit w]
-    set uh [dict get $unit h]
-    set px [expr {$uw + [fact cap unit_gap]}]
-    set py [snap [expr {$hb + $uh + $ht}]]
-    set R [expr {$rows + 2}]
-    set C [expr {$cols + 2}]
-
+    set g [capcc_geometry [capcc_units $name [dict get $p w] [dict get $p l]] \
+        [dict get $p groups] [dict get $p rows] [dict get $p cols]]
     new_cell $name
-    # Units, stubs and vias, row by row; the outer ring is all dummies.
+    set R [dict get $g R]
+    set C [dict get $g C]
     for {set r 0} {$r < $R} {incr r} {
-        set yb [expr {$r * $py}]
-        set yu [expr {$yb + $hb}]
-        set yt [expr {$yu + $uh + $gap}]
         for {set c 0} {$c < $C} {incr c} {
-            set x [expr {$c * $px}]
             set inner [expr {$r > 0 && $r < $R - 1 && $c > 0 && $c < $C - 1}]
-            set g [expr {$inner ? [lindex $grid [expr {$r - 1}] [expr {$c - 1}]] : "DUMMY"}]
-            place ${name}_[expr {$g eq "DUMMY" ? "capdummy" : "capunit"}] $x $yu
-            set k [lsearch $nets $g]
-            set xt [expr {$x + [dict get $unit top_x]}]
-            wire $tstub $xt [expr {$yu + [dict get $unit top_y1] - $tw / 2.0}] $xt [expr {$yt + ($T - 0.5) * $tpitch}] $tw
-            via $ttrack $tstub $xt [expr {$yt + ($k + 0.5) * $tpitch}]
-            set xb [expr {$x + [dict get $unit bot_x]}]
-            wire $bstub $xb [expr {$yu + $bw / 2.0}] $xb [expr {$yb + $gap + 0.5 * $bpitch}] $bw
-            via $btrack $bstub $xb [expr {$yb + $gap + ($T - $k - 0.5) * $bpitch}]
+            capcc_unit $name $g $r $c [expr {$inner ? [lindex $grid $r-1 $c-1] : "DUMMY"}]
         }
     }
-    # Spines: top on the right, bottom on the left, the dummy net innermost on both sides.
-    set xl [expr {-$gap}]
-    set xr [expr {($C - 1) * $px + $uw + $gap}]
     set ports [dict create]
-    for {set k 0} {$k < $T} {incr k} {
-        set net [lindex $nets $k]
-        set ytrk {}
-        set ybtr {}
-        for {set r 0} {$r < $R} {incr r} {
-            lappend ytrk [expr {$r * $py + $hb + $uh + $gap + ($k + 0.5) * $tpitch}]
-            lappend ybtr [expr {$r * $py + $gap + ($T - $k - 0.5) * $bpitch}]
-        }
-        set xs [expr {$xr + ($k + 0.5) * ($tw + [fact metal $tstub space])}]
-        set xb [expr {$xl - ($k + 0.5) * ($bw + [fact metal $bstub space])}]
-        foreach y $ytrk {
-            wire $ttrack [expr {[dict get $unit top_x] - $tw / 2.0}] $y $xs $y $tw
-            via $ttrack $tstub $xs $y
-        }
-        foreach y $ybtr {
-            wire $btrack $xb $y [expr {($C - 1) * $px + [dict get $unit bot_x] + $bw / 2.0}] $y $bw
-            via $btrack $bstub $xb $y
-        }
-        set ylo [lindex $ytrk 0]
-        if {$net eq "DUMMY"} { set ylo [expr {-$gap - $tw}] }
-        wire $tstub $xs $ylo $xs [lindex $ytrk end] $tw
-        wire $bstub $xb [expr {$net eq "DUMMY" ? -$gap - $tw : [lindex $ybtr 0]}] $xb [lindex $ybtr end] $bw
-        if {$net eq "DUMMY"} {
-            # Dummy plates, top and bottom, tied together under the array: never floating.
-            set ys [expr {-$gap - $tw}]
-            wire $tstub $xb $ys $xs $ys $tw
-            via $bstub $tstub $xb $ys
-            dict set ports DUM [list $tstub $xb $ys]
+    set tl [dict get $g top stub]
+    set bl [dict get $g bottom stub]
+    set tw [dict get $g top w]
+    foreach net [dict get $g nets] k [lsearch -all [dict get $g nets] *] {
+        lassign [capcc_spine $g $k] xt yt ytlo xb yb yblo
+        if {$net ne "DUMMY"} {
+            dict set ports ${net}_TOP [list $tl $xt $yt]
+            dict set ports ${net}_BOT [list $bl $xb $yb]
             continue
         }
-        set yt [lindex $ytrk end]
-        set yb [lindex $ybtr end]
-        pin ${net}_TOP $tstub [expr {$xs - $tw / 2}] [expr {$yt - $tw / 2}] [expr {$xs + $tw / 2}] [expr {$yt + $tw / 2}]
-        pin ${net}_BOT $bstub [expr {$xb - $bw / 2}] [expr {$yb - $bw / 2}] [expr {$xb + $bw / 2}] [expr {$yb + $bw / 2}]
-        dict set ports ${net}_TOP [list $tstub $xs $yt]
-        dict set ports ${net}_BOT [list $bstub $xb $yb]
+        # Dummy plates, top and bottom, tied together under the array: never floating.
+        set ys [expr {-[dict get $g gap] - $tw}]
+        wire $tl $xt $ys $xt $ytlo $tw
+        wire $bl $xb $ys $xb $yblo [dict get $g bottom w]
+        wire $tl $xb $ys $xt $ys $tw
+        via $bl $tl $xb $ys
+        dict set ports DUM [list $tl $xb $ys]
     }
-    set d [dict get $ports DUM]
-    pin DUM [lindex $d 0] [expr {[lindex $d 1] - $tw / 2}] [expr {[lindex $d 2] - $tw / 2}] \
-        [expr {[lindex $d 1] + $tw / 2}] [expr {[lindex $d 2] + $tw / 2}]
+    dict for {pname at} $ports {
+        lassign $at layer x y
+        set h [expr {[fact metal $layer width] / 2.0}]
+        pin $pname $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
     return $ports
 }

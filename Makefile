@@ -1,0 +1,48 @@
+# labscaledloop: `make` builds the default kit's layouts and checks them; `make test` is what CI runs.
+KIT ?= sky130
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+MAGICRC = $(PDK_ROOT)/$(shell tclsh checks/kitfacts.tcl $(KIT) magicrc)
+KITS := sky130
+
+# Test cells per kit, and what the structure check expects in each (arrays, guard rings by type).
+CELLS := capcc_int1 guardring_nfet
+STRUCTURE_capcc_int1 := --arrays 1 --rings p:1
+STRUCTURE_guardring_nfet := --arrays 0 --rings p:1
+
+GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
+LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) kits/$(KIT).tcl design/$(KIT)/sizes.tcl
+
+.PHONY: all layout check-structure signoff test pytest venv clean
+all: layout check-structure
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+layout: $(GDS)
+
+build/$(KIT)/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LAYOUT_SOURCES)
+	@mkdir -p $(@D) build/$(KIT)/log
+	LSL_KIT=$(KIT) LSL_CELL=$* LSL_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
+		> build/$(KIT)/log/$*.layout.log 2>&1 || { grep -A8 'lsl: build' build/$(KIT)/log/$*.layout.log; rm -f $@; exit 1; }
+
+check-structure: venv layout
+	@status=0; $(foreach c,$(CELLS),echo "== $(c) ($(KIT))"; \
+		$(PYTHON) checks/structure.py --kit $(KIT) --gds build/$(KIT)/gds/$(c).gds --cell $(c) $(STRUCTURE_$(c)) || status=1;) \
+		exit $$status
+
+signoff: layout
+	signoff run signoff/primitives-$(KIT).toml
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+test: pytest
+	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k check-structure signoff || exit 1; done
+	signoff lock
+
+clean:
+	rm -rf build
