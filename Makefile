@@ -40,8 +40,12 @@ signoff: layout
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# Every signoff configuration (locked limits files are included by them, not run alone).
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: pytest
-	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k check-structure signoff || exit 1; done
+	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k check-structure || exit 1; done
+	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 	signoff lock
 
 clean:
