@@ -3,7 +3,7 @@ KIT ?= sky130
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/$(shell tclsh checks/kitfacts.tcl $(KIT) magicrc)
-KITS := sky130
+KITS := sky130 sg13g2
 
 # Test cells per kit, and what the structure check expects in each (arrays, guard rings by type).
 CELLS := capcc_int1 guardring_nfet

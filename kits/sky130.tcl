@@ -10,13 +10,13 @@ dict set kit magicrc     sky130A/libs.tech/magic/sky130A.magicrc
 dict set kit grid        0.005
 dict set kit vdd         1.8
 
-# Routing metals, lowest first: minimum width and spacing.
-dict set kit metal li {width 0.17 space 0.17}
-dict set kit metal m1 {width 0.14 space 0.14}
-dict set kit metal m2 {width 0.14 space 0.14}
-dict set kit metal m3 {width 0.30 space 0.30}
-dict set kit metal m4 {width 0.30 space 0.30}
-dict set kit metal m5 {width 1.60 space 1.60}
+# Routing metals, lowest first: minimum width, spacing and area (um^2).
+dict set kit metal li {width 0.17 space 0.17 area 0.0561}
+dict set kit metal m1 {width 0.14 space 0.14 area 0.083}
+dict set kit metal m2 {width 0.14 space 0.14 area 0.0676}
+dict set kit metal m3 {width 0.30 space 0.30 area 0.24}
+dict set kit metal m4 {width 0.30 space 0.30 area 0.24}
+dict set kit metal m5 {width 1.60 space 1.60 area 4.0}
 dict set kit metal_order {li m1 m2 m3 m4 m5}
 
 # Contacts between neighbouring metals: Magic contact type, its drawn size and the metal around it on every side.
@@ -29,7 +29,7 @@ dict set kit via {m4 m5} {type via4 size 1.18 enclosure 0.12}
 # Substrate and well taps: diffusion and contact types, the strip they need, and the well around an n-tap.
 dict set kit tap p {diff psd contact psc well {}}
 dict set kit tap n {diff nsd contact nsc well nwell}
-dict set kit tap_rules {width 0.41 contact 0.17 li_width 0.33 well_enclosure 0.18 device_space 0.27 cap_space 1.0}
+dict set kit tap_rules {width 0.41 contact 0.17 conductor_width 0.33 well_enclosure 0.18 device_space 0.27 cap_space 1.0}
 dict set kit tap_metal {conductor li first_metal m1}
 
 # MIM capacitor: Magic's generator, the SPICE device, the plates and where each plate is reached.

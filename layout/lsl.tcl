@@ -51,14 +51,34 @@ proc lsl::landing {lower upper} {
     return [expr {max($need, [fact metal $lower width], [fact metal $upper width])}]
 }
 
-# One contact between neighbouring metals at (x, y), with both metals enclosing it.
-proc lsl::via {lower upper x y} {
+# One contact between neighbouring metals at (x, y), with both metals enclosing it; a lone via (one
+# that no wire continues) also grows its pads to the metals' minimum area.
+proc lsl::via {lower upper x y {lone 0}} {
     set v [fact via [list $lower $upper]]
     set h [expr {[dict get $v size] / 2.0}]
-    set e [expr {$h + [dict get $v enclosure]}]
-    rect $lower [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
-    rect $upper [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
+    foreach m [list $lower $upper] {
+        set e [expr {max($h + [dict get $v enclosure], [fact metal $m width] / 2.0)}]
+        if {$lone} { set e [expr {max($e, sqrt([fact metal $m area]) / 2.0)}] }
+        rect $m [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
+    }
     rect [dict get $v type] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# The metals from one to another in the kit's order, both included.
+proc lsl::metal_range {from to} {
+    set order [fact metal_order]
+    set i [lsearch $order $from]
+    set j [lsearch $order $to]
+    if {$i < 0 || $j < $i} { error "lsl: no metal range from $from to $to" }
+    return [lrange $order $i $j]
+}
+
+# The next metal up from m.
+proc lsl::metal_above {m} {
+    set order [fact metal_order]
+    set i [lsearch $order $m]
+    if {$i < 0 || $i == [llength $order] - 1} { error "lsl: no metal above $m" }
+    return [lindex $order $i+1]
 }
 
 # Contacts through every metal from one layer to another (either order) at (x, y).
@@ -69,7 +89,7 @@ proc lsl::via_stack {from to x y} {
     if {$i < 0 || $j < 0} { error "lsl: via_stack between unknown metals $from $to" }
     if {$i > $j} { lassign [list $i $j] j i }
     for {set k $i} {$k < $j} {incr k} {
-        via [lindex $order $k] [lindex $order [expr {$k + 1}]] $x $y
+        via [lindex $order $k] [lindex $order [expr {$k + 1}]] $x $y 1
     }
 }
 
@@ -99,12 +119,21 @@ proc lsl::inside {cell script} {
     return -code $code $result
 }
 
+# The selection's bounding box in internal units, whatever units the kit's set-up chose.
+proc lsl::internal_bbox {} {
+    set was [units]
+    units internal
+    set b [select bbox]
+    units {*}$was
+    return $b
+}
+
 # Bounding box, in um, of a layer inside a cell.
 proc lsl::layer_bbox {cell layer} {
     inside $cell {
         select top cell
         select area $layer
-        set b [select bbox]
+        set b [internal_bbox]
         select clear
     }
     if {[lindex $b 0] == [lindex $b 2]} { error "lsl: no $layer in $cell" }
@@ -115,7 +144,7 @@ proc lsl::layer_bbox {cell layer} {
 proc lsl::cell_bbox {cell} {
     inside $cell {
         select top cell
-        set b [lmap v [select bbox] {magic::i2u $v}]
+        set b [lmap v [internal_bbox] {magic::i2u $v}]
         select clear
     }
     return $b

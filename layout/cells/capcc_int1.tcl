@@ -9,7 +9,7 @@ set ring [lsl::guardring [lsl::cell_bbox capcc_int1_array] type p net VSS width 
 lassign [dict get $ports DUM] layer x y
 set m1 [dict get [lsl::fact tap_metal] first_metal]
 lsl::via_stack $layer $m1 $x $y
-lsl::wire $m1 $x $y $x [expr {[lindex $ring 1] + [lsl::fact tap_rules width] / 2.0}] [lsl::landing $m1 [lindex [lsl::fact metal_order] 2]]
+lsl::wire $m1 $x $y $x [expr {[lindex $ring 1] + [lsl::fact tap_rules width] / 2.0}] [lsl::landing $m1 [lsl::metal_above $m1]]
 dict for {name at} $ports {
     if {$name eq "DUM"} continue
     lassign $at layer x y

@@ -53,6 +53,22 @@ proc lsl::merge_touching {rects} {
     return $out
 }
 
+# A generator's pad below the first metal's minimum area, stretched away from the device's centre
+# line yc and painted; returns the pad as drawn.
+proc lsl::legal_pad {pad yc} {
+    set m [dict get [fact tap_metal] first_metal]
+    lassign $pad x0 y0 x1 y1
+    set grow [expr {max(0.0, [fact metal $m width] - ($x1 - $x0)) / 2.0}]
+    set x0 [expr {$x0 - $grow}]
+    set x1 [expr {$x1 + $grow}]
+    set short [expr {[fact metal $m area] / ($x1 - $x0) - ($y1 - $y0)}]
+    if {$short <= 0 && $grow == 0} { return $pad }
+    set short [expr {max($short, 0.0)}]
+    if {($y0 + $y1) / 2.0 > $yc} { set y1 [expr {$y1 + $short}] } else { set y0 [expr {$y0 - $short}] }
+    rect $m $x0 $y0 $x1 $y1
+    return [list $x0 $y0 $x1 $y1]
+}
+
 # Place a one-finger transistor (kind nfet or pfet) at the box's lower-left corner; returns its
 # terminals {S box D box G box} on first metal, in the parent's um: S leftmost, D rightmost, G topmost.
 proc lsl::device {kind name x y args} {
@@ -67,6 +83,7 @@ proc lsl::device {kind name x y args} {
     set dx [expr {$x - [lindex $bb 0]}]
     set dy [expr {$y - [lindex $bb 1]}]
     set pads [lmap p $pads {list [expr {[lindex $p 0] + $dx}] [expr {[lindex $p 1] + $dy}] [expr {[lindex $p 2] + $dx}] [expr {[lindex $p 3] + $dy}]}]
+    set pads [lmap p $pads {legal_pad $p [expr {$y + ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]}]
     set byx [lsort -real -index 0 $pads]
     set byy [lsort -real -index 3 $pads]
     return [dict create S [lindex $byx 0] D [lindex $byx end] G [lindex $byy end]]

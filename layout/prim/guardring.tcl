@@ -25,17 +25,19 @@ proc lsl::guardring {box args} {
     lassign $box bx0 by0 bx1 by1
     set o [expr {$space + $width / 2.0}]
     set c [list [expr {$bx0 - $o}] [expr {$by0 - $o}] [expr {$bx1 + $o}] [expr {$by1 + $o}]]
-    set first [dict get [fact tap_metal] first_metal]
-    set cond [dict get [fact tap_metal] conductor]
-    set mcon [fact via [list $cond $first]]
-    set wm [expr {max([fact metal $first width], [dict get $mcon size] + 2 * [dict get $mcon enclosure])}]
-    foreach layer [list [dict get $tap diff] $cond $first] w [list $width [fact tap_rules li_width] $wm] {
-        foreach s [ring_sides {*}$c $w] { rect $layer {*}$s }
-    }
+    set metals [metal_range [dict get [fact tap_metal] conductor] [dict get [fact tap_metal] first_metal]]
+    foreach s [ring_sides {*}$c $width] { rect [dict get $tap diff] {*}$s }
     # Contacts run the whole length: Magic cuts them into an array when it writes GDS.
-    set ct [fact tap_rules contact]
-    foreach s [ring_sides {*}$c $ct] { rect [dict get $tap contact] {*}$s }
-    foreach s [ring_sides {*}$c [dict get $mcon size]] { rect [dict get $mcon type] {*}$s }
+    foreach s [ring_sides {*}$c [fact tap_rules contact]] { rect [dict get $tap contact] {*}$s }
+    set wm [fact tap_rules conductor_width]
+    foreach s [ring_sides {*}$c $wm] { rect [lindex $metals 0] {*}$s }
+    foreach lower [lrange $metals 0 end-1] upper [lrange $metals 1 end] {
+        set v [fact via [list $lower $upper]]
+        set wm [landing $lower $upper]
+        foreach s [ring_sides {*}$c [dict get $v size]] { rect [dict get $v type] {*}$s }
+        foreach s [ring_sides {*}$c $wm] { rect $upper {*}$s }
+    }
+    set first [lindex $metals end]
     set outer [list [expr {[lindex $c 0] - $width / 2.0}] [expr {[lindex $c 1] - $width / 2.0}] \
                     [expr {[lindex $c 2] + $width / 2.0}] [expr {[lindex $c 3] + $width / 2.0}]]
     if {[dict get $tap well] ne {}} {

@@ -1,0 +1,65 @@
+# Every IHP SG13G2 fact that the labscaledloop primitives and checks use; no layer or rule is named outside kits/.
+# Lengths are in um. Layer names are Magic's (ihp-sg13g2 tech) unless under gds, which holds GDS layer/datatype pairs.
+
+set kit [dict create]
+
+dict set kit name        sg13g2
+dict set kit signoff_kit ihp-sg13g2
+# Magic set-up, under $PDK_ROOT.
+dict set kit magicrc     ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+dict set kit grid        0.005
+dict set kit vdd         1.2
+
+# Routing metals, lowest first: minimum width, spacing and area (um^2) (m6 is TopMetal1, m7 TopMetal2).
+dict set kit metal m1 {width 0.16 space 0.18 area 0.09}
+dict set kit metal m2 {width 0.20 space 0.21 area 0.144}
+dict set kit metal m3 {width 0.20 space 0.21 area 0.144}
+dict set kit metal m4 {width 0.20 space 0.21 area 0.144}
+dict set kit metal m5 {width 0.20 space 0.21 area 0.144}
+dict set kit metal m6 {width 1.64 space 1.64 area 0.0}
+dict set kit metal m7 {width 2.00 space 2.00 area 0.0}
+dict set kit metal_order {m1 m2 m3 m4 m5 m6 m7}
+
+# Contacts between neighbouring metals: Magic contact type, its drawn size and the metal around it on every side.
+dict set kit via {m1 m2} {type via1 size 0.20 enclosure 0.05}
+dict set kit via {m2 m3} {type via2 size 0.20 enclosure 0.05}
+dict set kit via {m3 m4} {type via3 size 0.20 enclosure 0.05}
+dict set kit via {m4 m5} {type via4 size 0.20 enclosure 0.05}
+dict set kit via {m5 m6} {type via5 size 0.62 enclosure 0.32}
+dict set kit via {m6 m7} {type via6 size 1.90 enclosure 0.20}
+
+# Substrate and well taps: diffusion and contact types, the strip they need, and the well around an n-tap.
+dict set kit tap p {diff psd contact psc well {}}
+dict set kit tap n {diff nsd contact nsc well nwell}
+dict set kit tap_rules {width 0.30 contact 0.16 conductor_width 0.26 well_enclosure 0.31 device_space 0.30 cap_space 1.0}
+# The tap contact lands on Metal1 directly: conductor and first metal are one.
+dict set kit tap_metal {conductor m1 first_metal m1}
+
+# MIM capacitor: Magic's generator, the SPICE device, the plates and where each plate is reached.
+dict set kit cap generator  sg13g2::cap_cmim
+dict set kit cap device     cap_cmim
+dict set kit cap unit       {w 5.0 l 5.0}
+dict set kit cap density    {area_ff_um2 1.50 perimeter_ff_um 0.19}
+dict set kit cap plate_layer m5
+dict set kit cap top_contact mimcc
+# Bottom-plate stubs run on the plate metal and meet tracks one metal lower; top-plate stubs likewise one metal lower.
+dict set kit cap bottom_route {stub m5 track m4}
+dict set kit cap top_route    {stub m6 track m5}
+# Clearance from a unit's bottom plate to any unrelated plate-metal shape.
+dict set kit cap unit_gap 1.2
+
+# Transistors from Magic's generators.
+dict set kit nfet {generator sg13g2::sg13_lv_nmos device sg13_lv_nmos lmin 0.13 params {guard 0 viagate 0}}
+dict set kit pfet {generator sg13g2::sg13_lv_pmos device sg13_lv_pmos lmin 0.13 params {guard 0 viagate 0}}
+
+# GDS layers that checks/structure.py reads.
+dict set kit gds ring_diff  {1 0}
+dict set kit gds contact    {6 0}
+dict set kit gds conductor  {8 0}
+dict set kit gds nwell      {31 0}
+dict set kit gds cap        {36 0}
+# Longest run of a ring side that may hold no contact before the ring counts as not contacted there.
+dict set kit ring_contact_gap 1.0
+
+# Magic's saved-file name of each metal, as lsl::mag_rects reads it back.
+dict set kit mag_type {m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5 m6 metal6 m7 metal7}
