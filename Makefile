@@ -13,7 +13,7 @@ STRUCTURE_guardring_nfet := --arrays 0 --rings p:1
 GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
 LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) kits/$(KIT).tcl design/$(KIT)/sizes.tcl
 
-.PHONY: all layout check-structure signoff test pytest venv clean
+.PHONY: all layout check-structure signoff test pytest venv clean pictures lvs-klayout
 all: layout check-structure
 
 venv: $(VENV)/.done
@@ -36,6 +36,15 @@ check-structure: venv layout
 
 signoff: layout
 	signoff run signoff/primitives-$(KIT).toml
+
+# The kit's own KLayout LVS deck on the test cells, a second opinion beside signoff's Magic and netgen.
+lvs-klayout: layout
+	bash checks/lvs_klayout.sh $(KIT) $(CELLS)
+
+# Small views of every test cell on every kit for docs/ (generated; docs/pictures.py writes them).
+pictures: venv
+	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k layout || exit 1; done
+	$(PYTHON) docs/pictures.py docs/img $(foreach k,$(KITS),$(CELLS:%=build/$(k)/gds/%.gds))
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,1 @@
+"""labscaledloop system model: spectrum, CIFB loop, scaling, linear-mode criterion, capacitor ratios."""
