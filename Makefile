@@ -54,6 +54,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: pytest
 	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k check-structure || exit 1; done
+	$(MAKE) --no-print-directory KIT=sg13g2 lvs-klayout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 	signoff lock
 

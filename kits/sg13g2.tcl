@@ -63,3 +63,6 @@ dict set kit ring_contact_gap 1.0
 
 # Magic's saved-file name of each metal, as lsl::mag_rects reads it back.
 dict set kit mag_type {m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5 m6 metal6 m7 metal7}
+
+# The kit's own KLayout LVS deck, under $PDK_ROOT: make lvs-klayout runs it as a second opinion.
+dict set kit klayout_lvs ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
