@@ -13,8 +13,8 @@ STRUCTURE_guardring_nfet := --arrays 0 --rings p:1
 GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
 LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) kits/$(KIT).tcl design/$(KIT)/sizes.tcl
 
-.PHONY: all layout check-structure signoff test pytest venv clean pictures lvs-klayout
-all: layout check-structure
+.PHONY: all layout check-structure signoff test pytest venv clean pictures lvs-klayout study study-check
+all: study layout check-structure
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -46,13 +46,24 @@ pictures: venv
 	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k layout || exit 1; done
 	$(PYTHON) docs/pictures.py docs/img $(foreach k,$(KITS),$(CELLS:%=build/$(k)/gds/%.gds))
 
+# The coefficient study: design/<kit>/coefficients.toml and docs/study.md (generated, committed).
+study: venv
+	PYTHONPATH=. $(PYTHON) -m study.report
+
+# The committed study files are what the study writes now, byte for byte.
+study-check: venv
+	rm -rf build/study
+	PYTHONPATH=. $(PYTHON) -m study.report build/study
+	cmp build/study/docs/study.md docs/study.md
+	$(foreach k,$(KITS),cmp build/study/design/$(k)/coefficients.toml design/$(k)/coefficients.toml &&) true
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # Every signoff configuration (locked limits files are included by them, not run alone).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: pytest
+test: pytest study-check
 	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k check-structure || exit 1; done
 	$(MAKE) --no-print-directory KIT=sg13g2 lvs-klayout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done

@@ -65,46 +65,51 @@ def sine(amplitudes, n=N_RECORD, k=SIGNAL_BIN, settle=SETTLE):
     return a[:, None] * np.sin(2 * np.pi * k * t / n)
 
 
-def simulate(loop, u, seed=1, settle=SETTLE):
-    """Run the loop on inputs u (rows); returns (v, x1, x2) over the record, settle cycles dropped."""
+def row_noise(loop, steps, seed, row_id):
+    """One row's per-cycle noise of both integrators, from its own stream: a row's noise depends on its
+    seed and id only, never on which other rows run beside it."""
+    g = np.random.default_rng([seed, row_id])
+    return g.standard_normal(steps) * loop.int1.noise_rms, g.standard_normal(steps) * loop.int2.noise_rms
+
+
+def simulate(loop, u, seed=1, settle=SETTLE, row_ids=None):
+    """Run the loop on inputs u (rows); returns (v, x1, x2) over the record, settle cycles dropped.
+    row_ids name each row's noise stream (default 0, 1, 2, ...)."""
     u = np.asarray(u, dtype=float)
     if u.ndim != 2 or not np.all(np.isfinite(u)):
         raise ValueError("simulate: u must be a finite 2-D array (rows of inputs)")
     rows, steps = u.shape
     if steps <= settle:
         raise ValueError("simulate: record shorter than its settling")
-    rng = np.random.default_rng(seed)
+    ids = range(rows) if row_ids is None else row_ids
+    if len(ids) != rows:
+        raise ValueError("simulate: one row id per row")
+    e1, e2 = (np.array(e) for e in zip(*(row_noise(loop, steps, seed, i) for i in ids)))
     c = loop.coef
     x1 = np.zeros(rows)
     x2 = np.zeros(rows)
     v_out = np.empty((rows, steps))
     x1_out = np.empty((rows, steps))
     x2_out = np.empty((rows, steps))
-    n1 = loop.int1.noise_rms
-    n2 = loop.int2.noise_rms
     for t in range(steps):
         v = np.where(x2 >= 0.0, 1.0, -1.0)
         v_out[:, t], x1_out[:, t], x2_out[:, t] = v, x1, x2
-        e1 = rng.standard_normal(rows) * n1 if n1 else 0.0
-        e2 = rng.standard_normal(rows) * n2 if n2 else 0.0
-        x1, x2 = (loop.int1.step(x1, c.b1 * u[:, t] - c.a1 * v, e1),
-                  loop.int2.step(x2, c.c1 * x1 - c.a2 * v, e2))
+        x1, x2 = (loop.int1.step(x1, c.b1 * u[:, t] - c.a1 * v, e1[:, t]),
+                  loop.int2.step(x2, c.c1 * x1 - c.a2 * v, e2[:, t]))
     return v_out[:, settle:], x1_out[:, settle:], x2_out[:, settle:]
 
 
-def simulate_per_sample(loop, u_row, seed=1, settle=SETTLE):
-    """The same loop, one amplitude, one Python step per sample: the benchmark's reference."""
-    rng = np.random.default_rng(seed)
+def simulate_per_sample(loop, u_row, seed=1, settle=SETTLE, row_id=0):
+    """The same loop, one row, one Python step per sample: the benchmark's reference."""
+    e1, e2 = row_noise(loop, len(u_row), seed, row_id)
     c = loop.coef
     x1 = x2 = 0.0
     out = []
     for t, u in enumerate(u_row):
         v = 1.0 if x2 >= 0.0 else -1.0
         out.append(v)
-        e1 = rng.standard_normal(1)[0] * loop.int1.noise_rms if loop.int1.noise_rms else 0.0
-        e2 = rng.standard_normal(1)[0] * loop.int2.noise_rms if loop.int2.noise_rms else 0.0
-        x1, x2 = (float(loop.int1.step(np.array(x1), c.b1 * u - c.a1 * v, e1)),
-                  float(loop.int2.step(np.array(x2), c.c1 * x1 - c.a2 * v, e2)))
+        x1, x2 = (float(loop.int1.step(np.array(x1), c.b1 * u - c.a1 * v, e1[t])),
+                  float(loop.int2.step(np.array(x2), c.c1 * x1 - c.a2 * v, e2[t])))
     return np.array(out[settle:])
 
 

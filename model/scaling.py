@@ -5,8 +5,6 @@ Scaling by f_i divides integrator i's gains by f_i and multiplies the gains that
 For integrator 1: a1, b1 / f1 and c1 * f1. For integrator 2: c1, a2 / f2; the quantiser reads x2, and a
 single-bit quantiser absorbs f2 as its gain (k = f2 in the linear model).
 """
-from dataclasses import replace
-
 import numpy as np
 
 from model.loop import Coefficients, simulate, sine
@@ -22,11 +20,11 @@ def scale(coef, f1=1.0, f2=1.0):
     return Coefficients(a1=coef.a1 / f1, b1=coef.b1 / f1, c1=coef.c1 * f1 / f2, a2=coef.a2 / f2)
 
 
-def max_swings(loop, amplitudes, seed=1):
+def max_swings(loop, amplitudes, seed=1, row_ids=None):
     """Largest |x1| and |x2| over every amplitude of the sweep (VREF units)."""
     if len(amplitudes) == 0:
         raise ValueError("max_swings: empty sweep")
-    _, x1, x2 = simulate(loop, sine(amplitudes), seed=seed)
+    _, x1, x2 = simulate(loop, sine(amplitudes), seed=seed, row_ids=row_ids)
     return float(np.max(np.abs(x1))), float(np.max(np.abs(x2)))
 
 
@@ -37,22 +35,25 @@ def scaling_factor(swing, target=SWING_TARGET):
     return swing / target
 
 
-def scale_loop(loop, amplitudes, target=SWING_TARGET, seed=1, rounds=4, tolerance=0.01):
-    """Scale integrator 1, then 2 with 1 fixed (section II.D); where the model's limits clip a swing,
-    a scaled integrator is simulated and scaled again, up to `rounds` times, until its f is within
-    `tolerance` of 1. Returns (scaled loop, total f1, total f2, log of each round)."""
+def scale_loop(build, coef, amplitudes, target=SWING_TARGET, seed=1, rounds=8, tolerance=0.01, row_ids=None):
+    """Scale integrator 1, then 2 with 1 fixed (section II.D). build(coef, limited) gives the loop model
+    for a set, with or without its integrators' output limits. A limit caps the swing it clips, so each
+    integrator's first round reads its swing without limits; later rounds, with the limits in, scale it
+    again until its f is within `tolerance` of 1 (at most `rounds` rounds). Returns (scaled
+    coefficients, total f1, total f2, log of (integrator, round, f))."""
     f_total = [1.0, 1.0]
     log = []
     for i in (0, 1):
         for r in range(rounds):
-            f = scaling_factor(max_swings(loop, amplitudes, seed)[i], target)
+            f = scaling_factor(max_swings(build(coef, r > 0), amplitudes, seed, row_ids)[i], target)
             log.append((i + 1, r + 1, f))
-            factors = (f, 1.0) if i == 0 else (1.0, f)
-            loop = replace(loop, coef=scale(loop.coef, *factors))
+            coef = scale(coef, *((f, 1.0) if i == 0 else (1.0, f)))
             f_total[i] *= f
-            if abs(f - 1.0) <= tolerance:
+            if r > 0 and abs(f - 1.0) <= tolerance:
                 break
-    return loop, f_total[0], f_total[1], log
+        else:
+            raise ValueError(f"scale_loop: integrator {i + 1} not within {tolerance:.0%} after {rounds} rounds")
+    return coef, f_total[0], f_total[1], log
 
 
 def ntf_stf_polys(coef, k=1.0):

@@ -40,7 +40,8 @@ def test_scaled_set_with_unit_quantiser_gain_moves_the_poles():
 
 
 def test_scaled_and_unscaled_loops_give_the_same_bitstream_without_clipping():
-    scaled_loop, f1, f2, _ = scale_loop(Loop(UNSCALED), AMPS)
+    coef, f1, f2, _ = scale_loop(lambda c, limited: Loop(c), UNSCALED, AMPS)
+    scaled_loop = Loop(coef)
     assert f1 > 1 and f2 > 1
     v0 = simulate(Loop(UNSCALED), sine(AMPS))[0]
     v1 = simulate(scaled_loop, sine(AMPS))[0]
@@ -48,7 +49,8 @@ def test_scaled_and_unscaled_loops_give_the_same_bitstream_without_clipping():
 
 
 def test_scaling_brings_each_swing_to_the_target():
-    scaled_loop, _, _, _ = scale_loop(Loop(UNSCALED), AMPS)
+    coef, _, _, _ = scale_loop(lambda c, limited: Loop(c), UNSCALED, AMPS)
+    scaled_loop = Loop(coef)
     s1, s2 = max_swings(scaled_loop, AMPS)
     assert s1 == pytest.approx(0.6, rel=0.01) and s2 == pytest.approx(0.6, rel=0.01)
 
@@ -57,6 +59,16 @@ def test_scaling_brings_each_swing_to_the_target():
 def test_swing_is_the_largest_over_the_sweep_in_either_order(order):
     amps = AMPS[::order]
     assert max_swings(Loop(UNSCALED), amps) == max_swings(Loop(UNSCALED), AMPS)
+
+
+def test_scaling_with_limits_reaches_the_target_and_fails_when_it_cannot():
+    def build(c, limited):
+        lim = (-0.7, 0.7) if limited else (-np.inf, np.inf)
+        return Loop(c, Integrator(limits=lim), Integrator(limits=lim))
+    coef, _, _, _ = scale_loop(build, UNSCALED, AMPS)
+    assert max(max_swings(build(coef, True), AMPS)) <= 0.6 * 1.01
+    with pytest.raises(ValueError):
+        scale_loop(build, UNSCALED, AMPS, target=0.9)  # a target above the limit is never reached
 
 
 def test_clipping_limits_change_the_bitstream():

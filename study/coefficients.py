@@ -1,0 +1,188 @@
+"""The coefficient study of one kit: peak-SNDR input, integrator scaling, unit counts, realised loop,
+invariance and the model's fault predictions. study/report.py runs it for every kit
+and writes design/KIT/coefficients.toml (generated; make study)."""
+import sys
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import kit as kitfacts
+from model import spectrum
+from model.loop import UNSCALED, Coefficients, Integrator, Loop, simulate, sine
+from model.noise import integrator_noise, min_sampling_units
+from model.ratios import realise
+from model.scaling import max_swings, scale, scale_loop, transfer_difference_db
+
+# The sweep: coarse from -110 dBFS, 0.5 dB steps over the top 12 dB where the peak lies.
+SWEEP_DBFS = np.concatenate([np.arange(-110.0, -12.0, 5.0), np.arange(-12.0, 0.01, 0.5)])
+KTC_TARGET_DBFS = -88.0   # in-band kT/C of the first array, 10 dB under the 78 dB stretch row
+NOISE_CORNER = {"temperature_c": 85.0, "vref_factor": 0.9}  # the array is sized at ss_hot
+HD3_INPUT_DBFS = -6.0
+SEED = 1
+NOISE_RUNS = 4    # noise records per amplitude: the peak-SNDR input from one record moves with its noise (L1)
+PEAK_ROUNDS = 4  # scalings until the scaled loop's peak-SNDR input lies inside the range it was scaled over
+
+
+@dataclass
+class Assumed:
+    temperature_c: float
+    leak: float
+    gain: float
+    sign: float
+    offset: float
+    curve: tuple
+    limits_vref: float
+
+
+def read_integrators(kit):
+    with open(kitfacts.ROOT / "design" / kit / "integrators.toml", "rb") as f:
+        d = tomllib.load(f)
+    return Assumed(d["temperature_c"], d["leak"], d["gain"], d["sign"], d["offset"], tuple(d["curve"]),
+                   d["limits_vref"])
+
+
+def integrator(a, noise_rms, limited=True):
+    lim = (-a.limits_vref, a.limits_vref) if limited else (-np.inf, np.inf)
+    return Integrator(gain=a.gain, leak=a.leak, sign=a.sign, offset=a.offset, curve=a.curve,
+                      limits=lim, noise_rms=noise_rms)
+
+
+def model_builder(a, unit_f, counts, vref, noisy=True):
+    """build(coef, limited=True) -> Loop with the kit's assumed integrators and the kT/C of the arrays."""
+    def build(coef, limited=True):
+        n1, n2 = integrator_noise(coef, unit_f, counts, vref, a.temperature_c) if noisy else (0.0, 0.0)
+        return Loop(coef, integrator(a, n1, limited), integrator(a, n2, limited))
+    return build
+
+
+def row_ids(amplitudes, runs):
+    """Noise-stream id of each row: run r, sweep point i -> r * 1000 + i, the same in every simulation."""
+    return [r * 1000 + i for r in range(runs) for i in range(amplitudes)]
+
+
+def sweep(loop, seed=SEED, runs=NOISE_RUNS):
+    """SNDR (dB, the mean over `runs` noise records) at every sweep amplitude, each amplitude's largest
+    swings over all runs, and the first run's records. One simulation holds every run as rows."""
+    amps = np.tile(10 ** (SWEEP_DBFS / 20), runs)
+    v, x1, x2 = simulate(loop, sine(amps), seed=seed, row_ids=row_ids(len(SWEEP_DBFS), runs))
+    shape = (runs, len(SWEEP_DBFS))
+    sndr = sndr_or_latched(v).reshape(shape).mean(axis=0)
+    s1 = np.max(np.abs(x1), axis=1).reshape(shape).max(axis=0)
+    s2 = np.max(np.abs(x2), axis=1).reshape(shape).max(axis=0)
+    return sndr, s1, s2, v[:len(SWEEP_DBFS)]
+
+
+def sndr_or_latched(v):
+    """SNDR of each record; a latched loop (a constant bitstream) has no SNDR: -inf, a failing figure."""
+    latched = np.all(v == v[:, :1], axis=1)
+    out = np.full(len(v), -np.inf)
+    if np.any(~latched):
+        out[~latched] = spectrum.sndr_db(v[~latched])
+    return out
+
+
+def figures(loop, seed=SEED):
+    """The loop's figures over the sweep: peak SNDR, DR, peak-SNDR input, model swing there, HD3."""
+    sndr, s1, s2, v = sweep(loop, seed)
+    peak, at = spectrum.peak_sndr(SWEEP_DBFS, sndr)
+    p_in = spectrum.peak_input_dbfs(SWEEP_DBFS, sndr)
+    upto = SWEEP_DBFS <= p_in
+    hd3 = spectrum.hd3_dbc(v[int(np.argmin(np.abs(SWEEP_DBFS - HD3_INPUT_DBFS)))])
+    return {"sndr_peak_db": peak, "peak_at_dbfs": at, "peak_input_dbfs": p_in,
+            "dr_db": spectrum.dynamic_range_db(SWEEP_DBFS, sndr),
+            "swing_model_vref": float(max(s1[upto].max(), s2[upto].max())),
+            "swing1_vref": float(s1[upto].max()), "swing2_vref": float(s2[upto].max()),
+            "hd3_dbc": float(hd3)}
+
+
+def study(kit):
+    a = read_integrators(kit)
+    vref = kitfacts.vref(kit)
+    unit_f = kitfacts.unit_cap_ff(kit) * 1e-15
+    cs1_min = min_sampling_units(unit_f, vref * NOISE_CORNER["vref_factor"], NOISE_CORNER["temperature_c"],
+                                 KTC_TARGET_DBFS)
+    # 1. The ideal unscaled loop gives the first sweep range that scaling looks at (its peak-SNDR input).
+    p_in = figures(Loop(UNSCALED))["peak_input_dbfs"]
+    from model.ratios import UnitCounts
+    guess = UnitCounts(cs1_min, cs1_min * 5, 6, 3, 10)
+    ranges = []
+    for _ in range(PEAK_ROUNDS):
+        # 2. Scale with limits and noise in the model, over the sweep up to the peak-SNDR input (B3).
+        # The same noise records as the figures, so that f_i reads the swing statistic the figures report.
+        m = int(np.sum(SWEEP_DBFS <= p_in))
+        upto = np.tile(10 ** (SWEEP_DBFS[:m] / 20), NOISE_RUNS)
+        scaled, f1, f2, log = scale_loop(model_builder(a, unit_f, guess, vref), UNSCALED, upto, seed=SEED,
+                                         row_ids=row_ids(m, NOISE_RUNS))
+        # 3. Unit counts and the realised set; every later figure uses the realised set.
+        counts, ntf_err = realise(scaled, f2, cs1_min)
+        realised = counts.coefficients()
+        build = model_builder(a, unit_f, counts, vref)
+        final = figures(build(realised))
+        ranges.append(p_in)
+        guess = counts
+        # Scaled over a range that reaches the loop's own peak-SNDR input: its swing there is in target.
+        if final["peak_input_dbfs"] <= p_in:
+            break
+        p_in = final["peak_input_dbfs"]
+    else:
+        raise ValueError(f"study {kit}: the peak-SNDR input did not settle: {ranges}")
+    # 4. Invariance: linear model with k = f2, and bitstreams without clipping or noise.
+    grid = np.linspace(1e-5, 0.5, 4001)
+    d_ntf, d_stf = transfer_difference_db(UNSCALED, 1.0, scaled, f2, grid)
+    amps = sine(upto)
+    same = bool(np.array_equal(simulate(Loop(UNSCALED), amps)[0],
+                               simulate(Loop(scaled, Integrator(), Integrator()), amps)[0]))
+    # 5. The model's predictions for the planted faults of the modulator.
+    doubled = Coefficients(realised.a1 * 2, realised.b1 * 2, realised.c1, realised.a2)
+    flipped = model_builder(Assumed(**{**a.__dict__, "sign": -a.sign}), unit_f, counts, vref)
+    faults = {"int1_array_doubled": fault_figures(build(doubled)),
+              "int1_sign_flipped": fault_figures(flipped(realised))}
+    return {"kit": kit, "vref": vref, "unit_ff": unit_f * 1e15, "cs1_min": cs1_min, "assumed": a,
+            "scaling_ranges_dbfs": ranges, "f1": f1, "f2": f2, "log": log, "scaled": scaled,
+            "counts": counts, "realised": realised, "ntf_error_db": ntf_err, "final": final,
+            "d_ntf_db": d_ntf, "d_stf_db": d_stf, "bitstreams_equal": same, "faults": faults}
+
+
+def fault_figures(loop):
+    """Peak SNDR and the largest swing over the sweep, for a faulty loop."""
+    sndr, s1, s2, _ = sweep(loop)
+    return {"sndr_peak_db": float(np.max(sndr)), "swing_vref": float(max(s1.max(), s2.max()))}
+
+
+def fmt(x):
+    return "-inf" if x == -np.inf else f"{x:.6g}"
+
+
+def write_toml(r, path):
+    c, s, q, f = r["realised"], r["scaled"], r["counts"], r["final"]
+    lines = [
+        f"# Generated by study/coefficients.py (make study) for kit {r['kit']}; do not edit by hand.",
+        f'kit = "{r["kit"]}"',
+        f"vref_v = {fmt(r['vref'])}",
+        f"unit_ff = {fmt(r['unit_ff'])}",
+        "",
+        "[scaled]  # integrator scaling, swing target 0.6 VREF",
+        f"a1 = {fmt(s.a1)}", f"b1 = {fmt(s.b1)}", f"c1 = {fmt(s.c1)}", f"a2 = {fmt(s.a2)}",
+        f"f1 = {fmt(r['f1'])}", f"f2 = {fmt(r['f2'])}  # the quantiser's gain k in the linear model",
+        "",
+        "[counts]  # units per side: Cs1 (input and DAC), Ci1, Cs2, Cd2, Ci2",
+        f"cs1 = {q.cs1}", f"ci1 = {q.ci1}", f"cs2 = {q.cs2}", f"cd2 = {q.cd2}", f"ci2 = {q.ci2}",
+        "",
+        "[realised]  # every later simulation and the layout use these",
+        f"a1 = {fmt(c.a1)}", f"b1 = {fmt(c.b1)}", f"c1 = {fmt(c.c1)}", f"a2 = {fmt(c.a2)}",
+        f"ntf_error_db = {fmt(r['ntf_error_db'])}",
+        "",
+        "[peak]  # realised loop, tt, with noise, assumed integrator limits",
+        f"input_dbfs = {fmt(f['peak_input_dbfs'])}  # the peak-SNDR input every bench uses",
+        f"sndr_peak_db = {fmt(f['sndr_peak_db'])}",
+        f"sndr_peak_at_dbfs = {fmt(f['peak_at_dbfs'])}",
+        f"dr_db = {fmt(f['dr_db'])}",
+        f"hd3_dbc_at_minus6_dbfs = {fmt(f['hd3_dbc'])}",
+        f"swing_model_vref = {fmt(f['swing_model_vref'])}",
+        "",
+    ]
+    for name, fig in r["faults"].items():
+        lines += [f"[faults.{name}]  # model prediction", f"sndr_peak_db = {fmt(fig['sndr_peak_db'])}",
+                  f"swing_vref = {fmt(fig['swing_vref'])}", ""]
+    path.write_text("\n".join(lines))
