@@ -30,8 +30,8 @@ alter @vbin[acmag] = 1
 ac lin 1 1e5 1e5
 let cin = abs(imag(i(vtin)))/w
 * Unit counts, set here in the last analysis's plot where the figures are computed.
-let ncs = 2
-let nci = 9
+let ncs = 5
+let nci = 24
 let c_unit_ff = ac1.csp / ncs * 1e15
 let ratio_p = ac2.cip / ac1.csp
 let ratio_n = ac4.cin / ac3.csn

@@ -2,8 +2,9 @@
 set sizes [dict create]
 
 # First integrator's differential array: sampling (CS) and integrating (CI) groups, P and N sides.
-# Unit counts are placeholders until the coefficient study fixes them; unit 5 x 5 um (about 54 fF).
-dict set sizes capcc_int1 {groups {CSP 2 CIP 9 CSN 2 CIN 9} rows 4 cols 6 w 5.0 l 5.0}
+# Unit counts are the study's (design/sky130/coefficients.toml, [counts] cs1 and ci1; tests/test_sizes.py
+# holds them equal); unit 5 x 5 um (about 54 fF); 6 x 10 inner grid with 2 spare units.
+dict set sizes capcc_int1 {groups {CSP 5 CIP 24 CSN 5 CIN 24} rows 6 cols 10 w 5.0 l 5.0}
 
 # A one-finger nfet inside a p-tap guard ring.
 dict set sizes guardring_nfet {w 2.0 l 0.5}
