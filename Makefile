@@ -4,6 +4,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MAGICRC = $(PDK_ROOT)/$(shell tclsh checks/kitfacts.tcl $(KIT) magicrc)
 KITS := sky130 sg13g2
+# One thread per process: runs share the cores, and numerical results do not depend on the thread count.
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 
 # Test cells per kit, and what the structure check expects in each (arrays, guard rings by type).
 CELLS := capcc_int1 guardring_nfet

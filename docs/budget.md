@@ -1,20 +1,32 @@
 # Budget
 
-CI budget: `.ci/run` within 75 minutes on 2 cores (150 core-minutes). Measured here on an 8-core machine,
-one run at a time, wall and core (user + system) seconds, with GNU time; renewed by every issue that
-changes a bench or a cell.
+CI budget: `.ci/run` within 75 minutes on 2 cores (150 core-minutes). Measured on this project's machine
+(8 cores), one run at a time, wall and core (user + system) seconds with GNU time, one thread per process
+(the Makefile sets OMP_NUM_THREADS and OPENBLAS_NUM_THREADS to 1); renewed by every issue that changes a
+bench, a cell or the study.
 
 | run | kit | corners x samples | faults | wall s | core s | ngspice starts | extractions |
 |---|---|---|---|---|---|---|---|
-| `make build/sky130/gds/capcc_int1.gds` (Magic) | sky130 | — | — | 0.7 | 0.7 | 0 | 0 |
-| `make build/sky130/gds/guardring_nfet.gds` (Magic) | sky130 | — | — | 0.6 | 0.6 | 0 | 0 |
-| `signoff extract ... capcc_int1` (Magic extraction, "c") | sky130 | — | — | 1.3 | 2.0 | 0 | 1 |
-| `signoff extract ... guardring_nfet` | sky130 | — | — | 0.9 | 1.6 | 0 | 1 |
-| `make check-structure KIT=sky130` (2 cells) | sky130 | — | — | 0.4 | 0.4 | 0 | 0 |
-| `make pytest` (30 cases) | — | — | — | 5.0 | 5.0 | 0 | 0 |
-| `signoff run signoff/primitives-sky130.toml` (drc, lvs, pex, capratio bench, 2 faults) | sky130 | 3 x 1 | 2 | 7.4 | 12.3 | 3 | 2 |
-| `signoff run signoff/dsm2-sky130.toml` (nothing built: lock and pending rows) | sky130 | — | 0 | 0.7 | 1.5 | 0 | 0 |
-| `signoff run signoff/dsm2-sg13g2.toml` (nothing built: lock and pending rows) | sg13g2 | — | 0 | 0.7 | 1.5 | 0 | 0 |
-| `.ci/run` on a clean clone, empty HOME (venv install included) | both | — | 2 | 21.6 | 27.5 | 3 | 2 |
+| `make pytest` (all Python tests) | — | — | — | 21.9 | 25.5 | 0 | 0 |
+| `make study-check` (the whole study, both kits, compared with the committed files) | both | tt x 4 noise records | — | 42.7 | 42.7 | 0 | 0 |
+| `make layout KIT=sky130` (Magic, 2 cells) | sky130 | — | — | 1.6 | 1.6 | 0 | 0 |
+| `make layout KIT=sg13g2` (Magic, 2 cells) | sg13g2 | — | — | 1.2 | 1.1 | 0 | 0 |
+| `make check-structure KIT=sky130` | sky130 | — | — | 0.5 | 0.5 | 0 | 0 |
+| `make check-structure KIT=sg13g2` | sg13g2 | — | — | 0.4 | 0.4 | 0 | 0 |
+| `make lvs-klayout KIT=sg13g2` (the kit's deck, 2 cells) | sg13g2 | — | — | 7.9 | 7.8 | 0 | 0 |
+| `signoff extract ... capcc_int1` (Magic extraction, "c") | sky130 | — | — | 1.9 | 2.6 | 0 | 1 |
+| `signoff extract ... capcc_int1` | sg13g2 | — | — | 1.5 | 2.2 | 0 | 1 |
+| `signoff run signoff/primitives-sky130.toml` (drc, lvs, pex, capratio bench, 2 faults) | sky130 | 3 x 1 | 2 | 10.9 | 17.6 | 3 | 2 |
+| `signoff run signoff/primitives-sg13g2.toml` (same) | sg13g2 | 3 x 1 | 2 | 11.4 | 24.5 | 3 | 2 |
+| `signoff run signoff/dsm2-sky130.toml` (nothing built: lock and pending rows) | sky130 | — | 0 | 0.8 | 1.6 | 0 | 0 |
+| `signoff run signoff/dsm2-sg13g2.toml` (nothing built: lock and pending rows) | sg13g2 | — | 0 | 0.6 | 1.4 | 0 | 0 |
 
 The capratio bench is one ngspice session per corner with four single-point AC analyses inside it.
+The sum is about 2 core-minutes; `.ci/run` on a clean clone adds the venv install (numpy, scipy,
+klayout, pytest from PyPI).
+
+## The loop model's speed
+
+`python3 -m study.benchmark` (study/benchmark.py), one run: 40 amplitudes x 16 896 cycles with noise,
+vectorised loop 0.49 s against a plain per-sample loop 9.17 s on the same work, ratio 18.8, the same
+bitstreams. A benchmark, not a timed test: the ratio moves with the machine.

@@ -1,4 +1,4 @@
-# Primitives report: capacitor array and guard ring (SKY130)
+# Primitives report: capacitor array and guard ring, SKY130 and SG13G2
 
 What was built, what was run, and what the figures are. Every figure names the run that made it.
 
@@ -6,10 +6,20 @@ What was built, what was run, and what the figures are. Every figure names the r
 
 | cell | what it is | drawn by |
 |---|---|---|
-| `capcc_int1` | the first integrator's differential MIM array: groups CSP 2, CIP 9, CSN 2, CIN 9 units of 5 x 5 um (counts are placeholders until the coefficient study fixes them), 4 x 6 inner grid with 2 spare units, one complete ring of 24 dummy units, inside a p-tap guard ring; dummy plates tied to VSS | `lsl::capcc`, `lsl::guardring` |
-| `guardring_nfet` | one `sky130_fd_pr__nfet_01v8` (W 2 um, L 0.5 um) from Magic's generator inside a p-tap ring that is its body contact | `lsl::device`, `lsl::guardring` |
+| `capcc_int1` | the first integrator's differential MIM array with the study's unit counts (`design/<kit>/coefficients.toml`): SKY130 CSP 5, CIP 24, CSN 5, CIN 24 units on a 6 x 10 inner grid; SG13G2 CSP 6, CIP 29, CSN 6, CIN 29 on 6 x 12; 2 spare units each; one complete ring of dummy units (36 and 40), inside a p-tap guard ring; dummy plates tied to VSS | `lsl::capcc`, `lsl::guardring` |
+| `guardring_nfet` | one nfet (W 2 um, L 0.5 um; `sky130_fd_pr__nfet_01v8`, `sg13_lv_nmos`) from Magic's generator inside a p-tap ring that is its body contact | `lsl::device`, `lsl::guardring` |
 
-Schematics are hand-written in `design/sky130/*.spice`; sizes in `design/sky130/sizes.tcl`.
+Units are 5 x 5 um on both kits: `sky130_fd_pr__cap_mim_m3_1` (53.8 fF by hand) and `cap_cmim` (41.3 fF by
+hand with the generator's densities, near the 40 fF unit the plan's area estimate assumed).
+Schematics are hand-written in `design/<kit>/*.spice`; sizes in `design/<kit>/sizes.tcl`, which
+`tests/test_sizes.py` holds equal to the study's counts.
+
+Side by side (`make pictures`, docs/pictures.py; left SKY130, right SG13G2):
+
+| cell | SKY130 | SG13G2 |
+|---|---|---|
+| capcc_int1 | ![](img/capcc_int1-sky130.png) | ![](img/capcc_int1-sg13g2.png) |
+| guardring_nfet | ![](img/guardring_nfet-sky130.png) | ![](img/guardring_nfet-sg13g2.png) |
 
 ### How `lsl::capcc` keeps the groups matched
 
@@ -28,58 +38,98 @@ Schematics are hand-written in `design/sky130/*.spice`; sizes in `design/sky130/
 
 The first drawing had no shield tracks: the highest top-plate track of one row faced the lowest
 bottom-plate track of the row above. The capratio bench then read a CI/CS error of 0.55 % and a P/N
-mismatch of 0.46 % at tt (run `signoff sim signoff/primitives-sky130.toml capratio --corner tt`, before the
-shield tracks). With the shields the same bench reads 0.083 % and 0.074 %.
+mismatch of 0.46 % at tt on SKY130 (run `signoff sim signoff/primitives-sky130.toml capratio --corner tt`
+on the 2/9 placeholder array, before the shield tracks); with the shields the same bench read 0.083 % and
+0.074 %.
+
+### One library, two kits
+
+The procs in `layout/` hold no branch on a kit's name; every difference is a fact in `kits/<kit>.tcl`.
+Three differences could not be written as facts of the first shape, so the shape of both kit files changed:
+
+- Tap metal. SKY130's tap contact lands on local interconnect, then `mcon` to metal 1; SG13G2's lands on
+  Metal1 directly. `tap_metal {conductor ... first_metal ...}` names both, and `lsl::guardring` draws every
+  metal from the conductor up to the first metal with the kit's via between neighbours (none on SG13G2);
+  `tap_rules conductor_width` replaced the former `li_width`.
+- Minimum area. A lone via stack (the dummy tie to the ring) failed SG13G2's Metal2-4 area rule; each
+  metal now carries `area`, and `lsl::via` grows a lone via's pads to it (wires keep minimum-width pads).
+- Generated pads. SG13G2's nfet generator draws gate pads under Metal1's minimum area; `lsl::device` finds
+  each terminal's pad on first metal and stretches a short one away from the device (`lsl::legal_pad`).
+
+Two more were Magic set-up, not kit facts: SG13G2's magicrc changes Magic's display units, so the
+library reads every bounding box in internal units (`lsl::internal_bbox`); and Magic's `cellname list self`
+follows the selection, so the library remembers its edit cell itself (`lsl::here`).
 
 ## Rows of the project's own and why these bounds
 
-From `signoff run signoff/primitives-sky130.toml` (corners tt, ss_hot, ff_cold; extracted with Magic, "c"):
+From `signoff run signoff/primitives-<kit>.toml` (corners tt and two extremes; extracted with Magic, "c"):
 
-| row | figure | bound | worst measured | where |
-|---|---|---|---|---|
-| capcc_ratio_err | CI/CS ratio error against the unit-count ratio 9/2, the worse side | <= 0.5 % | 0.096 % | ff_cold |
-| capcc_pn_mismatch | P against N, sampling and integrating groups, the worse | <= 0.1 % | 0.086 % | ff_cold |
+| kit | row | figure | bound | worst measured | where |
+|---|---|---|---|---|---|
+| sky130 | capcc_ratio_err | CI/CS ratio error against the unit-count ratio 24/5, the worse side | <= 0.5 % | 0.148 % | ff_cold |
+| sky130 | capcc_pn_mismatch | P against N, sampling and integrating groups, the worse | <= 0.1 % | 0.045 % | ff_cold |
+| sg13g2 | capcc_ratio_err | CI/CS ratio error against 29/6 | <= 0.5 % | 0.055 % | ff_cold |
+| sg13g2 | capcc_pn_mismatch | P against N | <= 0.1 % | 0.007 % | ff_cold |
 
-- Ratio error, 0.5 %. The plan keeps every realised coefficient within 2 % of the scaled set (section 3,
-  capacitor ratios). Integer unit counts spend most of that budget; 0.5 % is left for what extraction adds.
-  In band the NTF of this loop is about (1 - z^-1)^2 / (k a1 c1), with k the quantiser's gain, so a
-  0.5 % error of a1 or c1 moves it by 20 log10(1.005) = 0.04 dB, inside the 0.1 dB in-band tolerance of
-  the same section.
-- P/N mismatch, 0.1 %. A P/N mismatch e turns a common-mode step on the sampled input or reference into a
-  differential error of e times that step. For a 50 mV common-mode disturbance, 0.1 % gives 50 uV, about
-  -91 dBFS against a 1.8 V peak differential full scale: 20 dB under the -70 dBFS in-band noise and
-  distortion that the sndr_peak row (70 dB) allows.
-- The measured worst, 0.086 %, is close to its bound. The remaining P/N and ratio error is wiring: the
-  extracted top-to-bottom wiring capacitance per unit is 2.71 fF for CSP and CSN, 2.72 fF for CIN and
-  2.76 fF for CIP (from `build/extracted/capcc_int1.spice`, `signoff extract`), because each group's via
-  sits on a different track.
-- Mismatch (random) of the MIM units was not simulated: the rows are systematic, from extraction.
+- Ratio error, 0.5 %, both kits. The plan keeps every realised coefficient within 2 % of the scaled set
+  (section 3, capacitor ratios); integer unit counts spend most of that budget, 0.5 % is left for what
+  extraction adds. In band the NTF of this loop is about (1 - z^-1)^2 / (k a1 c1), with k the
+  quantiser's gain, so a 0.5 % error of a1 or c1 moves it by 20 log10(1.005) = 0.04 dB, inside the 0.1 dB
+  in-band tolerance of the same section.
+- P/N mismatch, 0.1 %, both kits. A P/N mismatch e turns a common-mode step on the sampled input or
+  reference into a differential error of e times that step. For a 50 mV common-mode disturbance, 0.1 %
+  gives 50 uV: about -91 dBFS against SKY130's 1.8 V and -88 dBFS against SG13G2's 1.2 V peak
+  differential full scale, 18 dB or more under the -70 dBFS in-band noise and distortion that the
+  sndr_peak row (70 dB) allows.
+- What remains is wiring: the extracted top-to-bottom wiring capacitance per unit (the pex netlist's
+  GROUP_BOT to GROUP_TOP capacitor, `signoff extract`) is 2.71 fF for CSP, 2.72 fF for CSN, 2.77 fF for
+  CIP and 2.79 fF for CIN on SKY130, 0.46 fF for CSP and CSN and 0.48 fF for CIP and CIN on SG13G2: each
+  group's via sits on a different track. SG13G2's is smaller because its top stub is TopMetal1, far above
+  the Metal5 bottom plate.
+- Random mismatch of the MIM units was not simulated: the rows are systematic, from extraction.
 
 ## Extracted capacitance against a hand calculation
 
-Hand: a 5 x 5 um unit with the kit's density in Magic's generator (area 2.00 fF/um^2, perimeter
-0.19 fF/um): 2.00 x 25 + 0.19 x 20 = 53.8 fF.
+From `signoff sim signoff/primitives-<kit>.toml capratio --corner tt` (per CSP unit) and the pex netlist:
 
-Simulation (capratio bench on the extracted array, tt): 55.76 fF per CSP unit, of which 2.71 fF is the
-extracted wiring between the unit's top-plate stub and its own bottom plate (the pex netlist's CSP_BOT to
-CSP_TOP capacitor, 5.43 fF for two units); the device model alone gives 53.05 fF. Hand and model differ by
-1.4 %, and the wiring adds 5 %: tight enough that a factor of 2 in the density, a lost group or a top and
-bottom plate swapped (which would put the bottom plate's substrate capacitance in the figure) would show.
+| kit | hand (area x density + perimeter x density) | model alone | wiring | bench |
+|---|---|---|---|---|
+| sky130 | 2.00 x 25 + 0.19 x 20 = 53.8 fF | 53.05 fF | 2.71 fF | 55.76 fF |
+| sg13g2 | 1.50 x 25 = 37.5 fF (area only); 41.3 fF with the generator's 0.19 fF/um perimeter figure | 38.30 fF | 0.46 fF | 38.76 fF |
+
+The densities are those of Magic's generators (`carea`, `cperi`); SG13G2's generator marks its values as
+work in progress, and the kit's model sits between the area-only and the perimeter-added hand figures.
+Hand and bench agree within 4 % (SKY130) and 3 % / 6 % (SG13G2): tight enough that a factor of 2 in the
+density, a lost group or top and bottom plates swapped (which would put the bottom plate's substrate
+capacitance in the figure) would show.
 
 ## Structure check
 
-`make check-structure KIT=sky130` (checks/structure.py) on the built GDS:
+`make check-structure KIT=<kit>` (checks/structure.py) on the built GDS:
 
-| cell | arrays | dummies on the ring | guard rings | largest contact gap |
-|---|---|---|---|---|
-| capcc_int1 | 1 (6 x 8 with the ring) | 24 of 24 (26 dummies in all) | 1 p-tap | 0.215 um (limit 1.0) |
-| guardring_nfet | 0 | — | 1 p-tap | 0.335 um |
+| kit | cell | array with ring | dummies on the ring | guard rings | largest contact gap |
+|---|---|---|---|---|---|
+| sky130 | capcc_int1 | 8 x 12 | 36 of 36 (38 dummies in all) | 1 p-tap | 0.26 um (limit 1.0) |
+| sky130 | guardring_nfet | — | — | 1 p-tap | 0.335 um |
+| sg13g2 | capcc_int1 | 8 x 14 | 40 of 40 (42 in all) | 1 p-tap | 0.31 um (limit 1.0) |
+| sg13g2 | guardring_nfet | — | — | 1 p-tap | 0.295 um |
 
-Planted faults (`tests/faults/`), both caught by `make check-structure KIT=sky130` in `signoff run`:
+Planted faults (`tests/faults/`), caught on both kits by `make check-structure KIT=<kit>` in `signoff run`:
 `capcc_dummy_row_deleted` (the top dummy row not drawn) and `guardring_deleted` (the ring not drawn).
+
+## Second opinion: the kit's KLayout LVS deck (SG13G2)
+
+`make lvs-klayout KIT=sg13g2` (checks/lvs_klayout.sh, the kit's `run_lvs.py --run_mode=deep`) reports
+"Netlists match" for capcc_int1 and guardring_nfet, as signoff's Magic and netgen LVS does; the two agree.
+The deck turns only device-letter lines into devices, so the script converts the schematics' `X...`
+device calls to `C...` and `M...` lines in `build/`; the deck merges the dummies into one device with both
+plates on VSS, as the schematic has them. It ignores the nfet's `ng`. SKY130 has no KLayout LVS deck wired
+(its deck wants full model names that the schematics lack).
 
 ## Not done here
 
 - No bench measures `guardring_nfet`; it is signed off for DRC, LVS and extraction only.
-- The capratio bench is a plain ngspice deck; its xschem schematic is pending (`bench:xschem`).
-- SG13G2 is the next issue.
+- The capratio bench is a plain ngspice deck per kit; its xschem schematic is pending (`bench:xschem`).
+- Area: the first integrator's array alone is 13 760 um^2 on SKY130 and 24 739 um^2 on SG13G2
+  (signoff's `capcc_int1.area_um2`); SG13G2's TopMetal1 tracks (1.64 um wide) make its channels tall. The
+  modulator's 60 000 um^2 row is not built yet; on SG13G2 the arrays will need a closer look there.
