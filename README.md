@@ -4,20 +4,25 @@ Users lose converter dynamic range at layout: coefficient sets come from models 
 clip, and switched-capacitor cells are redrawn by hand for every block and kit. labscaledloop is
 
 - a Magic Tcl library of analog layout primitives (`layout/lsl.tcl`, `layout/prim/`), written once and
-  parameterised per kit by `kits/<kit>.tcl` (SKY130 now, IHP SG13G2 next);
+  parameterised per kit by `kits/<kit>.tcl` (SKY130 and IHP SG13G2; so far the common-centroid MIM array
+  and the guard ring, with test cells signed off on both kits);
 - a fully differential second-order CIFB single-bit switched-capacitor delta-sigma modulator built from it
   on both kits (not built yet; see `signoff/pending`);
-- the Python study that scales its coefficients (not built yet).
+- the Python study that scales its coefficients (`model/`, `study/`; its report is `docs/study.md`).
 
 ## Use
 
 From a fresh clone, on a machine with the open-PDK tools (Magic, netgen, ngspice, KLayout, tclsh, `$PDK_ROOT`):
 
-    make                 # the default kit (KIT=sky130): layouts of the test cells and their structure check
-    make test            # what CI runs: pytest, both checks and `signoff run` on every configuration
+    make                 # the study, then the default kit's (KIT=sky130) layouts and their structure check
+    make test            # what CI runs: pytest, the study against its committed output, both kits'
+                         # layouts and structure check, the SG13G2 KLayout LVS, `signoff run` on every
+                         # configuration
 
 Each target does its own set-up (a Python venv under `build/` from `requirements.txt`). Other targets:
-`make layout KIT=sky130`, `make check-structure KIT=sky130`, `make signoff KIT=sky130`.
+`make layout KIT=sg13g2`, `make check-structure KIT=sg13g2`, `make signoff KIT=sg13g2`, `make study`
+(writes `design/<kit>/coefficients.toml` and `docs/study.md`), `make study-check`, `make lvs-klayout KIT=sg13g2`,
+`make pictures`.
 
 ## Sign-off
 
@@ -33,7 +38,10 @@ are equal copies of the locked files (`signoff lock` compares them).
     layout/cells/*.tcl    kit-neutral cell scripts; sizes from design/<kit>/sizes.tcl
     design/<kit>/*.spice  hand-written schematics, the other side of LVS
     benches/<kit>/        ngspice decks that signoff runs on the extracted cells
+    model/                the loop model, spectrum, scaling, capacitor ratios, Kochan's criterion, the CRFF check
+    study/                scripts that run the study and reproduce the papers' tables
     checks/structure.py   layout rules extraction cannot see (dummy ring, guard ring closed and contacted)
+    checks/lvs_klayout.sh the SG13G2 kit's KLayout LVS deck as a second opinion
     signoff/              configurations, locked limits, the pending list
     tests/                pytest cases; tests/faults/ planted faults (patches)
-    docs/                 primitives report, review table, budget
+    docs/                 primitives report, study report, review table, budget; doc/ the second review's cases
