@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Structure check of a built GDS: capacitor arrays sit inside a full dummy ring, guard rings are closed and contacted.
+"""Structure check of a built GDS: capacitor arrays and transistor rows bounded by dummies, guard rings closed and contacted.
 
-Usage: python3 checks/structure.py --kit sky130 --gds FILE --cell TOP --arrays N --rings N|p:N,n:N
+Usage: python3 checks/structure.py --kit sky130 --gds FILE --cell TOP --arrays N --fet-rows N --rings N|p:N,n:N
 """
 import argparse
 import os
@@ -13,9 +13,11 @@ try:
 except ImportError:
     sys.exit("structure: FAIL: python module klayout.db not found (pip install klayout)")
 
-UNIT_SUFFIX = "_capunit"
-DUMMY_SUFFIX = "_capdummy"
+CAP_KINDS = {"_capunit": "unit", "_capdummy": "dummy"}  # unit cell name suffix -> kind
+FET_KINDS = {"_fetunit": "active", "_fetdummy": "dummy"}
 GRID_TOLERANCE = 0.01  # um; unit centres this close share a row or column
+FET_ROW_MIN = 3  # units: a dummy at each end and at least one finger between
+FET_GAP_LIMIT = 1.5  # largest neighbour spacing over the smallest; a missing finger makes 2
 LAYER_KEYS = ("ring_diff", "contact", "conductor", "nwell", "cap")
 KITFACTS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "kitfacts.tcl")
 
@@ -92,40 +94,34 @@ def parse_rings(text):
     return expected
 
 
-# ---- capacitor arrays ---------------------------------------------------------------------------
+# ---- unit cells ---------------------------------------------------------------------------------
 
-def unit_kind(cell_name):
-    if cell_name.endswith(UNIT_SUFFIX):
-        return "unit"
-    if cell_name.endswith(DUMMY_SUFFIX):
-        return "dummy"
-    return None
+def unit_kind(cell_name, kinds):
+    """Kind of a unit cell from its name's suffix in kinds, or None if the cell is no such unit."""
+    return next((kind for suffix, kind in kinds.items() if cell_name.endswith(suffix)), None)
 
 
-def array_cells(layout, top):
-    """Cells under (and including) the top cell that place capacitor units directly."""
-    cells = [top] + [layout.cell(i) for i in top.called_cells()]
-    return [c for c in cells if any(unit_kind(i.cell.name) for i in c.each_inst())]
+def unit_parents(layout, top, kinds):
+    """Cells under (and including) the top cell that place units of these kinds directly, by name."""
+    # A unit is never a parent: a dummy may be drawn as the active unit placed inside it.
+    cells = [c for c in [top] + [layout.cell(i) for i in top.called_cells()] if not unit_kind(c.name, kinds)]
+    parents = [c for c in cells if any(unit_kind(i.cell.name, kinds) for i in c.each_inst())]
+    return sorted(parents, key=lambda c: c.name)
 
 
-def unit_plate(cell, cap_index):
-    """Box of a unit's cap-layer plate in the unit's own coordinates; its centre places the unit."""
-    box = cell.bbox(cap_index) if cap_index is not None else db.Box()
-    if box.empty():
-        raise CheckError(f"unit cell '{cell.name}' has no shapes on the cap layer")
-    return box
+def unit_placements(layout, parent, kinds, unit_box):
+    """(x, y, kind) in um of every unit placed in the parent cell, instance arrays expanded.
 
-
-def unit_placements(layout, array, cap_index):
-    """(x, y, kind) in um of every unit placed in the array cell, instance arrays expanded."""
+    unit_box(cell) is the box, in the unit's own coordinates, whose centre places the unit.
+    """
     placements = []
-    for inst in array.each_inst():
-        kind = unit_kind(inst.cell.name)
+    for inst in parent.each_inst():
+        kind = unit_kind(inst.cell.name, kinds)
         if kind is None:
             continue
-        plate = unit_plate(inst.cell, cap_index)
+        box = unit_box(inst.cell)
         for trans in inst.cell_inst.each_cplx_trans():
-            centre = (trans * plate).to_dtype(layout.dbu).center()
+            centre = (trans * box).to_dtype(layout.dbu).center()
             placements.append((centre.x, centre.y, kind))
     return placements
 
@@ -143,9 +139,19 @@ def grid_index(groups, value):
     return min(range(len(groups)), key=lambda i: abs(groups[i] - value))
 
 
+# ---- capacitor arrays ---------------------------------------------------------------------------
+
+def unit_plate(cell, cap_index):
+    """Box of a unit's cap-layer plate in the unit's own coordinates; its centre places the unit."""
+    box = cell.bbox(cap_index) if cap_index is not None else db.Box()
+    if box.empty():
+        raise CheckError(f"unit cell '{cell.name}' has no shapes on the cap layer")
+    return box
+
+
 def check_array(layout, array, cap_index):
     """One report line and the problems of one capacitor array."""
-    placements = unit_placements(layout, array, cap_index)
+    placements = unit_placements(layout, array, CAP_KINDS, lambda cell: unit_plate(cell, cap_index))
     cols = group_positions([x for x, _, _ in placements])
     rows = group_positions([y for _, y, _ in placements])
     grid = {}
@@ -169,6 +175,96 @@ def check_array(layout, array, cap_index):
     line = (f"array {array.name}: rows {n_rows} cols {n_cols} units {len(placements)} "
             f"dummies {dummies} ring dummies {ring_dummies}/{len(ring)}")
     return line, problems
+
+
+def check_arrays(layout, top, cap_index, expected):
+    """Report lines and problems of every capacitor array, and of their count."""
+    lines, problems = [], []
+    arrays = unit_parents(layout, top, CAP_KINDS)
+    for array in arrays:
+        line, found = check_array(layout, array, cap_index)
+        lines.append(line)
+        problems += found
+    if len(arrays) != expected:
+        problems.append(f"found {len(arrays)} capacitor array(s), expected {expected}")
+    return lines, problems
+
+
+# ---- transistor rows ----------------------------------------------------------------------------
+
+def unit_outline(cell):
+    """Bounding box of a transistor unit cell over all layers; its centre places the unit."""
+    box = cell.bbox()
+    if box.empty():
+        raise CheckError(f"transistor unit cell '{cell.name}' has no shapes")
+    return box
+
+
+def fet_rows(placements):
+    """{row y: [(x, kind), ...] sorted by x}; units whose centres share a y within GRID_TOLERANCE form a row."""
+    ys = group_positions([y for _, y, _ in placements])
+    rows = {y: [] for y in ys}
+    for x, y, kind in placements:
+        rows[ys[grid_index(ys, y)]].append((x, kind))
+    return {y: sorted(units) for y, units in rows.items()}
+
+
+def neighbour_spacings(xs):
+    return [right - left for left, right in zip(xs, xs[1:])]
+
+
+def pitch_problems(name, spacings, dbu):
+    """Problems of a row's spacings: two units at one x, or a gap past FET_GAP_LIMIT times the pitch."""
+    if not spacings:
+        return []
+    pitch, gap = min(spacings), max(spacings)
+    if pitch <= GRID_TOLERANCE:
+        return [f"{name}: two units at one x position"]
+    # Half a grid step absorbs float rounding of the centres and is far below any real gap.
+    if gap - FET_GAP_LIMIT * pitch > dbu / 2:
+        return [f"{name}: gap {gap:g} um exceeds {FET_GAP_LIMIT:g}x the pitch {pitch:g} um"]
+    return []
+
+
+def check_fet_row(name, units, dbu):
+    """One report line and the problems of one transistor row, units sorted by x."""
+    kinds = [kind for _, kind in units]
+    spacings = neighbour_spacings([x for x, _ in units])
+    ends = kinds[0] == kinds[-1] == "dummy"
+    problems = pitch_problems(name, spacings, dbu)
+    if len(units) < FET_ROW_MIN:
+        problems.append(f"{name}: {len(units)} unit(s), fewer than {FET_ROW_MIN}")
+    if not ends:
+        problems.append(f"{name}: ends are {kinds[0]} and {kinds[-1]}, not both dummies")
+    pitch = f"{min(spacings):g} um, largest gap {max(spacings):g} um" if spacings else "none"
+    line = f"{name}: units {len(units)}, dummies at ends: {'yes' if ends else 'no'}, pitch {pitch}"
+    return line, problems
+
+
+def check_fet_cell(layout, cell):
+    """Report lines and problems of every transistor row in one row cell."""
+    rows = fet_rows(unit_placements(layout, cell, FET_KINDS, unit_outline))
+    if not rows:
+        return [], [f"transistor row cell {cell.name}: no units placed, so no rows"]
+    lines, problems = [], []
+    for y, units in rows.items():
+        line, found = check_fet_row(f"fet row {cell.name} y={y:g}", units, layout.dbu)
+        lines.append(line)
+        problems += found
+    return lines, problems
+
+
+def check_fet_rows(layout, top, expected):
+    """Report lines and problems of every transistor row cell, and of their count."""
+    lines, problems = [], []
+    cells = unit_parents(layout, top, FET_KINDS)
+    for cell in cells:
+        found_lines, found = check_fet_cell(layout, cell)
+        lines += found_lines
+        problems += found
+    if len(cells) != expected:
+        problems.append(f"found {len(cells)} transistor row cell(s), expected {expected}")
+    return lines, problems
 
 
 # ---- guard rings --------------------------------------------------------------------------------
@@ -260,6 +356,17 @@ def ring_count_problems(found, expected):
     return problems
 
 
+def check_rings(layout, regions, gap_limit, expected):
+    """Report lines and problems of every guard ring, and of their count by type."""
+    lines, problems, kinds = [], [], []
+    for ring in ring_polygons(regions["ring_diff"]):
+        line, found, kind = check_ring(layout, ring, regions, gap_limit)
+        lines.append(line)
+        problems += found
+        kinds.append(kind)
+    return lines, problems + ring_count_problems(kinds, expected)
+
+
 # ---- main ---------------------------------------------------------------------------------------
 
 def required_empty_layers(regions, layers, arrays, rings):
@@ -278,21 +385,11 @@ def check_structure(args):
     top = find_top(layout, args.cell)
     regions = {key: flat_region(layout, top, layer) for key, layer in layers.items()}
     lines, problems = [], required_empty_layers(regions, layers, args.arrays, args.rings)
-    cap_index = layout.find_layer(*layers["cap"])
-    arrays = array_cells(layout, top)
-    for array in arrays:
-        line, found = check_array(layout, array, cap_index)
-        lines.append(line)
+    for found_lines, found in (check_arrays(layout, top, layout.find_layer(*layers["cap"]), args.arrays),
+                               check_fet_rows(layout, top, args.fet_rows),
+                               check_rings(layout, regions, gap_limit, args.rings)):
+        lines += found_lines
         problems += found
-    if len(arrays) != args.arrays:
-        problems.append(f"found {len(arrays)} capacitor array(s), expected {args.arrays}")
-    kinds = []
-    for ring in ring_polygons(regions["ring_diff"]):
-        line, found, kind = check_ring(layout, ring, regions, gap_limit)
-        lines.append(line)
-        problems += found
-        kinds.append(kind)
-    problems += ring_count_problems(kinds, args.rings)
     return lines, problems
 
 
@@ -302,6 +399,7 @@ def parse_args(argv):
     parser.add_argument("--gds", required=True, help="built GDS file")
     parser.add_argument("--cell", required=True, help="top cell to check")
     parser.add_argument("--arrays", required=True, type=int, help="expected number of capacitor arrays")
+    parser.add_argument("--fet-rows", required=True, type=int, help="expected number of transistor row cells")
     parser.add_argument("--rings", required=True, type=parse_rings, help="expected guard rings: N or p:N,n:N")
     return parser.parse_args(argv)
 

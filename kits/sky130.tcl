@@ -47,8 +47,14 @@ dict set kit cap top_route    {stub m4 track m3}
 dict set kit cap unit_gap 1.2
 
 # Transistors from Magic's generators.
-dict set kit nfet {generator sky130::sky130_fd_pr__nfet_01v8 device sky130_fd_pr__nfet_01v8 lmin 0.15 params {guard 0}}
-dict set kit pfet {generator sky130::sky130_fd_pr__pfet_01v8 device sky130_fd_pr__pfet_01v8 lmin 0.15 params {guard 0}}
+dict set kit nfet {generator sky130::sky130_fd_pr__nfet_01v8 device sky130_fd_pr__nfet_01v8 lmin 0.15 params {guard 0 botc 0}}
+dict set kit pfet {generator sky130::sky130_fd_pr__pfet_01v8 device sky130_fd_pr__pfet_01v8 lmin 0.15 params {guard 0 botc 0}}
+
+# Transistor rows (lsl::fetrows): finger stubs on one metal, channel tracks one above, spines above that;
+# the gap between neighbouring fingers' cells and between a channel's tracks and what lies beside it.
+dict set kit fet_route {stub m1 track m2 spine m3}
+dict set kit fet_gap 0.5
+dict set kit fet_route_gap 0.3
 
 # GDS layers that checks/structure.py reads.
 dict set kit gds ring_diff  {65 44}

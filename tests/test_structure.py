@@ -1,5 +1,6 @@
 """Tests of checks/structure.py on small synthetic GDS files drawn with the sky130 kit facts."""
 import random
+import re
 import shutil
 import subprocess
 import sys
@@ -19,6 +20,7 @@ RING_OUTER = db.Box(0, 0, 20000, 15000)
 RING_WIDTH, CONTACT, CONTACT_PITCH, CONTACT_INSET = 410, 170, 340, 120
 RING_CUT = db.Box(19000, 7000, 21000, 7500)  # across the right side
 RING_NOTCH = db.Box(19800, 7000, 21000, 7500)  # bites the right side's outer edge without opening it
+FINGER, FET_PITCH, ROW_SPACING = 300, 1000, 3000  # nm: finger box width, finger pitch, rows apart
 
 
 @pytest.fixture(scope="module")
@@ -26,12 +28,19 @@ def layers():
     return {key: structure.kit_layer("sky130", key) for key in structure.LAYER_KEYS}
 
 
-def run_check(gds, arrays=0, rings="0", cell="top", kit="sky130", script=SCRIPT):
+def check_output(gds, arrays=0, rings="0", cell="top", kit="sky130", script=SCRIPT, fet_rows=0):
+    """Exit code, stdout and stderr of the check; fet_rows None leaves the option out."""
     args = [sys.executable, str(script), "--kit", kit, "--gds", str(gds), "--cell", cell,
             "--arrays", str(arrays), "--rings", rings]
+    args += [] if fet_rows is None else ["--fet-rows", str(fet_rows)]
     run = subprocess.run(args, capture_output=True, text=True)
-    last = run.stdout.strip().splitlines()[-1] if run.stdout.strip() else run.stderr
-    return run.returncode, last
+    return run.returncode, run.stdout, run.stderr
+
+
+def run_check(gds, **options):
+    """Exit code and the last line of the check (its verdict, or argparse's complaint)."""
+    code, out, err = check_output(gds, **options)
+    return code, out.strip().splitlines()[-1] if out.strip() else err
 
 
 def assert_pass(result):
@@ -121,6 +130,41 @@ def ring_gds(path, layers, cut_ring=False, cut_conductor=False, contact_gap=0, n
     return path
 
 
+def fet_unit_cell(layout, name, diff, empty=False):
+    cell = layout.create_cell(name)
+    if not empty:
+        cell.shapes(layout.layer(*diff)).insert(db.Box(0, 0, FINGER, 2 * FINGER))
+    return cell
+
+
+def place_row(cell, units, y, pattern, end_shift):
+    """One row from a pattern (D dummy, A active, '.' missing finger), each run of a letter one instance
+    array; the last run moves right by end_shift nm."""
+    runs = list(re.finditer(r"A+|D+", pattern))
+    step = db.Vector(FET_PITCH, 0), db.Vector(0, FET_PITCH)
+    for run in runs:
+        x = run.start() * FET_PITCH + (end_shift if run is runs[-1] else 0)
+        unit = units[run.group()[0]].cell_index()
+        cell.insert(db.CellInstArray(unit, db.Trans(x, y), *step, len(run.group()), 1))
+
+
+def fet_row_gds(path, layers, rows=((0, "DAAAAD"),), end_shift=0, copies=1, empty_unit=False, nested_dummy=False):
+    """A row cell 'mirror' holding one row per (y nm, pattern), placed `copies` times in the top cell;
+    nested_dummy draws the dummy as the active unit placed inside it, as lsl::fet_unit does."""
+    layout, top = new_layout()
+    mirror = layout.create_cell("mirror")
+    units = {"A": fet_unit_cell(layout, "row_fetunit", layers["ring_diff"], empty_unit),
+             "D": fet_unit_cell(layout, "row_fetdummy", layers["ring_diff"], nested_dummy)}
+    if nested_dummy:
+        units["D"].insert(db.CellInstArray(units["A"].cell_index(), db.Trans()))
+    for y, pattern in rows:
+        place_row(mirror, units, y, pattern, end_shift)
+    for copy in range(copies):
+        top.insert(db.CellInstArray(mirror.cell_index(), db.Trans(0, copy * 4 * ROW_SPACING)))
+    layout.write(str(path))
+    return path
+
+
 # ---- capacitor arrays ---------------------------------------------------------------------------
 
 def test_full_dummy_ring_passes(tmp_path, layers):
@@ -143,6 +187,82 @@ def test_missing_dummy_row_fails(tmp_path, layers):
 
 def test_array_count_mismatch_fails(tmp_path, layers):
     assert_fail(run_check(array_gds(tmp_path / "a.gds", layers), arrays=2), "expected 2")
+
+
+# ---- transistor rows ----------------------------------------------------------------------------
+
+def test_row_with_end_dummies_passes(tmp_path, layers):
+    code, out, _ = check_output(fet_row_gds(tmp_path / "f.gds", layers), fet_rows=1)
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert "fet row mirror y=0.3: units 6, dummies at ends: yes, pitch 1 um, largest gap 1 um" in out, out
+
+
+@pytest.mark.parametrize("pattern, reason", [
+    (".AAAAD", "ends are active and dummy"),
+    ("DAAAAA", "ends are dummy and active"),
+    ("DAA.AD", "gap 2 um exceeds 1.5x the pitch 1 um"),
+])
+def test_bad_row_fails(tmp_path, layers, pattern, reason):
+    assert_fail(run_check(fet_row_gds(tmp_path / "f.gds", layers, rows=((0, pattern),)), fet_rows=1), reason)
+
+
+def test_row_gap_just_past_limit_fails(tmp_path, layers):
+    """The right dummy moved out one 5 nm grid step past 1.5x the pitch."""
+    gds = fet_row_gds(tmp_path / "f.gds", layers, end_shift=505)
+    assert_fail(run_check(gds, fet_rows=1), "gap 1.505 um exceeds 1.5x the pitch 1 um")
+
+
+def test_row_gap_at_limit_passes(tmp_path, layers):
+    assert_pass(run_check(fet_row_gds(tmp_path / "f.gds", layers, end_shift=500), fet_rows=1))
+
+
+def test_row_of_two_fails(tmp_path, layers):
+    gds = fet_row_gds(tmp_path / "f.gds", layers, rows=((0, "DD"),))
+    assert_fail(run_check(gds, fet_rows=1), "2 unit(s), fewer than 3")
+
+
+def test_row_of_three_passes(tmp_path, layers):
+    assert_pass(run_check(fet_row_gds(tmp_path / "f.gds", layers, rows=((0, "DAD"),)), fet_rows=1))
+
+
+def test_two_good_rows_in_one_cell_pass(tmp_path, layers):
+    gds = fet_row_gds(tmp_path / "f.gds", layers, rows=((0, "DAAAAD"), (ROW_SPACING, "DAAAAD")))
+    assert_pass(run_check(gds, fet_rows=1))
+
+
+def test_cascode_row_without_end_dummy_fails(tmp_path, layers):
+    gds = fet_row_gds(tmp_path / "f.gds", layers, rows=((0, "DAAAAD"), (ROW_SPACING, "DAAAA")))
+    assert_fail(run_check(gds, fet_rows=1), "fet row mirror y=3.3: ends are dummy and active")
+
+
+def test_rows_within_tolerance_are_one_row(tmp_path, layers):
+    gds = fet_row_gds(tmp_path / "f.gds", layers, rows=((0, "DAAAAD"), (5, "DAAAAD")))
+    assert_fail(run_check(gds, fet_rows=1), "two units at one x position")
+
+
+def test_dummy_holding_the_active_unit_is_no_row(tmp_path, layers):
+    assert_pass(run_check(fet_row_gds(tmp_path / "f.gds", layers, nested_dummy=True), fet_rows=1))
+
+
+def test_row_cell_placed_twice_counts_once(tmp_path, layers):
+    assert_pass(run_check(fet_row_gds(tmp_path / "f.gds", layers, copies=2), fet_rows=1))
+
+
+@pytest.mark.parametrize("expected", [0, 2])
+def test_fet_row_count_mismatch_fails(tmp_path, layers, expected):
+    gds = fet_row_gds(tmp_path / "f.gds", layers)
+    assert_fail(run_check(gds, fet_rows=expected), f"found 1 transistor row cell(s), expected {expected}")
+
+
+def test_fet_unit_without_shapes_fails(tmp_path, layers):
+    gds = fet_row_gds(tmp_path / "f.gds", layers, empty_unit=True)
+    assert_fail(run_check(gds, fet_rows=1), "transistor unit cell 'row_fetunit' has no shapes")
+
+
+@pytest.mark.parametrize("fet_rows", [None, "x", ""])
+def test_missing_or_garbled_fet_rows_option_fails(tmp_path, layers, fet_rows):
+    code, last = run_check(fet_row_gds(tmp_path / "f.gds", layers), fet_rows=fet_rows)
+    assert code == 2 and "--fet-rows" in last, last
 
 
 # ---- guard rings --------------------------------------------------------------------------------

@@ -9,3 +9,9 @@ dict set sizes capcc_int1 {groups {CSP 6 CIP 29 CSN 6 CIN 29} rows 6 cols 12 w 5
 
 # A one-finger nfet inside a p-tap guard ring.
 dict set sizes guardring_nfet {w 2.0 l 0.5}
+
+# The OTA's input-pair size class: 4 fingers a side, ABBA, one dummy finger at each row end.
+dict set sizes diffpair_in {kind nfet w 2.5 l 0.5 fingers 4 pattern ABBA}
+
+# A 1:1:2 cascoded nfet mirror, 2 fingers per unit of ratio; cascodes above the mirror devices.
+dict set sizes mirror_n112 {kind nfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w 2.0 cascode_l 0.5}

@@ -49,3 +49,28 @@ proc lsl::guardring {box args} {
     pin $net $first [expr {$xm - $h}] [expr {[lindex $c 1] - $h}] [expr {$xm + $h}] [expr {[lindex $c 1] + $h}]
     return $outer
 }
+
+# Tie a net to the ring: a via stack from the net's port {layer x y} down to first metal, then a wire to
+# the ring's bottom side (outer box as lsl::guardring returns it).
+proc lsl::tie_to_ring {port outer} {
+    lassign $port layer x y
+    set m1 [dict get [fact tap_metal] first_metal]
+    via_stack $layer $m1 $x $y
+    set yr [expr {[lindex $outer 1] + [fact tap_rules width] / 2.0}]
+    wire $m1 $x $y $x $yr [landing $m1 [metal_above $m1]]
+}
+
+# The usual test-cell top: the inner cell as drawn, a ring around it, the tie port tied to the ring, and
+# every other port pinned again in this cell (ports are labelled in the top cell). Returns the ring's box.
+proc lsl::wrap_in_ring {inner ports tie args} {
+    place_as_is $inner
+    set ring [guardring [cell_bbox $inner] {*}$args]
+    tie_to_ring [dict get $ports $tie] $ring
+    dict for {name at} $ports {
+        if {$name eq $tie} continue
+        lassign $at layer x y
+        set h [expr {[fact metal $layer width] / 2.0}]
+        pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    return $ring
+}
