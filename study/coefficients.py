@@ -21,6 +21,8 @@ NOISE_CORNER = {"temperature_c": 85.0, "vref_factor": 0.9}  # the array is sized
 HD3_INPUT_DBFS = -6.0
 SEED = 1
 NOISE_RUNS = 4    # noise records per amplitude: the peak-SNDR input from one record moves with its noise (L1)
+OTA_GAINS = (100, 200, 500, 1000)  # open-loop gains tried for the OTA requirement (leak 1 - 1/A)
+GAIN_NEEDS = {"sndr_peak_db": 78.0, "dr_db": 82.0}  # the stretch row, and DR 10 dB over its 72 dB row
 PEAK_ROUNDS = 4  # scalings until the scaled loop's peak-SNDR input lies inside the range it was scaled over
 
 
@@ -138,10 +140,29 @@ def study(kit):
     flipped = model_builder(Assumed(**{**a.__dict__, "sign": -a.sign}), unit_f, counts, vref)
     faults = {"int1_array_doubled": fault_figures(build(doubled)),
               "int1_sign_flipped": fault_figures(flipped(realised))}
-    return {"kit": kit, "vref": vref, "unit_ff": unit_f * 1e15, "cs1_min": cs1_min, "assumed": a,
+    gains = ota_gain_table(a, unit_f, counts, vref, realised)
+    return {"kit": kit, "vref": vref, "gains": gains, "gain_min": gain_requirement(gains), "unit_ff": unit_f * 1e15, "cs1_min": cs1_min, "assumed": a,
             "scaling_ranges_dbfs": ranges, "f1": f1, "f2": f2, "log": log, "scaled": scaled,
             "counts": counts, "realised": realised, "ntf_error_db": ntf_err, "final": final,
             "d_ntf_db": d_ntf, "d_stf_db": d_stf, "bitstreams_equal": same, "faults": faults}
+
+
+def ota_gain_table(a, unit_f, counts, vref, coef):
+    """The realised loop's figures with each trial OTA gain A as the integrators' leak 1 - 1/A."""
+    rows = []
+    for gain in OTA_GAINS:
+        leaky = Assumed(**{**a.__dict__, "leak": 1.0 - 1.0 / gain})
+        f = figures(model_builder(leaky, unit_f, counts, vref)(coef))
+        rows.append((gain, f["sndr_peak_db"], f["dr_db"]))
+    return rows
+
+
+def gain_requirement(rows):
+    """G from the model: the smallest trial gain whose figures meet GAIN_NEEDS."""
+    for gain, sndr, dr in rows:
+        if sndr >= GAIN_NEEDS["sndr_peak_db"] and dr >= GAIN_NEEDS["dr_db"]:
+            return gain
+    raise ValueError(f"no trial OTA gain up to {OTA_GAINS[-1]} meets {GAIN_NEEDS}")
 
 
 def fault_figures(loop):
@@ -182,6 +203,9 @@ def write_toml(r, path):
         f"swing_model_vref = {fmt(f['swing_model_vref'])}",
         "",
     ]
+    lines += ["[ota]  # G from the model: the smallest trial open-loop gain meeting the figures below",
+              f"gain_min = {r['gain_min']}",
+              f"needs_sndr_peak_db = {fmt(GAIN_NEEDS['sndr_peak_db'])}", f"needs_dr_db = {fmt(GAIN_NEEDS['dr_db'])}", ""]
     for name, fig in r["faults"].items():
         lines += [f"[faults.{name}]  # model prediction", f"sndr_peak_db = {fmt(fig['sndr_peak_db'])}",
                   f"swing_vref = {fmt(fig['swing_vref'])}", ""]

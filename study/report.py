@@ -62,6 +62,15 @@ def coefficient_section(r):
         + ", ".join(f"{name} {m:+.3f}" for name, m in margins.items())
         + " (margins; > 0 passes; see the Kochan section for what each means).",
         "",
+        "The OTA's gain from the model: the realised loop with the integrators' leak set to 1 - 1/A "
+        f"(nothing else changed); G = {r['gain_min']} ({20 * np.log10(r['gain_min']):.0f} dB) is the smallest trial gain "
+        f"with peak SNDR >= {coefficients.GAIN_NEEDS['sndr_peak_db']:g} dB (the stretch row) and DR >= "
+        f"{coefficients.GAIN_NEEDS['dr_db']:g} dB (10 dB over the dr row):",
+        "",
+        "| A | peak SNDR | DR |",
+        "|---|---|---|",
+        *[f"| {g} ({20 * np.log10(g):.0f} dB) | {s:.1f} dB | {d:.1f} dB |" for g, s, d in r["gains"]],
+        "",
         "Model predictions for the planted faults (reference for the transistor-level faults):",
         "",
         "| fault | peak SNDR over the sweep | largest swing |",

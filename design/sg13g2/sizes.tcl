@@ -10,8 +10,13 @@ dict set sizes capcc_int1 {groups {CSP 6 CIP 29 CSN 6 CIN 29} rows 6 cols 12 w 5
 # A one-finger nfet inside a p-tap guard ring.
 dict set sizes guardring_nfet {w 2.0 l 0.5}
 
-# The OTA's input-pair size class: 4 fingers a side, ABBA, one dummy finger at each row end.
-dict set sizes diffpair_in {kind nfet w 2.5 l 0.5 fingers 4 pattern ABBA}
+# The OTA's input-pair size class: 6 fingers a side (W 2.5, L 0.7: the area the offset row needs at 1.2 V),
+# ABBA, one dummy finger at each row end.
+dict set sizes diffpair_in {kind nfet w 2.5 l 0.7 fingers 6 pattern ABBA}
 
-# A 1:1:2 cascoded nfet mirror, 2 fingers per unit of ratio; cascodes above the mirror devices.
-dict set sizes mirror_n112 {kind nfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w 2.0 cascode_l 0.5}
+# A 1:1:2 cascoded nfet mirror, 2 fingers per unit of ratio; cascodes above the mirror devices. Long devices
+# (L 4 and 2 um): sg13_lv_nmos has little intrinsic gain at short lengths, and the output resistance row needs it.
+dict set sizes mirror_n112 {kind nfet w 4.0 l 4.0 ratio {1 1 2} unit 2 cascode_w 4.0 cascode_l 2.0}
+
+# The same mirror in pfets, sources and body on VDD: the OTA's current sources on the supply side.
+dict set sizes mirror_p112 {kind pfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w 2.0 cascode_l 0.5 tie VDD}

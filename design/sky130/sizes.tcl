@@ -14,3 +14,6 @@ dict set sizes diffpair_in {kind nfet w 2.5 l 0.5 fingers 4 pattern ABBA}
 
 # A 1:1:2 cascoded nfet mirror, 2 fingers per unit of ratio; cascodes above the mirror devices.
 dict set sizes mirror_n112 {kind nfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w 2.0 cascode_l 0.5}
+
+# The same mirror in pfets, sources and body on VDD: the OTA's current sources on the supply side.
+dict set sizes mirror_p112 {kind pfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w 2.0 cascode_l 0.5 tie VDD}

@@ -171,7 +171,7 @@ proc lsl::mirror_defaults {} {
     return [dict create kind nfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w 2.0 cascode_l 0.5 tie VSS]
 }
 
-# A cascoded mirror: branch 0 is the reference; the mirror row is common-centroid in x (pairs dealt as in
+# A cascoded mirror, sources on the tie net (the rail): branch 0 is the reference; the mirror row is common-centroid in x (pairs dealt as in
 # lsl::capcc), the cascode row above it repeats the same order.
 proc lsl::mirror {name args} {
     set p [dict merge [mirror_defaults] $args]
@@ -180,7 +180,7 @@ proc lsl::mirror {name args} {
     foreach r [dict get $p ratio] { lappend groups $b [expr {$r * [dict get $p unit]}]; incr b }
     set n [tcl::mathop::+ {*}[dict values $groups]]
     set order [lindex [capcc_assign $groups 1 $n] 0]
-    set low [lmap b $order {list VSS X$b G}]
+    set low [lmap b $order {list [dict get $p tie] X$b G}]
     set high [lmap b $order {list X$b D$b GC}]
     return [fetrows $name [list [list [dict get $p kind] [dict get $p w] [dict get $p l] $low] \
         [list [dict get $p kind] [dict get $p cascode_w] [dict get $p cascode_l] $high]] [dict get $p tie]]

@@ -7,22 +7,22 @@ bench, a cell or the study.
 
 | run | kit | corners x samples | faults | wall s | core s | ngspice starts | extractions |
 |---|---|---|---|---|---|---|---|
-| `make pytest` (all Python tests) | — | — | — | 21.9 | 25.5 | 0 | 0 |
-| `make study-check` (the whole study, both kits, compared with the committed files) | both | tt x 4 noise records | — | 42.7 | 42.7 | 0 | 0 |
-| `make layout KIT=sky130` (Magic, 2 cells) | sky130 | — | — | 1.6 | 1.6 | 0 | 0 |
-| `make layout KIT=sg13g2` (Magic, 2 cells) | sg13g2 | — | — | 1.2 | 1.1 | 0 | 0 |
-| `make check-structure KIT=sky130` | sky130 | — | — | 0.5 | 0.5 | 0 | 0 |
-| `make check-structure KIT=sg13g2` | sg13g2 | — | — | 0.4 | 0.4 | 0 | 0 |
-| `make lvs-klayout KIT=sg13g2` (the kit's deck, 2 cells) | sg13g2 | — | — | 7.9 | 7.8 | 0 | 0 |
-| `signoff extract ... capcc_int1` (Magic extraction, "c") | sky130 | — | — | 1.9 | 2.6 | 0 | 1 |
-| `signoff extract ... capcc_int1` | sg13g2 | — | — | 1.5 | 2.2 | 0 | 1 |
-| `signoff run signoff/primitives-sky130.toml` (drc, lvs, pex, capratio bench, 2 faults) | sky130 | 3 x 1 | 2 | 10.9 | 17.6 | 3 | 2 |
-| `signoff run signoff/primitives-sg13g2.toml` (same) | sg13g2 | 3 x 1 | 2 | 11.4 | 24.5 | 3 | 2 |
+| `make pytest` (all Python tests) | — | — | — | 24.4 | 24.4 | 0 | 0 |
+| `make study-check` (the whole study, both kits, compared with the committed files) | both | tt x 4 noise records | — | 38.8 | 38.7 | 0 | 0 |
+| `make layout KIT=sky130` (Magic, 5 cells) | sky130 | — | — | 3.0 | 3.0 | 0 | 0 |
+| `make layout KIT=sg13g2` (Magic, 5 cells) | sg13g2 | — | — | 2.6 | 2.6 | 0 | 0 |
+| `make check-structure KIT=sky130` (5 cells) | sky130 | — | — | 1.0 | 1.0 | 0 | 0 |
+| `make check-structure KIT=sg13g2` (5 cells) | sg13g2 | — | — | 1.1 | 1.1 | 0 | 0 |
+| `make lvs-klayout KIT=sg13g2` (the kit's deck, 5 cells) | sg13g2 | — | — | 16.2 | 16.2 | 0 | 0 |
+| `signoff run signoff/primitives-sky130.toml` (drc, lvs, pex on 5 cells; capratio, mirror_ratio at 3 corners; diffpair_offset at 3 corners x 40 samples; 3 faults) | sky130 | 3 x 40 | 3 | 11.8 | 48.6 | 126 | 5 |
+| `signoff run signoff/primitives-sg13g2.toml` (same) | sg13g2 | 3 x 40 | 3 | 11.4 | 49.6 | 126 | 5 |
 | `signoff run signoff/dsm2-sky130.toml` (nothing built: lock and pending rows) | sky130 | — | 0 | 0.8 | 1.6 | 0 | 0 |
 | `signoff run signoff/dsm2-sg13g2.toml` (nothing built: lock and pending rows) | sg13g2 | — | 0 | 0.6 | 1.4 | 0 | 0 |
 
+The ngspice starts count one session per corner and per mismatch sample (signoff runs them side by side on
+the machine's cores; on 2 cores the core seconds, not the wall, are what counts).
 The capratio bench is one ngspice session per corner with four single-point AC analyses inside it.
-The sum is about 2 core-minutes; `.ci/run` on a clean clone adds the venv install (numpy, scipy,
+The sum is about 3.5 core-minutes; `.ci/run` on a clean clone adds the venv install (numpy, scipy,
 klayout, pytest from PyPI).
 
 ## The loop model's speed

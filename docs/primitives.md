@@ -1,4 +1,4 @@
-# Primitives report: capacitor array and guard ring, SKY130 and SG13G2
+# Primitives report: capacitor array, guard ring, differential pair and mirror, SKY130 and SG13G2
 
 What was built, what was run, and what the figures are. Every figure names the run that made it.
 
@@ -8,6 +8,9 @@ What was built, what was run, and what the figures are. Every figure names the r
 |---|---|---|
 | `capcc_int1` | the first integrator's differential MIM array with the study's unit counts (`design/<kit>/coefficients.toml`): SKY130 CSP 5, CIP 24, CSN 5, CIN 24 units on a 6 x 10 inner grid; SG13G2 CSP 6, CIP 29, CSN 6, CIN 29 on 6 x 12; 2 spare units each; one complete ring of dummy units (36 and 40), inside a p-tap guard ring; dummy plates tied to VSS | `lsl::capcc`, `lsl::guardring` |
 | `guardring_nfet` | one nfet (W 2 um, L 0.5 um; `sky130_fd_pr__nfet_01v8`, `sg13_lv_nmos`) from Magic's generator inside a p-tap ring that is its body contact | `lsl::device`, `lsl::guardring` |
+| `diffpair_in` | the OTA's input-pair size class: nfet, 4 fingers a side of W 2.5 um, L 0.5 um on SKY130 (SG13G2: 6 fingers of L 0.7 um, for the offset row), in ABBA order, a dummy finger at each row end, inside a p-tap ring; dummies' terminals on VSS | `lsl::diffpair` (on `lsl::fetrows`), `lsl::guardring` |
+| `mirror_n112` | a 1:1:2 cascoded nfet mirror: mirror row W 2 um, L 1 um, cascode row W 2 um, L 0.5 um on SKY130 (SG13G2: W 4 um, L 4 and 2 um, for the output resistance row), 2 fingers per unit of ratio (reference 2, outputs 2 and 4), common-centroid order in x, the cascode row in the same order above, dummies at both ends of both rows | `lsl::mirror` (on `lsl::fetrows`), `lsl::guardring` |
+| `mirror_p112` | the same mirror in pfets (`sky130_fd_pr__pfet_01v8`, `sg13_lv_pmos`), sources, body and dummies on VDD, inside an n-tap ring in n-well | `lsl::mirror`, `lsl::guardring` (type n) |
 
 Units are 5 x 5 um on both kits: `sky130_fd_pr__cap_mim_m3_1` (53.8 fF by hand) and `cap_cmim` (41.3 fF by
 hand with the generator's densities, near the 40 fF unit the plan's area estimate assumed).
@@ -20,6 +23,9 @@ Side by side (`make pictures`, docs/pictures.py; left SKY130, right SG13G2):
 |---|---|---|
 | capcc_int1 | ![](img/capcc_int1-sky130.png) | ![](img/capcc_int1-sg13g2.png) |
 | guardring_nfet | ![](img/guardring_nfet-sky130.png) | ![](img/guardring_nfet-sg13g2.png) |
+| diffpair_in | ![](img/diffpair_in-sky130.png) | ![](img/diffpair_in-sg13g2.png) |
+| mirror_n112 | ![](img/mirror_n112-sky130.png) | ![](img/mirror_n112-sg13g2.png) |
+| mirror_p112 | ![](img/mirror_p112-sky130.png) | ![](img/mirror_p112-sg13g2.png) |
 
 ### How `lsl::capcc` keeps the groups matched
 
@@ -41,6 +47,18 @@ bottom-plate track of the row above. The capratio bench then read a CI/CS error 
 mismatch of 0.46 % at tt on SKY130 (run `signoff sim signoff/primitives-sky130.toml capratio --corner tt`
 on the 2/9 placeholder array, before the shield tracks); with the shields the same bench read 0.083 % and
 0.074 %.
+
+### How `lsl::fetrows` keeps fingers matched
+
+`lsl::diffpair` and `lsl::mirror` are thin: they choose each finger's nets and hand rows to
+`lsl::fetrows`. A row is one-finger devices from the kit's generator at one pitch, with a dummy finger
+(every terminal on the tie net, VSS) at each end. Every finger, dummy or not, has the same three stubs on
+metal 1: source and drain straight down across the row's lower channel, gate up across its upper channel;
+the only thing that moves between fingers is the via onto the net's metal-2 track. Each channel has a tie
+track at both edges. Nets that meet in more than one channel (the mirror's cascode nodes X0..X2, and the
+tie net) are joined by metal-3 spines left of the rows. The mirror's finger order comes from the same
+mirror-pair dealing as `lsl::capcc` (one row), so every branch's centroid is the row's centre; the
+diffpair's ABBA order is common-centroid by construction (ABAB is offered, and is not).
 
 ### One library, two kits
 
@@ -88,6 +106,9 @@ From `signoff run signoff/primitives-<kit>.toml` (corners tt and two extremes; e
   the Metal5 bottom plate.
 - Random mismatch of the MIM units was not simulated: the rows are systematic, from extraction.
 
+The pair's offset and the mirror's ratio and output resistance have rows of their own on both kits, with
+their benches, bounds, the Pelgrom comparison and the SG13G2 resizing in docs/matching.md.
+
 ## Extracted capacitance against a hand calculation
 
 From `signoff sim signoff/primitives-<kit>.toml capratio --corner tt` (per CSP unit) and the pex netlist:
@@ -114,8 +135,15 @@ capacitance in the figure) would show.
 | sg13g2 | capcc_int1 | 8 x 14 | 40 of 40 (42 in all) | 1 p-tap | 0.31 um (limit 1.0) |
 | sg13g2 | guardring_nfet | — | — | 1 p-tap | 0.295 um |
 
+Transistor rows (same run): `diffpair_in` one row of 10 fingers, `mirror_n112` and `mirror_p112` two
+rows of 10 each, every row with a dummy at both ends and one pitch (SKY130 1.58, 2.08 and 2.44 um,
+SG13G2 1.77, 2.27 and 2.8 um for the pair, the nfet and the pfet mirror rows); `mirror_p112`'s ring is
+an n-tap ring inside n-well.
+
 Planted faults (`tests/faults/`), caught on both kits by `make check-structure KIT=<kit>` in `signoff run`:
-`capcc_dummy_row_deleted` (the top dummy row not drawn) and `guardring_deleted` (the ring not drawn).
+`capcc_dummy_row_deleted` (the top dummy row not drawn), `guardring_deleted` (the ring not drawn) and
+`diffpair_dummy_deleted` (the right-end dummy finger of every row not drawn; it lives in `lsl::fetrows`,
+which draws the pair's row, so the mirror's rows lose theirs too).
 
 ## Second opinion: the kit's KLayout LVS deck (SG13G2)
 

@@ -31,6 +31,15 @@ Invariance: max |dNTF| 8.88e-15 dB and |dSTF| 6.75e-15 dB between the unscaled s
 
 Linear-mode criterion on the realised set at K = 0.631 (the peak-SNDR input): x1 +0.029, x2_ct -0.240, x2_dt -0.325, x2_max_gain -0.531, last_gain_7 +0.000, last_gain_6_split +0.292 (margins; > 0 passes; see the Kochan section for what each means).
 
+The OTA's gain from the model: the realised loop with the integrators' leak set to 1 - 1/A (nothing else changed); G = 200 (46 dB) is the smallest trial gain with peak SNDR >= 78 dB (the stretch row) and DR >= 82 dB (10 dB over the dr row):
+
+| A | peak SNDR | DR |
+|---|---|---|
+| 100 (40 dB) | 82.7 dB | 80.8 dB |
+| 200 (46 dB) | 84.5 dB | 84.6 dB |
+| 500 (54 dB) | 84.0 dB | 87.4 dB |
+| 1000 (60 dB) | 84.3 dB | 87.4 dB |
+
 Model predictions for the planted faults (reference for the transistor-level faults):
 
 | fault | peak SNDR over the sweep | largest swing |
@@ -65,6 +74,15 @@ Realised loop at tt with noise (SNDR the mean over 4 noise records per amplitude
 Invariance: max |dNTF| 1.42e-14 dB and |dSTF| 7.71e-15 dB between the unscaled set (k = 1) and the scaled set (k = f2) over 4001 frequencies; bitstreams of the two loops without clipping or noise, over the scaling sweep, identical: True.
 
 Linear-mode criterion on the realised set at K = 0.708 (the peak-SNDR input): x1 -0.061, x2_ct -0.387, x2_dt -0.479, x2_max_gain -0.691, last_gain_7 -0.022, last_gain_6_split +0.261 (margins; > 0 passes; see the Kochan section for what each means).
+
+The OTA's gain from the model: the realised loop with the integrators' leak set to 1 - 1/A (nothing else changed); G = 200 (46 dB) is the smallest trial gain with peak SNDR >= 78 dB (the stretch row) and DR >= 82 dB (10 dB over the dr row):
+
+| A | peak SNDR | DR |
+|---|---|---|
+| 100 (40 dB) | 80.8 dB | 80.7 dB |
+| 200 (46 dB) | 82.5 dB | 84.6 dB |
+| 500 (54 dB) | 83.1 dB | 87.1 dB |
+| 1000 (60 dB) | 83.2 dB | 86.3 dB |
 
 Model predictions for the planted faults (reference for the transistor-level faults):
 
