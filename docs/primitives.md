@@ -135,10 +135,10 @@ capacitance in the figure) would show.
 | sg13g2 | capcc_int1 | 8 x 14 | 40 of 40 (42 in all) | 1 p-tap | 0.31 um (limit 1.0) |
 | sg13g2 | guardring_nfet | — | — | 1 p-tap | 0.295 um |
 
-Transistor rows (same run): `diffpair_in` one row of 10 fingers, `mirror_n112` and `mirror_p112` two
-rows of 10 each, every row with a dummy at both ends and one pitch (SKY130 1.58, 2.08 and 2.44 um,
-SG13G2 1.77, 2.27 and 2.8 um for the pair, the nfet and the pfet mirror rows); `mirror_p112`'s ring is
-an n-tap ring inside n-well.
+Transistor rows (same run): `diffpair_in` one row (10 fingers on SKY130, 14 on SG13G2), `mirror_n112`
+and `mirror_p112` two rows of 10 each, every row with a dummy at both ends and one pitch (SKY130: pair
+1.58 um, nfet mirror 2.08 and 1.58 um, pfet mirror 2.44 and 1.94 um; SG13G2: 1.97 um, 5.27 and 3.27 um,
+2.8 and 2.3 um); `mirror_p112`'s ring is an n-tap ring inside n-well.
 
 Planted faults (`tests/faults/`), caught on both kits by `make check-structure KIT=<kit>` in `signoff run`:
 `capcc_dummy_row_deleted` (the top dummy row not drawn), `guardring_deleted` (the ring not drawn) and
