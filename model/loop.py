@@ -7,6 +7,12 @@ will be measured for: gain, leak, sign, offset, gain against output level (a fit
 not a hard clip) and its output limits, plus Gaussian noise per cycle (kT/C and the OTA's folded
 noise, referred to the integrator's input) from a fixed seed. One time loop runs over the record with
 every amplitude and every mismatch sample as numpy vectors.
+
+Not in the model yet (signoff/pending study:charge-vs-input, from the second review's case 1): a charge
+error that depends on the input step, e.g. a late-slewing OTA losing a charge ~ y^3 with y = (u - v)/VREF.
+The rule when the integrators are measured: fit each integrator's charge against its input, one curve per
+DAC state v, use it in the loop, and fail the figures when the fit's residual exceeds a bound derived from
+the -75 dBc HD3 rows.
 """
 from dataclasses import dataclass, field, replace
 
