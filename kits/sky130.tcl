@@ -49,6 +49,9 @@ dict set kit cap unit_gap 1.2
 # Transistors from Magic's generators.
 dict set kit nfet {generator sky130::sky130_fd_pr__nfet_01v8 device sky130_fd_pr__nfet_01v8 lmin 0.15 params {guard 0 botc 0}}
 dict set kit pfet {generator sky130::sky130_fd_pr__pfet_01v8 device sky130_fd_pr__pfet_01v8 lmin 0.15 params {guard 0 botc 0}}
+# Low-threshold devices, for switches that must conduct at mid-rail down to the slow cold corner.
+dict set kit nfet_lvt {generator sky130::sky130_fd_pr__nfet_01v8_lvt device sky130_fd_pr__nfet_01v8_lvt lmin 0.15 params {guard 0 botc 0}}
+dict set kit pfet_lvt {generator sky130::sky130_fd_pr__pfet_01v8_lvt device sky130_fd_pr__pfet_01v8_lvt lmin 0.35 params {guard 0 botc 0}}
 
 # Transistor rows (lsl::fetrows): finger stubs on one metal, channel tracks one above, spines above that;
 # the gap between neighbouring fingers' cells and between a channel's tracks and what lies beside it.

@@ -20,3 +20,8 @@ dict set sizes mirror_n112 {kind nfet w 4.0 l 4.0 ratio {1 1 2} unit 2 cascode_w
 
 # The same mirror in pfets, sources and body on VDD: the OTA's current sources on the supply side.
 dict set sizes mirror_p112 {kind pfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w 2.0 cascode_l 0.5 tie VDD}
+
+# The integrators' switch: 2 fingers each side, minimum length, wide enough to keep mid-rail closed at
+# ss_cold (1.08 V, where both devices are near threshold; the kit's lv devices have no low-threshold kind);
+# on-resistance row in docs/primitives.md.
+dict set sizes tgate_sw {wn 3.0 wp 6.0 fingers 2}

@@ -30,8 +30,9 @@ proc lsl::mag_rects {cell type} {
     return $rects
 }
 
-# Merge rectangles that touch or overlap into their bounding boxes (enough for a device's pads).
-proc lsl::merge_touching {rects} {
+# Merge rectangles closer than gap into their bounding boxes: a generator's pad can be drawn in pieces
+# around its contacts (which the saved file lists under the contact's own type), and is one pad.
+proc lsl::merge_touching {rects {gap 0.0}} {
     set out {}
     foreach r $rects {
         set merged 1
@@ -41,7 +42,7 @@ proc lsl::merge_touching {rects} {
             foreach o $out {
                 lassign $r a0 b0 a1 b1
                 lassign $o c0 d0 c1 d1
-                if {$a0 <= $c1 && $c0 <= $a1 && $b0 <= $d1 && $d0 <= $b1} {
+                if {$a0 < $c1 + $gap && $c0 < $a1 + $gap && $b0 < $d1 + $gap && $d0 < $b1 + $gap} {
                     set r [list [expr {min($a0,$c0)}] [expr {min($b0,$d0)}] [expr {max($a1,$c1)}] [expr {max($b1,$d1)}]]
                     set merged 1
                 } else { lappend keep $o }
@@ -78,7 +79,8 @@ proc lsl::device {kind name x y args} {
     # The generator puts the device's lower-left corner at the box.
     magic::gencell [dict get $k generator] $name {*}[dict get $k params] {*}$args
     set def [lindex [cellname list children $parent] end]
-    set pads [merge_touching [inside $def {mag_rects $def [fact mag_type [dict get [fact tap_metal] first_metal]]}]]
+    set m1 [dict get [fact tap_metal] first_metal]
+    set pads [merge_touching [inside $def {mag_rects $def [fact mag_type $m1]}] [fact metal $m1 space]]
     set bb [cell_bbox $def]
     set dx [expr {$x - [lindex $bb 0]}]
     set dy [expr {$y - [lindex $bb 1]}]

@@ -61,7 +61,8 @@ proc lsl::fetrow_draw {plan y} {
     set r [fact fet_route]
     set stub [dict get $r stub]
     set track [dict get $r track]
-    set sw [landing $stub $track]
+    # Stubs at the metal's minimum width: beside a short finger's pads a via-wide stub comes too close.
+    set sw [fact metal $stub width]
     set tw [track_width]
     set u [dict get $plan unit]
     set px [expr {[dict get $u w] + [fact fet_gap]}]
@@ -76,11 +77,13 @@ proc lsl::fetrow_draw {plan y} {
         set x [expr {$i * $px}]
         set dummy [expr {$i == 0 || $i == $n - 1}]
         place [dict get $plan cell]_[expr {$dummy ? "fetdummy" : "fetunit"}] $x $yu
-        foreach t {S D} net [list $s $d] {
+        # A net on two tracks (the tie net) takes its first for the source, its last for the drain, so
+        # that a dummy's two vias are not side by side.
+        foreach t {S D} net [list $s $d] pick {0 end} {
             lassign [dict get $u pads $t] a0 b0 a1 b1
             set xc [expr {$x + ($a0 + $a1) / 2.0}]
             wire $stub $xc [expr {$yu + $b1 - $sw / 2.0}] $xc [track_y $yl 0] $sw
-            via $stub $track $xc [track_y $yl [lsearch [dict get $plan low] $net]]
+            via $stub $track $xc [track_y $yl [lindex [lsearch -all [dict get $plan low] $net] $pick]]
         }
         lassign [dict get $u pads G] a0 b0 a1 b1
         set xc [expr {$x + ($a0 + $a1) / 2.0}]
@@ -184,4 +187,78 @@ proc lsl::mirror {name args} {
     set high [lmap b $order {list X$b D$b GC}]
     return [fetrows $name [list [list [dict get $p kind] [dict get $p w] [dict get $p l] $low] \
         [list [dict get $p kind] [dict get $p cascode_w] [dict get $p cascode_l] $high]] [dict get $p tie]]
+}
+
+proc lsl::tgate_defaults {} {
+    return [dict create nkind nfet pkind pfet wn 1.0 wp 2.0 l {} fingers 2]
+}
+
+# A transmission gate: an nfet row in a p-tap ring and a pfet row in an n-tap ring, their fingers in
+# parallel between A and B, gates on separate nets CLK and CLKB; A and B join the two blocks on the
+# metal above the rows' spines, right of both rings.
+proc lsl::tgate {name args} {
+    set p [dict merge [tgate_defaults] $args]
+    set n [dict get $p fingers]
+    set kinds [list [dict get $p nkind] [dict get $p pkind]]
+    # One length for both: by default the longer of the two kinds' minimum lengths.
+    set l [dict get $p l]
+    if {$l eq {}} { set l [tcl::mathfunc::max {*}[lmap k $kinds {fact $k lmin}]] }
+    set blocks [dict create]
+    foreach kind {nfet pfet} dev $kinds w [list [dict get $p wn] [dict get $p wp]] gate {CLK CLKB} tie {VSS VDD} ring {p n} {
+        set ports [fetrows ${name}_$kind [list [list $dev $w $l [lrepeat $n [list A B $gate]]]] $tie]
+        new_cell ${name}_${kind}_ring
+        set box [wrap_in_ring ${name}_$kind $ports $tie type $ring net $tie]
+        # The ring's own pin sits mid-way along its bottom side, on first metal.
+        set m1 [dict get [fact tap_metal] first_metal]
+        dict set ports $tie [list $m1 [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] \
+            [expr {[lindex $box 1] + [fact tap_rules width] / 2.0}]]
+        dict set blocks $kind $ports
+    }
+    new_cell $name
+    lassign [cell_bbox ${name}_nfet_ring] nx0 ny0 nx1 ny1
+    lassign [cell_bbox ${name}_pfet_ring] px0 py0 px1 py1
+    set gap [expr {2 * [fact tap_rules well_enclosure] + [fact tap_rules device_space] + 1.0}]
+    place ${name}_nfet_ring $nx0 $ny0
+    set dy [expr {$ny1 + $gap - $py0}]
+    place ${name}_pfet_ring [expr {$nx1 - ($px1 - $px0)}] [expr {$py0 + $dy}]
+    set dx [expr {$nx1 - $px1}]
+    tgate_join $blocks $dx $dy [expr {max($nx1, $px1 + $dx)}]
+    return [tgate_ports $blocks $dx $dy]
+}
+
+# A and B from the nfet block to the pfet block: out on the track metal past the rings, up on the spine metal.
+proc lsl::tgate_join {blocks dx dy xedge} {
+    set r [fact fet_route]
+    set track [dict get $r track]
+    set spine [dict get $r spine]
+    set w [landing $track $spine]
+    set k 0
+    foreach net {A B} {
+        set x [expr {$xedge + [fact tap_rules device_space] + ($k + 0.5) * ($w + [fact metal $spine space])}]
+        lassign [dict get $blocks nfet $net] layer xn yn
+        lassign [dict get $blocks pfet $net] layer xp yp
+        set yp [expr {$yp + $dy}]
+        wire $track $xn $yn $x $yn $w
+        wire $track [expr {$xp + $dx}] $yp $x $yp $w
+        via $track $spine $x $yn
+        via $track $spine $x $yp
+        wire $spine $x $yn $x $yp $w
+        incr k
+    }
+}
+
+# The gate's ports in its own cell: A and B (nfet block's), CLK, CLKB, and both rings' nets VSS and VDD.
+proc lsl::tgate_ports {blocks dx dy} {
+    set ports [dict create]
+    foreach net {A B CLK VSS} { dict set ports $net [dict get $blocks nfet $net] }
+    foreach net {CLKB VDD} {
+        lassign [dict get $blocks pfet $net] layer x y
+        dict set ports $net [list $layer [expr {$x + $dx}] [expr {$y + $dy}]]
+    }
+    dict for {name at} $ports {
+        lassign $at layer x y
+        set h [expr {[fact metal $layer width] / 2.0}]
+        pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    return $ports
 }

@@ -123,14 +123,17 @@ less than 3 dB of DR over A = 200), so the row holds the model's G.
 
 `signoff run signoff/primitives-<kit>.toml --only spec -v` (extracted cells, Magic "c"):
 
-| kit | row | bound | tt | ss_hot | ff_cold | verdict |
-|---|---|---|---|---|---|---|
-| sky130 | pair_offset (mean -+ 3 sigma, mV) | +-10.3 | -8.20 / +8.34 | -8.22 / +8.36 | -8.19 / +8.33 | pass |
-| sky130 | mirror_ratio_err (%) | <= 0.6 | 0.0345 | 0.0210 | 0.0445 | pass |
-| sky130 | mirror_rout (Mohm) | >= 2.67 | 57.1 | 44.9 | 64.0 | pass |
-| sg13g2 | pair_offset (mean -+ 3 sigma, mV) | +-6.8 | -4.60 / +4.64 | -4.60 / +4.64 | -4.59 / +4.63 | pass |
-| sg13g2 | mirror_ratio_err (%) | <= 0.4 | 0.306 | 0.311 | 0.361 | pass |
-| sg13g2 | mirror_rout (Mohm) | >= 2.67 | 8.83 | 5.46 | 10.30 | pass |
+| kit | row | bound | tt | ss_hot | ss_cold | ff_cold | verdict |
+|---|---|---|---|---|---|---|---|
+| sky130 | pair_offset (mean -+ 3 sigma, mV) | +-10.3 | -8.20 / +8.34 | -8.22 / +8.36 | not run | -8.19 / +8.33 | pass |
+| sky130 | mirror_ratio_err (%) | <= 0.6 | 0.0345 | 0.0210 | 0.0068 | 0.0445 | pass |
+| sky130 | mirror_rout (Mohm) | >= 2.67 | 57.1 | 44.9 | 49.6 | 64.0 | pass |
+| sg13g2 | pair_offset (mean -+ 3 sigma, mV) | +-6.8 | -4.99 / +5.62 | -4.98 / +5.62 | not run | -5.00 / +5.61 | pass |
+| sg13g2 | mirror_ratio_err (%) | <= 0.4 | 0.306 | 0.311 | 0.140 | 0.361 | pass |
+| sg13g2 | mirror_rout (Mohm) | >= 2.67 | 8.83 | 5.46 | 8.64 | 10.30 | pass |
+
+ss_cold joined the primitives configurations after the first runs of these rows (for the switch,
+docs/primitives.md); the offset row keeps its three corners and says why in its reason.
 
 SG13G2 with the cell's present sizes (pair 6 fingers a side of W 2.5 um, L 0.7 um; mirror L 4 um, cascode
 L 2 um, both W 4 um) and the tracking GC. With the first sizes (pair 4 fingers of L 0.5 um; mirror L 1 um,
@@ -143,7 +146,7 @@ The 40-sample statistics of `offset_mv` (same seeds at each corner):
 |---|---|---|---|
 | sky130 | tt / ss_hot / ff_cold | 0.070 / 0.069 / 0.073 | 2.758 / 2.764 / 2.754 |
 | sg13g2, first sizes | tt / ss_hot / ff_cold | 0.215 / 0.212 / 0.218 | 2.774 / 2.769 / 2.780 |
-| sg13g2, present sizes | tt / ss_hot / ff_cold | 0.02 / 0.02 / 0.02 | 1.54 / 1.54 / 1.54 |
+| sg13g2, present sizes | tt / ss_hot / ff_cold | 0.31 / 0.32 / 0.31 | 1.77 / 1.77 / 1.77 |
 
 A longer run at tt, `signoff sim signoff/primitives-<kit>.toml diffpair_offset --corner tt --samples 300`:
 SKY130 mean 0.061 mV, sigma 2.574 mV; SG13G2 (first sizes) mean 0.162 mV, sigma 2.591 mV. The means are
@@ -183,7 +186,7 @@ multiplies it by (0.008 x 8/l + 0.992)(0.035 x 7/w + 0.965)(0.001 x 56/(w l) + 0
 |---|---|---|---|---|---|
 | sky130 | 2.638 | 2.758 | 1.05 | 2.574 | 0.98 |
 | sg13g2, first sizes | 2.471 | 2.774 | 1.12 | 2.591 | 1.05 |
-| sg13g2, present sizes | 1.705 | 1.54 | 0.90 | — | — |
+| sg13g2, present sizes | 1.705 | 1.77 | 1.04 | — | — |
 
 Present SG13G2 pair: one finger 2.5 x 0.7 um, 3.9 mV / sqrt(1.75) = 2.948 mV; one side of 6 fingers
 2.948 / sqrt(6) = 1.204 mV; the pair sqrt(2) x 1.204 = 1.702 mV, with the mobility term 1.705 mV.
@@ -222,7 +225,7 @@ Figures quoted above that signoff does not re-simulate, each compared once with 
 All three rows failed on SG13G2 at the first sizes and passed on SKY130; the cells were changed at the cause:
 
 - **Pair offset**: the pair needed about 1.35 to 1.55 times its gate area; it now has 6 fingers a side of
-  L 0.7 um (2.1 times the area), 3 sigma 4.6 mV against 6.8 mV.
+  L 0.7 um (2.1 times the area), mean + 3 sigma 5.6 mV against 6.8 mV.
 - **Mirror ratio**: the reference cascode sat at its saturation edge with a fixed GC; longer, wider devices
   and a GC that tracks the mirror's gate (as the OTA's bias will) bring it to 0.31 to 0.36 %.
 - **Output resistance**: `sg13_lv_nmos` has an intrinsic gain gm/gds of about 20 at L 0.5 to 1 um (SKY130:

@@ -10,6 +10,7 @@ What was built, what was run, and what the figures are. Every figure names the r
 | `guardring_nfet` | one nfet (W 2 um, L 0.5 um; `sky130_fd_pr__nfet_01v8`, `sg13_lv_nmos`) from Magic's generator inside a p-tap ring that is its body contact | `lsl::device`, `lsl::guardring` |
 | `diffpair_in` | the OTA's input-pair size class: nfet, 4 fingers a side of W 2.5 um, L 0.5 um on SKY130 (SG13G2: 6 fingers of L 0.7 um, for the offset row), in ABBA order, a dummy finger at each row end, inside a p-tap ring; dummies' terminals on VSS | `lsl::diffpair` (on `lsl::fetrows`), `lsl::guardring` |
 | `mirror_n112` | a 1:1:2 cascoded nfet mirror: mirror row W 2 um, L 1 um, cascode row W 2 um, L 0.5 um on SKY130 (SG13G2: W 4 um, L 4 and 2 um, for the output resistance row), 2 fingers per unit of ratio (reference 2, outputs 2 and 4), common-centroid order in x, the cascode row in the same order above, dummies at both ends of both rows | `lsl::mirror` (on `lsl::fetrows`), `lsl::guardring` |
+| `tgate_sw` | the integrators' switch: an nfet row in a p-tap ring and a pfet row in an n-tap ring in n-well, 2 fingers each in parallel between A and B, gates on CLK and CLKB; SKY130 low-threshold devices (`nfet_01v8_lvt` W 2 um, `pfet_01v8_lvt` W 4 um, L 0.35 um), SG13G2 W 3 and 6 um at L 0.13 um | `lsl::tgate` (on `lsl::fetrows`), `lsl::guardring` |
 | `mirror_p112` | the same mirror in pfets (`sky130_fd_pr__pfet_01v8`, `sg13_lv_pmos`), sources, body and dummies on VDD, inside an n-tap ring in n-well | `lsl::mirror`, `lsl::guardring` (type n) |
 
 Units are 5 x 5 um on both kits: `sky130_fd_pr__cap_mim_m3_1` (53.8 fF by hand) and `cap_cmim` (41.3 fF by
@@ -26,6 +27,7 @@ Side by side (`make pictures`, docs/pictures.py; left SKY130, right SG13G2):
 | diffpair_in | ![](img/diffpair_in-sky130.png) | ![](img/diffpair_in-sg13g2.png) |
 | mirror_n112 | ![](img/mirror_n112-sky130.png) | ![](img/mirror_n112-sg13g2.png) |
 | mirror_p112 | ![](img/mirror_p112-sky130.png) | ![](img/mirror_p112-sg13g2.png) |
+| tgate_sw | ![](img/tgate_sw-sky130.png) | ![](img/tgate_sw-sg13g2.png) |
 
 ### How `lsl::capcc` keeps the groups matched
 
@@ -80,7 +82,8 @@ follows the selection, so the library remembers its edit cell itself (`lsl::here
 
 ## Rows of the project's own and why these bounds
 
-From `signoff run signoff/primitives-<kit>.toml` (corners tt and two extremes; extracted with Magic, "c"):
+From `signoff run signoff/primitives-<kit>.toml` (corners tt, ss_hot, ss_cold and ff_cold, the locked
+modulator's extremes; extracted with Magic, "c"):
 
 | kit | row | figure | bound | worst measured | where |
 |---|---|---|---|---|---|
@@ -105,6 +108,30 @@ From `signoff run signoff/primitives-<kit>.toml` (corners tt and two extremes; e
   group's via sits on a different track. SG13G2's is smaller because its top stub is TopMetal1, far above
   the Metal5 bottom plate.
 - Random mismatch of the MIM units was not simulated: the rows are systematic, from extraction.
+
+### The switch: `tgate_ron`
+
+Bench `benches/<kit>/tgate_ron.sp`: the switch closed (CLK at vdd, CLKB at 0), A swept from 0.01 vdd to
+vdd in 1 % steps, B held 10 mV below A by a source that carries the switch current; the figure is the
+largest resistance over the sweep. Bound: **at most 40 kohm**. In bottom-plate sampling two switches sit
+in series with the first sampling array; to settle to 1e-4 (-80 dB, under the -75 dBc HD3 rows, so that an
+input-dependent resistance leaves no distortion) within about 400 ns of the 488 ns half period takes
+9.2 time constants: 2 R Cs1 <= 43.5 ns, R <= 81 kohm with SKY130's Cs1 (5 units, 269 fF) and 88 kohm with
+SG13G2's (6 units, 248 fF); the bound is half of that, for the reference and top-plate paths' own
+resistance and for what extraction adds.
+
+| kit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| sky130 | 1.03 | 1.73 | 2.86 | 0.63 |
+| sg13g2 | 0.75 | 2.28 | 14.17 | 0.35 |
+
+(kohm, `signoff run signoff/primitives-<kit>.toml`.) The first drawing, standard-threshold devices of
+W 1 and 2 um at minimum length, met the bound at tt, ss_hot and ff_cold but read 519 kohm on SKY130 and
+60 kohm on SG13G2 at ss_cold, where at mid-rail neither device is on (run `signoff sim` with an ss_cold
+corner, before ss_cold joined the configurations): the input's common mode sits at mid-rail, so the
+integrator's input switches would open there. SKY130 now uses its low-threshold devices; SG13G2 has no
+low-threshold lv device, so its switch is three times wider. This is why ss_cold is now a corner of both
+primitives configurations.
 
 The pair's offset and the mirror's ratio and output resistance have rows of their own on both kits, with
 their benches, bounds, the Pelgrom comparison and the SG13G2 resizing in docs/matching.md.
