@@ -163,9 +163,10 @@ capacitance in the figure) would show.
 | sg13g2 | guardring_nfet | — | — | 1 p-tap | 0.295 um |
 
 Transistor rows (same run): `diffpair_in` one row (10 fingers on SKY130, 14 on SG13G2), `mirror_n112`
-and `mirror_p112` two rows of 10 each, every row with a dummy at both ends and one pitch (SKY130: pair
-1.58 um, nfet mirror 2.08 and 1.58 um, pfet mirror 2.44 and 1.94 um; SG13G2: 1.97 um, 5.27 and 3.27 um,
-2.8 and 2.3 um); `mirror_p112`'s ring is an n-tap ring inside n-well.
+and `mirror_p112` two rows of 10 each, `tgate_sw` one nfet and one pfet row of 4, every row with a dummy
+at both ends and one pitch (SKY130: pair 1.58 um, nfet mirror 2.08 and 1.58 um, pfet mirror 2.44 and
+1.94 um, switch 1.43 and 1.79 um; SG13G2: 1.88 um, 5.18 and 3.18 um, 2.8 and 2.3 um, 1.31 and 1.93 um);
+`mirror_p112`'s ring and `tgate_sw`'s pfet ring are n-tap rings inside n-well.
 
 Planted faults (`tests/faults/`), caught on both kits by `make check-structure KIT=<kit>` in `signoff run`:
 `capcc_dummy_row_deleted` (the top dummy row not drawn), `guardring_deleted` (the ring not drawn) and
