@@ -160,7 +160,10 @@ capacitance in the figure) would show.
 | sky130 | capcc_int1 | 8 x 12 | 36 of 36 (38 dummies in all) | 1 p-tap | 0.26 um (limit 1.0) |
 | sky130 | guardring_nfet | — | — | 1 p-tap | 0.335 um |
 | sg13g2 | capcc_int1 | 8 x 14 | 40 of 40 (42 in all) | 1 p-tap | 0.31 um (limit 1.0) |
-| sg13g2 | guardring_nfet | — | — | 1 p-tap | 0.295 um |
+| sg13g2 | guardring_nfet | — | — | 1 p-tap | 0.205 um |
+
+The transistor cells' rings: largest contact gap 0.195 to 0.315 um on both kits (one p-tap ring each for
+the pair and the nfet mirror, one n-tap ring for the pfet mirror, one of each for the switch).
 
 Transistor rows (same run): `diffpair_in` one row (10 fingers on SKY130, 14 on SG13G2), `mirror_n112`
 and `mirror_p112` two rows of 10 each, `tgate_sw` one nfet and one pfet row of 4, every row with a dummy
