@@ -9,13 +9,16 @@ export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
 # Test cells per kit, and what the structure check expects in each (arrays, guard rings by type).
-CELLS := capcc_int1 guardring_nfet diffpair_in mirror_n112 mirror_p112 tgate_sw
+CELLS := capcc_int1 guardring_nfet diffpair_in mirror_n112 mirror_p112 tgate_sw gate_inv gate_nand2 gate_nor2
 STRUCTURE_capcc_int1 := --arrays 1 --rings p:1 --fet-rows 0
 STRUCTURE_guardring_nfet := --arrays 0 --rings p:1 --fet-rows 0
 STRUCTURE_diffpair_in := --arrays 0 --rings p:1 --fet-rows 1
 STRUCTURE_mirror_n112 := --arrays 0 --rings p:1 --fet-rows 1
 STRUCTURE_mirror_p112 := --arrays 0 --rings n:1 --fet-rows 1
 STRUCTURE_tgate_sw := --arrays 0 --rings p:1,n:1 --fet-rows 2
+STRUCTURE_gate_inv := --arrays 0 --rings p:1,n:1 --fet-rows 2
+STRUCTURE_gate_nand2 := --arrays 0 --rings p:1,n:1 --fet-rows 2
+STRUCTURE_gate_nor2 := --arrays 0 --rings p:1,n:1 --fet-rows 2
 
 GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
 LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) kits/$(KIT).tcl design/$(KIT)/sizes.tcl

@@ -25,3 +25,9 @@ dict set sizes mirror_p112 {kind pfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w
 # ss_cold (1.08 V, where both devices are near threshold; the kit's lv devices have no low-threshold kind);
 # on-resistance row in docs/primitives.md.
 dict set sizes tgate_sw {wn 3.0 wp 6.0 fingers 2}
+
+# Logic for the clock generator, the SR latch and the DAC drivers: pfets twice the nfets' width, series
+# devices twice the width of a single one.
+dict set sizes gate_inv {type inv wn 1.0 wp 2.0}
+dict set sizes gate_nand2 {type nand2 wn 2.0 wp 2.0}
+dict set sizes gate_nor2 {type nor2 wn 1.0 wp 4.0}

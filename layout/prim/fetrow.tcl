@@ -106,8 +106,9 @@ proc lsl::fetrow_draw {plan y} {
 }
 
 # Draw the rows (each {kind w l fingers}, a finger {S D G} nets) into cell name; returns ports
-# name -> {layer x y}: every net on the right end of a track, the tie net on its spine's foot.
-proc lsl::fetrows {name rows tie} {
+# name -> {layer x y}: every net but the internal ones on the right end of a track, the tie net on its
+# spine's foot.
+proc lsl::fetrows {name rows tie {internal {}}} {
     set plans {}
     set i 0
     foreach spec $rows { lappend plans [fetrow_plan $name $i $spec $tie]; incr i }
@@ -118,11 +119,11 @@ proc lsl::fetrows {name rows tie} {
         lassign [fetrow_draw $plan $y] y more
         dict for {net list} $more { foreach t $list { dict lappend tracks $net $t } }
     }
-    return [fetrow_ports $tracks $tie]
+    return [fetrow_ports $tracks $tie $internal]
 }
 
 # Spines left of the rows join each net's tracks; every net but the tie net gets a pin on a track end.
-proc lsl::fetrow_ports {tracks tie} {
+proc lsl::fetrow_ports {tracks tie {internal {}}} {
     set r [fact fet_route]
     set track [dict get $r track]
     set spine [dict get $r spine]
@@ -145,7 +146,7 @@ proc lsl::fetrow_ports {tracks tie} {
             incr k
             if {$net eq $tie} { dict set ports $net [list $spine $xs $foot] }
         }
-        if {$net ne $tie} {
+        if {$net ne $tie && $net ni $internal} {
             lassign [lindex $list 0] yt xr
             set h [expr {[fact metal $track width] / 2.0}]
             pin $net $track [expr {$xr - 2 * $h}] [expr {$yt - $h}] $xr [expr {$yt + $h}]
@@ -189,23 +190,13 @@ proc lsl::mirror {name args} {
         [list [dict get $p kind] [dict get $p cascode_w] [dict get $p cascode_l] $high]] [dict get $p tie]]
 }
 
-proc lsl::tgate_defaults {} {
-    return [dict create nkind nfet pkind pfet wn 1.0 wp 2.0 l {} fingers 2]
-}
-
-# A transmission gate: an nfet row in a p-tap ring and a pfet row in an n-tap ring, their fingers in
-# parallel between A and B, gates on separate nets CLK and CLKB; A and B join the two blocks on the
-# metal above the rows' spines, right of both rings.
-proc lsl::tgate {name args} {
-    set p [dict merge [tgate_defaults] $args]
-    set n [dict get $p fingers]
-    set kinds [list [dict get $p nkind] [dict get $p pkind]]
-    # One length for both: by default the longer of the two kinds' minimum lengths.
-    set l [dict get $p l]
-    if {$l eq {}} { set l [tcl::mathfunc::max {*}[lmap k $kinds {fact $k lmin}]] }
+# An nfet block in a p-tap ring (tie VSS) under a pfet block in an n-tap ring in n-well (tie VDD), each
+# one row of fingers {S D G}; the nets in joins are tied between the blocks right of both rings. Returns
+# the ports of the cell: every net of either block (a joined one where the nfet block has it).
+proc lsl::cmos_blocks {name nrow prow joins {internal {}}} {
     set blocks [dict create]
-    foreach kind {nfet pfet} dev $kinds w [list [dict get $p wn] [dict get $p wp]] gate {CLK CLKB} tie {VSS VDD} ring {p n} {
-        set ports [fetrows ${name}_$kind [list [list $dev $w $l [lrepeat $n [list A B $gate]]]] $tie]
+    foreach kind {nfet pfet} row [list $nrow $prow] tie {VSS VDD} ring {p n} {
+        set ports [fetrows ${name}_$kind [list $row] $tie $internal]
         new_cell ${name}_${kind}_ring
         set box [wrap_in_ring ${name}_$kind $ports $tie type $ring net $tie]
         # The ring's own pin sits mid-way along its bottom side, on first metal.
@@ -220,20 +211,21 @@ proc lsl::tgate {name args} {
     set gap [expr {2 * [fact tap_rules well_enclosure] + [fact tap_rules device_space] + 1.0}]
     place ${name}_nfet_ring $nx0 $ny0
     set dy [expr {$ny1 + $gap - $py0}]
-    place ${name}_pfet_ring [expr {$nx1 - ($px1 - $px0)}] [expr {$py0 + $dy}]
     set dx [expr {$nx1 - $px1}]
-    tgate_join $blocks $dx $dy [expr {max($nx1, $px1 + $dx)}]
-    return [tgate_ports $blocks $dx $dy]
+    place ${name}_pfet_ring [expr {$px0 + $dx}] [expr {$py0 + $dy}]
+    join_blocks $blocks $joins $dx $dy [expr {max($nx1, $px1 + $dx)}]
+    return [block_ports $blocks $dx $dy]
 }
 
-# A and B from the nfet block to the pfet block: out on the track metal past the rings, up on the spine metal.
-proc lsl::tgate_join {blocks dx dy xedge} {
+# Each joined net from the nfet block to the pfet block: out on the track metal past the rings, up on the
+# spine metal, one column per net.
+proc lsl::join_blocks {blocks joins dx dy xedge} {
     set r [fact fet_route]
     set track [dict get $r track]
     set spine [dict get $r spine]
     set w [landing $track $spine]
     set k 0
-    foreach net {A B} {
+    foreach net $joins {
         set x [expr {$xedge + [fact tap_rules device_space] + ($k + 0.5) * ($w + [fact metal $spine space])}]
         lassign [dict get $blocks nfet $net] layer xn yn
         lassign [dict get $blocks pfet $net] layer xp yp
@@ -247,12 +239,12 @@ proc lsl::tgate_join {blocks dx dy xedge} {
     }
 }
 
-# The gate's ports in its own cell: A and B (nfet block's), CLK, CLKB, and both rings' nets VSS and VDD.
-proc lsl::tgate_ports {blocks dx dy} {
-    set ports [dict create]
-    foreach net {A B CLK VSS} { dict set ports $net [dict get $blocks nfet $net] }
-    foreach net {CLKB VDD} {
-        lassign [dict get $blocks pfet $net] layer x y
+# The cell's pins: the nfet block's nets, then the pfet block's others, shifted to where it sits.
+proc lsl::block_ports {blocks dx dy} {
+    set ports [dict get $blocks nfet]
+    dict for {net at} [dict get $blocks pfet] {
+        if {[dict exists $ports $net]} continue
+        lassign $at layer x y
         dict set ports $net [list $layer [expr {$x + $dx}] [expr {$y + $dy}]]
     }
     dict for {name at} $ports {
@@ -261,4 +253,42 @@ proc lsl::tgate_ports {blocks dx dy} {
         pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
     return $ports
+}
+
+proc lsl::tgate_defaults {} {
+    return [dict create nkind nfet pkind pfet wn 1.0 wp 2.0 l {} fingers 2]
+}
+
+# One length for a pair of kinds: by default the longer of their minimum lengths.
+proc lsl::pair_length {kinds l} {
+    if {$l ne {}} { return $l }
+    return [tcl::mathfunc::max {*}[lmap k $kinds {fact $k lmin}]]
+}
+
+# A transmission gate: fingers in parallel between A and B, nfets on CLK, pfets on CLKB.
+proc lsl::tgate {name args} {
+    set p [dict merge [tgate_defaults] $args]
+    set n [dict get $p fingers]
+    set l [pair_length [list [dict get $p nkind] [dict get $p pkind]] [dict get $p l]]
+    return [cmos_blocks $name \
+        [list [dict get $p nkind] [dict get $p wn] $l [lrepeat $n {A B CLK}]] \
+        [list [dict get $p pkind] [dict get $p wp] $l [lrepeat $n {A B CLKB}]] {A B}]
+}
+
+proc lsl::gate_defaults {} {
+    return [dict create type inv nkind nfet pkind pfet wn 1.0 wp 2.0 l {}]
+}
+
+# Static CMOS logic: inv, nand2, nor2 (inputs A, B, output Y; X is the series node, not a port).
+proc lsl::gate {name args} {
+    set p [dict merge [gate_defaults] $args]
+    set l [pair_length [list [dict get $p nkind] [dict get $p pkind]] [dict get $p l]]
+    switch -- [dict get $p type] {
+        inv   { set nf {{VSS Y A}};         set pf {{VDD Y A}};         set joins {Y A} }
+        nand2 { set nf {{VSS X B} {X Y A}}; set pf {{VDD Y A} {VDD Y B}}; set joins {Y A B} }
+        nor2  { set nf {{VSS Y A} {VSS Y B}}; set pf {{VDD X A} {X Y B}}; set joins {Y A B} }
+        default { error "lsl::gate: no gate type '[dict get $p type]'" }
+    }
+    return [cmos_blocks $name [list [dict get $p nkind] [dict get $p wn] $l $nf] \
+        [list [dict get $p pkind] [dict get $p wp] $l $pf] $joins X]
 }

@@ -1,0 +1,2 @@
+# gate_nand2: a static CMOS nand2 from lsl::gate, nfets in a p-tap ring under pfets in an n-tap ring.
+lsl::gate gate_nand2 {*}[dict get $sizes gate_nand2]

@@ -1,4 +1,4 @@
-# Primitives report: capacitor array, guard ring, differential pair and mirror, SKY130 and SG13G2
+# Primitives report: capacitor array, guard ring, pair, mirrors, switch and gates, SKY130 and SG13G2
 
 What was built, what was run, and what the figures are. Every figure names the run that made it.
 
@@ -11,6 +11,7 @@ What was built, what was run, and what the figures are. Every figure names the r
 | `diffpair_in` | the OTA's input-pair size class: nfet, 4 fingers a side of W 2.5 um, L 0.5 um on SKY130 (SG13G2: 6 fingers of L 0.7 um, for the offset row), in ABBA order, a dummy finger at each row end, inside a p-tap ring; dummies' terminals on VSS | `lsl::diffpair` (on `lsl::fetrows`), `lsl::guardring` |
 | `mirror_n112` | a 1:1:2 cascoded nfet mirror: mirror row W 2 um, L 1 um, cascode row W 2 um, L 0.5 um on SKY130 (SG13G2: W 4 um, L 4 and 2 um, for the output resistance row), 2 fingers per unit of ratio (reference 2, outputs 2 and 4), common-centroid order in x, the cascode row in the same order above, dummies at both ends of both rows | `lsl::mirror` (on `lsl::fetrows`), `lsl::guardring` |
 | `tgate_sw` | the integrators' switch: an nfet row in a p-tap ring and a pfet row in an n-tap ring in n-well, 2 fingers each in parallel between A and B, gates on CLK and CLKB; SKY130 low-threshold devices (`nfet_01v8_lvt` W 2 um, `pfet_01v8_lvt` W 4 um, L 0.35 um), SG13G2 W 3 and 6 um at L 0.13 um | `lsl::tgate` (on `lsl::fetrows`), `lsl::guardring` |
+| `gate_inv`, `gate_nand2`, `gate_nor2` | static CMOS logic for the clock generator, SR latch and DAC drivers: nfets in a p-tap ring under pfets in an n-tap ring, inputs A (and B), output Y; inverter nfet 1 um / pfet 2 um, NAND2 2 / 2 um, NOR2 1 / 4 um, minimum length | `lsl::gate` (on `lsl::cmos_blocks`) |
 | `mirror_p112` | the same mirror in pfets (`sky130_fd_pr__pfet_01v8`, `sg13_lv_pmos`), sources, body and dummies on VDD, inside an n-tap ring in n-well | `lsl::mirror`, `lsl::guardring` (type n) |
 
 Units are 5 x 5 um on both kits: `sky130_fd_pr__cap_mim_m3_1` (53.8 fF by hand) and `cap_cmim` (41.3 fF by
@@ -28,6 +29,7 @@ Side by side (`make pictures`, docs/pictures.py; left SKY130, right SG13G2):
 | mirror_n112 | ![](img/mirror_n112-sky130.png) | ![](img/mirror_n112-sg13g2.png) |
 | mirror_p112 | ![](img/mirror_p112-sky130.png) | ![](img/mirror_p112-sg13g2.png) |
 | tgate_sw | ![](img/tgate_sw-sky130.png) | ![](img/tgate_sw-sg13g2.png) |
+| gate_nand2 | ![](img/gate_nand2-sky130.png) | ![](img/gate_nand2-sg13g2.png) |
 
 ### How `lsl::capcc` keeps the groups matched
 
@@ -132,6 +134,25 @@ corner, before ss_cold joined the configurations): the input's common mode sits 
 integrator's input switches would open there. SKY130 now uses its low-threshold devices; SG13G2 has no
 low-threshold lv device, so its switch is three times wider. This is why ss_cold is now a corner of both
 primitives configurations.
+
+### The gates: `gate_logic_errors` and `inv_tpd`
+
+`lsl::tgate` and `lsl::gate` share `lsl::cmos_blocks`: an nfet row in a p-tap ring under a pfet row in an
+n-tap ring in n-well, the nets that both blocks carry (the switch's A and B; a gate's inputs and output)
+joined right of the rings on the spine metal. A NAND2's series node X (a NOR2's in its pfets) is a track
+of its block and no port. Bench `benches/<kit>/gate_logic.sp` drives all three gates with A toggling every
+10 ns and B every 20 ns and reads each output in the four states: `logic_errors` counts outputs more than
+10 % of the supply from their rail, bound **0**. `inv_tpd_ns`, the inverter's mean delay into 20 fF, has
+the bound **5 ns**: the clock generator's non-overlapping phases pass through about 8 gates, which should
+take no more than 10 % of the 488 ns half period in which the integrators settle (48 ns, 6 ns a gate).
+
+| kit | logic errors, all corners | inv_tpd tt / ss_hot / ss_cold / ff_cold (ns) |
+|---|---|---|
+| sky130 | 0 | 0.096 / 0.125 / 0.133 / 0.078 |
+| sg13g2 | 0 | 0.083 / 0.119 / 0.118 / 0.061 |
+
+The test cells are large for what they hold (165 to 266 um^2 a gate): each carries two guard rings of its
+own; the clock generator will put its gates in shared rings.
 
 The pair's offset and the mirror's ratio and output resistance have rows of their own on both kits, with
 their benches, bounds, the Pelgrom comparison and the SG13G2 resizing in docs/matching.md.
