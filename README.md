@@ -4,8 +4,9 @@ Users lose converter dynamic range at layout: coefficient sets come from models 
 clip, and switched-capacitor cells are redrawn by hand for every block and kit. labscaledloop is
 
 - a Magic Tcl library of analog layout primitives (`layout/lsl.tcl`, `layout/prim/`), written once and
-  parameterised per kit by `kits/<kit>.tcl` (SKY130 and IHP SG13G2; so far the common-centroid MIM array
-  and the guard ring, with test cells signed off on both kits);
+  parameterised per kit by `kits/<kit>.tcl` (SKY130 and IHP SG13G2): a common-centroid MIM array, guard
+  rings, an interdigitated differential pair, cascoded mirrors, a transmission gate and static CMOS gates,
+  each with test cells signed off on both kits (`docs/primitives.md`, `docs/matching.md`);
 - a fully differential second-order CIFB single-bit switched-capacitor delta-sigma modulator built from it
   on both kits (not built yet; see `signoff/pending`);
 - the Python study that scales its coefficients (`model/`, `study/`; its report is `docs/study.md`).
