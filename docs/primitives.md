@@ -195,7 +195,9 @@ at both ends and one pitch (SKY130: pair 1.58 um, nfet mirror 2.08 and 1.58 um, 
 Planted faults (`tests/faults/`), caught on both kits by `make check-structure KIT=<kit>` in `signoff run`:
 `capcc_dummy_row_deleted` (the top dummy row not drawn), `guardring_deleted` (the ring not drawn) and
 `diffpair_dummy_deleted` (the right-end dummy finger of every row not drawn; it lives in `lsl::fetrows`,
-which draws the pair's row, so the mirror's rows lose theirs too).
+which draws the pair's row, so the mirror's rows lose theirs too). One more fault is for a bench:
+`nand2_as_nor2` draws the NAND2 test cell, and writes its schematic, as a NOR2, so LVS still matches; the
+gate bench catches it on both kits (`spec:gate_logic_errors`: 2 wrong states at every corner).
 
 ## Second opinion: the kit's KLayout LVS deck (SG13G2)
 
