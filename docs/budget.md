@@ -14,8 +14,8 @@ bench, a cell or the study.
 | `make check-structure KIT=sky130` (9 cells) | sky130 | — | — | 1.8 | 1.8 | 0 | 0 |
 | `make check-structure KIT=sg13g2` (9 cells) | sg13g2 | — | — | 2.0 | 2.0 | 0 | 0 |
 | `make lvs-klayout KIT=sg13g2` (the kit's deck, 9 cells) | sg13g2 | — | — | 28.1 | 28.1 | 0 | 0 |
-| `signoff run signoff/primitives-sky130.toml` (drc, lvs, pex on 9 cells; capratio, mirror_ratio, tgate_ron, gate_logic at 4 corners; diffpair_offset at 3 corners x 40 samples; 4 faults, one of them re-running the gate bench) | sky130 | 4 (3 x 40) | 4 | 27.6 | 94.8 | 4 x 4 + 120 + fault runs | 9 |
-| `signoff run signoff/primitives-sg13g2.toml` (same) | sg13g2 | 4 (3 x 40) | 4 | 27.8 | 108.5 | 4 x 4 + 120 + fault runs | 9 |
+| `signoff run signoff/primitives-sky130.toml` (drc, lvs, pex on 9 cells; capratio, mirror_ratio, tgate_ron, gate_logic at 4 corners; diffpair_offset at 3 corners x 40 samples; 4 faults, one of them re-running the gate bench) | sky130 | 4 (3 x 40) | 4 | 27.6 | 94.8 | 140 | 9 |
+| `signoff run signoff/primitives-sg13g2.toml` (same) | sg13g2 | 4 (3 x 40) | 4 | 27.8 | 108.5 | 140 | 9 |
 | `signoff run signoff/dsm2-sky130.toml` (nothing built: lock and pending rows) | sky130 | — | 0 | 0.8 | 1.6 | 0 | 0 |
 | `signoff run signoff/dsm2-sg13g2.toml` (nothing built: lock and pending rows) | sg13g2 | — | 0 | 0.6 | 1.4 | 0 | 0 |
 
