@@ -26,3 +26,21 @@ def test_missing_arguments_cannot_run():
 def test_a_cell_it_cannot_find_is_an_error_not_a_match(cell, message):
     code, out = run("sg13g2", cell)
     assert code == 2 and message in out and ": match" not in out
+
+
+def test_a_schematic_one_size_off_is_a_mismatch(tmp_path):
+    # A copy of what the script reads, with the nfet's width changed in the schematic only.
+    for folder in ("checks", "kits"):
+        subprocess.run(["cp", "-r", str(ROOT / folder), str(tmp_path / folder)], check=True)
+    (tmp_path / "design" / "sg13g2").mkdir(parents=True)
+    (tmp_path / "build" / "sg13g2" / "gds").mkdir(parents=True)
+    gds = ROOT / "build" / "sg13g2" / "gds" / "guardring_nfet.gds"
+    if not gds.exists():
+        subprocess.run(["make", "-s", "layout", "KIT=sg13g2"], cwd=ROOT, check=True)
+    (tmp_path / "build" / "sg13g2" / "gds" / "guardring_nfet.gds").write_bytes(gds.read_bytes())
+    schematic = (ROOT / "design" / "sg13g2" / "guardring_nfet.spice").read_text()
+    assert "w=2u" in schematic
+    (tmp_path / "design" / "sg13g2" / "guardring_nfet.spice").write_text(schematic.replace("w=2u", "w=3u"))
+    done = subprocess.run(["bash", "checks/lvs_klayout.sh", "sg13g2", "guardring_nfet"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "MISMATCH" in done.stdout, done.stdout + done.stderr
