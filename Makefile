@@ -8,17 +8,10 @@ KITS := sky130 sg13g2
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
-# Test cells per kit, and what the structure check expects in each (arrays, guard rings by type).
-CELLS := capcc_int1 guardring_nfet diffpair_in mirror_n112 mirror_p112 tgate_sw gate_inv gate_nand2 gate_nor2
-STRUCTURE_capcc_int1 := --arrays 1 --rings p:1 --fet-rows 0
-STRUCTURE_guardring_nfet := --arrays 0 --rings p:1 --fet-rows 0
-STRUCTURE_diffpair_in := --arrays 0 --rings p:1 --fet-rows 1
-STRUCTURE_mirror_n112 := --arrays 0 --rings p:1 --fet-rows 1
-STRUCTURE_mirror_p112 := --arrays 0 --rings n:1 --fet-rows 1
-STRUCTURE_tgate_sw := --arrays 0 --rings p:1,n:1 --fet-rows 2
-STRUCTURE_gate_inv := --arrays 0 --rings p:1,n:1 --fet-rows 2
-STRUCTURE_gate_nand2 := --arrays 0 --rings p:1,n:1 --fet-rows 2
-STRUCTURE_gate_nor2 := --arrays 0 --rings p:1,n:1 --fet-rows 2
+# Test cells: one script each under layout/cells, which declares on a '# structure:' line what the
+# structure check expects in it.
+CELLS := $(sort $(basename $(notdir $(wildcard layout/cells/*.tcl))))
+structure_expects = $(shell sed -n 's/^\# structure: *//p' layout/cells/$(1).tcl)
 
 GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
 LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) kits/$(KIT).tcl design/$(KIT)/sizes.tcl
@@ -41,7 +34,7 @@ build/$(KIT)/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LAYOUT_SOURCES)
 
 check-structure: venv layout
 	@status=0; $(foreach c,$(CELLS),echo "== $(c) ($(KIT))"; \
-		$(PYTHON) checks/structure.py --kit $(KIT) --gds build/$(KIT)/gds/$(c).gds --cell $(c) $(STRUCTURE_$(c)) || status=1;) \
+		$(PYTHON) checks/structure.py --kit $(KIT) --gds build/$(KIT)/gds/$(c).gds --cell $(c) $(call structure_expects,$(c)) || status=1;) \
 		exit $$status
 
 signoff: layout
@@ -51,12 +44,12 @@ signoff: layout
 lvs-klayout: layout
 	bash checks/lvs_klayout.sh $(KIT) $(CELLS)
 
-# Small views of every test cell on every kit for docs/ (generated; docs/pictures.py writes them).
+# Small views of every test cell on every kit for doc/ (generated; doc/pictures.py writes them).
 pictures: venv
 	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k layout || exit 1; done
-	$(PYTHON) docs/pictures.py docs/img $(foreach k,$(KITS),$(CELLS:%=build/$(k)/gds/%.gds))
+	$(PYTHON) doc/pictures.py doc/img $(foreach k,$(KITS),$(CELLS:%=build/$(k)/gds/%.gds))
 
-# The coefficient study: design/<kit>/coefficients.toml and docs/study.md (generated, committed).
+# The coefficient study: design/<kit>/coefficients.toml and doc/study.md (generated, committed).
 study: venv
 	PYTHONPATH=. $(PYTHON) -m study.report
 
@@ -64,7 +57,7 @@ study: venv
 study-check: venv
 	rm -rf build/study
 	PYTHONPATH=. $(PYTHON) -m study.report build/study
-	cmp build/study/docs/study.md docs/study.md
+	cmp build/study/doc/study.md doc/study.md
 	$(foreach k,$(KITS),cmp build/study/design/$(k)/coefficients.toml design/$(k)/coefficients.toml &&) true
 
 pytest: venv

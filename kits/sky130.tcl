@@ -65,7 +65,6 @@ dict set kit gds contact    {66 44}
 dict set kit gds conductor  {67 20}
 dict set kit gds nwell      {64 20}
 dict set kit gds cap        {89 44}
-dict set kit gds_label_metal {68 5}
 # Longest run of a ring side that may hold no contact before the ring counts as not contacted there.
 dict set kit ring_contact_gap 1.0
 

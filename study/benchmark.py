@@ -1,5 +1,5 @@
 """Benchmark of the vectorised loop against a plain per-sample loop on the same work (not a timed test).
-`python3 -m study.benchmark` prints both times and their ratio; docs/budget.md records one run."""
+`python3 -m study.benchmark` prints both times and their ratio; doc/budget.md records one run."""
 import time
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""Runs the whole coefficient study and writes design/<kit>/coefficients.toml and docs/study.md
+"""Runs the whole coefficient study and writes design/<kit>/coefficients.toml and doc/study.md
 (generated; `make study`). Every figure in the report names the command that made it."""
 import io
 import pathlib
@@ -110,7 +110,7 @@ def report(results):
 
 
 def main(out, kits=KITS):
-    """Write every kit's coefficients.toml and docs/study.md under out (the repository, or a folder
+    """Write every kit's coefficients.toml and doc/study.md under out (the repository, or a folder
     that `make study-check` compares with the committed files)."""
     results = []
     for kit in kits:
@@ -119,9 +119,9 @@ def main(out, kits=KITS):
         path.parent.mkdir(parents=True, exist_ok=True)
         coefficients.write_toml(r, path)
         results.append(r)
-    (out / "docs").mkdir(parents=True, exist_ok=True)
-    (out / "docs" / "study.md").write_text(report(results))
-    print(f"study: wrote {', '.join(f'design/{k}/coefficients.toml' for k in kits)}, docs/study.md under {out}")
+    (out / "doc").mkdir(parents=True, exist_ok=True)
+    (out / "doc" / "study.md").write_text(report(results))
+    print(f"study: wrote {', '.join(f'design/{k}/coefficients.toml' for k in kits)}, doc/study.md under {out}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 diffpair_offset: input-referred offset of the extracted diffpair_in, balanced by a servo on the gates
-* Plain ngspice deck (xschem schematic not drawn yet); the bias is the OTA's input pair's (docs/matching.md).
+* Plain ngspice deck (xschem schematic not drawn yet); the bias is the OTA's input pair's (doc/matching.md).
 * VCM above vdd/2 so the tail node keeps 0.2 V for a tail nfet down to ss_cold.
 .param vcm = 0.65
 * The OTA's planned pair current.

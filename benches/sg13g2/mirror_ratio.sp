@@ -1,5 +1,5 @@
 mirror_ratio: output-to-reference ratios and output resistance of the extracted mirror_n112 (1:1:2, cascoded)
-* Plain ngspice deck (xschem schematic not drawn yet); bias values are argued in docs/matching.md.
+* Plain ngspice deck (xschem schematic not drawn yet); bias values are argued in doc/matching.md.
 .param iref = 10u
 * Cascode bias tracks the mirror's gate: GC = V(G) + 0.2 V keeps the mirror drains near 0.2 V and the
 * reference cascode's VDS near 0.15 V at every corner; a fixed GC at 1.2 V leaves a window of about 20 mV.

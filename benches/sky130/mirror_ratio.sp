@@ -1,5 +1,5 @@
 mirror_ratio: output-to-reference ratios and output resistance of the extracted mirror_n112 (1:1:2, cascoded)
-* Plain ngspice deck (xschem schematic not drawn yet); bias values are argued in docs/matching.md.
+* Plain ngspice deck (xschem schematic not drawn yet); bias values are argued in doc/matching.md.
 .param iref = 10u
 * Cascode bias: every mirror and cascode device keeps 0.15 V over its VDSAT at tt, ss_hot, ss_cold and ff_cold.
 .param vgc = 1.1

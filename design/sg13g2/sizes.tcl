@@ -23,7 +23,7 @@ dict set sizes mirror_p112 {kind pfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w
 
 # The integrators' switch: 2 fingers each side, minimum length, wide enough to keep mid-rail closed at
 # ss_cold (1.08 V, where both devices are near threshold; the kit's lv devices have no low-threshold kind);
-# on-resistance row in docs/primitives.md.
+# on-resistance row in doc/primitives.md.
 dict set sizes tgate_sw {wn 3.0 wp 6.0 fingers 2}
 
 # Logic for the clock generator, the SR latch and the DAC drivers: pfets twice the nfets' width, series

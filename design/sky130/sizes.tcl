@@ -19,7 +19,7 @@ dict set sizes mirror_n112 {kind nfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w
 dict set sizes mirror_p112 {kind pfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w 2.0 cascode_l 0.5 tie VDD}
 
 # The integrators' switch: low-threshold devices (at ss_cold the standard ones leave mid-rail open), 2 fingers
-# each side at the pfet_lvt's minimum length; on-resistance row in docs/primitives.md.
+# each side at the pfet_lvt's minimum length; on-resistance row in doc/primitives.md.
 dict set sizes tgate_sw {nkind nfet_lvt pkind pfet_lvt wn 2.0 wp 4.0 fingers 2}
 
 # Logic for the clock generator, the SR latch and the DAC drivers: pfets twice the nfets' width, series

@@ -1,6 +1,6 @@
-"""Writes docs/img/<cell>-<kit>.png, a small view of each test cell's built GDS (make pictures).
+"""Writes doc/img/<cell>-<kit>.png, a small view of each test cell's built GDS (make pictures).
 
-Usage: python3 docs/pictures.py OUT_DIR GDS...   (the GDS path must end in <kit>/gds/<cell>.gds)
+Usage: python3 doc/pictures.py OUT_DIR GDS...   (the GDS path must end in <kit>/gds/<cell>.gds)
 """
 import pathlib
 import sys

@@ -6,10 +6,10 @@ clip, and switched-capacitor cells are redrawn by hand for every block and kit. 
 - a Magic Tcl library of analog layout primitives (`layout/lsl.tcl`, `layout/prim/`), written once and
   parameterised per kit by `kits/<kit>.tcl` (SKY130 and IHP SG13G2): a common-centroid MIM array, guard
   rings, an interdigitated differential pair, cascoded mirrors, a transmission gate and static CMOS gates,
-  each with test cells signed off on both kits (`docs/primitives.md`, `docs/matching.md`);
+  each with test cells signed off on both kits (`doc/primitives.md`, `doc/matching.md`);
 - a fully differential second-order CIFB single-bit switched-capacitor delta-sigma modulator built from it
   on both kits (not built yet; see `signoff/pending`);
-- the Python study that scales its coefficients (`model/`, `study/`; its report is `docs/study.md`).
+- the Python study that scales its coefficients (`model/`, `study/`; its report is `doc/study.md`).
 
 ## Use
 
@@ -22,7 +22,7 @@ From a fresh clone, on a machine with the open-PDK tools (Magic, netgen, ngspice
 
 Each target does its own set-up (a Python venv under `build/` from `requirements.txt`). Other targets:
 `make layout KIT=sg13g2`, `make check-structure KIT=sg13g2`, `make signoff KIT=sg13g2`, `make study`
-(writes `design/<kit>/coefficients.toml` and `docs/study.md`), `make study-check`, `make lvs-klayout KIT=sg13g2`,
+(writes `design/<kit>/coefficients.toml` and `doc/study.md`), `make study-check`, `make lvs-klayout KIT=sg13g2`,
 `make pictures`.
 
 ## Sign-off
@@ -45,4 +45,4 @@ are equal copies of the locked files (`signoff lock` compares them).
     checks/lvs_klayout.sh the SG13G2 kit's KLayout LVS deck as a second opinion
     signoff/              configurations, locked limits, the pending list
     tests/                pytest cases; tests/faults/ planted faults (patches)
-    docs/                 primitives report, study report, review table, budget; doc/ the second review's cases
+    doc/                  primitives, matching and study reports, design review table, budget

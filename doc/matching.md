@@ -61,7 +61,7 @@ In the first integrator the OTA's offset moves the summing node, so each cycle t
 Cs (u - v VREF + Vos): with a1 = b1 the offset appears at the modulator's input one to one.
 
 - **Input range.** 1 % of VREF added to the peak-SNDR input (-4 dBFS, 0.631 VREF, SKY130; -3 dBFS, 0.708 VREF,
-  SG13G2; docs/study.md) raises its peak by 20 log10(0.641/0.631) = 0.14 dB and 0.12 dB: under a quarter of
+  SG13G2; doc/study.md) raises its peak by 20 log10(0.641/0.631) = 0.14 dB and 0.12 dB: under a quarter of
   the study's 0.5 dB amplitude step, so the peak-SNDR input stays where the study put it.
 - **Swing.** The study's first integrator swings about as far as its input (x1 0.626 VREF at a 0.631 VREF
   input, SKY130), so 1 % of VREF adds about 0.01 VREF to the swing; the swing row allows 0.7 VREF against the
@@ -108,7 +108,7 @@ an error that the OTA's two sides do not share.
 The OTA's gain comes from the model (architecture section 5, "G from the model"): `make study` runs the
 realised loop with the integrators' leak set to 1 - 1/A for A = 100, 200, 500 and 1000 and takes the
 smallest A whose peak SNDR meets the 78 dB stretch row and whose DR is 10 dB over the 72 dB row: G = 200
-(46 dB) on both kits (docs/study.md, `[ota] gain_min` in design/<kit>/coefficients.toml). With the pair's gm
+(46 dB) on both kits (doc/study.md, `[ota] gain_min` in design/<kit>/coefficients.toml). With the pair's gm
 at its 10 uA a side, gm >= 15 V^-1 x 10 uA = 150 uS, the folded cascode's output resistance must reach
 A / gm = 200 / 150 uS = 1.33 Mohm. It is the nfet cascode sink in parallel with the pfet cascode side; with
 the nfet sink at twice that the pfet side may be as low too and the parallel still reaches 1.33 Mohm.
@@ -133,7 +133,7 @@ less than 3 dB of DR over A = 200), so the row holds the model's G.
 | sg13g2 | mirror_rout (Mohm) | >= 2.67 | 8.83 | 5.46 | 8.64 | 10.30 | pass |
 
 ss_cold joined the primitives configurations after the first runs of these rows (for the switch,
-docs/primitives.md); the offset row keeps its three corners and says why in its reason.
+doc/primitives.md); the offset row keeps its three corners and says why in its reason.
 
 SG13G2 with the cell's present sizes (pair 6 fingers a side of W 2.5 um, L 0.7 um; mirror L 4 um, cascode
 L 2 um, both W 4 um) and the tracking GC. With the first sizes (pair 4 fingers of L 0.5 um; mirror L 1 um,
@@ -245,4 +245,4 @@ All three rows failed on SG13G2 at the first sizes and passed on SKY130; the cel
 - No xschem schematics for the two benches (`bench:xschem`).
 - Run times of `signoff run signoff/primitives-<kit>.toml --only spec` (extraction, 3 capratio runs, 120 pair
   runs, 3 mirror runs; GNU time, one run at a time, signoff running its ngspice jobs side by side): SKY130
-  5.2 s wall, 27.7 s core; SG13G2 5.3 s wall, 28.7 s core (first sizes). docs/budget.md has the whole runs.
+  5.2 s wall, 27.7 s core; SG13G2 5.3 s wall, 28.7 s core (first sizes). doc/budget.md has the whole runs.

@@ -19,7 +19,7 @@ hand with the generator's densities, near the 40 fF unit the plan's area estimat
 Schematics are hand-written in `design/<kit>/*.spice`; sizes in `design/<kit>/sizes.tcl`, which
 `tests/test_sizes.py` holds equal to the study's counts.
 
-Side by side (`make pictures`, docs/pictures.py; left SKY130, right SG13G2):
+Side by side (`make pictures`, doc/pictures.py; left SKY130, right SG13G2):
 
 | cell | SKY130 | SG13G2 |
 |---|---|---|
@@ -155,7 +155,7 @@ The test cells are large for what they hold (165 to 266 um^2 a gate): each carri
 own; the clock generator will put its gates in shared rings.
 
 The pair's offset and the mirror's ratio and output resistance have rows of their own on both kits, with
-their benches, bounds, the Pelgrom comparison and the SG13G2 resizing in docs/matching.md.
+their benches, bounds, the Pelgrom comparison and the SG13G2 resizing in doc/matching.md.
 
 ## Extracted capacitance against a hand calculation
 
