@@ -2,8 +2,13 @@
 KIT ?= sky130
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+KITS := $(sort $(basename $(notdir $(wildcard kits/*.tcl))))
+
+# Refuse an unknown kit before any work
+ifneq ($(words $(KIT)) $(filter $(KIT),$(KITS)),1 $(KIT))
+$(error unknown kit '$(KIT)' (no kits/$(KIT).tcl); the kits are: $(KITS))
+endif
 MAGICRC = $(PDK_ROOT)/$(shell tclsh checks/kitfacts.tcl $(KIT) magicrc)
-KITS := sky130 sg13g2
 # One thread per process: runs share the cores, and numerical results do not depend on the thread count.
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
