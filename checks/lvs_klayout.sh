@@ -15,9 +15,18 @@ kit_fact() {
     tclsh checks/kitfacts.tcl "$@" || fail "cannot read kit fact '$*' from kits/"
 }
 
+# The kits there are, from kits/*.tcl
+known_kits() {
+    local f names=()
+    for f in kits/*.tcl; do names+=("$(basename "$f" .tcl)"); done
+    echo "${names[*]}"
+}
+
 # The deck's place under $PDK_ROOT is a kit fact (klayout_lvs); a kit without one has no deck wired.
 klayout_lvs_deck() {
     local kit=$1 deck
+    [[ $kit =~ ^[A-Za-z0-9_]+$ && -f kits/$kit.tcl ]] \
+        || fail "unknown kit '$kit' (no kits/$kit.tcl); the kits are: $(known_kits)"
     deck=$(tclsh checks/kitfacts.tcl "$kit" klayout_lvs 2>/dev/null) \
         || fail "kit '$kit' has no KLayout LVS deck wired here (no klayout_lvs in kits/$kit.tcl)"
     echo "$PDK_ROOT/$deck"
@@ -126,9 +135,32 @@ verdict() {
     fi
 }
 
-# The deck's first error line, so a crash says why without opening its output.
+# The deck's last lines, so a crash says why without opening its output
 deck_error() {
-    grep -m1 -o 'ERROR: .*' "$1" | cut -c1-200
+    local lines
+    lines=$(grep -v '^[[:space:]]*$' "$1" 2>/dev/null | tail -n 4 | cut -c1-200 | paste -sd '|' -)
+    echo "${lines:-the deck printed nothing}"
+}
+
+# Top cell present and not empty; prints the reason when it is not
+top_cell_problem() {
+    "$PYTHON_EXE" - "$1" "$2" <<'PY'
+import sys
+import klayout.db as db
+
+path, name = sys.argv[1], sys.argv[2]
+layout = db.Layout()
+try:
+    layout.read(path)
+except RuntimeError as error:
+    print(f"{path} is not readable as GDS: {str(error)[:160]}")
+    sys.exit(0)
+cell = layout.cell(name)
+if cell is None:
+    print(f"cell {name} is not in {path}")
+elif cell.bbox().empty():
+    print(f"top cell {name} in {path} is empty")
+PY
 }
 
 # Runs the deck on one cell; prints its result line and returns 0 match, 1 mismatch, 2 cannot run.
@@ -139,6 +171,9 @@ check_cell() {
     local gds=build/$kit/gds/$cell.gds schematic=design/$kit/$cell.spice run=build/$kit/lvs-klayout/$cell
     [ -f "$gds" ] || { echo "lvs-klayout $cell: ERROR (no $gds; make layout KIT=$kit)"; return 2; }
     [ -f "$schematic" ] || { echo "lvs-klayout $cell: ERROR (no $schematic)"; return 2; }
+    local problem
+    problem=$(top_cell_problem "$gds" "$cell") || problem="cannot read $gds"
+    [ -z "$problem" ] || { echo "lvs-klayout $cell: ERROR ($problem)"; return 2; }
     # A stale log from an earlier run must never be read as this run's verdict.
     rm -rf "$run" && mkdir -p "$run" || fail "cannot make $run"
     schematic_for_deck "$letters" "$schematic" "$run/$cell.cdl"
@@ -148,7 +183,7 @@ check_cell() {
     awk -v cell="$cell" -v start="$start" -v end="$EPOCHREALTIME" \
         'BEGIN { printf "lvs-klayout time %s: %.1f s wall\n", cell, end - start }'
     if [ "$status" -ne 0 ]; then
-        echo "lvs-klayout $cell: ERROR (deck exited $status; $(deck_error "$run/run_lvs.out"))"
+        echo "lvs-klayout $cell: ERROR (deck exited $status; last lines: $(deck_error "$run/run_lvs.out"))"
         echo "lvs-klayout: the deck's output is in $run/run_lvs.out" >&2
         return 2
     fi

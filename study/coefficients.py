@@ -37,11 +37,48 @@ class Assumed:
     limits_vref: float
 
 
-def read_integrators(kit):
-    with open(kitfacts.ROOT / "design" / kit / "integrators.toml", "rb") as f:
-        d = tomllib.load(f)
-    return Assumed(d["temperature_c"], d["leak"], d["gain"], d["sign"], d["offset"], tuple(d["curve"]),
-                   d["limits_vref"])
+class StudyInputError(Exception):
+    """An input file the study cannot use; the message names the file and what is wrong."""
+
+
+# Keys of integrators.toml and the type each must have
+INTEGRATOR_KEYS = {"temperature_c": "number", "leak": "number", "gain": "number", "sign": "number",
+                   "offset": "number", "curve": "list of numbers", "limits_vref": "number"}
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and np.isfinite(value)
+
+
+def checked_value(path, d, key, kind):
+    """One value of the file, or an error naming the file and the key."""
+    if key not in d:
+        raise StudyInputError(f"{path}: missing key '{key}' ({kind})")
+    value = d[key]
+    good = (isinstance(value, list) and all(is_number(v) for v in value)) if kind.startswith("list") \
+        else is_number(value)
+    if not good:
+        raise StudyInputError(f"{path}: key '{key}' is {value!r}, not a {kind}")
+    return tuple(value) if isinstance(value, list) else float(value)
+
+
+def read_integrators(kit, root=None):
+    """The kit's assumed integrator transfer from design/<kit>/integrators.toml, every key checked."""
+    path = (root or kitfacts.ROOT) / "design" / kit / "integrators.toml"
+    try:
+        with open(path, "rb") as f:
+            d = tomllib.load(f)
+    except FileNotFoundError:
+        raise StudyInputError(f"{path}: file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise StudyInputError(f"{path}: not readable as TOML: {error}") from None
+    values = {key: checked_value(path, d, key, kind) for key, kind in INTEGRATOR_KEYS.items()}
+    unknown = sorted(set(d) - set(INTEGRATOR_KEYS))
+    if unknown:
+        raise StudyInputError(f"{path}: unknown key(s) {', '.join(unknown)}")
+    if values["limits_vref"] <= 0:
+        raise StudyInputError(f"{path}: key 'limits_vref' is {values['limits_vref']:g}, not above 0")
+    return Assumed(**values)
 
 
 def integrator(a, noise_rms, limited=True):

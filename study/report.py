@@ -112,6 +112,9 @@ def report(results):
 def main(out, kits=KITS):
     """Write every kit's coefficients.toml and doc/study.md under out (the repository, or a folder
     that `make study-check` compares with the committed files)."""
+    # Read every kit's inputs before any work
+    for kit in kits:
+        coefficients.read_integrators(kit)
     results = []
     for kit in kits:
         r = coefficients.study(kit)
@@ -125,4 +128,7 @@ def main(out, kits=KITS):
 
 
 if __name__ == "__main__":
-    main(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else kitfacts.ROOT)
+    try:
+        main(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else kitfacts.ROOT)
+    except coefficients.StudyInputError as error:
+        sys.exit(f"study: FAIL: {error}")

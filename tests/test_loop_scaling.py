@@ -57,8 +57,11 @@ def test_scaling_brings_each_swing_to_the_target():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_swing_is_the_largest_over_the_sweep_in_either_order(order):
-    amps = AMPS[::order]
-    assert max_swings(Loop(UNSCALED), amps) == max_swings(Loop(UNSCALED), AMPS)
+    # Two amplitudes with unequal swings: a first-row or last-row pick misses in one of the orders
+    small, large = 0.1, 0.7
+    alone = {a: max_swings(Loop(UNSCALED), [a]) for a in (small, large)}
+    assert alone[small][0] < alone[large][0] and alone[small][1] < alone[large][1]
+    assert max_swings(Loop(UNSCALED), [small, large][::order]) == alone[large]
 
 
 def test_scaling_with_limits_reaches_the_target_and_fails_when_it_cannot():
