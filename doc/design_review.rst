@@ -1,20 +1,225 @@
-Second review of the plan
-=========================
+Design review table
+===================
 
-Cases from the second review of the plan that held for the plan as written. Each was found by reading
-the plan and the specification; what was run for it is named, or that nothing could be run yet.
+Each row is one finding of the design reviews of labscaledloop: the plan's review (O ordinary operation,
+L limits and mode changes, B budgets), its second review (case 1), the first review of the built
+primitives and study (R) and the review of the revised array and model sections (A). For each you find
+the case that fails without the fix, how much it costs, the fix, and the test or run that shows the fix
+holds. Where the fix belongs to a later step of the order of work, the row says *not built yet* and names
+the step (1 to 3 primitives and study, 3a repairs, 3b capacitor arrays, 4 and 5 OTA, 6 latch and clock,
+7 and 8 modulator on SKY130 and SG13G2, 9 datasheets and second simulations).
 
-1. Charge error that depends on the input step
-----------------------------------------------
+Severity: *high* means a signed-off block could miss the specification or a figure reads wrong without a
+warning, *medium* means a figure reads wrong by a stated amount or a run costs more than its budget, *low*
+means a text or a check claims more than it measures.
 
-The plan's integrator model holds gain, leak, sign, offset, gain against output level and output limits.
-A first integrator that slews late at ss_hot loses a charge that grows with the cube of its input step
-y = (u - v)/VREF; with a loss of 0.005 y^3 per cycle the in-band part of y^3 is 2u - 2u^3, and at -6 dBFS
-that is a third harmonic near -64 dBc. The model's fit leaves this term in its residual, so the hd3 row,
-which the loop model decides at every corner, could read better than -75 dBc while the block misses it;
-hd3_tran runs at tt only, where the OTA settles.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 29 29
 
-Rule for the loop model (not built yet): fit each integrator's charge against its input, with a separate
-curve for each DAC state v, use it in the loop, and fail the figures when the fit residual exceeds a bound
-derived from -75 dBc. No simulation could show the case yet: no integrator or loop bench exists. It stands
-in ``signoff/pending`` as ``study:charge-vs-input``.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1
+     - With the switched-capacitor CMFB inside the OTA, ``.op``, ``.ac`` and ``.noise`` leave the CMFB
+       node and the virtual grounds floating. A test node settled at 0.87 V (SKY130) and 0.31 V (SG13G2),
+       so gain, UGF and noise come out wrong and the probe cross-check agrees with them.
+     - high
+     - OTA core with a VCMFB port, ``cmfb_sc`` a cell of its own, benches bias VCMFB by a DC loop of
+       their own, the SC CMFB checked in transient.
+     - Not built yet (steps 4, 5): the ``ota_op`` report of every node and the probe gain against the
+       settling transient.
+   * - O2
+     - At 0.18 V per rail a 1.2 V folded cascode's output resistance falls about 20 dB below its value
+       at 0.40 V, and at 0.6·VREF (0.24 V) it is already about 3 times lower.
+     - high
+     - The OTA row is gain at ±0.6·VREF, the SG13G2 output stack is designed for about 0.12 V a device,
+       and the loop uses the measured gain against output level.
+     - Not built yet (step 5): ``ota_loop`` ``gain_06_db`` at ss_hot and ss_cold on SG13G2.
+   * - O3
+     - With a1 = b1 = 0.223, c1 = 0.67, a2 = 0.30 and quantiser gain 1 the poles move to 0.85 ± j0.36
+       and the in-band NTF rises 16.5 dB.
+     - high
+     - Invariance in the linear model with quantiser gain k = f2, and identical bitstreams of the scaled
+       and unscaled loops without clipping.
+     - ``tests/test_loop_scaling.py``: ``test_scaling_keeps_ntf_and_stf_with_quantiser_gain_f2``,
+       ``test_scaled_set_with_unit_quantiser_gain_moves_the_poles`` and
+       ``test_scaled_and_unscaled_loops_give_the_same_bitstream_without_clipping``. ``make study``
+       reports both on the realised sets (``doc/study.md``).
+   * - O4
+     - In-band ``.noise`` integration misses the folding of the sampled OTA noise by about
+       π·β·fu/fs, near 10 dB.
+     - medium
+     - OTA noise in the loop model from its white density times the closed-loop noise bandwidth, plus
+       flicker.
+     - Not built yet (steps 4, 9): ``ota_noise`` ``enbw_mhz`` and the hand calculation of the folded
+       noise against ``fft-full``.
+   * - O5
+     - The clock generator, the SR latch and the DAC drivers had no generator to draw them.
+     - high
+     - ``lsl::gate`` (inv, nand2, nor2) built on ``lsl::cmos_blocks``.
+     - ``signoff run signoff/primitives-<kit>.toml`` on both kits: drc, lvs and pex of the gate cells,
+       rows ``gate_logic_errors`` and ``inv_tpd`` at four corners, fault ``nand2_as_nor2`` caught.
+   * - L1
+     - SNDR is flat within 2 dB from −6 to −1.5 dBFS, so with in-band noise the peak lands anywhere in
+       −3.25 to −2.25 dBFS, where the swing is 0.78 to 0.89·VREF.
+     - medium
+     - The peak-SNDR input is fixed per kit by the study as the highest amplitude within 1 dB of the
+       maximum, over 4 noise records.
+     - ``tests/test_spectrum.py`` (a point 0.01 dB each side of the window) and
+       ``tests/test_study.py::test_peak_input_is_the_highest_amplitude_within_1_db``. The ``loop``
+       bench's ``peak_dbfs`` and ``swing_model_vref`` are not built yet (step 7).
+   * - L2
+     - The Hann window counts an offset as noise: 0.5 mV at 1.8 V lands −72.9 dBFS in bin 1 and peak
+       SNDR falls from 86.5 to 68.2 dB.
+     - high
+     - The mean is removed before the window, and the integrators carry an offset term in the model.
+     - ``tests/test_spectrum.py``: the same figures with and without a DC term. The measured offsets
+       are not built yet (step 7).
+   * - L3
+     - Under a layout fault only the top cell's labels can be probed, and a latched integrator leaves
+       nothing to fit, so a planted fault may crash a bench, which is no catch.
+     - medium
+     - Internal nets labelled in the top cell and schematic, and ``loop`` prints failing figures for a
+       latched or flipped integrator.
+     - ``tests/test_study.py::test_latched_loop_gives_failing_figures_not_a_crash``. The three fault
+       entries are not built yet (step 7).
+   * - L4
+     - ``sg13_lv_pmos`` needs 1.14 V of stack at ss and −40 °C on a 1.08 V supply, and
+       ``pfet_01v8`` has ``|VGS|`` ≈ 1.06 V at tt, so a PMOS pair at 0.9 V does not bias on SKY130.
+     - high
+     - ss_cold, ff_hot, sf and fs in the locked corners, and the input pair's type and common mode
+       chosen per kit.
+     - The pair's tail headroom at ss_cold set its bench's input common mode (``doc/matching.md``).
+       The OTA's operating point at ss_cold is not built yet (steps 4, 5).
+   * - L5
+     - HD3 from a 4096-point run with −72 dBFS noise reads −75.8 dBc on average and −71.3 dBc at worst,
+       and trnoise does not repeat.
+     - medium
+     - CI transients are noise-free, HD3 at transistor level runs 2048 cycles at tt, and trnoise runs
+       only in ``fft-full``.
+     - Not built yet (step 7): ``tran`` twice with the same figures.
+   * - B1
+     - Five corners by two amplitudes by 4096 cycles is about 41 000 cycles a kit at 0.2 to 0.7 s a
+       cycle, so one SG13G2 run takes 24 to 48 minutes.
+     - high
+     - Swing and idd in at most 400 cycles of crest windows, HD3 over 2048 cycles at tt only.
+     - Not built yet (step 7): ``doc/budget.md``, measured.
+   * - B2
+     - ``loop`` would run the transistor-level block 270 times a kit, each about 300 cycles.
+     - high
+     - One ngspice session of at most 60 cycles a run, the offset bisection inside it.
+     - Not built yet (step 7): ``doc/budget.md``, measured.
+   * - B3
+     - With in-band noise the peak moves to −4 to −1.5 dBFS and the swing reads 0.74 to 1.21·VREF in 12
+       of 12 cases when scaled at one input and judged at another.
+     - high
+     - As L1: each f_i from the sweep maximum up to the fixed peak-SNDR input, with noise and the
+       limits in the model.
+     - ``tests/test_loop_scaling.py`` (target reached with limits in, a target above the limit
+       refused). ``tran.swing_vref`` at every corner is not built yet (step 7).
+   * - B4
+     - About 245 MIM units, six extractions a kit at 2 to 3 minutes, eight fault rebuilds and about 275
+       ngspice starts at 12 s come to 1.7 to 2 core-hours.
+     - medium
+     - One ngspice session a run, each fault rebuilds only its kit's cell, starts and extractions counted.
+     - ``doc/budget.md`` counts the primitives' and the study's runs. The modulator's are not built yet
+       (step 7).
+   * - B5
+     - A modulator ``--only spec`` run takes 1.6 to 5.3 h, and ``fft-full`` 1 to 3 h and 6 to 13 GB
+       with every node saved.
+     - medium
+     - CI counts chosen so that one kit's modulator run stays within 30 minutes, and ``fft-full`` saves
+       only the needed nodes and starts in the background.
+     - Not built yet (steps 7, 9): ``doc/budget.md`` and the recorded ``fft-full`` memory.
+   * - case 1
+     - A first integrator that slews late at ss_hot loses a charge that grows with the cube of its input
+       step. With a loss of 0.005·y³ a cycle the third harmonic at −6 dBFS is near −64 dBc, and the fit
+       leaves it in its residual, so the ``hd3`` row could pass while the block misses it.
+     - high
+     - Fit each integrator's charge against its input with a curve for each DAC state, use it in the
+       loop, and fail the figures when the residual exceeds its bound (see A5).
+     - Not built yet (step 7). The rule stands in ``model/loop.py`` and in ``signoff/pending`` as
+       ``study:charge-vs-input``.
+   * - R1
+     - The array's tracks run DUMMY CSP CIP CSN CIN DUMMY on the bottom-plate metal. The extracted
+       coupling CIP_TOP to CSN_TOP is 96 fF (SKY130) and 233 fF (SG13G2), CIN_TOP to VSS 114 and
+       270 fF, so the integrating-phase β is 0.679 and 0.500 against 0.828 ideal and the OTA needs 1.2
+       and 1.7 times the planned gain and bandwidth.
+     - high
+     - The array redrawn with a shielded, short summing node, and a ``capcc_beta`` row.
+     - Not built yet (step 3b).
+   * - R2
+     - The capacitors take 17 % (SKY130) and 11 % (SG13G2) of the array's area. The first integrator's
+       array is 13 760 and 24 739 µm², a drafted second one 21 002 and 35 080 µm², so both arrays fill
+       99.7 % of the 60 000 µm² area row on SG13G2.
+     - high
+     - A dense array, a unit chosen per integrator, and an area plan with both arrays at most
+       24 000 µm².
+     - Not built yet (step 3b).
+   * - R3
+     - ``pair_offset`` left out ss_cold with a reason that is not true: the mirror and switch rows do
+       not touch the pair's tail.
+     - low
+     - The row runs at all four primitives corners and the reason is gone.
+     - PENDING-R3
+   * - R4
+     - ``capcc_ratio_err`` and ``capcc_pn_mismatch`` measure each group's own plate capacitance with
+       every top plate at AC ground, while their text suggested a clean summing node. P against N is
+       asymmetric per group (CSP_TOP to VSS 245 fF against CSN_TOP to VSS 39 fF on SG13G2).
+     - low
+     - The rows' ``about`` text and ``doc/primitives.md`` say what they measure (step 3a). The β row
+       comes with the redrawn array.
+     - PENDING-R4
+   * - R5
+     - The structure check caught 11 of 20 random single deletions on SKY130 and 16 of 20 on SG13G2
+       (seed 20261222). Nine deletions (dummy poly, the SKY130 ring's mcon rows, shield tracks) passed
+       every check.
+     - medium
+     - Dummies and rings recognised by geometry, the ring checked from tap to first metal, shield
+       tracks checked, the nine deletions kept as test cases.
+     - PENDING-R5
+   * - R6
+     - ``make study KIT=nokit`` exited 0, other targets said only "No rule to make target", an empty
+       ``integrators.toml`` gave a KeyError traceback, and the KLayout LVS script printed ``ERROR (deck
+       exited 1; )``.
+     - low
+     - Clear errors naming the input.
+     - ``tests/test_makefile.py`` (every target refuses ``KIT=nokit`` before any work),
+       ``tests/test_study_inputs.py`` (file and key named, no traceback) and
+       ``tests/test_lvs_klayout.py`` (unknown kit, empty top cell, a failing deck's last lines).
+   * - A1
+     - The 5 % β band allows 85 fF (SKY130) and 71 fF (SG13G2) on each summing node. Shields turn the
+       P to N coupling into coupling to ground, giving β 0.72 and 0.58.
+     - high
+     - The node budgeted at 0.053 of its total capacitance, summing tracks shortened (two rows share
+       one top channel), each unit sized to the largest of kT/C, matching and this budget.
+     - Not built yet (step 3b): ``capcc_beta`` on both arrays of both kits.
+   * - A2
+     - Cd2 is on the second integrator's summing node while it integrates, so its ideal β is
+       24/41 = 0.585, not 0.667, and a bench that joins only Cs and Ci reads 14 % high.
+     - medium
+     - The reference is Ci over every group on the node, and the bench joins every top plate.
+     - Not built yet (step 3b).
+   * - A3
+     - SG13G2's Metal5 landings drawn at TopMetal1's 1.64 µm width make each row 23.6 µm tall, so with
+       a shield the first array is about 26 600 µm² and the second about 37 000 µm².
+     - high
+     - Landings sized to the via, shared top channels.
+     - Not built yet (step 3b): the measured bounding boxes in ``doc/budget.md``.
+   * - A4
+     - The SG13G2 input pair adds 55 to 110 fF a node, 0.8 to 1.5 times the whole array budget, so an
+       array that just passes at 0.787 gives an integrator β of 0.73 to 0.75.
+     - medium
+     - A declared allowance for the OTA's input and the switches, checked with the OTA, and β measured
+       again in the integrator.
+     - Not built yet (steps 4, 7).
+   * - A5
+     - A bound of −75 dB on the charge-fit residual against the first integrator's own swing is −61 dB
+       at the modulator input (divided by b1 = 0.21), 14 dB above the HD3 row.
+     - high
+     - The residual referred to the modulator input, at most −85 dB against the −6 dBFS input on
+       cycles held out of the fit, with a run at a tenth of the reltol showing the simulator's floor.
+     - Not built yet (step 7).
