@@ -19,7 +19,9 @@ CELLS := $(sort $(basename $(notdir $(wildcard layout/cells/*.tcl))))
 structure_expects = $(shell sed -n 's/^\# structure: *//p' layout/cells/$(1).tcl)
 
 GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
-LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) kits/$(KIT).tcl design/$(KIT)/sizes.tcl
+# Every cell depends on the whole library: its primitives, its blocks, the kit and the sizes.
+LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) $(wildcard layout/blocks/*.tcl) kits/$(KIT).tcl \
+	design/$(KIT)/sizes.tcl
 
 .PHONY: all layout check-structure signoff test pytest venv clean pictures lvs-klayout study study-check
 all: study layout check-structure

@@ -1,16 +1,22 @@
-# Build one cell's GDS in Magic: magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl
+# Build one cell
+# Builds one cell's GDS in Magic: magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl
 # Environment: LSL_KIT (kit name), LSL_CELL (cell script under layout/cells), LSL_GDS (output file).
-source [file join [file dirname [info script]] lsl.tcl]
+# Any error, the library's own included, exits 1 with an 'lsl: build' line that the Makefile prints.
+
+# Source the library inside the catch: an error outside it ends the script with exit code 0.
 if {[catch {
+    source [file join [file dirname [info script]] lsl.tcl]
     lsl::load_kit $env(LSL_KIT)
     source [file join $lsl::root design $env(LSL_KIT) sizes.tcl]
     source [file join $lsl::root layout cells $env(LSL_CELL).tcl]
+
+    # Check DRC and write the GDS
     load $env(LSL_CELL) -silent
     select top cell
     drc check
     drc catchup
-    set n [drc list count total]
-    puts "lsl: Magic DRC of $env(LSL_CELL): [lindex $n 0 1] errors"
+    # Print the count as it stands: 'drc list count total' returns one number.
+    puts "lsl: Magic DRC of $env(LSL_CELL): [drc list count total] errors"
     file mkdir [file dirname $env(LSL_GDS)]
     gds write $env(LSL_GDS)
 } message]} {

@@ -1,13 +1,29 @@
-# labscaledloop primitive library: layout primitives written once, parameterised by kits/<kit>.tcl.
-# Source inside Magic after the kit's magicrc: `source layout/lsl.tcl; lsl::load_kit sky130`.
+# labscaledloop layout library
+# Layout primitives written once and parameterised by kits/<kit>.tcl. Source it inside Magic after the
+# kit's magicrc: `source layout/lsl.tcl; lsl::load_kit sky130`. It sources every file in lsl::parts or
+# stops with an error that names the missing one.
 
 namespace eval lsl {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit {}
     variable here {}
+
+    # List the library's files in dependency order: folder, file, label
+    variable parts {
+        prim device      "one transistor"
+        prim guardring   "guard ring"
+        prim dealing     "common-centroid dealing"
+        prim capcc       "common-centroid MIM array"
+        prim fetrows     "transistor rows"
+        prim diffpair    "differential pair"
+        prim mirror      "cascoded current mirror"
+        prim cmos_blocks "complementary blocks"
+        prim tgate       "transmission gate"
+        prim gate        "static CMOS gates"
+    }
 }
 
-# Read the kit's facts; every primitive asks lsl::fact for them.
+# Read the kit's facts: every primitive asks lsl::fact for them.
 proc lsl::load_kit {name} {
     variable root
     variable kit
@@ -17,6 +33,7 @@ proc lsl::load_kit {name} {
     set lsl::kit $kit
 }
 
+# One kit fact by its keys, or an error that names them.
 proc lsl::fact {args} {
     variable kit
     if {![dict exists $kit {*}$args]} { error "lsl: kit has no fact '$args'" }
@@ -100,7 +117,8 @@ proc lsl::pin {name layer x0 y0 x1 y1} {
     magic::port make
 }
 
-# Start a fresh cell and make it the edit cell; lsl::here remembers it (Magic's 'self' follows the selection).
+# Start a fresh cell and make it the edit cell. lsl::here remembers it, because Magic's 'self' follows the
+# selection.
 proc lsl::new_cell {name} {
     variable here
     if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
@@ -163,4 +181,15 @@ proc lsl::place_as_is {cell} {
     place $cell $x0 $y0
 }
 
-foreach prim [glob -nocomplain [file join $lsl::root layout prim *.tcl]] { source $prim }
+# Source every part at global level, stopping at the first one missing.
+proc lsl::source_parts {} {
+    variable root
+    variable parts
+    foreach {folder file label} $parts {
+        set path [file join $root layout $folder $file.tcl]
+        if {![file exists $path]} { error "lsl: $label is missing: no layout/$folder/$file.tcl" }
+        uplevel #0 [list source $path]
+    }
+}
+
+lsl::source_parts

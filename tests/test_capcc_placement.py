@@ -1,4 +1,4 @@
-"""Common-centroid placement of lsl::capcc, run in plain tclsh (the placement procs need no Magic)."""
+"""Common-centroid dealing (layout/prim/dealing.tcl) of lsl::capcc and lsl::mirror, run in plain tclsh (it needs no Magic)."""
 import os
 import pathlib
 import subprocess
@@ -10,8 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def tcl(script):
-    """Run a Tcl snippet after sourcing the capcc primitive; returns (exit code, output)."""
-    text = f"source {{{ROOT / 'layout/prim/capcc.tcl'}}}\n" + script
+    """Run a Tcl snippet after sourcing the dealing; returns (exit code, output)."""
+    text = f"source {{{ROOT / 'layout/prim/dealing.tcl'}}}\n" + script
     # From a file, not stdin: tclsh then exits non-zero on an error.
     path = tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False)
     with path:
@@ -22,7 +22,7 @@ def tcl(script):
 
 
 def grid_of(groups, rows, cols):
-    code, out = tcl(f"puts [lsl::capcc_assign {{{groups}}} {rows} {cols}]")
+    code, out = tcl(f"puts [lsl::common_centroid_grid {{{groups}}} {rows} {cols}]")
     assert code == 0, out
     code, parsed = tcl(f"puts [join [lmap r {{{out}}} {{join $r ,}}] \\n]")
     return [line.split(",") for line in parsed.splitlines()]
@@ -56,15 +56,15 @@ def test_centre_cell_goes_to_an_odd_group():
 
 def test_check_passes_at_half_a_pitch_and_fails_just_past_it():
     # Columns at -0.5 and +0.5 pitch from the centre of a 1 x 2 grid: group A sits exactly half a pitch off.
-    code, out = tcl("lsl::capcc_check {{A B}}; puts ok")
+    code, out = tcl("lsl::check_common_centroid {{A B}}; puts ok")
     assert code == 0 and out.endswith("ok"), out
     # Three columns: A alone in the first column is one whole pitch off, past the rule.
-    code, out = tcl("lsl::capcc_check {{A B B}}")
+    code, out = tcl("lsl::check_common_centroid {{A B B}}")
     assert code != 0 and "centroid off centre" in out
 
 
 def test_lone_unit_without_a_centre_cell_fails_the_check():
-    code, out = tcl("lsl::capcc_check [lsl::capcc_assign {A 1 B 3} 2 2]")
+    code, out = tcl("lsl::check_common_centroid [lsl::common_centroid_grid {A 1 B 3} 2 2]")
     assert code != 0 and "group A" in out
 
 
@@ -74,5 +74,21 @@ def test_lone_unit_without_a_centre_cell_fails_the_check():
     ("A x B 4", 2, 2, "count"),
 ])
 def test_bad_counts_fail(groups, rows, cols, message):
-    code, out = tcl(f"lsl::capcc_assign {{{groups}}} {rows} {cols}")
+    code, out = tcl(f"lsl::common_centroid_grid {{{groups}}} {rows} {cols}")
     assert code != 0 and message in out
+
+
+def test_pairs_are_mirrored_through_the_centre_innermost_first():
+    code, out = tcl("puts [lsl::symmetric_pairs 3 3]")
+    assert code == 0, out
+    assert out == "{{1 7} {3 5} {0 8} {2 6}} 4"
+
+
+@pytest.mark.parametrize("branches", ["0 2 1 2 2 4", "2 4 1 2 0 2"])
+def test_mirror_row_deals_every_branch_about_the_centre(branches):
+    # One row of 8 fingers, as lsl::mirror deals a 1:1:2 mirror at 2 fingers per unit of ratio.
+    grid = grid_of(branches, 1, 8)
+    counts = dict(zip(branches.split()[::2], map(int, branches.split()[1::2])))
+    for branch, n in counts.items():
+        assert centroid(grid, branch) == (n, 0.0, 0.0), grid
+    assert "DUMMY" not in grid[0]

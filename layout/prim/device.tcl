@@ -1,4 +1,6 @@
-# lsl::device — one transistor from the kit's own Magic generator, with its terminals found on first metal.
+# One transistor
+# lsl::device places one transistor from the kit's own Magic generator and finds its terminals on first
+# metal. Every pad it returns is at least the metal's minimum width and area.
 
 namespace eval lsl {}
 
@@ -6,7 +8,8 @@ namespace eval lsl {}
 proc lsl::mag_rects {cell type} {
     set dir [file join [pwd] build tmp mag]
     file mkdir $dir
-    # Saving from inside the folder keeps the cell's name a plain name.
+
+    # Save from inside the folder: the cell's name stays a plain name.
     set old [pwd]
     cd $dir
     save $cell
@@ -14,11 +17,14 @@ proc lsl::mag_rects {cell type} {
     set f [open [file join $dir $cell.mag]]
     set text [read $f]
     close $f
-    # A saved file counts in lambda times its magscale ratio.
+
+    # Scale by magscale: a saved file counts in lambda times its magscale ratio.
     set a 1
     set b 1
     regexp {\nmagscale (\d+) (\d+)} $text -> a b
     set unit [expr {[magic::l2u 1] * $a / double($b)}]
+
+    # Collect the type's rect lines
     set rects {}
     set inside 0
     foreach line [split $text \n] {
@@ -35,6 +41,7 @@ proc lsl::mag_rects {cell type} {
 proc lsl::merge_touching {rects {gap 0.0}} {
     set out {}
     foreach r $rects {
+        # Grow r until it meets nothing more
         set merged 1
         while {$merged} {
             set merged 0
@@ -59,9 +66,13 @@ proc lsl::merge_touching {rects {gap 0.0}} {
 proc lsl::legal_pad {pad yc} {
     set m [dict get [fact tap_metal] first_metal]
     lassign $pad x0 y0 x1 y1
+
+    # Widen to the minimum width
     set grow [expr {max(0.0, [fact metal $m width] - ($x1 - $x0)) / 2.0}]
     set x0 [expr {$x0 - $grow}]
     set x1 [expr {$x1 + $grow}]
+
+    # Lengthen to the minimum area, away from the centre line
     set short [expr {[fact metal $m area] / ($x1 - $x0) - ($y1 - $y0)}]
     if {$short <= 0 && $grow == 0} { return $pad }
     set short [expr {max($short, 0.0)}]
@@ -76,16 +87,23 @@ proc lsl::device {kind name x y args} {
     set k [fact $kind]
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     set parent $lsl::here
-    # The generator puts the device's lower-left corner at the box.
+
+    # Generate the device: its lower-left corner goes to the box.
     magic::gencell [dict get $k generator] $name {*}[dict get $k params] {*}$args
     set def [lindex [cellname list children $parent] end]
+
+    # Read its first-metal pads back
     set m1 [dict get [fact tap_metal] first_metal]
     set pads [merge_touching [inside $def {mag_rects $def [fact mag_type $m1]}] [fact metal $m1 space]]
+
+    # Move the pads to where the device sits
     set bb [cell_bbox $def]
     set dx [expr {$x - [lindex $bb 0]}]
     set dy [expr {$y - [lindex $bb 1]}]
     set pads [lmap p $pads {list [expr {[lindex $p 0] + $dx}] [expr {[lindex $p 1] + $dy}] [expr {[lindex $p 2] + $dx}] [expr {[lindex $p 3] + $dy}]}]
     set pads [lmap p $pads {legal_pad $p [expr {$y + ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]}]
+
+    # Name the terminals by position
     set byx [lsort -real -index 0 $pads]
     set byy [lsort -real -index 3 $pads]
     return [dict create S [lindex $byx 0] D [lindex $byx end] G [lindex $byy end]]

@@ -1,4 +1,6 @@
-# lsl::guardring — a closed tap ring around a box, contacted to the conductor and first metal along its whole length.
+# Guard ring
+# lsl::guardring draws a closed tap ring around a box, contacted to the conductor and up to first metal
+# along its whole length, and pins its net. lsl::tie_to_ring and lsl::wrap_in_ring put a cell inside one.
 
 namespace eval lsl {}
 
@@ -26,9 +28,13 @@ proc lsl::guardring {box args} {
     set o [expr {$space + $width / 2.0}]
     set c [list [expr {$bx0 - $o}] [expr {$by0 - $o}] [expr {$bx1 + $o}] [expr {$by1 + $o}]]
     set metals [metal_range [dict get [fact tap_metal] conductor] [dict get [fact tap_metal] first_metal]]
+
+    # Draw the tap strip and its contacts
     foreach s [ring_sides {*}$c $width] { rect [dict get $tap diff] {*}$s }
-    # Contacts run the whole length: Magic cuts them into an array when it writes GDS.
+    # Run contacts the whole length: Magic cuts them into an array when it writes GDS.
     foreach s [ring_sides {*}$c [fact tap_rules contact]] { rect [dict get $tap contact] {*}$s }
+
+    # Stack the metals up to first metal
     set wm [fact tap_rules conductor_width]
     foreach s [ring_sides {*}$c $wm] { rect [lindex $metals 0] {*}$s }
     foreach lower [lrange $metals 0 end-1] upper [lrange $metals 1 end] {
@@ -40,10 +46,14 @@ proc lsl::guardring {box args} {
     set first [lindex $metals end]
     set outer [list [expr {[lindex $c 0] - $width / 2.0}] [expr {[lindex $c 1] - $width / 2.0}] \
                     [expr {[lindex $c 2] + $width / 2.0}] [expr {[lindex $c 3] + $width / 2.0}]]
+
+    # Enclose an n-tap in its well
     if {[dict get $tap well] ne {}} {
         set e [fact tap_rules well_enclosure]
         rect [dict get $tap well] {*}[lmap v $outer s {-1 -1 1 1} {expr {$v + $s * $e}}]
     }
+
+    # Pin the net mid-way along the bottom side
     set xm [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}]
     set h [expr {$wm / 2.0}]
     pin $net $first [expr {$xm - $h}] [expr {[lindex $c 1] - $h}] [expr {$xm + $h}] [expr {[lindex $c 1] + $h}]
@@ -66,6 +76,8 @@ proc lsl::wrap_in_ring {inner ports tie args} {
     place_as_is $inner
     set ring [guardring [cell_bbox $inner] {*}$args]
     tie_to_ring [dict get $ports $tie] $ring
+
+    # Pin every other port again
     dict for {name at} $ports {
         if {$name eq $tie} continue
         lassign $at layer x y

@@ -1,0 +1,87 @@
+# Complementary blocks
+# lsl::cmos_blocks draws an nfet row in a p-tap ring (tie VSS) under a pfet row in an n-tap ring in
+# n-well (tie VDD), and joins the nets they share right of both rings. lsl::tgate and lsl::gate build on
+# it; lsl::pair_length gives both of them one channel length for the two kinds.
+
+namespace eval lsl {}
+
+# One length for a pair of kinds: by default the longer of their minimum lengths.
+proc lsl::pair_length {kinds l} {
+    if {$l ne {}} { return $l }
+    return [tcl::mathfunc::max {*}[lmap k $kinds {fact $k lmin}]]
+}
+
+# An nfet block in a p-tap ring (tie VSS) under a pfet block in an n-tap ring in n-well (tie VDD), each
+# one row of fingers {S D G}; the nets in joins are tied between the blocks right of both rings. Returns
+# the ports of the cell: every net of either block (a joined one where the nfet block has it).
+proc lsl::cmos_blocks {name nrow prow joins {internal {}}} {
+    # Draw each block in its ring
+    set blocks [dict create]
+    foreach kind {nfet pfet} row [list $nrow $prow] tie {VSS VDD} ring {p n} {
+        set ports [fetrows ${name}_$kind [list $row] $tie $internal]
+        new_cell ${name}_${kind}_ring
+        set box [wrap_in_ring ${name}_$kind $ports $tie type $ring net $tie]
+        # Take the ring's own pin, mid-way along its bottom side on first metal, as the tie port.
+        set m1 [dict get [fact tap_metal] first_metal]
+        dict set ports $tie [list $m1 [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] \
+            [expr {[lindex $box 1] + [fact tap_rules width] / 2.0}]]
+        dict set blocks $kind $ports
+    }
+
+    # Stack the pfet block above, right edges aligned
+    new_cell $name
+    lassign [cell_bbox ${name}_nfet_ring] nx0 ny0 nx1 ny1
+    lassign [cell_bbox ${name}_pfet_ring] px0 py0 px1 py1
+    set gap [expr {2 * [fact tap_rules well_enclosure] + [fact tap_rules device_space] + 1.0}]
+    place ${name}_nfet_ring $nx0 $ny0
+    set dy [expr {$ny1 + $gap - $py0}]
+    set dx [expr {$nx1 - $px1}]
+    place ${name}_pfet_ring [expr {$px0 + $dx}] [expr {$py0 + $dy}]
+
+    # Join the shared nets and pin the ports
+    join_blocks $blocks $joins $dx $dy [expr {max($nx1, $px1 + $dx)}]
+    return [block_ports $blocks $dx $dy]
+}
+
+# Each joined net from the nfet block to the pfet block: out on the track metal past the rings, up on the
+# spine metal, one column per net.
+proc lsl::join_blocks {blocks joins dx dy xedge} {
+    set r [fact fet_route]
+    set track [dict get $r track]
+    set spine [dict get $r spine]
+    set w [landing $track $spine]
+    set k 0
+    foreach net $joins {
+        set x [expr {$xedge + [fact tap_rules device_space] + ($k + 0.5) * ($w + [fact metal $spine space])}]
+        lassign [dict get $blocks nfet $net] layer xn yn
+        lassign [dict get $blocks pfet $net] layer xp yp
+        set yp [expr {$yp + $dy}]
+
+        # Run out on tracks, up on the spine
+        wire $track $xn $yn $x $yn $w
+        wire $track [expr {$xp + $dx}] $yp $x $yp $w
+        via $track $spine $x $yn
+        via $track $spine $x $yp
+        wire $spine $x $yn $x $yp $w
+        incr k
+    }
+}
+
+# The cell's pins: the nfet block's nets, then the pfet block's others, shifted to where it sits.
+proc lsl::block_ports {blocks dx dy} {
+    # Collect the ports, nfet block first
+    set ports [dict get $blocks nfet]
+    dict for {net at} [dict get $blocks pfet] {
+        if {[dict exists $ports $net]} continue
+        lassign $at layer x y
+        dict set ports $net [list $layer [expr {$x + $dx}] [expr {$y + $dy}]]
+    }
+
+    # Pin them in this cell
+    dict for {name at} $ports {
+        lassign $at layer x y
+        set h [expr {[fact metal $layer width] / 2.0}]
+        pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    return $ports
+}

@@ -35,7 +35,9 @@ are equal copies of the locked files (`signoff lock` compares them).
 ## Layout
 
     kits/<kit>.tcl        every kit fact: generators, Magic layers, rules, via stacks, unit capacitor, GDS layers
-    layout/lsl.tcl        the package: kit loading and drawing helpers; layout/prim/*.tcl the primitives
+    layout/lsl.tcl        the package: kit loading, drawing helpers and the list of files it sources
+    layout/prim/*.tcl     the primitives, one a file
+    layout/blocks/        the modulator's blocks, drawn from the primitives (none yet; see its README.md)
     layout/cells/*.tcl    kit-neutral cell scripts; sizes from design/<kit>/sizes.tcl
     design/<kit>/*.spice  hand-written schematics, the other side of LVS
     benches/<kit>/        ngspice decks that signoff runs on the extracted cells
