@@ -10,6 +10,9 @@ dict set kit magicrc     ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 dict set kit grid        0.005
 dict set kit vdd         1.2
 
+# Keys that only this kit carries (its KLayout LVS deck); every other key is every kit's.
+dict set kit optional_keys {klayout_lvs}
+
 # Routing metals, lowest first: minimum width, spacing and area (um^2) (m6 is TopMetal1, m7 TopMetal2).
 dict set kit metal m1 {width 0.16 space 0.18 area 0.09}
 dict set kit metal m2 {width 0.20 space 0.21 area 0.144}

@@ -10,6 +10,9 @@ dict set kit magicrc     sky130A/libs.tech/magic/sky130A.magicrc
 dict set kit grid        0.005
 dict set kit vdd         1.8
 
+# Keys that only this kit carries (its low-threshold switch devices); every other key is every kit's.
+dict set kit optional_keys {nfet_lvt pfet_lvt}
+
 # Routing metals, lowest first: minimum width, spacing and area (um^2).
 dict set kit metal li {width 0.17 space 0.17 area 0.0561}
 dict set kit metal m1 {width 0.14 space 0.14 area 0.083}
