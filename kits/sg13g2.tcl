@@ -22,6 +22,9 @@ dict set kit metal m5 {width 0.20 space 0.21 area 0.144}
 dict set kit metal m6 {width 1.64 space 1.64 area 0.0}
 dict set kit metal m7 {width 2.00 space 2.00 area 0.0}
 dict set kit metal_order {m1 m2 m3 m4 m5 m6 m7}
+# Space beside a wire wider than width (M1.e, Mn.e; the rules ask it over a parallel run past 1 um, and
+# every wide track here runs far longer).
+dict set kit metal_wide {m1 {width 0.30 space 0.22} m2 {width 0.39 space 0.24} m3 {width 0.39 space 0.24} m4 {width 0.39 space 0.24} m5 {width 0.39 space 0.24}}
 
 # Contacts between neighbouring metals: Magic contact type, its drawn size and the metal around it on every side.
 dict set kit via {m1 m2} {type via1 size 0.20 enclosure 0.05}

@@ -21,6 +21,8 @@ dict set kit metal m3 {width 0.30 space 0.30 area 0.24}
 dict set kit metal m4 {width 0.30 space 0.30 area 0.24}
 dict set kit metal m5 {width 1.60 space 1.60 area 4.0}
 dict set kit metal_order {li m1 m2 m3 m4 m5}
+# Space beside a wire wider than width (m1.3b, m2.3b, m3.3d, m4.3d).
+dict set kit metal_wide {m1 {width 3.0 space 0.28} m2 {width 3.0 space 0.28} m3 {width 3.0 space 0.40} m4 {width 3.0 space 0.40}}
 
 # Contacts between neighbouring metals: Magic contact type, its drawn size and the metal around it on every side.
 dict set kit via {li m1} {type mcon size 0.17 enclosure 0.06}

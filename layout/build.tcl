@@ -16,7 +16,15 @@ if {[catch {
     drc check
     drc catchup
     # Print the count as it stands: 'drc list count total' returns one number.
-    puts "lsl: Magic DRC of $env(LSL_CELL): [drc list count total] errors"
+    set errors [drc list count total]
+    puts "lsl: Magic DRC of $env(LSL_CELL): $errors errors"
+
+    # Refuse a cell with Magic DRC errors: on SG13G2 sign-off runs only the kit's KLayout deck, which
+    # misses wide-metal spacing (Mn.e), so Magic's rules stand in for it here.
+    if {$errors > 0} {
+        foreach {why boxes} [drc listall why] { puts "lsl: [llength $boxes] x $why" }
+        error "Magic DRC found $errors errors in $env(LSL_CELL)"
+    }
     file mkdir [file dirname $env(LSL_GDS)]
     gds write $env(LSL_GDS)
 } message]} {

@@ -61,6 +61,16 @@ proc lsl::wire {layer x0 y0 x1 y1 {width {}}} {
                 [expr {max($x0,$x1) + $h}] [expr {max($y0,$y1) + $h}]
 }
 
+# Space a metal needs beside a wire of the given width: wide wires need more on some metals.
+proc lsl::space_beside {metal width} {
+    set space [fact metal $metal space]
+    variable kit
+    if {[dict exists $kit metal_wide $metal] && $width > [dict get $kit metal_wide $metal width]} {
+        set space [expr {max($space, [dict get $kit metal_wide $metal space])}]
+    }
+    return $space
+}
+
 # Width a track needs so that a via lands on it with the kit's enclosure.
 proc lsl::landing {lower upper} {
     set v [fact via [list $lower $upper]]

@@ -44,8 +44,8 @@ proc lsl::capcc_geometry {unit groups rows cols} {
         set stub [dict get $route stub]
         set track [dict get $route track]
         set w [landing $track $stub]
-        dict set g $side [dict create stub $stub track $track w $w pitch [expr {$w + [fact metal $track space]}] \
-            spine_pitch [expr {$w + [fact metal $stub space]}]]
+        dict set g $side [dict create stub $stub track $track w $w pitch [expr {$w + [space_beside $track $w]}] \
+            spine_pitch [expr {$w + [space_beside $stub $w]}]]
     }
 
     # Stack the channels and the unit into a row pitch

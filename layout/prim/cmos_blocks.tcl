@@ -52,7 +52,7 @@ proc lsl::join_blocks {blocks joins dx dy xedge} {
     set w [landing $track $spine]
     set k 0
     foreach net $joins {
-        set x [expr {$xedge + [fact tap_rules device_space] + ($k + 0.5) * ($w + [fact metal $spine space])}]
+        set x [expr {$xedge + [fact tap_rules device_space] + ($k + 0.5) * ($w + [space_beside $spine $w])}]
         lassign [dict get $blocks nfet $net] layer xn yn
         lassign [dict get $blocks pfet $net] layer xp yp
         set yp [expr {$yp + $dy}]

@@ -55,7 +55,7 @@ proc lsl::track_width {} {
 
 # Centre height of track t in a channel that starts at y0.
 proc lsl::track_y {y0 t} {
-    set pitch [expr {[track_width] + [fact metal [dict get [fact fet_route] track] space]}]
+    set pitch [expr {[track_width] + [space_beside [dict get [fact fet_route] track] [track_width]]}]
     return [expr {$y0 + [fact fet_route_gap] + ($t + 0.5) * $pitch}]
 }
 
@@ -146,7 +146,7 @@ proc lsl::fetrow_ports {tracks tie {internal {}}} {
     set spine [dict get $r spine]
     set sw [landing $track $spine]
     set tw [track_width]
-    set pitch [expr {$sw + [fact metal $spine space]}]
+    set pitch [expr {$sw + [space_beside $spine $sw]}]
     set ports [dict create]
     set k 0
     dict for {net list} $tracks {
@@ -159,7 +159,7 @@ proc lsl::fetrow_ports {tracks tie {internal {}}} {
                 via $track $spine $xs $yt
             }
             # Run the tie net's spine on below every track, where its via stack to the ring has room.
-            set foot [expr {$net eq $tie ? [lindex $ys 0] - 3 * ($tw + [fact metal $track space]) : [lindex $ys 0]}]
+            set foot [expr {$net eq $tie ? [lindex $ys 0] - 3 * ($tw + [space_beside $track $tw]) : [lindex $ys 0]}]
             wire $spine $xs $foot $xs [lindex $ys end] $sw
             incr k
             if {$net eq $tie} { dict set ports $net [list $spine $xs $foot] }

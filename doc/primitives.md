@@ -35,7 +35,7 @@ Side by side (`make pictures`, doc/pictures.py; left SKY130, right SG13G2):
 
 - Placement: the inner grid is split into mirror pairs about its centre. Odd groups share the innermost
   cells (a centre cell where the grid has one), spare cells go to the outermost pairs, and the remaining
-  pairs are dealt, innermost first, to the group furthest behind its share. `lsl::capcc_check` refuses a
+  pairs are dealt, innermost first, to the group furthest behind its share. `lsl::check_common_centroid` refuses a
   placement whose group centroid lies more than half a pitch from the centre (tests in
   `tests/test_capcc_placement.py`).
 - Routing: every unit, dummy or not, has the same two stubs, top plate up across its row's top channel and
