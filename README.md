@@ -38,7 +38,7 @@ are equal copies of the locked files (`signoff lock` compares them).
     layout/lsl.tcl        the package: kit loading and drawing helpers; layout/prim/*.tcl the primitives
     layout/cells/*.tcl    kit-neutral cell scripts; sizes from design/<kit>/sizes.tcl
     design/<kit>/*.spice  hand-written schematics, the other side of LVS
-    benches/<kit>/        ngspice decks that signoff runs on the extracted cells
+    benches/*.sp          kit-neutral ngspice decks that signoff runs on the extracted cells; values from design/<kit>/bench.param
     model/                the loop model, spectrum, scaling, capacitor ratios, Kochan's criterion, the CRFF check
     study/                scripts that run the study and reproduce the papers' tables
     checks/structure.py   layout rules extraction cannot see (dummy ring, guard ring closed and contacted)

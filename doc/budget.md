@@ -1,29 +1,31 @@
 # Budget
 
-CI budget: `.ci/run` within 75 minutes on 2 cores (150 core-minutes). Measured on this project's machine
-(8 cores), one run at a time, wall and core (user + system) seconds with GNU time, one thread per process
-(the Makefile sets OMP_NUM_THREADS and OPENBLAS_NUM_THREADS to 1); renewed by every issue that changes a
-bench, a cell or the study.
+CI has 75 minutes on 2 cores (150 core-minutes) for `.ci/run`. The table gives each run's wall and core
+(user + system) seconds, measured with GNU time on this project's machine (8 cores), one run at a time and
+one thread per process (the Makefile sets OMP_NUM_THREADS and OPENBLAS_NUM_THREADS to 1). Renew a row
+whenever you change a bench, a cell or the study.
 
 | run | kit | corners x samples | faults | wall s | core s | ngspice starts | extractions |
 |---|---|---|---|---|---|---|---|
-| `make pytest` (all Python tests) | — | — | — | 24.4 | 24.4 | 0 | 0 |
+| `make pytest` (all Python tests) | — | — | — | 26.4 | 29.5 | 0 | 0 |
 | `make study-check` (the whole study, both kits, compared with the committed files) | both | tt x 4 noise records | — | 38.8 | 38.7 | 0 | 0 |
 | `make layout KIT=sky130` (Magic, 9 cells) | sky130 | — | — | 5.9 | 5.9 | 0 | 0 |
 | `make layout KIT=sg13g2` (Magic, 9 cells) | sg13g2 | — | — | 4.9 | 4.9 | 0 | 0 |
 | `make check-structure KIT=sky130` (9 cells) | sky130 | — | — | 1.8 | 1.8 | 0 | 0 |
 | `make check-structure KIT=sg13g2` (9 cells) | sg13g2 | — | — | 2.0 | 2.0 | 0 | 0 |
 | `make lvs-klayout KIT=sg13g2` (the kit's deck, 9 cells) | sg13g2 | — | — | 28.1 | 28.1 | 0 | 0 |
-| `signoff run signoff/primitives-sky130.toml` (drc, lvs, pex on 9 cells; capratio, mirror_ratio, tgate_ron, gate_logic at 4 corners; diffpair_offset at 3 corners x 40 samples; 4 faults, one of them re-running the gate bench) | sky130 | 4 (3 x 40) | 4 | 27.6 | 94.8 | 140 | 9 |
-| `signoff run signoff/primitives-sg13g2.toml` (same) | sg13g2 | 4 (3 x 40) | 4 | 27.8 | 108.5 | 140 | 9 |
+| `signoff run signoff/primitives-sky130.toml` (drc, lvs and pex on 9 cells, capratio, mirror_ratio, tgate_ron and gate_logic at 4 corners, diffpair_offset at 4 corners x 40 samples, and 4 faults, one of them re-running the gate bench) | sky130 | 4 (4 x 40) | 4 | 31.1 | 115.4 | 180 | 9 |
+| `signoff run signoff/primitives-sg13g2.toml` (the same) | sg13g2 | 4 (4 x 40) | 4 | 29.6 | 120.2 | 180 | 9 |
 | `signoff run signoff/dsm2-sky130.toml` (nothing built: lock and pending rows) | sky130 | — | 0 | 0.8 | 1.6 | 0 | 0 |
 | `signoff run signoff/dsm2-sg13g2.toml` (nothing built: lock and pending rows) | sg13g2 | — | 0 | 0.6 | 1.4 | 0 | 0 |
 
-The ngspice starts count one session per corner and per mismatch sample (signoff runs them side by side on
-the machine's cores; on 2 cores the core seconds, not the wall, are what counts).
-The capratio bench is one ngspice session per corner with four single-point AC analyses inside it.
-The sum is about 5.5 core-minutes; `.ci/run` on a clean clone adds the venv install (numpy, scipy,
-klayout, pytest from PyPI).
+The ngspice starts count one session per corner and per mismatch sample. signoff runs them side by side on
+the machine's cores, so on 2 cores the core seconds, not the wall, are what counts. The capratio bench is
+one ngspice session per corner with four single-point AC analyses inside it. The pair's offset row runs
+40 samples at each of the 4 corners, 160 of the 180 starts of each primitives run.
+
+The sum is about 5.8 core-minutes. `.ci/run` on a clean clone adds the venv install (numpy, scipy, klayout
+and pytest from PyPI).
 
 ## The loop model's speed
 

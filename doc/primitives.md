@@ -1,25 +1,27 @@
 # Primitives report: capacitor array, guard ring, pair, mirrors, switch and gates, SKY130 and SG13G2
 
-What was built, what was run, and what the figures are. Every figure names the run that made it.
+This guide tells you what each primitive's test cell holds, how the library draws it on both kits, which
+rows sign it off and what the extracted cells give. Every figure names the run that made it. The pair and
+the mirror have a guide of their own, doc/matching.md.
 
 ## Cells
 
 | cell | what it is | drawn by |
 |---|---|---|
-| `capcc_int1` | the first integrator's differential MIM array with the study's unit counts (`design/<kit>/coefficients.toml`): SKY130 CSP 5, CIP 24, CSN 5, CIN 24 units on a 6 x 10 inner grid; SG13G2 CSP 6, CIP 29, CSN 6, CIN 29 on 6 x 12; 2 spare units each; one complete ring of dummy units (36 and 40), inside a p-tap guard ring; dummy plates tied to VSS | `lsl::capcc`, `lsl::guardring` |
-| `guardring_nfet` | one nfet (W 2 um, L 0.5 um; `sky130_fd_pr__nfet_01v8`, `sg13_lv_nmos`) from Magic's generator inside a p-tap ring that is its body contact | `lsl::device`, `lsl::guardring` |
-| `diffpair_in` | the OTA's input-pair size class: nfet, 4 fingers a side of W 2.5 um, L 0.5 um on SKY130 (SG13G2: 6 fingers of L 0.7 um, for the offset row), in ABBA order, a dummy finger at each row end, inside a p-tap ring; dummies' terminals on VSS | `lsl::diffpair` (on `lsl::fetrows`), `lsl::guardring` |
-| `mirror_n112` | a 1:1:2 cascoded nfet mirror: mirror row W 2 um, L 1 um, cascode row W 2 um, L 0.5 um on SKY130 (SG13G2: W 4 um, L 4 and 2 um, for the output resistance row), 2 fingers per unit of ratio (reference 2, outputs 2 and 4), common-centroid order in x, the cascode row in the same order above, dummies at both ends of both rows | `lsl::mirror` (on `lsl::fetrows`), `lsl::guardring` |
-| `tgate_sw` | the integrators' switch: an nfet row in a p-tap ring and a pfet row in an n-tap ring in n-well, 2 fingers each in parallel between A and B, gates on CLK and CLKB; SKY130 low-threshold devices (`nfet_01v8_lvt` W 2 um, `pfet_01v8_lvt` W 4 um, L 0.35 um), SG13G2 W 3 and 6 um at L 0.13 um | `lsl::tgate` (on `lsl::fetrows`), `lsl::guardring` |
-| `gate_inv`, `gate_nand2`, `gate_nor2` | static CMOS logic for the clock generator, SR latch and DAC drivers: nfets in a p-tap ring under pfets in an n-tap ring, inputs A (and B), output Y; inverter nfet 1 um / pfet 2 um, NAND2 2 / 2 um, NOR2 1 / 4 um, minimum length | `lsl::gate` (on `lsl::cmos_blocks`) |
-| `mirror_p112` | the same mirror in pfets (`sky130_fd_pr__pfet_01v8`, `sg13_lv_pmos`), sources, body and dummies on VDD, inside an n-tap ring in n-well | `lsl::mirror`, `lsl::guardring` (type n) |
+| `capcc_int1` | the first integrator's differential MIM array with the study's unit counts (`design/<kit>/coefficients.toml`), SKY130 CSP 5, CIP 24, CSN 5, CIN 24 units on a 6 x 10 inner grid and SG13G2 CSP 6, CIP 29, CSN 6, CIN 29 on 6 x 12, with 2 spare units each and one complete ring of dummy units (36 and 40) with plates tied to VSS, inside a p-tap guard ring | `lsl::capcc`, `lsl::guardring` |
+| `guardring_nfet` | one nfet (W 2 um, L 0.5 um, `sky130_fd_pr__nfet_01v8` or `sg13_lv_nmos`) from Magic's generator inside a p-tap ring that is its body contact | `lsl::device`, `lsl::guardring` |
+| `diffpair_in` | the OTA's input-pair size class, an nfet pair in ABBA order with 4 fingers a side of W 2.5 um, L 0.5 um on SKY130 (6 fingers of L 0.7 um on SG13G2, for the offset row), a dummy finger with every terminal on VSS at each row end, inside a p-tap ring | `lsl::diffpair` (on `lsl::fetrows`), `lsl::guardring` |
+| `mirror_n112` | a 1:1:2 cascoded nfet mirror with a mirror row of W 2 um, L 1 um and a cascode row of W 2 um, L 0.5 um on SKY130 (W 4 um, L 4 and 2 um on SG13G2, for the output resistance row), 2 fingers per unit of ratio (reference 2, outputs 2 and 4) in common-centroid order in x, the cascode row in the same order above, and dummies at both ends of both rows | `lsl::mirror` (on `lsl::fetrows`), `lsl::guardring` |
+| `mirror_p112` | the same mirror in pfets (`sky130_fd_pr__pfet_01v8`, `sg13_lv_pmos`) with sources, body and dummies on VDD, inside an n-tap ring in n-well | `lsl::mirror`, `lsl::guardring` (type n) |
+| `tgate_sw` | the integrators' switch, an nfet row in a p-tap ring and a pfet row in an n-tap ring in n-well, 2 fingers each in parallel between A and B with gates on CLK and CLKB. SKY130 uses low-threshold devices (`nfet_01v8_lvt` W 2 um, `pfet_01v8_lvt` W 4 um, L 0.35 um), SG13G2 W 3 and 6 um at L 0.13 um | `lsl::tgate` (on `lsl::fetrows`), `lsl::guardring` |
+| `gate_inv`, `gate_nand2`, `gate_nor2` | static CMOS logic for the clock generator, SR latch and DAC drivers, nfets in a p-tap ring under pfets in an n-tap ring, with inputs A (and B) and output Y. The nfet and pfet widths are 1 and 2 um for the inverter, 2 and 2 um for the NAND2 and 1 and 4 um for the NOR2, all at minimum length | `lsl::gate` (on `lsl::cmos_blocks`) |
 
-Units are 5 x 5 um on both kits: `sky130_fd_pr__cap_mim_m3_1` (53.8 fF by hand) and `cap_cmim` (41.3 fF by
-hand with the generator's densities, near the 40 fF unit the plan's area estimate assumed).
-Schematics are hand-written in `design/<kit>/*.spice`; sizes in `design/<kit>/sizes.tcl`, which
+Units are 5 x 5 um on both kits. A `sky130_fd_pr__cap_mim_m3_1` unit is 53.8 fF by hand, and a `cap_cmim`
+unit 41.3 fF by hand with the generator's densities, near the 40 fF unit the plan's area estimate assumed.
+The schematics are hand-written in `design/<kit>/*.spice`. The sizes are in `design/<kit>/sizes.tcl`, which
 `tests/test_sizes.py` holds equal to the study's counts.
 
-Side by side (`make pictures`, doc/pictures.py; left SKY130, right SG13G2):
+Side by side (`make pictures`, doc/pictures.py), SKY130 on the left and SG13G2 on the right:
 
 | cell | SKY130 | SG13G2 |
 |---|---|---|
@@ -33,59 +35,94 @@ Side by side (`make pictures`, doc/pictures.py; left SKY130, right SG13G2):
 
 ### How `lsl::capcc` keeps the groups matched
 
-- Placement: the inner grid is split into mirror pairs about its centre. Odd groups share the innermost
-  cells (a centre cell where the grid has one), spare cells go to the outermost pairs, and the remaining
-  pairs are dealt, innermost first, to the group furthest behind its share. `lsl::capcc_check` refuses a
-  placement whose group centroid lies more than half a pitch from the centre (tests in
-  `tests/test_capcc_placement.py`).
-- Routing: every unit, dummy or not, has the same two stubs, top plate up across its row's top channel and
-  bottom plate down across its bottom channel; only the via onto its group's track moves. Top-plate
-  tracks sit one metal below the top stub, bottom-plate tracks one metal below the bottom stub, so a stub
-  crosses the other groups' tracks without touching them. A dummy-net track runs at both edges of every
-  channel, shielding each group's top tracks from bottom-plate metal of its own and the next row.
-- Top plates (the summing-node side) are only ever wired to their own track and spine; bottom plates, which
-  are switched, stay on the lower metals.
+**Placement.** The inner grid is split into mirror pairs about its centre. Odd groups share the innermost
+cells (a centre cell where the grid has one), and spare cells go to the outermost pairs. The remaining pairs
+are dealt, innermost first, to the group furthest behind its share. `lsl::capcc_check` refuses a placement
+whose group centroid lies more than half a pitch from the centre (tests in `tests/test_capcc_placement.py`).
 
-The first drawing had no shield tracks: the highest top-plate track of one row faced the lowest
+**Routing.** Every unit, dummy or not, has the same two stubs. Its top plate goes up across its row's top
+channel and its bottom plate down across its bottom channel. Only the via onto its group's track moves.
+Top-plate tracks sit one metal below the top stub and bottom-plate tracks one metal below the bottom stub,
+so a stub crosses the other groups' tracks without touching them. A dummy-net track runs at both edges of
+every channel and shields each group's top tracks from bottom-plate metal of its own and the next row.
+Bottom plates, which are switched, stay on the lower metals.
+
+**What the routing does not keep apart.** Each group's top plates, the summing-node side, are joined on
+their own track and spine, but the tracks of different groups run side by side in the same channels, next to
+the VSS shield tracks. The extracted array therefore couples one group's top plate to another's and to VSS:
+
+| kit | CIP_TOP to CSN_TOP | CIN_TOP to VSS |
+|---|---|---|
+| sky130 | 96 fF | 114 fF |
+| sg13g2 | 233 fF | 270 fF |
+
+These are capacitors of the pex netlist that `signoff run signoff/primitives-<kit>.toml` extracts
+(`build/signoff/primitives-<kit>/netlists/capcc_int1.spice`). The array will be redrawn to bring them down.
+Until then the capacitor rows below do not see them, because they measure each group's own capacitance with
+every top plate at AC ground.
+
+The first drawing had no shield tracks, and the highest top-plate track of one row faced the lowest
 bottom-plate track of the row above. The capratio bench then read a CI/CS error of 0.55 % and a P/N
 mismatch of 0.46 % at tt on SKY130 (run `signoff sim signoff/primitives-sky130.toml capratio --corner tt`
-on the 2/9 placeholder array, before the shield tracks); with the shields the same bench read 0.083 % and
+on the 2/9 placeholder array, before the shield tracks). With the shields the same bench read 0.083 % and
 0.074 %.
 
 ### How `lsl::fetrows` keeps fingers matched
 
-`lsl::diffpair` and `lsl::mirror` are thin: they choose each finger's nets and hand rows to
-`lsl::fetrows`. A row is one-finger devices from the kit's generator at one pitch, with a dummy finger
-(every terminal on the tie net, VSS) at each end. Every finger, dummy or not, has the same three stubs on
-metal 1: source and drain straight down across the row's lower channel, gate up across its upper channel;
-the only thing that moves between fingers is the via onto the net's metal-2 track. Each channel has a tie
-track at both edges. Nets that meet in more than one channel (the mirror's cascode nodes X0..X2, and the
-tie net) are joined by metal-3 spines left of the rows. The mirror's finger order comes from the same
-mirror-pair dealing as `lsl::capcc` (one row), so every branch's centroid is the row's centre; the
-diffpair's ABBA order is common-centroid by construction (ABAB is offered, and is not).
+`lsl::diffpair` and `lsl::mirror` are thin. They choose each finger's nets and hand rows to `lsl::fetrows`.
+A row is one-finger devices from the kit's generator at one pitch, with a dummy finger (every terminal on
+the tie net, VSS) at each end. Every finger, dummy or not, has the same three stubs on metal 1. Source and
+drain go straight down across the row's lower channel and the gate goes up across its upper channel. The
+only thing that moves between fingers is the via onto the net's metal-2 track. Each channel has a tie track
+at both edges. Nets that meet in more than one channel, the mirror's cascode nodes X0..X2 and the tie net,
+are joined by metal-3 spines left of the rows. The mirror's finger order comes from the same mirror-pair
+dealing as `lsl::capcc` (one row), so every branch's centroid is the row's centre. The pair's ABBA order is
+common-centroid by construction. ABAB is offered, and is not.
 
 ### One library, two kits
 
-The procs in `layout/` hold no branch on a kit's name; every difference is a fact in `kits/<kit>.tcl`.
-Three differences could not be written as facts of the first shape, so the shape of both kit files changed:
+The procs in `layout/` hold no branch on a kit's name. Every difference is a fact in `kits/<kit>.tcl`.
+Three differences could not be written as facts of the first shape, so the shape of both kit files changed.
 
-- Tap metal. SKY130's tap contact lands on local interconnect, then `mcon` to metal 1; SG13G2's lands on
+- **Tap metal.** SKY130's tap contact lands on local interconnect, then `mcon` to metal 1. SG13G2's lands on
   Metal1 directly. `tap_metal {conductor ... first_metal ...}` names both, and `lsl::guardring` draws every
-  metal from the conductor up to the first metal with the kit's via between neighbours (none on SG13G2);
+  metal from the conductor up to the first metal with the kit's via between neighbours (none on SG13G2).
   `tap_rules conductor_width` replaced the former `li_width`.
-- Minimum area. A lone via stack (the dummy tie to the ring) failed SG13G2's Metal2-4 area rule; each
-  metal now carries `area`, and `lsl::via` grows a lone via's pads to it (wires keep minimum-width pads).
-- Generated pads. SG13G2's nfet generator draws gate pads under Metal1's minimum area; `lsl::device` finds
-  each terminal's pad on first metal and stretches a short one away from the device (`lsl::legal_pad`).
+- **Minimum area.** A lone via stack (the dummy tie to the ring) failed SG13G2's Metal2-4 area rule. Each
+  metal now carries `area`, and `lsl::via` grows a lone via's pads to it. Wires keep minimum-width pads.
+- **Generated pads.** SG13G2's nfet generator draws gate pads under Metal1's minimum area. `lsl::device`
+  finds each terminal's pad on first metal and stretches a short one away from the device (`lsl::legal_pad`).
 
-Two more were Magic set-up, not kit facts: SG13G2's magicrc changes Magic's display units, so the
-library reads every bounding box in internal units (`lsl::internal_bbox`); and Magic's `cellname list self`
-follows the selection, so the library remembers its edit cell itself (`lsl::here`).
+Two more were Magic set-up, not kit facts. SG13G2's magicrc changes Magic's display units, so the library
+reads every bounding box in internal units (`lsl::internal_bbox`). Magic's `cellname list self` follows the
+selection, so the library remembers its edit cell itself (`lsl::here`).
+
+## Benches
+
+Every bench is one plain ngspice deck in `benches/` that serves both kits, standing in for an xschem
+schematic that is not drawn yet (`bench:xschem`). No deck names a kit. What differs between the kits, the
+array's unit counts and the pair's and mirror's bias, is in `design/<kit>/bench.param`, with a short reason
+above each value. signoff includes that file in every run, mismatch samples and fault runs too, through the
+`[spice] include` of `signoff/primitives-<kit>.toml`. `tests/test_bench_params.py` holds its unit counts equal
+to `sizes.tcl` and to the study's `[counts]`, checks that every deck a configuration names exists, and checks
+that no deck names a kit.
+
+The file's first line is a comment. ngspice reads an included file as netlist lines, and a bare title line
+there is read as a device and stops the run.
 
 ## Rows of the project's own and why these bounds
 
-From `signoff run signoff/primitives-<kit>.toml` (corners tt, ss_hot, ss_cold and ff_cold, the locked
-modulator's extremes; extracted with Magic, "c"):
+The figures come from `signoff run signoff/primitives-<kit>.toml` at the corners tt, ss_hot, ss_cold and
+ff_cold, the locked modulator's extremes, on cells extracted with Magic ("c").
+
+### The capacitor array: `capcc_ratio_err` and `capcc_pn_mismatch`
+
+Bench `benches/capcc_ratio.sp` holds every top plate of `capcc_int1` at AC ground with a 0 V source that
+carries its current, drives one group's bottom plate at a time with 1 V AC at 100 kHz, and reads that
+group's capacitance from its top plate's current. The figures are each group's own top-to-bottom plate
+capacitance only. Coupling from a top plate to another group's top plate or to VSS carries no current in
+this bench and is not in them (see the table of coupling above). The unit counts come from bench.param as
+`cs1_units` and `ci1_units`.
 
 | kit | row | figure | bound | worst measured | where |
 |---|---|---|---|---|---|
@@ -94,87 +131,90 @@ modulator's extremes; extracted with Magic, "c"):
 | sg13g2 | capcc_ratio_err | CI/CS ratio error against 29/6 | <= 0.5 % | 0.055 % | ff_cold |
 | sg13g2 | capcc_pn_mismatch | P against N | <= 0.1 % | 0.007 % | ff_cold |
 
-- Ratio error, 0.5 %, both kits. The plan keeps every realised coefficient within 2 % of the scaled set
-  (section 3, capacitor ratios); integer unit counts spend most of that budget, 0.5 % is left for what
-  extraction adds. In band the NTF of this loop is about (1 - z^-1)^2 / (k a1 c1), with k the
-  quantiser's gain, so a 0.5 % error of a1 or c1 moves it by 20 log10(1.005) = 0.04 dB, inside the 0.1 dB
-  in-band tolerance of the same section.
-- P/N mismatch, 0.1 %, both kits. A P/N mismatch e turns a common-mode step on the sampled input or
-  reference into a differential error of e times that step. For a 50 mV common-mode disturbance, 0.1 %
-  gives 50 uV: about -91 dBFS against SKY130's 1.8 V and -88 dBFS against SG13G2's 1.2 V peak
-  differential full scale, 18 dB or more under the -70 dBFS in-band noise and distortion that the
-  sndr_peak row (70 dB) allows.
-- What remains is wiring: the extracted top-to-bottom wiring capacitance per unit (the pex netlist's
-  GROUP_BOT to GROUP_TOP capacitor, `signoff extract`) is 2.71 fF for CSP, 2.72 fF for CSN, 2.77 fF for
-  CIP and 2.79 fF for CIN on SKY130, 0.46 fF for CSP and CSN and 0.48 fF for CIP and CIN on SG13G2: each
-  group's via sits on a different track. SG13G2's is smaller because its top stub is TopMetal1, far above
-  the Metal5 bottom plate.
-- Random mismatch of the MIM units was not simulated: the rows are systematic, from extraction.
+- **Ratio error, 0.5 % on both kits.** The plan keeps every realised coefficient within 2 % of the scaled
+  set (section 3, capacitor ratios). Integer unit counts spend most of that budget, and 0.5 % is left for
+  what extraction adds. In band the NTF of this loop is about (1 - z^-1)^2 / (k a1 c1), with k the
+  quantiser's gain, so a 0.5 % error of a1 or c1 moves it by 20 log10(1.005) = 0.04 dB. That is inside the
+  0.1 dB in-band tolerance of the same section.
+- **P/N mismatch, 0.1 % on both kits.** A P/N mismatch e turns a common-mode step on the sampled input or
+  reference into a differential error of e times that step. For a 50 mV common-mode disturbance, 0.1 % gives
+  50 uV. That is about -91 dBFS against SKY130's 1.8 V and -88 dBFS against SG13G2's 1.2 V peak differential
+  full scale, 18 dB or more under the -70 dBFS in-band noise and distortion that the sndr_peak row (70 dB)
+  allows.
+- **Wiring.** What remains is wiring. The extracted top-to-bottom wiring capacitance per unit (the pex
+  netlist's GROUP_BOT to GROUP_TOP capacitor, `signoff extract`) is 2.71 fF for CSP, 2.72 fF for CSN,
+  2.77 fF for CIP and 2.79 fF for CIN on SKY130, and 0.46 fF for CSP and CSN and 0.48 fF for CIP and CIN on
+  SG13G2. It differs between groups because each group's via sits on a different track. SG13G2's is smaller
+  because its top stub is TopMetal1, far above the Metal5 bottom plate.
+- **Random mismatch** of the MIM units was not simulated. The rows are systematic, from extraction.
 
 ### The switch: `tgate_ron`
 
-Bench `benches/<kit>/tgate_ron.sp`: the switch closed (CLK at vdd, CLKB at 0), A swept from 0.01 vdd to
-vdd in 1 % steps, B held 10 mV below A by a source that carries the switch current; the figure is the
-largest resistance over the sweep. Bound: **at most 40 kohm**. In bottom-plate sampling two switches sit
-in series with the first sampling array; to settle to 1e-4 (-80 dB, under the -75 dBc HD3 rows, so that an
+Bench `benches/tgate_ron.sp` closes the switch (CLK at vdd, CLKB at 0), sweeps A from 0.01 vdd to vdd in
+1 % steps and holds B 10 mV below A by a source that carries the switch current. The figure is the largest
+resistance over the sweep, and the bound is **at most 40 kohm**. In bottom-plate sampling two switches sit in
+series with the first sampling array. To settle to 1e-4 (-80 dB, under the -75 dBc HD3 rows, so that an
 input-dependent resistance leaves no distortion) within about 400 ns of the 488 ns half period takes
-9.2 time constants: 2 R Cs1 <= 43.5 ns, R <= 81 kohm with SKY130's Cs1 (5 units, 269 fF) and 88 kohm with
-SG13G2's (6 units, 248 fF); the bound is half of that, for the reference and top-plate paths' own
-resistance and for what extraction adds.
+9.2 time constants, so 2 R Cs1 <= 43.5 ns. That allows R <= 81 kohm with SKY130's Cs1 (5 units, 269 fF)
+and 88 kohm with SG13G2's (6 units, 248 fF). The bound is half of that, to leave room for the reference and
+top-plate paths' own resistance and for what extraction adds.
 
 | kit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | sky130 | 1.03 | 1.73 | 2.86 | 0.63 |
 | sg13g2 | 0.75 | 2.28 | 14.17 | 0.35 |
 
-(kohm, `signoff run signoff/primitives-<kit>.toml`.) The first drawing, standard-threshold devices of
-W 1 and 2 um at minimum length, met the bound at tt, ss_hot and ff_cold but read 519 kohm on SKY130 and
-60 kohm on SG13G2 at ss_cold, where at mid-rail neither device is on (run `signoff sim` with an ss_cold
-corner, before ss_cold joined the configurations): the input's common mode sits at mid-rail, so the
-integrator's input switches would open there. SKY130 now uses its low-threshold devices; SG13G2 has no
-low-threshold lv device, so its switch is three times wider. This is why ss_cold is now a corner of both
+The table gives kohm from `signoff run signoff/primitives-<kit>.toml`. The first drawing, standard-threshold
+devices of W 1 and 2 um at minimum length, met the bound at tt, ss_hot and ff_cold but read 519 kohm on
+SKY130 and 60 kohm on SG13G2 at ss_cold, where neither device is on at mid-rail (run `signoff sim` with an
+ss_cold corner, before ss_cold joined the configurations). The input's common mode sits at mid-rail, so the
+integrator's input switches would open there. SKY130 now uses its low-threshold devices. SG13G2 has no
+low-threshold lv device, so its switch is three times wider. This is why ss_cold is a corner of both
 primitives configurations.
 
 ### The gates: `gate_logic_errors` and `inv_tpd`
 
-`lsl::tgate` and `lsl::gate` share `lsl::cmos_blocks`: an nfet row in a p-tap ring under a pfet row in an
-n-tap ring in n-well, the nets that both blocks carry (the switch's A and B; a gate's inputs and output)
-joined right of the rings on the spine metal. A NAND2's series node X (a NOR2's in its pfets) is a track
-of its block and no port. Bench `benches/<kit>/gate_logic.sp` drives all three gates with A toggling every
-10 ns and B every 20 ns and reads each output in the four states: `logic_errors` counts outputs more than
-10 % of the supply from their rail, bound **0**. `inv_tpd_ns`, the inverter's mean delay into 20 fF, has
-the bound **5 ns**: the clock generator's non-overlapping phases pass through about 8 gates, which should
-take no more than 10 % of the 488 ns half period in which the integrators settle (48 ns, 6 ns a gate).
+`lsl::tgate` and `lsl::gate` share `lsl::cmos_blocks`, an nfet row in a p-tap ring under a pfet row in an
+n-tap ring in n-well. The nets that both blocks carry (the switch's A and B, a gate's inputs and output) are
+joined right of the rings on the spine metal. A NAND2's series node X (a NOR2's, in its pfets) is a track of
+its block and no port. Bench `benches/gate_logic.sp` drives all three gates with A toggling every 10 ns and
+B every 20 ns and reads each output in the four states. `logic_errors` counts outputs more than 10 % of the
+supply from their rail, and its bound is **0**. `inv_tpd_ns`, the inverter's mean delay into 20 fF, has the
+bound **5 ns**. The clock generator's non-overlapping phases pass through about 8 gates, which should take
+no more than 10 % of the 488 ns half period in which the integrators settle (48 ns, 6 ns a gate).
 
 | kit | logic errors, all corners | inv_tpd tt / ss_hot / ss_cold / ff_cold (ns) |
 |---|---|---|
 | sky130 | 0 | 0.096 / 0.125 / 0.133 / 0.078 |
 | sg13g2 | 0 | 0.083 / 0.119 / 0.118 / 0.061 |
 
-The test cells are large for what they hold (165 to 266 um^2 a gate): each carries two guard rings of its
-own; the clock generator will put its gates in shared rings.
+The test cells are large for what they hold (165 to 266 um^2 a gate), because each carries two guard rings
+of its own. The clock generator will put its gates in shared rings.
 
-The pair's offset and the mirror's ratio and output resistance have rows of their own on both kits, with
-their benches, bounds, the Pelgrom comparison and the SG13G2 resizing in doc/matching.md.
+### The pair and the mirror
+
+The pair's offset and the mirror's ratio and output resistance have rows of their own on both kits. Their
+benches, bounds, the Pelgrom comparison and the SG13G2 resizing are in doc/matching.md.
 
 ## Extracted capacitance against a hand calculation
 
-From `signoff sim signoff/primitives-<kit>.toml capratio --corner tt` (per CSP unit) and the pex netlist:
+The bench figure is per CSP unit, from `signoff sim signoff/primitives-<kit>.toml capratio --corner tt`, and
+the model and wiring parts come from the pex netlist.
 
 | kit | hand (area x density + perimeter x density) | model alone | wiring | bench |
 |---|---|---|---|---|
 | sky130 | 2.00 x 25 + 0.19 x 20 = 53.8 fF | 53.05 fF | 2.71 fF | 55.76 fF |
-| sg13g2 | 1.50 x 25 = 37.5 fF (area only); 41.3 fF with the generator's 0.19 fF/um perimeter figure | 38.30 fF | 0.46 fF | 38.76 fF |
+| sg13g2 | 1.50 x 25 = 37.5 fF (area only), 41.3 fF with the generator's 0.19 fF/um perimeter figure | 38.30 fF | 0.46 fF | 38.76 fF |
 
-The densities are those of Magic's generators (`carea`, `cperi`); SG13G2's generator marks its values as
+The densities are those of Magic's generators (`carea`, `cperi`). SG13G2's generator marks its values as
 work in progress, and the kit's model sits between the area-only and the perimeter-added hand figures.
-Hand and bench agree within 4 % (SKY130) and 3 % / 6 % (SG13G2): tight enough that a factor of 2 in the
-density, a lost group or top and bottom plates swapped (which would put the bottom plate's substrate
-capacitance in the figure) would show.
+Hand and bench agree within 4 % on SKY130 and within 3 % and 6 % on SG13G2. That is tight enough that a
+factor of 2 in the density, a lost group or top and bottom plates swapped (which would put the bottom
+plate's substrate capacitance in the figure) would show.
 
 ## Structure check
 
-`make check-structure KIT=<kit>` (checks/structure.py) on the built GDS:
+`make check-structure KIT=<kit>` (checks/structure.py) on the built GDS gives:
 
 | kit | cell | array with ring | dummies on the ring | guard rings | largest contact gap |
 |---|---|---|---|---|---|
@@ -183,35 +223,42 @@ capacitance in the figure) would show.
 | sg13g2 | capcc_int1 | 8 x 14 | 40 of 40 (42 in all) | 1 p-tap | 0.31 um (limit 1.0) |
 | sg13g2 | guardring_nfet | — | — | 1 p-tap | 0.205 um |
 
-The transistor cells' rings: largest contact gap 0.195 to 0.315 um on both kits (one p-tap ring each for
-the pair and the nfet mirror, one n-tap ring for the pfet mirror, one of each for the switch).
+The transistor cells' rings have a largest contact gap of 0.195 to 0.315 um on both kits, with one p-tap ring
+each for the pair and the nfet mirror, one n-tap ring for the pfet mirror and one of each for the switch.
 
-Transistor rows (same run): `diffpair_in` one row (10 fingers on SKY130, 14 on SG13G2), `mirror_n112`
-and `mirror_p112` two rows of 10 each, `tgate_sw` one nfet and one pfet row of 4, every row with a dummy
-at both ends and one pitch (SKY130: pair 1.58 um, nfet mirror 2.08 and 1.58 um, pfet mirror 2.44 and
-1.94 um, switch 1.43 and 1.79 um; SG13G2: 1.88 um, 5.18 and 3.18 um, 2.8 and 2.3 um, 1.31 and 1.93 um);
+In the same run `diffpair_in` has one row (10 fingers on SKY130, 14 on SG13G2), `mirror_n112` and
+`mirror_p112` two rows of 10 each, and `tgate_sw` one nfet and one pfet row of 4. Every row has a dummy at
+both ends and one pitch:
+
+| kit | pair | nfet mirror | pfet mirror | switch |
+|---|---|---|---|---|
+| sky130 | 1.58 um | 2.08 and 1.58 um | 2.44 and 1.94 um | 1.43 and 1.79 um |
+| sg13g2 | 1.88 um | 5.18 and 3.18 um | 2.8 and 2.3 um | 1.31 and 1.93 um |
+
 `mirror_p112`'s ring and `tgate_sw`'s pfet ring are n-tap rings inside n-well.
 
-Planted faults (`tests/faults/`), caught on both kits by `make check-structure KIT=<kit>` in `signoff run`:
-`capcc_dummy_row_deleted` (the top dummy row not drawn), `guardring_deleted` (the ring not drawn) and
-`diffpair_dummy_deleted` (the right-end dummy finger of every row not drawn; it lives in `lsl::fetrows`,
-which draws the pair's row, so the mirror's rows lose theirs too). One more fault is for a bench:
-`nand2_as_nor2` draws the NAND2 test cell, and writes its schematic, as a NOR2, so LVS still matches; the
-gate bench catches it on both kits (`spec:gate_logic_errors`: 2 wrong states at every corner).
+Planted faults (`tests/faults/`) are caught on both kits by `make check-structure KIT=<kit>` in
+`signoff run`. `capcc_dummy_row_deleted` leaves the top dummy row out, `guardring_deleted` the ring, and
+`diffpair_dummy_deleted` the right-end dummy finger of every row. That last one lives in `lsl::fetrows`,
+which draws the pair's row, so the mirror's rows lose theirs too. One more fault is for a bench.
+`nand2_as_nor2` draws the NAND2 test cell, and writes its schematic, as a NOR2, so LVS still matches. The
+gate bench catches it on both kits (`spec:gate_logic_errors`, 2 wrong states at every corner).
 
 ## Second opinion: the kit's KLayout LVS deck (SG13G2)
 
 `make lvs-klayout KIT=sg13g2` (checks/lvs_klayout.sh, the kit's `run_lvs.py --run_mode=deep`) reports
-"Netlists match" for capcc_int1 and guardring_nfet, as signoff's Magic and netgen LVS does; the two agree.
-The deck turns only device-letter lines into devices, so the script converts the schematics' `X...`
-device calls to `C...` and `M...` lines in `build/`; the deck merges the dummies into one device with both
-plates on VSS, as the schematic has them. It ignores the nfet's `ng`. SKY130 has no KLayout LVS deck wired
-(its deck wants full model names that the schematics lack).
+"Netlists match" for capcc_int1 and guardring_nfet, as signoff's Magic and netgen LVS does. The deck turns
+only device-letter lines into devices, so the script converts the schematics' `X...` device calls to `C...`
+and `M...` lines in `build/`. The deck merges the dummies into one device with both plates on VSS, as the
+schematic has them, and it ignores the nfet's `ng`. SKY130 has no KLayout LVS deck wired, because its deck
+wants full model names that the schematics lack.
 
 ## Not done here
 
-- No bench measures `guardring_nfet`; it is signed off for DRC, LVS and extraction only.
-- The capratio bench is a plain ngspice deck per kit; its xschem schematic is pending (`bench:xschem`).
+- No bench measures `guardring_nfet`. It is signed off for DRC, LVS and extraction only.
+- The capacitor rows do not measure the top plates' coupling to other groups or to VSS (the coupling table
+  under "How `lsl::capcc` keeps the groups matched"). The array is to be redrawn for it.
+- No xschem schematics for the benches (`bench:xschem`).
 - Area: the first integrator's array alone is 13 760 um^2 on SKY130 and 24 739 um^2 on SG13G2
-  (signoff's `capcc_int1.area_um2`); SG13G2's TopMetal1 tracks (1.64 um wide) make its channels tall. The
-  modulator's 60 000 um^2 row is not built yet; on SG13G2 the arrays will need a closer look there.
+  (signoff's `capcc_int1.area_um2`). SG13G2's TopMetal1 tracks (1.64 um wide) make its channels tall. The
+  modulator's 60 000 um^2 row is not built yet, and on SG13G2 the arrays will need a closer look there.
