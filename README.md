@@ -40,7 +40,7 @@ are equal copies of the locked files (`signoff lock` compares them).
     layout/blocks/        the modulator's blocks, drawn from the primitives (none yet; see its README.md)
     layout/cells/*.tcl    kit-neutral cell scripts; sizes from design/<kit>/sizes.tcl
     design/<kit>/*.spice  hand-written schematics, the other side of LVS
-    benches/<kit>/        ngspice decks that signoff runs on the extracted cells
+    benches/*.sp          kit-neutral ngspice decks that signoff runs on the extracted cells; values from design/<kit>/bench.param
     model/                the loop model, spectrum, scaling, capacitor ratios, Kochan's criterion, the CRFF check
     study/                scripts that run the study and reproduce the papers' tables
     checks/structure.py   layout rules extraction cannot see (dummy ring, guard ring closed and contacted)
