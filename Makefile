@@ -23,8 +23,8 @@ GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
 LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) $(wildcard layout/blocks/*.tcl) kits/$(KIT).tcl \
 	design/$(KIT)/sizes.tcl
 
-.PHONY: all layout check-structure signoff test pytest venv clean pictures lvs-klayout study study-check
-all: study layout check-structure
+.PHONY: all layout check-drc check-structure signoff test pytest venv clean pictures lvs-klayout study study-check
+all: study layout check-drc check-structure
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -37,7 +37,12 @@ layout: $(GDS)
 build/$(KIT)/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LAYOUT_SOURCES)
 	@mkdir -p $(@D) build/$(KIT)/log
 	LSL_KIT=$(KIT) LSL_CELL=$* LSL_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl \
-		> build/$(KIT)/log/$*.layout.log 2>&1 || { grep -A8 'lsl: build' build/$(KIT)/log/$*.layout.log; rm -f $@; exit 1; }
+		> build/$(KIT)/log/$*.layout.log 2>&1 || { grep -A8 'lsl: build' build/$(KIT)/log/$*.layout.log; rm -f $@ $(@:.gds=.drc); exit 1; }
+
+# Magic's DRC of every built cell, from the report beside each GDS; it stands in where the kit's
+# KLayout deck that signoff runs misses a rule.
+check-drc: layout
+	bash checks/magic_drc.sh $(KIT) $(CELLS)
 
 check-structure: venv layout
 	@status=0; $(foreach c,$(CELLS),echo "== $(c) ($(KIT))"; \
@@ -74,7 +79,7 @@ pytest: venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: pytest study-check
-	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k check-structure || exit 1; done
+	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k check-drc check-structure || exit 1; done
 	$(MAKE) --no-print-directory KIT=sg13g2 lvs-klayout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 	signoff lock

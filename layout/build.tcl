@@ -19,13 +19,13 @@ if {[catch {
     set errors [drc list count total]
     puts "lsl: Magic DRC of $env(LSL_CELL): $errors errors"
 
-    # Refuse a cell with Magic DRC errors: on SG13G2 sign-off runs only the kit's KLayout deck, which
-    # misses wide-metal spacing (Mn.e), so Magic's rules stand in for it here.
-    if {$errors > 0} {
-        foreach {why boxes} [drc listall why] { puts "lsl: [llength $boxes] x $why" }
-        error "Magic DRC found $errors errors in $env(LSL_CELL)"
-    }
+    # Write the DRC report beside the GDS for checks/magic_drc.sh: on SG13G2 sign-off runs only the
+    # kit's KLayout deck, which misses wide-metal spacing (Mn.e), so Magic's rules stand in for it.
     file mkdir [file dirname $env(LSL_GDS)]
+    set report [open [file rootname $env(LSL_GDS)].drc w]
+    puts $report "magic_drc $env(LSL_CELL) $errors"
+    foreach {why boxes} [drc listall why] { puts $report "[llength $boxes] x $why" }
+    close $report
     gds write $env(LSL_GDS)
 } message]} {
     puts stderr "lsl: build of $env(LSL_CELL) failed: $message"

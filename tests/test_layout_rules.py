@@ -1,4 +1,4 @@
-"""Layout rules the library keeps itself: wide-metal spacing from the kit, and a build that refuses Magic DRC errors."""
+"""Layout rules the library keeps itself: wide-metal spacing from the kit, and Magic's DRC of every built cell."""
 import os
 import pathlib
 import shutil
@@ -31,23 +31,76 @@ def test_space_beside_a_wire(kit, metal, width, space, tmp_path):
     assert space_beside(kit, metal, width, tmp_path) == pytest.approx(space)
 
 
-def test_build_refuses_a_cell_with_magic_drc_errors(tmp_path):
-    """A copy of the layout tree with a cell of two metal1 wires closer than the kit's space."""
-    for folder in ("layout", "kits", "design"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    (tmp_path / "layout" / "cells" / "too_close.tcl").write_text(
+def copy_of_the_tree(tmp_path):
+    for folder in ("layout", "kits", "design", "checks"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return tmp_path
+
+
+def build(tree, kit, cell):
+    """Build one cell of the tree with Magic as the Makefile does; returns the run."""
+    magicrc = subprocess.run(["tclsh", str(ROOT / "checks" / "kitfacts.tcl"), kit, "magicrc"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+    gds = tree / "build" / kit / "gds" / f"{cell}.gds"
+    env = {**os.environ, "LSL_KIT": kit, "LSL_CELL": cell, "LSL_GDS": str(gds)}
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", f"{os.environ['PDK_ROOT']}/{magicrc}",
+                           str(tree / "layout" / "build.tcl")], cwd=tree, env=env, capture_output=True, text=True)
+
+
+def magic_drc(tree, kit, *cells):
+    run = subprocess.run(["bash", "checks/magic_drc.sh", kit, *cells], cwd=tree, capture_output=True, text=True)
+    return run.returncode, run.stdout + run.stderr
+
+
+def test_a_cell_with_magic_drc_errors_fails_the_drc_check(tmp_path):
+    """Two metal1 wires 0.05 um apart: the build writes the count, the check refuses it."""
+    tree = copy_of_the_tree(tmp_path)
+    (tree / "layout" / "cells" / "too_close.tcl").write_text(
         "# too_close: two metal1 wires 0.05 um apart\n"
         "lsl::new_cell too_close\n"
         "lsl::rect m1 0 0 2 0.5\n"
         "lsl::rect m1 0 0.55 2 1.05\n")
-    magicrc = subprocess.run(["tclsh", str(ROOT / "checks" / "kitfacts.tcl"), "sg13g2", "magicrc"],
-                             capture_output=True, text=True, check=True).stdout.strip()
-    gds = tmp_path / "too_close.gds"
-    env = {**os.environ, "LSL_KIT": "sg13g2", "LSL_CELL": "too_close", "LSL_GDS": str(gds)}
     print("layout rules: building a cell with a spacing error in Magic")
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", f"{os.environ['PDK_ROOT']}/{magicrc}",
-                          str(tmp_path / "layout" / "build.tcl")], cwd=tmp_path, env=env,
-                         capture_output=True, text=True)
-    out = run.stdout + run.stderr
-    assert run.returncode == 1, out
-    assert "lsl: build of too_close failed: Magic DRC found" in out and not gds.exists(), out
+    run = build(tree, "sg13g2", "too_close")
+    assert run.returncode == 0, run.stdout + run.stderr
+    code, out = magic_drc(tree, "sg13g2", "too_close")
+    assert code == 1 and "magic-drc too_close: FAIL (" in out and "errors:" in out, out
+
+
+def test_a_clean_built_cell_passes_the_drc_check(tmp_path):
+    tree = copy_of_the_tree(tmp_path)
+    print("layout rules: building guardring_nfet in Magic")
+    run = build(tree, "sg13g2", "guardring_nfet")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert magic_drc(tree, "sg13g2", "guardring_nfet") == (0, "magic-drc guardring_nfet: 0 errors\n")
+
+
+@pytest.mark.parametrize("text, code, message", [
+    ("magic_drc cell_a 0\n", 0, "cell_a: 0 errors"),
+    ("magic_drc cell_a 1\n1 x some rule\n", 1, "cell_a: FAIL (1 errors: 1 x some rule)"),
+    ("magic_drc cell_b 0\n", 1, "unparsed report"),
+    ("magic_drc cell_a\n", 1, "unparsed report"),
+    ("magic_drc cell_a -1\n", 1, "unparsed report"),
+    ("", 1, "unparsed report"),
+])
+def test_drc_report_reading(tmp_path, text, code, message):
+    tree = copy_of_the_tree(tmp_path)
+    report = tree / "build" / "sky130" / "gds" / "cell_a.drc"
+    report.parent.mkdir(parents=True)
+    report.write_text(text)
+    got, out = magic_drc(tree, "sky130", "cell_a")
+    assert got == code and message in out, out
+
+
+def test_a_missing_report_fails_and_others_still_print(tmp_path):
+    tree = copy_of_the_tree(tmp_path)
+    report = tree / "build" / "sky130" / "gds" / "cell_a.drc"
+    report.parent.mkdir(parents=True)
+    report.write_text("magic_drc cell_a 0\n")
+    code, out = magic_drc(tree, "sky130", "cell_none", "cell_a")
+    assert code == 1 and "cell_none: FAIL (no build/sky130/gds/cell_none.drc" in out and "cell_a: 0 errors" in out
+
+
+def test_drc_check_without_cells_fails(tmp_path):
+    code, out = magic_drc(copy_of_the_tree(tmp_path), "sky130")
+    assert code == 1 and "usage" in out

@@ -38,9 +38,11 @@ are equal copies of the locked files (`signoff lock` compares them).
     layout/lsl.tcl        the package: kit loading, drawing helpers and the list of files it sources
     layout/prim/*.tcl     the primitives, one a file
     layout/blocks/        the modulator's blocks, drawn from the primitives (none yet; see its README.md)
-    layout/cells/*.tcl    kit-neutral cell scripts; sizes from design/<kit>/sizes.tcl
+    layout/cells/*.tcl    kit-neutral test-cell scripts, the one cell list; each names on its '# structure:'
+                          line what the structure check expects; sizes from design/<kit>/sizes.tcl
     design/<kit>/*.spice  hand-written schematics, the other side of LVS
-    benches/*.sp          kit-neutral ngspice decks that signoff runs on the extracted cells; values from design/<kit>/bench.param
+    benches/*.sp          one ngspice deck a bench for both kits, run by signoff on the extracted cells
+    design/<kit>/bench.param  the kit's bench values (unit counts, bias, common mode), included by signoff
     model/                the loop model, spectrum, scaling, capacitor ratios, Kochan's criterion, the CRFF check
     study/                scripts that run the study and reproduce the papers' tables
     checks/structure.py   layout rules extraction cannot see (dummy ring, guard ring closed and contacted)
