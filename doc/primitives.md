@@ -55,10 +55,11 @@ the VSS shield tracks. The extracted array therefore couples one group's top pla
 | kit | CIP_TOP to CSN_TOP | CIN_TOP to VSS |
 |---|---|---|
 | sky130 | 96 fF | 114 fF |
-| sg13g2 | 233 fF | 270 fF |
+| sg13g2 | 209 fF | 248 fF |
 
-These are capacitors of the pex netlist that `signoff run signoff/primitives-<kit>.toml` extracts
-(`build/signoff/primitives-<kit>/netlists/capcc_int1.spice`). The array will be redrawn to bring them down.
+These are sums of the capacitors between the two nets in the pex netlist that `signoff run
+signoff/primitives-<kit>.toml` extracts (`build/signoff/primitives-<kit>/netlists/capcc_int1.spice`). On
+SG13G2 the first drawing gave 233 and 270 fF; the wide-metal space below moved its Metal5 tracks apart. The array will be redrawn to bring them down.
 Until then the capacitor rows below do not see them, because they measure each group's own capacitance with
 every top plate at AC ground.
 
@@ -83,7 +84,7 @@ common-centroid by construction. ABAB is offered, and is not.
 ### One library, two kits
 
 The procs in `layout/` hold no branch on a kit's name. Every difference is a fact in `kits/<kit>.tcl`.
-Three differences could not be written as facts of the first shape, so the shape of both kit files changed.
+Four differences could not be written as facts of the first shape, so the shape of both kit files changed.
 
 - **Tap metal.** SKY130's tap contact lands on local interconnect, then `mcon` to metal 1. SG13G2's lands on
   Metal1 directly. `tap_metal {conductor ... first_metal ...}` names both, and `lsl::guardring` draws every
@@ -93,6 +94,14 @@ Three differences could not be written as facts of the first shape, so the shape
   metal now carries `area`, and `lsl::via` grows a lone via's pads to it. Wires keep minimum-width pads.
 - **Generated pads.** SG13G2's nfet generator draws gate pads under Metal1's minimum area. `lsl::device`
   finds each terminal's pad on first metal and stretches a short one away from the device (`lsl::legal_pad`).
+- **Wide metal.** A wire wider than a threshold needs more space beside it: on SG13G2 0.24 um beside
+  Metal2 to Metal5 wider than 0.39 um (Mn.e), on SKY130 0.28 to 0.40 um beside metal 1 to 4 wider than
+  3 um. `metal_wide` holds these per metal and `lsl::space_beside` gives the space a track needs. The
+  array's summing tracks on SG13G2 are Metal5 at TopMetal1's 1.64 um landing width, so their pitch grew
+  from 1.85 to 1.88 um. Sign-off on SG13G2 runs only the kit's KLayout deck, whose Mn.e flags nothing on
+  such tracks (pending row `drc:sg13g2-wide-metal`); the first drawing had 128 Magic DRC errors there.
+  `make check-drc KIT=<kit>` now reads Magic's DRC report that the build writes beside every GDS and fails
+  on any error.
 
 Two more were Magic set-up, not kit facts. SG13G2's magicrc changes Magic's display units, so the library
 reads every bounding box in internal units (`lsl::internal_bbox`). Magic's `cellname list self` follows the
@@ -260,6 +269,6 @@ wants full model names that the schematics lack.
 - The capacitor rows do not measure the top plates' coupling to other groups or to VSS (the coupling table
   under "How `lsl::capcc` keeps the groups matched"). The array is to be redrawn for it.
 - No xschem schematics for the benches (`bench:xschem`).
-- Area: the first integrator's array alone is 13 760 um^2 on SKY130 and 24 739 um^2 on SG13G2
+- Area: the first integrator's array alone is 13 760 um^2 on SKY130 and 24 919 um^2 on SG13G2
   (signoff's `capcc_int1.area_um2`). SG13G2's TopMetal1 tracks (1.64 um wide) make its channels tall. The
   modulator's 60 000 um^2 row is not built yet, and on SG13G2 the arrays will need a closer look there.
