@@ -58,12 +58,23 @@ dict set kit fet_route {stub m1 track m2 spine m3}
 dict set kit fet_gap 0.5
 dict set kit fet_route_gap 0.3
 
-# GDS layers that checks/structure.py reads.
-dict set kit gds ring_diff  {1 0}
-dict set kit gds contact    {6 0}
-dict set kit gds conductor  {8 0}
-dict set kit gds nwell      {31 0}
-dict set kit gds cap        {36 0}
+# GDS layers (layer datatype) that checks/structure.py reads. Diffusion holds the transistors, tap the
+# guard rings (both Activ here); active is the check's own name for both outside the gates.
+dict set kit gds diff  {1 0}
+dict set kit gds tap   {1 0}
+dict set kit gds poly  {5 0}
+dict set kit gds nwell {31 0}
+dict set kit gds conductors {m1 {8 0} m2 {10 0} m3 {30 0} m4 {50 0} m5 {67 0} m6 {126 0} m7 {134 0}}
+dict set kit gds labels     {m1 {8 25} m2 {10 25} m3 {30 25} m4 {50 25} m5 {67 25} m6 {126 25} m7 {134 25}}
+dict set kit gds cuts       {cont {6 0} via1 {19 0} via2 {29 0} via3 {49 0} via4 {66 0} via5 {125 0} \
+    via6 {133 0} vmim {129 0}}
+# MIM capacitor: the top plate's layer and the conductor under it that is the bottom plate.
+dict set kit gds mim {top {36 0} bottom m5}
+# What each cut joins, {below cut above}; the top plate (mim) has a cut of its own, Vmim.
+dict set kit gds connect {{active cont m1} {poly cont m1} {m1 via1 m2} {m2 via2 m3} {m3 via3 m4} \
+    {m4 via4 m5} {m5 via5 m6} {mim vmim m6} {m6 via6 m7}}
+# A guard ring's levels from the tap up to the first metal, cut then conductor.
+dict set kit gds ring_levels {cont m1}
 # Longest run of a ring side that may hold no contact before the ring counts as not contacted there.
 dict set kit ring_contact_gap 1.0
 

@@ -59,12 +59,22 @@ dict set kit fet_route {stub m1 track m2 spine m3}
 dict set kit fet_gap 0.5
 dict set kit fet_route_gap 0.3
 
-# GDS layers that checks/structure.py reads.
-dict set kit gds ring_diff  {65 44}
-dict set kit gds contact    {66 44}
-dict set kit gds conductor  {67 20}
-dict set kit gds nwell      {64 20}
-dict set kit gds cap        {89 44}
+# GDS layers (layer datatype) that checks/structure.py reads. Diffusion holds the transistors, tap the
+# guard rings; active is the check's own name for both outside the gates.
+dict set kit gds diff  {65 20}
+dict set kit gds tap   {65 44}
+dict set kit gds poly  {66 20}
+dict set kit gds nwell {64 20}
+dict set kit gds conductors {li {67 20} m1 {68 20} m2 {69 20} m3 {70 20} m4 {71 20} m5 {72 20}}
+dict set kit gds labels     {li {67 5} m1 {68 5} m2 {69 5} m3 {70 5} m4 {71 5} m5 {72 5}}
+dict set kit gds cuts       {licon {66 44} mcon {67 44} via1 {68 44} via2 {69 44} via3 {70 44} via4 {71 44}}
+# MIM capacitor: the top plate's layer and the conductor under it that is the bottom plate.
+dict set kit gds mim {top {89 44} bottom m3}
+# What each cut joins, {below cut above}. via3 serves two: on the top plate (mim) it is the plate's contact.
+dict set kit gds connect {{active licon li} {poly licon li} {li mcon m1} {m1 via1 m2} {m2 via2 m3} \
+    {m3 via3 m4} {mim via3 m4} {m4 via4 m5}}
+# A guard ring's levels from the tap up to the first metal, cut then conductor.
+dict set kit gds ring_levels {licon li mcon m1}
 # Longest run of a ring side that may hold no contact before the ring counts as not contacted there.
 dict set kit ring_contact_gap 1.0
 

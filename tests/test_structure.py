@@ -1,4 +1,6 @@
-"""Tests of checks/structure.py on small synthetic GDS files drawn with the sky130 kit facts."""
+"""Structure check on synthetic layouts.
+
+Small layouts drawn in the SKY130 kit's layers by tests/sketch.py, each just inside or past one rule."""
 import random
 import re
 import shutil
@@ -6,33 +8,23 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
+
+import sketch as sk
+from sketch import Sketch, cap_array, fet_row
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "checks" / "structure.py"
-sys.path.insert(0, str(ROOT / "checks"))
-import structure  # noqa: E402
-
-ROWS, COLS = 5, 6
-UNIT, UNIT_PITCH = 5000, 6200  # nm: cap plate and its pitch
-RING_OUTER = db.Box(0, 0, 20000, 15000)
-RING_WIDTH, CONTACT, CONTACT_PITCH, CONTACT_INSET = 410, 170, 340, 120
-RING_CUT = db.Box(19000, 7000, 21000, 7500)  # across the right side
-RING_NOTCH = db.Box(19800, 7000, 21000, 7500)  # bites the right side's outer edge without opening it
-FINGER, FET_PITCH, ROW_SPACING = 300, 1000, 3000  # nm: finger box width, finger pitch, rows apart
+GAP_LIMIT = round(sk.KIT.gap_limit * 1000)  # nm
+GRID = round(sk.KIT.grid * 1000)  # nm
 
 
-@pytest.fixture(scope="module")
-def layers():
-    return {key: structure.kit_layer("sky130", key) for key in structure.LAYER_KEYS}
-
-
-def check_output(gds, arrays=0, rings="0", cell="top", kit="sky130", script=SCRIPT, fet_rows=0):
-    """Exit code, stdout and stderr of the check; fet_rows None leaves the option out."""
-    args = [sys.executable, str(script), "--kit", kit, "--gds", str(gds), "--cell", cell,
-            "--arrays", str(arrays), "--rings", rings]
-    args += [] if fet_rows is None else ["--fet-rows", str(fet_rows)]
+def check_output(gds, arrays=0, fet_rows=0, lone_fets=0, rings="0", cell="top", kit="sky130", script=SCRIPT):
+    """Exit code and output of the check; an option given as None is left out."""
+    args = [sys.executable, str(script), "--kit", kit, "--gds", str(gds), "--cell", cell]
+    for option, value in (("--arrays", arrays), ("--fet-rows", fet_rows), ("--lone-fets", lone_fets), ("--rings", rings)):
+        if value is not None:
+            args += [option, str(value)]
     run = subprocess.run(args, capture_output=True, text=True)
     return run.returncode, run.stdout, run.stderr
 
@@ -44,259 +36,334 @@ def run_check(gds, **options):
 
 
 def assert_pass(result):
-    assert result == (0, "structure: PASS")
+    assert result == (0, "structure: PASS"), result
 
 
-def assert_fail(result, reason):
+def assert_fail(result, *reasons):
     code, last = result
-    assert code != 0 and last.startswith("structure: FAIL") and reason in last, last
+    assert code == 1 and last.startswith("structure: FAIL"), last
+    for reason in reasons:
+        assert reason in last, f"'{reason}' not in: {last}"
 
 
-# ---- synthetic layouts --------------------------------------------------------------------------
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell("top")
-
-
-def unit_cell(layout, name, cap):
-    cell = layout.create_cell(name)
-    cell.shapes(layout.layer(*cap)).insert(db.Box(0, 0, UNIT, UNIT))
-    return cell
+def row_gds(path, pattern="DAAAAD", ring=True, **options):
+    """One transistor row in a p-tap ring."""
+    sketch = Sketch()
+    fet_row(sketch, 0, pattern, **options)
+    if ring:
+        sketch.ring()
+    return sketch.write(path)
 
 
-def array_gds(path, layers, drop=(), active=()):
-    """5x6 array: ring dummies placed one by one, inner units as one instance array."""
-    layout, top = new_layout()
-    array = layout.create_cell("arr")
-    unit, dummy = (unit_cell(layout, n, layers["cap"]) for n in ("arr_capunit", "arr_capdummy"))
-    for r in range(ROWS):
-        for c in range(COLS):
-            if (r in (0, ROWS - 1) or c in (0, COLS - 1)) and (r, c) not in drop:
-                cell = unit if (r, c) in active else dummy
-                array.insert(db.CellInstArray(cell.cell_index(), db.Trans(c * UNIT_PITCH, r * UNIT_PITCH)))
-    step = db.Vector(UNIT_PITCH, 0), db.Vector(0, UNIT_PITCH)
-    array.insert(db.CellInstArray(unit.cell_index(), db.Trans(UNIT_PITCH, UNIT_PITCH), *step, COLS - 2, ROWS - 2))
-    top.insert(db.CellInstArray(array.cell_index(), db.Trans(1000, 2000)))
-    layout.write(str(path))
-    return path
+def array_gds(path, rows=5, cols=6, ring=True, **options):
+    """A rows x cols MIM array in a p-tap ring, or with only the strap that joins its tie tracks."""
+    sketch = Sketch()
+    cap_array(sketch, rows, cols, **options)
+    if ring:
+        sketch.ring()
+    else:
+        sketch.tie_strap()
+    return sketch.write(path)
 
 
-def annulus(outer, inset, width):
-    inner = outer.enlarged(-inset, -inset)
-    return db.Region(inner) - db.Region(inner.enlarged(-width, -width))
+def ring_gds(path, **options):
+    """A guard ring around one row, so that the ring has something inside."""
+    sketch = Sketch()
+    fet_row(sketch, 0, "DAD")
+    sketch.ring(**options)
+    return sketch.write(path)
 
 
-def contact_lows(start, end, gap_at=None, gap=0):
-    """Contact low edges at CONTACT_PITCH from start; a gap of `gap` opens after the contact ending at gap_at."""
-    lows, low = [], start
-    while low + CONTACT <= end:
-        if gap_at is not None and low + CONTACT > gap_at and low < gap_at + gap:
-            low = gap_at + gap
-            continue
-        lows.append(low)
-        low += CONTACT_PITCH
-    return lows
-
-
-def ring_contacts(gap):
-    o, near, far = RING_OUTER, CONTACT_INSET, CONTACT_INSET + CONTACT
-    gap_at = o.left + near + 20 * CONTACT_PITCH + CONTACT if gap else None
-    boxes = [db.Box(x, o.bottom + near, x + CONTACT, o.bottom + far)
-             for x in contact_lows(o.left + near, o.right - near, gap_at, gap)]
-    boxes += [db.Box(x, o.top - far, x + CONTACT, o.top - near) for x in contact_lows(o.left + near, o.right - near)]
-    for y in contact_lows(o.bottom + near, o.top - near):
-        boxes += [db.Box(o.left + near, y, o.left + far, y + CONTACT), db.Box(o.right - far, y, o.right - near, y + CONTACT)]
-    return boxes
-
-
-def ring_gds(path, layers, cut_ring=False, cut_conductor=False, contact_gap=0, nwell=False, notch=False):
-    """A rectangular p-tap ring drawn in a subcell, so the check must flatten."""
-    layout, top = new_layout()
-    guard = layout.create_cell("guard")
-    diff = db.Region(RING_OUTER) - db.Region(RING_OUTER.enlarged(-RING_WIDTH, -RING_WIDTH))
-    conductor = annulus(RING_OUTER, CONTACT_INSET, CONTACT)
-    cut = db.Region(RING_CUT)
-    diff = diff - cut if cut_ring else diff
-    guard.shapes(layout.layer(*layers["ring_diff"])).insert(diff - db.Region(RING_NOTCH) if notch else diff)
-    guard.shapes(layout.layer(*layers["conductor"])).insert(conductor - cut if cut_conductor else conductor)
-    for box in ring_contacts(contact_gap):
-        guard.shapes(layout.layer(*layers["contact"])).insert(box)
-    if nwell:
-        guard.shapes(layout.layer(*layers["nwell"])).insert(RING_OUTER.enlarged(180, 180))
-    top.insert(db.CellInstArray(guard.cell_index(), db.Trans(500, 500)))
-    layout.write(str(path))
-    return path
-
-
-def fet_unit_cell(layout, name, diff, empty=False):
-    cell = layout.create_cell(name)
-    if not empty:
-        cell.shapes(layout.layer(*diff)).insert(db.Box(0, 0, FINGER, 2 * FINGER))
-    return cell
-
-
-def place_row(cell, units, y, pattern, end_shift):
-    """One row from a pattern (D dummy, A active, '.' missing finger), each run of a letter one instance
-    array; the last run moves right by end_shift nm."""
-    runs = list(re.finditer(r"A+|D+", pattern))
-    step = db.Vector(FET_PITCH, 0), db.Vector(0, FET_PITCH)
-    for run in runs:
-        x = run.start() * FET_PITCH + (end_shift if run is runs[-1] else 0)
-        unit = units[run.group()[0]].cell_index()
-        cell.insert(db.CellInstArray(unit, db.Trans(x, y), *step, len(run.group()), 1))
-
-
-def fet_row_gds(path, layers, rows=((0, "DAAAAD"),), end_shift=0, copies=1, empty_unit=False, nested_dummy=False):
-    """A row cell 'mirror' holding one row per (y nm, pattern), placed `copies` times in the top cell;
-    nested_dummy draws the dummy as the active unit placed inside it, as lsl::fet_unit does."""
-    layout, top = new_layout()
-    mirror = layout.create_cell("mirror")
-    units = {"A": fet_unit_cell(layout, "row_fetunit", layers["ring_diff"], empty_unit),
-             "D": fet_unit_cell(layout, "row_fetdummy", layers["ring_diff"], nested_dummy)}
-    if nested_dummy:
-        units["D"].insert(db.CellInstArray(units["A"].cell_index(), db.Trans()))
-    for y, pattern in rows:
-        place_row(mirror, units, y, pattern, end_shift)
-    for copy in range(copies):
-        top.insert(db.CellInstArray(mirror.cell_index(), db.Trans(0, copy * 4 * ROW_SPACING)))
-    layout.write(str(path))
-    return path
-
-
-# ---- capacitor arrays ---------------------------------------------------------------------------
-
-def test_full_dummy_ring_passes(tmp_path, layers):
-    assert_pass(run_check(array_gds(tmp_path / "a.gds", layers), arrays=1))
-
-
-def test_missing_ring_dummy_fails(tmp_path, layers):
-    assert_fail(run_check(array_gds(tmp_path / "a.gds", layers, drop={(0, 2)}), arrays=1), "empty grid position")
-
-
-def test_active_unit_in_ring_fails(tmp_path, layers):
-    gds = array_gds(tmp_path / "a.gds", layers, active={(ROWS - 1, 3)})
-    assert_fail(run_check(gds, arrays=1), "17 of 18 outer positions")
-
-
-def test_missing_dummy_row_fails(tmp_path, layers):
-    gds = array_gds(tmp_path / "a.gds", layers, drop={(0, c) for c in range(COLS)})
-    assert_fail(run_check(gds, arrays=1), "outer positions hold a dummy")
-
-
-def test_array_count_mismatch_fails(tmp_path, layers):
-    assert_fail(run_check(array_gds(tmp_path / "a.gds", layers), arrays=2), "expected 2")
-
-
-# ---- transistor rows ----------------------------------------------------------------------------
-
-def test_row_with_end_dummies_passes(tmp_path, layers):
-    code, out, _ = check_output(fet_row_gds(tmp_path / "f.gds", layers), fet_rows=1)
-    assert code == 0 and out.strip().endswith("structure: PASS"), out
-    assert "fet row mirror y=0.3: units 6, dummies at ends: yes, pitch 1 um, largest gap 1 um" in out, out
-
-
-@pytest.mark.parametrize("pattern, reason", [
-    (".AAAAD", "ends are active and dummy"),
-    ("DAAAAA", "ends are dummy and active"),
-    ("DAA.AD", "gap 2 um exceeds 1.5x the pitch 1 um"),
-])
-def test_bad_row_fails(tmp_path, layers, pattern, reason):
-    assert_fail(run_check(fet_row_gds(tmp_path / "f.gds", layers, rows=((0, pattern),)), fet_rows=1), reason)
-
-
-def test_row_gap_just_past_limit_fails(tmp_path, layers):
-    """The right dummy moved out one 5 nm grid step past 1.5x the pitch."""
-    gds = fet_row_gds(tmp_path / "f.gds", layers, end_shift=505)
-    assert_fail(run_check(gds, fet_rows=1), "gap 1.505 um exceeds 1.5x the pitch 1 um")
-
-
-def test_row_gap_at_limit_passes(tmp_path, layers):
-    assert_pass(run_check(fet_row_gds(tmp_path / "f.gds", layers, end_shift=500), fet_rows=1))
-
-
-def test_row_of_two_fails(tmp_path, layers):
-    gds = fet_row_gds(tmp_path / "f.gds", layers, rows=((0, "DD"),))
-    assert_fail(run_check(gds, fet_rows=1), "2 unit(s), fewer than 3")
-
-
-def test_row_of_three_passes(tmp_path, layers):
-    assert_pass(run_check(fet_row_gds(tmp_path / "f.gds", layers, rows=((0, "DAD"),)), fet_rows=1))
-
-
-def test_two_good_rows_in_one_cell_pass(tmp_path, layers):
-    gds = fet_row_gds(tmp_path / "f.gds", layers, rows=((0, "DAAAAD"), (ROW_SPACING, "DAAAAD")))
-    assert_pass(run_check(gds, fet_rows=1))
-
-
-def test_cascode_row_without_end_dummy_fails(tmp_path, layers):
-    gds = fet_row_gds(tmp_path / "f.gds", layers, rows=((0, "DAAAAD"), (ROW_SPACING, "DAAAA")))
-    assert_fail(run_check(gds, fet_rows=1), "fet row mirror y=3.3: ends are dummy and active")
-
-
-def test_rows_within_tolerance_are_one_row(tmp_path, layers):
-    gds = fet_row_gds(tmp_path / "f.gds", layers, rows=((0, "DAAAAD"), (5, "DAAAAD")))
-    assert_fail(run_check(gds, fet_rows=1), "two units at one x position")
-
-
-def test_dummy_holding_the_active_unit_is_no_row(tmp_path, layers):
-    assert_pass(run_check(fet_row_gds(tmp_path / "f.gds", layers, nested_dummy=True), fet_rows=1))
-
-
-def test_row_cell_placed_twice_counts_once(tmp_path, layers):
-    assert_pass(run_check(fet_row_gds(tmp_path / "f.gds", layers, copies=2), fet_rows=1))
-
-
-@pytest.mark.parametrize("expected", [0, 2])
-def test_fet_row_count_mismatch_fails(tmp_path, layers, expected):
-    gds = fet_row_gds(tmp_path / "f.gds", layers)
-    assert_fail(run_check(gds, fet_rows=expected), f"found 1 transistor row cell(s), expected {expected}")
-
-
-def test_fet_unit_without_shapes_fails(tmp_path, layers):
-    gds = fet_row_gds(tmp_path / "f.gds", layers, empty_unit=True)
-    assert_fail(run_check(gds, fet_rows=1), "transistor unit cell 'row_fetunit' has no shapes")
-
-
-@pytest.mark.parametrize("fet_rows", [None, "x", ""])
-def test_missing_or_garbled_fet_rows_option_fails(tmp_path, layers, fet_rows):
-    code, last = run_check(fet_row_gds(tmp_path / "f.gds", layers), fet_rows=fet_rows)
-    assert code == 2 and "--fet-rows" in last, last
+ROW = {"fet_rows": 1, "rings": "p:1"}
+ARRAY = {"arrays": 1, "rings": "p:1"}
+RING = {"fet_rows": 1, "rings": "1"}
 
 
 # ---- guard rings --------------------------------------------------------------------------------
 
-def test_full_guard_ring_passes(tmp_path, layers):
-    assert_pass(run_check(ring_gds(tmp_path / "r.gds", layers), rings="p:1"))
+def test_full_guard_ring_passes(tmp_path):
+    code, out, _ = check_output(ring_gds(tmp_path / "r.gds"), fet_rows=1, rings="p:1")
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert re.search(r"ring p \(.*\) on VSS: largest licon gap 0.17 um, mcon gap 0.17 um \(limit 1 um\)", out), out
 
 
-def test_cut_ring_fails(tmp_path, layers):
-    assert_fail(run_check(ring_gds(tmp_path / "r.gds", layers, cut_ring=True), rings="1"), "found 0 closed guard ring")
+def test_cut_ring_fails(tmp_path):
+    assert_fail(run_check(ring_gds(tmp_path / "r.gds", cut_tap=True), **RING), "found 0 closed guard ring(s), expected 1")
 
 
-@pytest.mark.parametrize("past, code", [(5, 1), (-5, 0)])
-def test_contact_gap_limit(tmp_path, layers, past, code):
-    gap = round(structure.kit_gap("sky130") * 1000) + past  # one 5 nm grid step either side of the limit
-    assert run_check(ring_gds(tmp_path / "r.gds", layers, contact_gap=gap), rings="1")[0] == code
+@pytest.mark.parametrize("cut", sk.KIT.ring_cuts)
+@pytest.mark.parametrize("past, code", [(GRID, 1), (0, 0), (-GRID, 0)])
+def test_contact_gap_limit(tmp_path, cut, past, code):
+    gds = ring_gds(tmp_path / "r.gds", gaps={(cut, "bottom"): [(5, GAP_LIMIT + past)]})
+    result = run_check(gds, **RING)
+    assert result[0] == code, result
+    if code:
+        assert_fail(result, f"{cut} gap {(GAP_LIMIT + past) / 1000:g} um on the bottom side exceeds 1 um")
 
 
-def test_notched_ring_fails(tmp_path, layers):
-    assert_fail(run_check(ring_gds(tmp_path / "r.gds", layers, notch=True), rings="1"), "not a rectangular annulus")
+@pytest.mark.parametrize("first, second, side", [("bottom", "right", "right"), ("right", "bottom", "bottom")])
+def test_ring_names_its_worst_side(tmp_path, first, second, side):
+    """Two sides over the limit, the larger gap on either: the larger one is reported."""
+    gds = ring_gds(tmp_path / "r.gds", gaps={("mcon", first): [(3, 1200)], ("mcon", second): [(3, 1500)]})
+    assert_fail(run_check(gds, **RING), f"mcon gap 1.5 um on the {side} side")
 
 
-def test_cut_conductor_fails(tmp_path, layers):
-    gds = ring_gds(tmp_path / "r.gds", layers, cut_conductor=True)
-    assert_fail(run_check(gds, rings="1"), "conductor does not close")
+@pytest.mark.parametrize("gaps", [[(2, 1200), (8, 1500)], [(2, 1500), (8, 1200)]])
+def test_ring_side_names_its_largest_gap(tmp_path, gaps):
+    gds = ring_gds(tmp_path / "r.gds", gaps={("licon", "top"): gaps})
+    assert_fail(run_check(gds, **RING), "licon gap 1.5 um on the top side")
 
 
-@pytest.mark.parametrize("nwell, rings, code", [(False, "n:1", 1), (True, "n:1", 0), (True, "p:1", 1)])
-def test_ring_type(tmp_path, layers, nwell, rings, code):
-    assert run_check(ring_gds(tmp_path / "r.gds", layers, nwell=nwell), rings=rings)[0] == code
+def test_missing_cut_level_fails(tmp_path):
+    gds = ring_gds(tmp_path / "r.gds", gaps={("mcon", side): [(0, 100000)] for side in ("bottom", "top", "left", "right")})
+    assert_fail(run_check(gds, **RING), "mcon gap")
 
 
-def test_ring_count_mismatch_fails(tmp_path, layers):
-    assert_fail(run_check(ring_gds(tmp_path / "r.gds", layers), rings="2"), "expected 2")
+def test_notched_ring_fails(tmp_path):
+    assert_fail(run_check(ring_gds(tmp_path / "r.gds", notch=True), **RING), "not a rectangular annulus")
+
+
+@pytest.mark.parametrize("conductor", sk.KIT.ring_conductors)
+def test_open_conductor_fails(tmp_path, conductor):
+    gds = ring_gds(tmp_path / "r.gds", open_level=conductor)
+    assert_fail(run_check(gds, **RING), f"{conductor} does not close around the ring")
+
+
+@pytest.mark.parametrize("kind, rings, code", [("p", "n:1", 1), ("n", "n:1", 0), ("n", "p:1", 1), ("p", "p:1", 0)])
+def test_ring_type(tmp_path, kind, rings, code):
+    assert run_check(ring_gds(tmp_path / "r.gds", kind=kind), fet_rows=1, rings=rings)[0] == code
+
+
+def test_ring_count_mismatch_fails(tmp_path):
+    assert_fail(run_check(ring_gds(tmp_path / "r.gds"), fet_rows=1, rings="2"), "found 1 closed guard ring(s), expected 2")
+
+
+# ---- transistor rows ----------------------------------------------------------------------------
+
+def test_row_with_end_dummies_passes(tmp_path):
+    code, out, _ = check_output(row_gds(tmp_path / "f.gds"), **ROW)
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert "fet row y=0.5 (nfet, 6 fingers): pitch 1 um, widest 1 um, 2 dummies (ends: yes), tie net VSS" in out, out
+    assert "channel above fet row y=0.5 (nfet, 6 fingers): 3 tracks, nets bottom to top VSS G VSS" in out, out
+    assert "channel below fet row y=0.5 (nfet, 6 fingers): 4 tracks, nets bottom to top VSS D S VSS" in out, out
+
+
+@pytest.mark.parametrize("pattern, reasons", [
+    (".AAAAD", ["(nfet, 5 fingers): left end finger at x=1.3 is not a dummy", "gate on G, source on S, drain on D",
+                "the ring is on VSS"]),
+    ("DAAAAA", ["right end finger at x=5.3 is not a dummy"]),
+    ("DAAAAg", ["right end finger at x=5.3 is not a dummy (gate on G; the ring is on VSS)"]),
+    ("sAAAAD", ["left end finger at x=0.3 is not a dummy (source on (unnamed"]),
+    ("DAA.AD", ["fingers at x=2.3 and x=4.3 are 2 um apart, off the row's pitch 1 um"]),
+])
+def test_bad_row_fails(tmp_path, pattern, reasons):
+    assert_fail(run_check(row_gds(tmp_path / "f.gds", pattern), **ROW), *reasons)
+
+
+@pytest.mark.parametrize("shift, code", [(2 * GRID, 1), (GRID, 0), (-GRID, 0)])
+def test_row_pitch_limit(tmp_path, shift, code):
+    """The right dummy moved out by one and two grid steps: one step is within the pitch rule."""
+    xs = [i * sk.PITCH for i in range(5)] + [5 * sk.PITCH + shift]
+    result = run_check(row_gds(tmp_path / "f.gds", xs=xs), **ROW)
+    assert result[0] == code, result
+    if code:
+        assert_fail(result, f"are {(sk.PITCH + shift) / 1000:g} um apart, off the row's pitch 1 um")
+
+
+@pytest.mark.parametrize("xs, widest", [
+    ([0, 1000, 2300, 3300, 4900, 5900], "fingers at x=3.6 and x=5.2 are 1.6 um apart"),
+    ([0, 1600, 2600, 4200, 5500, 6500], "fingers at x=0.3 and x=1.9 are 1.6 um apart"),
+])
+def test_row_names_its_widest_spacing(tmp_path, xs, widest):
+    assert_fail(run_check(row_gds(tmp_path / "f.gds", xs=xs), **ROW), widest)
+
+
+def test_row_of_two_fails(tmp_path):
+    assert_fail(run_check(row_gds(tmp_path / "f.gds", "DD"), **ROW), "2 fingers, fewer than 3")
+
+
+def test_row_of_three_passes(tmp_path):
+    assert_pass(run_check(row_gds(tmp_path / "f.gds", "DAD"), **ROW))
+
+
+def test_row_without_ring_fails(tmp_path):
+    assert_fail(run_check(row_gds(tmp_path / "f.gds", ring=False), fet_rows=1), "no guard ring around it")
+
+
+def test_two_rows_pass(tmp_path):
+    sketch = Sketch()
+    fet_row(sketch, 0, "DAAAAD")
+    fet_row(sketch, 4500, "DAAD", width=2000)
+    sketch.ring()
+    assert_pass(run_check(sketch.write(tmp_path / "f.gds"), fet_rows=2, rings="p:1"))
+
+
+def test_cascode_row_without_end_dummy_fails(tmp_path):
+    sketch = Sketch()
+    fet_row(sketch, 0, "DAAAAD")
+    fet_row(sketch, 4500, "DAAA", width=2000)
+    sketch.ring()
+    assert_fail(run_check(sketch.write(tmp_path / "f.gds"), fet_rows=2, rings="p:1"),
+                "fet row y=5.5 (nfet, 4 fingers): right end finger at x=3.3 is not a dummy")
+
+
+def test_finger_of_another_width_is_no_row_member(tmp_path):
+    sketch = Sketch()
+    fet_row(sketch, 0, "DAAAAD")
+    fet_row(sketch, 4500, "A", width=1500)
+    sketch.ring()
+    gds = sketch.write(tmp_path / "f.gds")
+    assert_fail(run_check(gds, **ROW), "found 1 lone transistor(s), expected 0")
+    assert_pass(run_check(gds, fet_rows=1, lone_fets=1, rings="p:1"))
+
+
+@pytest.mark.parametrize("expected", [0, 2])
+def test_fet_row_count_mismatch_fails(tmp_path, expected):
+    gds = row_gds(tmp_path / "f.gds")
+    assert_fail(run_check(gds, fet_rows=expected, rings="p:1"), f"found 1 transistor row(s), expected {expected}")
+
+
+@pytest.mark.parametrize("option, value", [("fet_rows", None), ("fet_rows", "x"), ("lone_fets", None),
+                                           ("lone_fets", "-1"), ("arrays", ""), ("rings", "q:1")])
+def test_missing_or_garbled_option_fails(tmp_path, option, value):
+    code, out, err = check_output(row_gds(tmp_path / "f.gds"), **dict(ROW, **{option: value}))
+    assert code == 2 and f"--{option.replace('_', '-')}" in err, err
+
+
+# ---- channels and shield tracks -----------------------------------------------------------------
+
+@pytest.mark.parametrize("high, reason", [
+    (("VSS", "G"), "channel above fet row y=0.5 (nfet, 6 fingers): track of net G at y=2.55 (m2) has no shield track above it"),
+    (("G", "VSS"), "track of net G at y=2.05 (m2) has no shield track below it"),
+    (("VSS", "G", "H"), "track of net H at y=3.05 (m2) has no shield track above it"),
+    (("VSS", "H", "G"), "track of net G at y=3.05 (m2) has no shield track above it"),
+])
+def test_gate_channel_without_shield_fails(tmp_path, high, reason):
+    assert_fail(run_check(row_gds(tmp_path / "f.gds", high=high), **ROW), reason)
+
+
+def test_source_channel_without_shield_fails(tmp_path):
+    gds = row_gds(tmp_path / "f.gds", low=("VSS", "S", "D"))
+    assert_fail(run_check(gds, **ROW), "channel below fet row y=0.5 (nfet, 6 fingers): track of net D at y=-1.6 (m2) "
+                                       "has no shield track below it")
+
+
+def test_shields_between_signal_tracks_pass(tmp_path):
+    """The rule is about shields at the edges, whatever the order of the tracks between them."""
+    assert_pass(run_check(row_gds(tmp_path / "f.gds", high=("VSS", "G", "VSS", "H", "VSS")), **ROW))
+
+
+def test_broken_shield_fails(tmp_path):
+    """The top shield of the gate channel with a 0.4 um hole between two stubs, its halves joined over it on
+    the next metal clear of the stubs: the gate track is exposed along the hole."""
+    gds = row_gds(tmp_path / "f.gds", shield_hole=(("VSS", 3050), (1600, 2000)))
+    assert_fail(run_check(gds, **ROW), "track of net G at y=2.55 (m2) has no shield track above it along 0.4 um from x=1.6")
+
+
+def test_floating_shield_fails(tmp_path):
+    """A shield track joined to nothing is no shield: the dummies on it are no dummies either."""
+    sketch = Sketch()
+    fet_row(sketch, 0, "AAA", high=("VSS", "G", "VSS"))
+    sketch.ring(skip_strap=(3050,))
+    assert_fail(run_check(sketch.write(tmp_path / "f.gds"), **ROW), "track of net (unnamed")
+
+
+def shared_channel_gds(path, nets):
+    """Two rows facing each other across one gate channel, the upper row drawn upside down."""
+    sketch = Sketch()
+    shared = sk.channel_ys(2050, nets, 1)
+    fet_row(sketch, 0, "DAAAAD", high_tracks=shared)
+    top_of_channel = shared[-1][1]
+    fet_row(sketch, top_of_channel + sk.CHANNEL_GAP + 450, "DAAAAD", flip=True, high_tracks=shared, draw_high=False)
+    sketch.ring()
+    return sketch.write(path)
+
+
+def test_shared_channel_passes(tmp_path):
+    gds = shared_channel_gds(tmp_path / "f.gds", ("VSS", "G", "VSS"))
+    code, out, _ = check_output(gds, fet_rows=2, rings="p:1")
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+
+
+def test_shared_channel_without_shield_fails(tmp_path):
+    gds = shared_channel_gds(tmp_path / "f.gds", ("VSS", "G"))
+    assert_fail(run_check(gds, fet_rows=2, rings="p:1"), "track of net G", "has no shield track above it")
+
+
+def test_shield_plate_under_top_plate_tracks_passes(tmp_path):
+    assert_pass(run_check(array_gds(tmp_path / "a.gds", under_shield=True), **ARRAY))
+
+
+def test_array_channel_without_shield_fails(tmp_path):
+    gds = array_gds(tmp_path / "a.gds", top_nets=("VSS", "CT"))
+    assert_fail(run_check(gds, **ARRAY), "channel above array", "track of net CT", "has no shield track above it")
+
+
+# ---- capacitor arrays ---------------------------------------------------------------------------
+
+def test_full_dummy_ring_passes(tmp_path):
+    code, out, _ = check_output(array_gds(tmp_path / "a.gds"), **ARRAY)
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert "5 x 6 plates of 5 x 5 um, 18 dummies, 18 of 18 outer positions dummies, tie net VSS" in out, out
+
+
+def test_array_without_ring_takes_its_dummies_net(tmp_path):
+    assert_pass(run_check(array_gds(tmp_path / "a.gds", ring=False, top_nets=("VSS", "CT", "VSS")), arrays=1))
+
+
+def test_missing_ring_dummy_fails(tmp_path):
+    assert_fail(run_check(array_gds(tmp_path / "a.gds", drop={(0, 2)}), **ARRAY), "row 0 column 2 at (14.9,5.2) holds no plate")
+
+
+def test_missing_inner_unit_fails(tmp_path):
+    assert_fail(run_check(array_gds(tmp_path / "a.gds", drop={(2, 2)}), **ARRAY), "row 2 column 2", "holds no plate")
+
+
+def test_active_unit_in_ring_fails(tmp_path):
+    gds = array_gds(tmp_path / "a.gds", letters={(4, 3): "A"})
+    assert_fail(run_check(gds, **ARRAY), "outer row 4 column 3", "is not a dummy (top plate on CT, bottom plate on CB)")
+
+
+def test_outer_unit_with_its_top_plate_off_the_tie_fails(tmp_path):
+    gds = array_gds(tmp_path / "a.gds", letters={(0, 3): "t"})
+    assert_fail(run_check(gds, **ARRAY), "outer row 0 column 3", "is not a dummy (top plate on CT, bottom plate on VSS)")
+
+
+def test_missing_dummy_row_fails(tmp_path):
+    gds = array_gds(tmp_path / "a.gds", drop={(0, c) for c in range(6)})
+    assert_fail(run_check(gds, **ARRAY), "outer row 0 column 1", "is not a dummy")
+
+
+def test_plate_of_another_size_fails(tmp_path):
+    gds = array_gds(tmp_path / "a.gds", sizes={(2, 2): (4800, 5000)})
+    assert_fail(run_check(gds, **ARRAY), "is 4.8 x 5 um, not the unit 5 x 5 um")
+
+
+def test_plate_without_bottom_plate_fails(tmp_path):
+    gds = array_gds(tmp_path / "a.gds", bare={(2, 3)})
+    assert_fail(run_check(gds, **ARRAY), "does not lie wholly over its bottom plate (m3)")
+
+
+@pytest.mark.parametrize("shift, code", [(2 * GRID, 1), (GRID, 0)])
+def test_column_pitch_limit(tmp_path, shift, code):
+    gds = array_gds(tmp_path / "a.gds", shifts={5: shift})
+    result = run_check(gds, **ARRAY)
+    assert result[0] == code, result
+
+
+@pytest.mark.parametrize("shifts, reason", [({2: 300, 4: 500}, "columns at 21.4 and 28.1 are 6.7 um apart"),
+                                            ({2: 500, 4: 300}, "columns at 8.7 and 15.4 are 6.7 um apart")])
+def test_array_names_its_widest_column_spacing(tmp_path, shifts, reason):
+    shifts = {c: sum(v for k, v in shifts.items() if k <= c) for c in range(6)}
+    assert_fail(run_check(array_gds(tmp_path / "a.gds", shifts=shifts), **ARRAY), reason)
+
+
+def test_array_count_mismatch_fails(tmp_path):
+    assert_fail(run_check(array_gds(tmp_path / "a.gds"), arrays=2, rings="p:1"), "found 1 capacitor array(s), expected 2")
+
+
+def test_small_array_fails(tmp_path):
+    assert_fail(run_check(array_gds(tmp_path / "a.gds", rows=2, cols=4), **ARRAY), "2 x 4 grid is smaller than 3 x 3")
 
 
 # ---- inputs the check cannot run on -------------------------------------------------------------
@@ -311,29 +378,100 @@ def test_garbled_gds_fails(tmp_path):
     assert_fail(run_check(gds), "not readable")
 
 
-def test_truncated_gds_fails(tmp_path, layers):
-    gds = array_gds(tmp_path / "a.gds", layers)
+def test_truncated_gds_fails(tmp_path):
+    gds = array_gds(tmp_path / "a.gds")
     gds.write_bytes(gds.read_bytes()[:300])
-    assert_fail(run_check(gds, arrays=1), "not readable")
+    assert_fail(run_check(gds, **ARRAY), "not readable")
 
 
-def test_missing_top_cell_fails(tmp_path, layers):
-    assert_fail(run_check(array_gds(tmp_path / "a.gds", layers), arrays=1, cell="nosuch"), "nosuch")
+def test_missing_top_cell_fails(tmp_path):
+    assert_fail(run_check(array_gds(tmp_path / "a.gds"), cell="nosuch", **ARRAY), "cell 'nosuch' not in the GDS")
 
 
-def test_unknown_kit_fails(tmp_path, layers):
-    assert_fail(run_check(array_gds(tmp_path / "a.gds", layers), arrays=1, kit="nokit"), "unknown kit")
+def test_unknown_kit_fails(tmp_path):
+    assert_fail(run_check(array_gds(tmp_path / "a.gds"), kit="nokit", **ARRAY), "unknown kit 'nokit'")
 
 
-def test_kit_without_gds_key_fails(tmp_path, layers):
+@pytest.mark.parametrize("expected, layer", [(ROW, "mcon (67/44)"), (ARRAY, "mim (89/44)"), ({"fet_rows": 1}, "poly (66/20)")])
+def test_missing_layer_fails(tmp_path, expected, layer):
+    """A layer that what is expected cannot do without, absent from the GDS."""
+    sketch = Sketch()
+    fet_row(sketch, 0, "DAD")
+    sketch.ring()
+    name = layer.split()[0]
+    sketch.layout.delete_layer(sketch.layout.layer(*sk.KIT.layers[name]))
+    assert_fail(run_check(sketch.write(tmp_path / "f.gds"), **expected), f"layer {layer} has no shapes")
+
+
+def kit_copy(tmp_path, edit):
+    """A copy of the check and kitfacts.tcl with a kit 'partial': the SKY130 kit file edited."""
     (tmp_path / "checks").mkdir()
     (tmp_path / "kits").mkdir()
     for name in ("structure.py", "kitfacts.tcl"):
         shutil.copy(ROOT / "checks" / name, tmp_path / "checks" / name)
-    (tmp_path / "kits" / "partial.tcl").write_text("set kit [dict create gds {ring_diff {65 44}} ring_contact_gap 1.0]\n")
-    result = run_check(array_gds(tmp_path / "a.gds", layers), arrays=1, kit="partial", script=tmp_path / "checks" / "structure.py")
-    assert_fail(result, "no key 'gds contact'")
+    text = (ROOT / "kits" / "sky130.tcl").read_text()
+    (tmp_path / "kits" / "partial.tcl").write_text(edit(text))
+    return tmp_path / "checks" / "structure.py"
 
 
-def test_empty_required_layer_fails(tmp_path, layers):
-    assert_fail(run_check(array_gds(tmp_path / "a.gds", layers), arrays=1, rings="1"), "has no shapes")
+@pytest.mark.parametrize("key", ["diff", "poly", "cuts", "connect", "ring_levels", "mim"])
+def test_kit_without_gds_key_fails(tmp_path, key):
+    script = kit_copy(tmp_path, lambda text: re.sub(rf"^dict set kit gds {key} .*(\n    .*)?$", "", text, flags=re.MULTILINE))
+    result = run_check(ring_gds(tmp_path / "r.gds"), kit="partial", script=script, **RING)
+    assert_fail(result, f"has no key 'gds {key}'")
+
+
+@pytest.mark.parametrize("key", ["ring_contact_gap", "grid"])
+def test_kit_without_limit_fails(tmp_path, key):
+    script = kit_copy(tmp_path, lambda text: re.sub(rf"^dict set kit {key} .*$", "", text, flags=re.MULTILINE))
+    assert_fail(run_check(ring_gds(tmp_path / "r.gds"), kit="partial", script=script, **RING), f"no key '{key}'")
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("gds diff  {65 20}", "gds diff  {65}", "gds diff is not 'layer datatype'"),
+    ("gds ring_levels {licon li mcon m1}", "gds ring_levels {licon li via1 m1}", "is not a chain"),
+    ("{li mcon m1}", "{li mcon m9}", "is not 'below cut above' of known layers"),
+    ("gds mim {top {89 44} bottom m3}", "gds mim {top {89 44} bottom m9}", "gds mim is not"),
+    ("ring_contact_gap 1.0", "ring_contact_gap one", "ring_contact_gap is not a number"),
+])
+def test_kit_with_garbled_value_fails(tmp_path, old, new, reason):
+    assert old in (ROOT / "kits" / "sky130.tcl").read_text()
+    script = kit_copy(tmp_path, lambda text: text.replace(old, new))
+    assert_fail(run_check(ring_gds(tmp_path / "r.gds"), kit="partial", script=script, **RING), reason)
+
+
+def test_missing_tclsh_fails(tmp_path):
+    run = subprocess.run([sys.executable, str(SCRIPT), "--kit", "sky130", "--gds", str(ring_gds(tmp_path / "r.gds")),
+                          "--cell", "top", "--arrays", "0", "--fet-rows", "1", "--lone-fets", "0", "--rings", "1"],
+                         capture_output=True, text=True, env={"PATH": str(tmp_path)})
+    assert run.returncode == 1 and "structure: FAIL: tclsh not found" in run.stdout, run.stdout + run.stderr
+
+
+# ---- kit facts ----------------------------------------------------------------------------------
+
+KITS = sorted(p.stem for p in (ROOT / "kits").glob("*.tcl"))
+
+
+def gds_keys(kit):
+    out = subprocess.run(["tclsh", str(ROOT / "checks" / "kitfacts.tcl"), kit, "gds"], capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    return [line.split()[0] for line in out.stdout.splitlines()]
+
+
+def test_kits_have_the_same_gds_keys():
+    assert all(gds_keys(kit) == gds_keys(KITS[0]) for kit in KITS)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_ring_levels_run_from_the_tap_conductor_to_the_first_metal(kit):
+    """The check's ring levels and the conductors lsl::guardring draws are the same metals."""
+    import structure
+
+    def fact(*keys):
+        return subprocess.run(["tclsh", str(ROOT / "checks" / "kitfacts.tcl"), kit, *keys],
+                              capture_output=True, text=True).stdout.split()
+
+    order = fact("metal_order")
+    tap = dict(zip(*[iter(fact("tap_metal"))] * 2))
+    drawn = order[order.index(tap["conductor"]):order.index(tap["first_metal"]) + 1]
+    assert structure.read_kit(kit).ring_conductors == drawn

@@ -41,7 +41,8 @@ are equal copies of the locked files (`signoff lock` compares them).
     benches/<kit>/        ngspice decks that signoff runs on the extracted cells
     model/                the loop model, spectrum, scaling, capacitor ratios, Kochan's criterion, the CRFF check
     study/                scripts that run the study and reproduce the papers' tables
-    checks/structure.py   layout rules extraction cannot see (dummy ring, guard ring closed and contacted)
+    checks/structure.py   layout rules extraction cannot see (dummy rings, row-end dummies, shield tracks,
+                          guard rings closed and contacted), by geometry
     checks/lvs_klayout.sh the SG13G2 kit's KLayout LVS deck as a second opinion
     signoff/              configurations, locked limits, the pending list
     tests/                pytest cases; tests/faults/ planted faults (patches)

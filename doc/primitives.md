@@ -174,30 +174,122 @@ capacitance in the figure) would show.
 
 ## Structure check
 
-`make check-structure KIT=<kit>` (checks/structure.py) on the built GDS:
+`checks/structure.py` checks what extraction and LVS cannot see: that an array keeps its dummy ring, that
+a row ends in dummy fingers, that routing channels keep their shield tracks, and that a guard ring is
+closed and contacted. It reads no cell name. It finds every element by its geometry in the flattened top
+cell and judges it by the nets that KLayout's `LayoutToNetlist` extracts, so that you can rename, flatten
+or regroup cells without changing its verdict.
 
-| kit | cell | array with ring | dummies on the ring | guard rings | largest contact gap |
-|---|---|---|---|---|---|
-| sky130 | capcc_int1 | 8 x 12 | 36 of 36 (38 dummies in all) | 1 p-tap | 0.26 um (limit 1.0) |
-| sky130 | guardring_nfet | — | — | 1 p-tap | 0.335 um |
-| sg13g2 | capcc_int1 | 8 x 14 | 40 of 40 (42 in all) | 1 p-tap | 0.31 um (limit 1.0) |
-| sg13g2 | guardring_nfet | — | — | 1 p-tap | 0.205 um |
+### The rules
 
-The transistor cells' rings: largest contact gap 0.195 to 0.315 um on both kits (one p-tap ring each for
-the pair and the nfet mirror, one n-tap ring for the pfet mirror, one of each for the switch).
+| element | how the check finds it | what it requires |
+|---|---|---|
+| guard ring | a tap polygon with a hole; it is n-type when it lies in n-well | a rectangle with one rectangular hole; on every cut level from the tap up to the first metal, no run along a side longer than `ring_contact_gap` without a cut; every conductor level on those cuts closed around the hole |
+| tie net | the net of the innermost ring around an element | the net that dummies and shield tracks sit on |
+| finger | a gate: poly over device diffusion, with the nets of its gate, source and drain | nothing on its own |
+| row | fingers of one vertical extent inside one ring | at least three fingers; every spacing within one grid step of the row's pitch (its smallest spacing); a dummy finger at each end, with gate, source and drain on the tie net |
+| lone transistor | a finger with no other of its extent in its ring | nothing on its own; you declare how many there are |
+| capacitor array | MIM top plates inside one ring; the unit is the plate size most of them have | at least 3 x 3 positions at one pitch in x and in y, each holding one plate of the unit's size that lies wholly over its bottom plate; every outer position a dummy, a plate whose top and bottom plates are on one net |
+| channel | horizontal tracks between a row of units and what lies next to it (another row, the ring, the end of the cell) that two or more of the row's stubs cross | every signal track has tie tracks between it and both edges of the channel along its whole length |
 
-Transistor rows (same run): `diffpair_in` one row (10 fingers on SKY130, 14 on SG13G2), `mirror_n112`
-and `mirror_p112` two rows of 10 each, `tgate_sw` one nfet and one pfet row of 4, every row with a dummy
-at both ends and one pitch (SKY130: pair 1.58 um, nfet mirror 2.08 and 1.58 um, pfet mirror 2.44 and
-1.94 um, switch 1.43 and 1.79 um; SG13G2: 1.88 um, 5.18 and 3.18 um, 2.8 and 2.3 um, 1.31 and 1.93 um);
-`mirror_p112`'s ring and `tgate_sw`'s pfet ring are n-tap rings inside n-well.
+The shield rule does not depend on the order of the tracks. A channel shared by two rows that face each
+other, or a tie plate under the tracks, passes as long as no signal track lies open towards a row, the
+ring or the end of the cell.
 
-Planted faults (`tests/faults/`), caught on both kits by `make check-structure KIT=<kit>` in `signoff run`:
-`capcc_dummy_row_deleted` (the top dummy row not drawn), `guardring_deleted` (the ring not drawn) and
-`diffpair_dummy_deleted` (the right-end dummy finger of every row not drawn; it lives in `lsl::fetrows`,
-which draws the pair's row, so the mirror's rows lose theirs too). One more fault is for a bench:
-`nand2_as_nor2` draws the NAND2 test cell, and writes its schematic, as a NOR2, so LVS still matches; the
-gate bench catches it on both kits (`spec:gate_logic_errors`: 2 wrong states at every corner).
+You declare on each cell script's `# structure:` line what the check must find, and `make
+check-structure KIT=<kit>` passes that line on:
+
+| option | counts |
+|---|---|
+| `--arrays N` | capacitor arrays |
+| `--fet-rows N` | transistor rows (a cascoded mirror has two, a pair one, the switch and the gates two each) |
+| `--lone-fets N` | transistors in no row (`guardring_nfet` has one) |
+| `--rings N` or `--rings p:N,n:N` | guard rings, of either type or by type |
+
+### Kit facts
+
+Every layer and connection the check uses is in `kits/<kit>.tcl` under `gds`, with the same keys in both
+kits, read through `checks/kitfacts.tcl`:
+
+| key | what it holds |
+|---|---|
+| `diff`, `tap`, `poly`, `nwell` | device diffusion, tap diffusion (both Activ on SG13G2), gate poly, n-well |
+| `conductors`, `cuts`, `labels` | every conductor and cut by name, and the text layer of each conductor |
+| `mim` | the top plate's layer and the conductor under it that is the bottom plate |
+| `connect` | what each cut joins, `{below cut above}`; `active` is diffusion and tap outside the gates |
+| `ring_levels` | a guard ring's levels from the tap up to the first metal, cut then conductor |
+
+On SKY130 via3 serves two connections: over the top plate (capm) it is the plate's contact to metal 4,
+elsewhere it joins metal 3 to metal 4. The check splits it by the plate's region. If you join both
+everywhere, every unit's top and bottom plates short and every unit reads as a dummy.
+
+### Results
+
+`make check-structure KIT=<kit>` on the built cells, every cell passing:
+
+| kit | cell | guard rings (largest gap, cut levels in order) | rows (fingers, pitch) | array |
+|---|---|---|---|---|
+| sky130 | capcc_int1 | p: 0.26, 0.33 um | | 8 x 12, 38 dummies, all 36 outer positions |
+| sky130 | diffpair_in | p: 0.305, 0.365 um | 10 at 1.58 um | |
+| sky130 | mirror_n112 | p: 0.255, 0.285 um | 10 at 2.08 um, 10 at 1.58 um | |
+| sky130 | mirror_p112 | n: 0.315, 0.305 um | 10 at 2.44 um, 10 at 1.94 um | |
+| sky130 | tgate_sw | p: 0.195, 0.365 um; n: 0.27, 0.365 um | 4 at 1.43 um, 4 at 1.79 um | |
+| sky130 | gate_inv | p: 0.265, 0.25 um; n: 0.23, 0.32 um | 3 at 1.23 um, 3 at 1.59 um | |
+| sky130 | gate_nand2 | p: 0.305, 0.365 um; n: 0.29, 0.325 um | 4 at 1.23 um, 4 at 1.59 um | |
+| sky130 | gate_nor2 | p: 0.305, 0.325 um; n: 0.19, 0.325 um | 4 at 1.23 um, 4 at 1.59 um | |
+| sky130 | guardring_nfet | p: 0.335, 0.33 um | one lone nfet | |
+| sg13g2 | capcc_int1 | p: 0.31 um | | 8 x 14, 42 dummies, all 40 outer positions |
+| sg13g2 | diffpair_in | p: 0.31 um | 14 at 1.88 um | |
+| sg13g2 | mirror_n112 | p: 0.275 um | 10 at 5.18 um, 10 at 3.18 um | |
+| sg13g2 | mirror_p112 | n: 0.275 um | 10 at 2.8 um, 10 at 2.3 um | |
+| sg13g2 | tgate_sw | p: 0.28 um; n: 0.315 um | 4 at 1.31 um, 4 at 1.93 um | |
+| sg13g2 | gate_inv | p: 0.225 um; n: 0.305 um | 3 at 1.31 um, 3 at 1.93 um | |
+| sg13g2 | gate_nand2 | p: 0.205 um; n: 0.25 um | 4 at 1.31 um, 4 at 1.93 um | |
+| sg13g2 | gate_nor2 | p: 0.3 um; n: 0.25 um | 4 at 1.31 um, 4 at 1.93 um | |
+| sg13g2 | guardring_nfet | p: 0.205 um | one lone nfet | |
+
+The cut levels are licon and mcon on SKY130 and Cont on SG13G2; the limit is 1 um on both. Every row
+ends in a dummy at each end. Each kit's cells have 42 channels, and every one has a tie track at both
+edges. The check takes about 2.4 s for a kit's nine cells.
+
+When a rule fails, the last line names the element and what is missing, for example:
+
+    structure: FAIL: fet row y=4.33 (nfet, 9 fingers): right end finger at x=17.43 is not a dummy (gate on G, drain on X2; the ring is on VSS)
+    structure: FAIL: ring p (-5.86,-3.27;101.68,124.14): mcon gap 107.54 um on the top side exceeds 1 um
+    structure: FAIL: channel above fet row y=17.025 (nfet, 10 fingers): track of net GC at y=20.795 (m2) has no shield track above it
+
+### Faults it catches
+
+`tests/test_structure_built.py` builds every cell of both kits with Magic and edits copies with
+klayout.db. Every built cell passes as built, fully flattened, and with its dummy cells renamed. These edits
+fail, each with a message that names what is missing:
+
+| kit | cell | edit | the check reports |
+|---|---|---|---|
+| sky130 | mirror_n112, mirror_p112, gate_nor2 | poly of a row's right-end dummy deleted | right end finger not a dummy |
+| sky130 | tgate_sw | poly of the pfet row's left-end dummy deleted | left end finger not a dummy |
+| sky130 | guardring_nfet, gate_inv, capcc_int1 | the mcon row of one side of a ring deleted | mcon gap on that side |
+| sg13g2 | mirror_n112, tgate_sw | the top shield track of a gate channel deleted | the gate track has no shield track above it |
+| both | diffpair_in | the right-end dummy's gate via moved onto a signal track, its cell keeping the dummy's name | right end finger not a dummy (gate on GA) |
+| both | capcc_int1 | an outer unit's top-plate via moved onto a signal track, its cell keeping the dummy's name | outer position not a dummy (top plate on CSP_TOP) |
+| both | capcc_int1, diffpair_in | dummy cells emptied | an outer position without a plate; an end finger not a dummy |
+
+The planted faults in `tests/faults/` fail `make check-structure` on both kits: `capcc_dummy_row_deleted`
+(the outer row holds active units), `guardring_deleted` (no closed ring, rows with no tie net) and
+`diffpair_dummy_deleted` (rows end in active fingers; the mirrors' and gates' rows lose theirs too).
+One more fault is for a bench: `nand2_as_nor2` draws the NAND2 test cell, and writes its schematic, as a
+NOR2, so LVS still matches; the gate bench catches it on both kits (`spec:gate_logic_errors`: 2 wrong
+states at every corner).
+
+### What it does not see
+
+- One array a ring: two arrays inside one ring read as one grid, with holes, and fail.
+- Rows run along x. Two rows of one width side by side in one ring read as one row with a wide gap, and
+  fail.
+- Inner positions may hold dummies, as the spare units do, so an inner unit wired as a dummy passes; LVS
+  sees it.
+- A channel whose tracks are all gone is no channel; LVS sees the open nets.
+- A piece that fewer than two stubs cross is no track and shields nothing.
 
 ## Second opinion: the kit's KLayout LVS deck (SG13G2)
 
