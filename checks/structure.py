@@ -452,7 +452,7 @@ def fingers(layers, rings):
                 "source": layers.net_at("active", g.left - PROBE_STEP, cy),
                 "drain": layers.net_at("active", g.right + PROBE_STEP, cy)}
         if nets["source"] is None and nets["drain"] is None:
-            # A gate across x: its source and drain lie below and above it
+            # Probe below and above a gate that runs along x
             nets["source"] = layers.net_at("active", cx, g.bottom - PROBE_STEP)
             nets["drain"] = layers.net_at("active", cx, g.top + PROBE_STEP)
         single = db.Region(polygon)
@@ -863,6 +863,9 @@ def main(argv=None):
         lines, problems = check_structure(args)
     except CheckError as error:
         lines, problems = [], [str(error)]
+    # Report any other stop as a failure: a check that cannot finish never passes
+    except Exception as error:
+        lines, problems = [], [f"the check stopped: {type(error).__name__}: {error}"]
     for line in lines:
         print(line)
     print("structure: PASS" if not problems else "structure: FAIL: " + "; ".join(problems))

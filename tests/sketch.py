@@ -217,7 +217,7 @@ def fet_row(sk, y, pattern, low=("VSS", "S", "D", "VSS"), high=("VSS", "G", "VSS
             continue
         for net, ty in tracks:
             if shield_hole and (net, ty) == shield_hole[0]:
-                # The two halves joined over the hole on m3, clear of the stubs either side
+                # Join the two halves over the hole on m3, clear of the stubs either side
                 a, b = shield_hole[1]
                 sk.track("m2", left, a, ty, net)
                 sk.rect("m2", b, ty - TRACK_WIDTH // 2, right, ty + TRACK_WIDTH // 2)

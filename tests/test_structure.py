@@ -447,6 +447,18 @@ def test_missing_tclsh_fails(tmp_path):
     assert run.returncode == 1 and "structure: FAIL: tclsh not found" in run.stdout, run.stdout + run.stderr
 
 
+def test_check_that_stops_fails(tmp_path, monkeypatch, capsys):
+    import structure
+
+    def stop(path):
+        raise ValueError("no way on")
+    monkeypatch.setattr(structure, "read_layout", stop)
+    code = structure.main(["--kit", "sky130", "--gds", str(tmp_path / "x.gds"), "--cell", "top", "--arrays", "0",
+                           "--fet-rows", "0", "--lone-fets", "0", "--rings", "0"])
+    assert code == 1
+    assert capsys.readouterr().out.strip() == "structure: FAIL: the check stopped: ValueError: no way on"
+
+
 # ---- kit facts ----------------------------------------------------------------------------------
 
 KITS = sorted(p.stem for p in (ROOT / "kits").glob("*.tcl"))

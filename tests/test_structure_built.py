@@ -150,7 +150,7 @@ def rewire_outer_plate_top(layout, kit, top):
     metal, via = {"sky130": ("m3", "via3"), "sg13g2": ("m5", "via5")}[kit]
     tracks = bc.horizontal_tracks(layout, kit, top, metal, channel)
     plate = row[3]
-    # Only the cuts outside the plates: on SKY130 the same layer also contacts the top plates
+    # Take only the cuts outside the plates: on SKY130 the same layer also contacts the top plates
     own = bc.db.Region(bc.db.Box(plate.left, row[0].top, plate.right, above)) - plates
     mine = (bc.flat_region(layout, top, bc.layer(layout, kit, via)) & own).bbox()
     assert mine.center().y == tracks[0].center().y, "the dummy's via sits on the lowest (tie) track"
