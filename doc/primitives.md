@@ -250,7 +250,7 @@ everywhere, every unit's top and bottom plates short and every unit reads as a d
 
 The cut levels are licon and mcon on SKY130 and Cont on SG13G2; the limit is 1 um on both. Every row
 ends in a dummy at each end. Each kit's cells have 42 channels, and every one has a tie track at both
-edges. The check takes about 2.4 s for a kit's nine cells.
+edges. The check takes about 2 s for a kit's nine cells.
 
 When a rule fails, the last line names the element and what is missing, for example:
 
