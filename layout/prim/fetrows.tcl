@@ -6,9 +6,9 @@
 
 namespace eval lsl {}
 
-# One finger's cells: <row>_fetunit (the generator's device) and <row>_fetdummy (the same finger, named
-# apart so that checks/structure.py sees the row ends). Returns the unit's size and its pads, relative to
-# the unit's lower-left corner.
+# One finger's cells: <row>_fetunit (the generator's device) and <row>_fetdummy (the same finger under a
+# name of its own, so that a viewer shows the row ends; the structure check reads no names). Returns the
+# unit's size and its pads, relative to the unit's lower-left corner.
 proc lsl::fet_unit {row kind w l} {
     new_cell ${row}_fetunit
     set pads [device $kind m0 0 0 w $w l $l]

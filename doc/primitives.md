@@ -288,7 +288,7 @@ everywhere, every unit's top and bottom plates short and every unit reads as a d
 | sky130 | gate_nand2 | p: 0.305, 0.365 um; n: 0.29, 0.325 um | 4 at 1.23 um, 4 at 1.59 um | |
 | sky130 | gate_nor2 | p: 0.305, 0.325 um; n: 0.19, 0.325 um | 4 at 1.23 um, 4 at 1.59 um | |
 | sky130 | guardring_nfet | p: 0.335, 0.33 um | one lone nfet | |
-| sg13g2 | capcc_int1 | p: 0.31 um | | 8 x 14, 42 dummies, all 40 outer positions |
+| sg13g2 | capcc_int1 | p: 0.34 um | | 8 x 14, 42 dummies, all 40 outer positions |
 | sg13g2 | diffpair_in | p: 0.31 um | 14 at 1.88 um | |
 | sg13g2 | mirror_n112 | p: 0.275 um | 10 at 5.18 um, 10 at 3.18 um | |
 | sg13g2 | mirror_p112 | n: 0.275 um | 10 at 2.8 um, 10 at 2.3 um | |
