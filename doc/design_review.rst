@@ -164,7 +164,9 @@ means a text or a check claims more than it measures.
        not touch the pair's tail.
      - low
      - The row runs at all four primitives corners and the reason is gone.
-     - PENDING-R3
+     - ``signoff run signoff/primitives-<kit>.toml``: ``pair_offset`` at tt, ss_hot, ss_cold and ff_cold,
+       40 samples each. At ss_cold the mean ± 3σ is −8.21 / +8.36 mV on SKY130 (bound ±10.3) and
+       −4.98 / +5.59 mV on SG13G2 (bound ±6.8), as at the other corners (``doc/matching.md``).
    * - R4
      - ``capcc_ratio_err`` and ``capcc_pn_mismatch`` measure each group's own plate capacitance with
        every top plate at AC ground, while their text suggested a clean summing node. P against N is
@@ -172,7 +174,9 @@ means a text or a check claims more than it measures.
      - low
      - The rows' ``about`` text and ``doc/primitives.md`` say what they measure (step 3a). The β row
        comes with the redrawn array.
-     - PENDING-R4
+     - The rows' ``about`` text in both primitives configurations, and the coupling table of
+       ``doc/primitives.md`` (CIP_TOP to CSN_TOP 96 and 209 fF, CIN_TOP to VSS 114 and 248 fF on the array
+       as now drawn). The β row is not built yet (step 3b).
    * - R5
      - The structure check caught 11 of 20 random single deletions on SKY130 and 16 of 20 on SG13G2
        (seed 20261222). Nine deletions (dummy poly, the SKY130 ring's mcon rows, shield tracks) passed
@@ -180,7 +184,11 @@ means a text or a check claims more than it measures.
      - medium
      - Dummies and rings recognised by geometry, the ring checked from tap to first metal, shield
        tracks checked, the nine deletions kept as test cases.
-     - PENDING-R5
+     - ``tests/test_structure_built.py``: each of the nine deletions, made in a freshly built cell, fails
+       with a message that names what is missing; every built cell passes as built, flattened and with
+       its dummy cells renamed; a row-end finger and an outer plate wired as active under the dummy's cell
+       name fail, and so do emptied dummy cells. ``tests/test_structure.py`` holds the rules' limits on
+       synthetic layouts.
    * - R6
      - ``make study KIT=nokit`` exited 0, other targets said only "No rule to make target", an empty
        ``integrators.toml`` gave a KeyError traceback, and the KLayout LVS script printed ``ERROR (deck

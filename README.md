@@ -15,15 +15,17 @@ clip, and switched-capacitor cells are redrawn by hand for every block and kit. 
 
 From a fresh clone, on a machine with the open-PDK tools (Magic, netgen, ngspice, KLayout, tclsh, `$PDK_ROOT`):
 
-    make                 # the study, then the default kit's (KIT=sky130) layouts and their structure check
+    make                 # the study, then the default kit's (KIT=sky130) layouts, their Magic DRC
+                         # and their structure check
     make test            # what CI runs: pytest, the study against its committed output, both kits'
-                         # layouts and structure check, the SG13G2 KLayout LVS, `signoff run` on every
-                         # configuration
+                         # layouts, Magic DRC and structure check, the SG13G2 KLayout LVS, `signoff run`
+                         # on every configuration
 
 Each target does its own set-up (a Python venv under `build/` from `requirements.txt`). Other targets:
-`make layout KIT=sg13g2`, `make check-structure KIT=sg13g2`, `make signoff KIT=sg13g2`, `make study`
-(writes `design/<kit>/coefficients.toml` and `doc/study.md`), `make study-check`, `make lvs-klayout KIT=sg13g2`,
-`make pictures`.
+`make layout KIT=sg13g2`, `make check-drc KIT=sg13g2`, `make check-structure KIT=sg13g2`,
+`make signoff KIT=sg13g2`, `make study` (writes `design/<kit>/coefficients.toml` and `doc/study.md`),
+`make study-check`, `make lvs-klayout KIT=sg13g2`, `make pictures`. A target given a kit that has no
+`kits/<kit>.tcl` stops before any work and names the kits there are.
 
 ## Sign-off
 
@@ -48,6 +50,7 @@ are equal copies of the locked files (`signoff lock` compares them).
     checks/structure.py   layout rules extraction cannot see (dummy rings, row-end dummies, shield tracks,
                           guard rings closed and contacted), by geometry
     checks/lvs_klayout.sh the SG13G2 kit's KLayout LVS deck as a second opinion
+    checks/magic_drc.sh   Magic's DRC report of each built cell, where the kit's KLayout deck misses a rule
     signoff/              configurations, locked limits, the pending list
     tests/                pytest cases; tests/faults/ planted faults (patches)
     doc/                  primitives, matching and study reports, design review table, budget
