@@ -250,34 +250,50 @@ def sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def item_cell(name):
+    """The cell an item of signoff's drc or lvs is about: 'gate_inv' or 'gate_inv/m1.4' (a failed rule)."""
+    return str(name).split("/")[0]
+
+
+def signoff_item_verdict(checks, check, cell, cells):
+    """Verdict of one signoff check on one cell: caught if an item of the cell fails. Every item of the
+    cell must have passed or failed, and every other cell's must have passed, for nothing touched them."""
+    items = checks.get(check, {}).get("items") if isinstance(checks.get(check), dict) else None
+    if not items:
+        raise DrawError(f"signoff report has no {check} items")
+    mine = [item for item in items if item_cell(item.get("name")) == cell]
+    if not mine:
+        raise DrawError(f"signoff report has no {check} item for {cell}")
+    undecided = [item for item in mine if item.get("status") not in ("pass", "fail")]
+    if undecided:
+        raise DrawError(f"signoff {check} of {cell}: {undecided[0].get('status')}: {undecided[0].get('text')}")
+    broken = sorted({item_cell(item.get("name")) for item in items
+                     if item_cell(item.get("name")) in cells and item_cell(item.get("name")) != cell
+                     and item.get("status") != "pass"})
+    if broken:
+        raise DrawError(f"signoff {check} fails on unedited cells {', '.join(broken)}")
+    failed = [item for item in mine if item["status"] == "fail"]
+    texts = [f"{item['name']}: {item.get('text', '')}" + (f" [open: {item['pending']}]" if "pending" in item else "")
+             for item in failed]
+    return Verdict(bool(failed), "; ".join(texts) if failed else str(mine[0].get("text", "")))
+
+
 def read_signoff_report(report_path, gds_key, digest, cell, cells):
-    """{'drc': Verdict, 'lvs': Verdict} of one cell from signoff's report.json. The report must have judged
-    the given GDS (by its digest), hold a passed or failed item for the cell in both checks, and pass every
-    other cell's item, which nothing touched."""
+    """{'drc': Verdict or DrawError, 'lvs': Verdict or DrawError} of one cell from signoff's report.json,
+    which must have judged the given GDS (by its digest)."""
     try:
         report = json.loads(Path(report_path).read_text())
         inputs, checks = report["inputs"], report["checks"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise DrawError(f"signoff report {report_path} unreadable: {error}")
-    if inputs.get(gds_key) != digest:
+    if not isinstance(inputs, dict) or not isinstance(checks, dict) or inputs.get(gds_key) != digest:
         raise DrawError(f"signoff report {report_path} did not judge the edited {gds_key}")
     verdicts = {}
     for check in ("drc", "lvs"):
-        items = checks.get(check, {}).get("items")
-        if not items:
-            raise DrawError(f"signoff report {report_path} has no {check} items")
-        mine = [item for item in items if item.get("name") == cell]
-        others = [item for item in items if item.get("name") in cells and item.get("name") != cell]
-        if len(mine) != 1:
-            raise DrawError(f"signoff report {report_path} has {len(mine)} {check} items for {cell}")
-        status = mine[0].get("status")
-        if status not in ("pass", "fail"):
-            raise DrawError(f"signoff {check} of {cell}: {status}: {mine[0].get('text')}")
-        broken = [item["name"] for item in others if item.get("status") != "pass"]
-        if broken:
-            raise DrawError(f"signoff {check} fails on unedited cells {', '.join(broken)}")
-        text = str(mine[0].get("text", "")) + (f" [open: {mine[0]['pending']}]" if "pending" in mine[0] else "")
-        verdicts[check] = Verdict(status == "fail", text)
+        try:
+            verdicts[check] = signoff_item_verdict(checks, check, cell, cells)
+        except DrawError as error:
+            verdicts[check] = error
     return verdicts
 
 
@@ -299,7 +315,7 @@ class SignoffCopy:
         self.report = self.root / "build" / "signoff" / f"primitives-{kit}" / "report.json"
 
     def judge(self, cell, gds):
-        """{'drc': Verdict, 'lvs': Verdict} of signoff on the copy with gds as the cell's layout."""
+        """{'drc': Verdict or DrawError, 'lvs': ...} of signoff on the copy with gds as the cell's layout."""
         target = self.gds / f"{cell}.gds"
         shutil.copyfile(gds, target)
 
@@ -358,11 +374,13 @@ def judge(result, gds, folder, magic_baseline, signoff):
             result.errors[check] = str(error)
     try:
         found = signoff.judge(cell, gds)
-        for check, name in SIGNOFF_CHECKS.items():
-            result.verdicts[check] = found[name]
     except DrawError as error:
-        for check in SIGNOFF_CHECKS:
-            result.errors[check] = str(error)
+        found = {name: error for name in SIGNOFF_CHECKS.values()}
+    for check, name in SIGNOFF_CHECKS.items():
+        if isinstance(found[name], DrawError):
+            result.errors[check] = str(found[name])
+        else:
+            result.verdicts[check] = found[name]
 
 
 def baseline(kit, gds_of, folder, signoff):
@@ -381,9 +399,11 @@ def baseline(kit, gds_of, folder, signoff):
 
     # Require signoff to pass the unedited copy
     first = next(iter(gds_of))
-    found = signoff.judge(first, gds_of[first])
-    if any(v.caught for v in found.values()):
-        raise DrawError(f"signoff fails on unedited {first} ({kit}): {found}")
+    for check, verdict in signoff.judge(first, gds_of[first]).items():
+        if isinstance(verdict, DrawError):
+            raise verdict
+        if verdict.caught:
+            raise DrawError(f"signoff {check} fails on unedited {first} ({kit}): {verdict.text}")
     print(f"unedited cells ({kit}): signoff drc and lvs pass", flush=True)
     return counts
 

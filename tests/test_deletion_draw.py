@@ -215,12 +215,13 @@ def test_magic_drc_of_a_missing_cell_is_an_error(built, tmp_path):
 # ---- reading signoff's report -------------------------------------------------------------------
 
 CELLS = ["gate_inv", "gate_nand2"]
+PASSED = {"name": "gate_inv", "status": "pass", "text": "no violation"}
 
 
-def signoff_report(path, digest="abc", inv=("pass", "no violation"), nand=("pass", "no violation"), drop=None):
-    items = [{"name": "gate_inv", "status": inv[0], "text": inv[1]},
-             {"name": "gate_nand2", "status": nand[0], "text": nand[1]}]
-    checks = {check: {"items": [dict(i) for i in items if i["name"] != drop]} for check in ("drc", "lvs")}
+def signoff_report(path, drc=(PASSED,), lvs=(PASSED,), digest="abc", other="pass"):
+    """A report.json with the given items of gate_inv and a gate_nand2 item of status other in each check."""
+    checks = {check: {"items": [dict(i) for i in items] + [{"name": "gate_nand2", "status": other, "text": ""}]}
+              for check, items in (("drc", drc), ("lvs", lvs))}
     path.write_text(json.dumps({"inputs": {"build/sky130/gds/gate_inv.gds": digest}, "checks": checks}))
     return path
 
@@ -229,28 +230,44 @@ def read(path):
     return dd.read_signoff_report(path, "build/sky130/gds/gate_inv.gds", "abc", "gate_inv", CELLS)
 
 
-def test_signoff_pass_and_fail_are_read(tmp_path):
+def test_signoff_passes_are_read(tmp_path):
     found = read(signoff_report(tmp_path / "r.json"))
     assert not found["drc"].caught and not found["lvs"].caught
-    found = read(signoff_report(tmp_path / "r.json", inv=("fail", "2 nets differ")))
-    assert found["drc"].caught and found["lvs"].caught and found["lvs"].text == "2 nets differ"
 
 
-@pytest.mark.parametrize("kwargs, message", [
-    ({"digest": "other"}, "did not judge"),
-    ({"inv": ("error", "netgen crashed")}, "error: netgen crashed"),
-    ({"drop": "gate_inv"}, "0 drc items for gate_inv"),
-    ({"nand": ("fail", "1 violation")}, "fails on unedited cells gate_nand2"),
+def test_signoff_failed_rules_and_lvs_are_caught(tmp_path):
+    rules = [{"name": "gate_inv/m1.4", "status": "fail", "text": "KLayout: 8 of 'm1.4'"},
+             {"name": "gate_inv/met1.4", "status": "fail", "text": "Magic: 34 of 'met1.4'"}]
+    lvs = [{"name": "gate_inv", "status": "fail", "text": "2 nets differ"}]
+    found = read(signoff_report(tmp_path / "r.json", drc=rules, lvs=lvs))
+    assert found["drc"].caught and "gate_inv/m1.4" in found["drc"].text and "gate_inv/met1.4" in found["drc"].text
+    assert found["lvs"].caught and found["lvs"].text == "gate_inv: 2 nets differ"
+
+
+@pytest.mark.parametrize("drc, other, message", [
+    ([{"name": "gate_inv", "status": "error", "text": "klayout crashed"}], "pass", "error: klayout crashed"),
+    ([{"name": "gate_inv/m1.4", "status": "fail", "text": ""}, {"name": "gate_inv/x", "status": "n/a", "text": ""}],
+     "pass", "n/a"),
+    ([], "pass", "no drc item for gate_inv"),
+    ([{"name": "gate_inverter", "status": "pass", "text": ""}], "pass", "no drc item for gate_inv"),
+    ([PASSED], "fail", "fails on unedited cells gate_nand2"),
 ])
-def test_undecided_signoff_reports_are_errors(tmp_path, kwargs, message):
-    with pytest.raises(dd.DrawError, match=message):
-        read(signoff_report(tmp_path / "r.json", **kwargs))
+def test_undecided_signoff_items_are_errors(tmp_path, drc, other, message):
+    found = read(signoff_report(tmp_path / "r.json", drc=drc, other=other))
+    assert isinstance(found["drc"], dd.DrawError) and message in str(found["drc"]), found["drc"]
+    if other == "pass":
+        assert not found["lvs"].caught, "an undecided drc leaves lvs its own verdict"
 
 
-@pytest.mark.parametrize("text", [None, "", "{not json", '{"inputs": {}}'])
+@pytest.mark.parametrize("text", [None, "", "{not json", '{"inputs": {}}', '{"inputs": [], "checks": {}}'])
 def test_missing_or_garbled_signoff_report_is_an_error(tmp_path, text):
     path = tmp_path / "r.json"
     if text is not None:
         path.write_text(text)
     with pytest.raises(dd.DrawError, match="unreadable|did not judge"):
         read(path)
+
+
+def test_a_report_of_another_gds_is_an_error(tmp_path):
+    with pytest.raises(dd.DrawError, match="did not judge the edited"):
+        read(signoff_report(tmp_path / "r.json", digest="other"))
