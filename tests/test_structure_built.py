@@ -1,10 +1,12 @@
 """Structure check on the built test cells of both kits.
 
 Unchanged, flattened and renamed cells pass; single deletions that DRC and LVS pass, emptied dummies and
-dummies wired as active units fail."""
+dummies wired as active units fail. The deletions of the seed 20261223 draw (tests/deletion_draw.py) that no
+check caught are cases too, expected to fail where the check has no rule for them."""
 import pytest
 
 import builtcells as bc
+import deletion_draw as draw
 
 # ---- edits --------------------------------------------------------------------------------------
 
@@ -55,6 +57,93 @@ DELETIONS = [
                                                      "has no shield track above it"]),
     ("sg13g2", "tgate_sw", delete_top_track(-1), ["channel above fet row y=18.535 (pfet", "track of net CLKB",
                                                    "has no shield track above it"]),
+]
+
+
+def delete_shape(layer, box):
+    """Delete the one shape on a layer whose bounds are box (um, in the top cell's coordinates)."""
+    def edit(layout, kit, top):
+        pair = bc.structure.read_kit(kit).layers[layer]
+        draw.delete_shape(layout, top, pair, bc.db.Polygon(bc.db.DBox(*box).to_itype(layout.dbu)))
+    return edit
+
+
+def centre(box):
+    return f"({round((box[0] + box[2]) / 2, 4):g},{round((box[1] + box[3]) / 2, 4):g})"
+
+
+def not_caught(reason):
+    """Expected failure of a case the check has no rule for; only a passing verdict counts, so that an edit
+    that cannot be made still fails the case."""
+    return pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)
+
+
+def ring_cut(number, kit, cell, cut, box, ring, gap):
+    """A cut of a guard ring, missing alone."""
+    reason = (f"one missing {cut} leaves a {gap} um run without cuts on the ring, inside the 1 um "
+              "ring_contact_gap that the check allows")
+    return pytest.param(kit, cell, delete_shape(cut, box), [ring, f"{cut} gap"], id=f"{kit}-{number:02d}-{cell}-{cut}",
+                        marks=not_caught(reason))
+
+
+def contact_cut(number, kit, cell, cut, box, cuts, joins):
+    """One cut of a contact of several."""
+    reason = (f"one of {cuts} {cut} cuts joining {joins}; the other {cuts - 1} still connect them, and the check "
+              "has no rule on the number of cuts in a contact")
+    return pytest.param(kit, cell, delete_shape(cut, box), [cut, centre(box)], id=f"{kit}-{number:02d}-{cell}-{cut}",
+                        marks=not_caught(reason))
+
+
+def metal(number, kit, cell, layer, box, reason):
+    """A piece of a conductor."""
+    return pytest.param(kit, cell, delete_shape(layer, box), [layer, centre(box)],
+                        id=f"{kit}-{number:02d}-{cell}-{layer}", marks=not_caught(reason))
+
+
+# Deletions of the seed 20261223 draw, 20 a kit, that neither this check, Magic's DRC nor signoff's drc and
+# lvs caught: (kit, cell, edit, what the failure would name); numbered as in the draw's report
+DRAWN_DELETIONS = [
+    ring_cut(1, "sky130", "tgate_sw", "mcon", (-0.315, 9.65, -0.145, 9.82), "ring n (-3.13,9.53;5.91,21.36)", 0.55),
+    ring_cut(3, "sky130", "diffpair_in", "licon", (-1.39, 3.44, -1.22, 3.61), "ring p (-1.51,-1.87;16.17,9.26)", 0.51),
+    contact_cut(4, "sky130", "diffpair_in", "licon", (0.06, 4.495, 0.23, 4.665), 7, "diffusion to li"),
+    contact_cut(5, "sky130", "tgate_sw", "mcon", (2.2, 18.105, 2.37, 18.275), 11, "li to m1"),
+    contact_cut(6, "sky130", "gate_nor2", "mcon", (3.83, 14.23, 4.0, 14.4), 11, "li to m1"),
+    contact_cut(7, "sky130", "capcc_int1", "via3", (35.24, 82.12, 35.44, 82.32), 121, "a MIM top plate to m4"),
+    contact_cut(8, "sky130", "capcc_int1", "via3", (33.24, 67.56, 33.44, 67.76), 121, "a MIM top plate to m4"),
+    ring_cut(9, "sky130", "tgate_sw", "licon", (4.075, -1.75, 4.245, -1.58), "ring p (-1.51,-1.87;6.09,7.72)", 0.51),
+    contact_cut(10, "sky130", "diffpair_in", "mcon", (4.01, 4.855, 4.18, 5.025), 7, "li to m1"),
+    metal(11, "sky130", "tgate_sw", "m1", (2.45, 18.595, 2.76, 18.865),
+          "trims 0.04 um off a gate pad whose mcon the transistor generator's own m1 still encloses; the nets and "
+          "every shape the check judges stay as they were"),
+    ring_cut(12, "sky130", "tgate_sw", "mcon", (-3.01, 11.94, -2.84, 12.11), "ring n (-3.13,9.53;5.91,21.36)", 0.55),
+    contact_cut(13, "sky130", "capcc_int1", "via3", (18.32, 66.76, 18.52, 66.96), 121, "a MIM top plate to m4"),
+    metal(15, "sky130", "diffpair_in", "m1", (13.505, 0.49, 13.645, 1.42),
+          "the part of a stub that runs on past its via1 over two lower m2 tracks: no cut touches it, so no net "
+          "changes, and the check judges nets, not dangling metal"),
+    ring_cut(16, "sky130", "gate_inv", "mcon", (2.27, -1.75, 2.44, -1.58), "ring p (-1.51,-1.87;4.06,6.205)", 0.55),
+    ring_cut(17, "sky130", "mirror_n112", "mcon", (18.985, -1.75, 19.155, -1.58), "ring p (-3.55,-1.87;21.17,17.73)",
+             0.55),
+    ring_cut(20, "sky130", "mirror_p112", "licon", (-3.43, 3.495, -3.26, 3.665), "ring n (-3.55,-1.87;24.77,18.21)",
+             0.51),
+    contact_cut(1, "sg13g2", "tgate_sw", "via1", (3.985, 5.045, 4.175, 5.235), 7, "m1 to m2"),
+    contact_cut(2, "sg13g2", "diffpair_in", "via1", (3.815, 4.28, 4.005, 4.47), 6, "m1 to m2"),
+    ring_cut(3, "sg13g2", "diffpair_in", "cont", (22.92, -1.655, 23.08, -1.495), "ring p (-1.305,-1.725;26.57,9.37)",
+             0.52),
+    ring_cut(4, "sg13g2", "diffpair_in", "cont", (26.34, 3.57, 26.5, 3.73), "ring p (-1.305,-1.725;26.57,9.37)", 0.52),
+    contact_cut(7, "sg13g2", "capcc_int1", "vmim", (2.89, 126.69, 3.31, 127.11), 9, "a MIM top plate to m6"),
+    metal(9, "sg13g2", "gate_nor2", "m1", (0.275, 3.45, 0.535, 3.61),
+          "other m1 covers the shape wholly, so the layer's merged geometry does not change"),
+    ring_cut(10, "sg13g2", "capcc_int1", "cont", (99.165, -5.33, 99.325, -5.17),
+             "ring p (-5.385,-5.4;120.92,191.74)", 0.52),
+    contact_cut(12, "sg13g2", "tgate_sw", "via1", (1.435, 15.775, 1.625, 15.965), 14, "m1 to m2"),
+    contact_cut(13, "sg13g2", "capcc_int1", "vmim", (76.89, 56.49, 77.31, 56.91), 9, "a MIM top plate to m6"),
+    ring_cut(14, "sg13g2", "gate_nor2", "cont", (3.18, 20.625, 3.34, 20.785), "ring n (-4.095,8.86;5.18,20.855)", 0.52),
+    ring_cut(16, "sg13g2", "gate_inv", "cont", (-0.565, 8.42, -0.405, 8.58), "ring n (-3.475,8.35;3.87,17.325)", 0.52),
+    ring_cut(17, "sg13g2", "mirror_n112", "cont", (51.82, 14.675, 51.98, 14.835),
+             "ring p (-2.835,-1.725;52.05,22.055)", 0.52),
+    contact_cut(19, "sg13g2", "diffpair_in", "via1", (10.535, 5.51, 10.725, 5.7), 6, "m1 to m2"),
+    ring_cut(20, "sg13g2", "mirror_p112", "cont", (-2.765, 2.095, -2.605, 2.255), "ring n (-2.835,-1.725;28.25,18.315)",
+             0.52),
 ]
 
 
@@ -117,6 +206,11 @@ def test_emptied_dummy_cells_fail(built, tmp_path, kit, cell, fragments):
 @pytest.mark.parametrize("kit, cell, edit, fragments", DELETIONS,
                          ids=[f"{kit}-{cell}" for kit, cell, _, _ in DELETIONS])
 def test_deletion_fails(built, tmp_path, kit, cell, edit, fragments):
+    assert_fail(*bc.check(kit, edited(built, tmp_path, kit, cell, edit), cell), fragments)
+
+
+@pytest.mark.parametrize("kit, cell, edit, fragments", DRAWN_DELETIONS)
+def test_drawn_deletion_fails(built, tmp_path, kit, cell, edit, fragments):
     assert_fail(*bc.check(kit, edited(built, tmp_path, kit, cell, edit), cell), fragments)
 
 

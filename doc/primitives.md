@@ -331,6 +331,29 @@ One more fault is for a bench: `nand2_as_nor2` draws the NAND2 test cell, and wr
 NOR2, so LVS still matches; the gate bench catches it on both kits (`spec:gate_logic_errors`: 2 wrong
 states at every corner).
 
+### Random deletion draw
+
+`tests/deletion_draw.py` measures what the layout checks catch. It builds both kits' cells fresh, deletes
+one drawn shape from a copy, and runs on the edited GDS the structure check, Magic's DRC (the GDS read back
+into Magic) and signoff's drc and lvs (on a scratch copy of the repository). It draws a cell at random,
+then one shape of that cell's flat view on the diffusion, tap, poly, cut, conductor and MIM layers, so the
+same seed gives the same deletions:
+
+    build/venv/bin/python tests/deletion_draw.py --seed 20261223 --per-kit 20
+
+It writes its table to `build/draw/seed-SEED/report.md`, with the edited GDS files beside it, and takes
+about 11 minutes for two kits. The draw of seed 20261223 caught these deletions:
+
+| kit | deletions | structure | Magic DRC | signoff drc | signoff lvs | any check |
+|---|---|---|---|---|---|---|
+| sky130 | 20 | 3 | 1 | 1 | 3 | 4 |
+| sg13g2 | 20 | 2 | 4 | 5 | 4 | 6 |
+
+On SG13G2 signoff's lvs did not finish within its time-out on two deletions of a Metal1 pad under a Via1,
+which its drc caught. The 30 deletions that no check caught are 14 single cuts of a guard ring, which
+leave a run without cuts of 0.51 to 0.55 um, 13 single cuts of contacts that hold 6 to 121, and 3 pieces
+of metal that change no net. They stand in `tests/test_structure_built.py` as expected failures.
+
 ### What it does not see
 
 - One array a ring: two arrays inside one ring read as one grid, with holes, and fail.
@@ -340,6 +363,8 @@ states at every corner).
   sees it.
 - A channel whose tracks are all gone is no channel; LVS sees the open nets.
 - A piece that fewer than two stubs cross is no track and shields nothing.
+- One cut missing from a contact of several, or from a ring's row while the run without cuts stays
+  within the limit, and metal that changes no net.
 
 ## Second opinion: the kit's KLayout LVS deck (SG13G2)
 
