@@ -7,25 +7,30 @@ whenever you change a bench, a cell or the study.
 
 | run | kit | corners x samples | faults | wall s | core s | ngspice starts | extractions |
 |---|---|---|---|---|---|---|---|
-| `make pytest` (all Python tests) | — | — | — | 26.4 | 29.5 | 0 | 0 |
-| `make study-check` (the whole study, both kits, compared with the committed files) | both | tt x 4 noise records | — | 38.8 | 38.7 | 0 | 0 |
-| `make layout KIT=sky130` (Magic, 9 cells) | sky130 | — | — | 5.9 | 5.9 | 0 | 0 |
-| `make layout KIT=sg13g2` (Magic, 9 cells) | sg13g2 | — | — | 4.9 | 4.9 | 0 | 0 |
+| `make pytest` (all Python tests, 491 passing and 30 expected failures; the structure cases build both kits' nine cells once in Magic) | both | — | — | 81.2 | 81.5 | 0 | 0 |
+| `make study-check` (the whole study, both kits, compared with the committed files) | both | tt x 4 noise records | — | 37.2 | 37.2 | 0 | 0 |
+| `make layout KIT=sky130` (Magic, 9 cells) | sky130 | — | — | 4.8 | 4.8 | 0 | 0 |
+| `make layout KIT=sg13g2` (Magic, 9 cells) | sg13g2 | — | — | 4.2 | 4.2 | 0 | 0 |
+| `make check-drc KIT=<kit>` (Magic's DRC reports, 9 cells) | each | — | — | 0.02 | 0.01 | 0 | 0 |
 | `make check-structure KIT=sky130` (9 cells) | sky130 | — | — | 1.8 | 1.8 | 0 | 0 |
-| `make check-structure KIT=sg13g2` (9 cells) | sg13g2 | — | — | 2.0 | 2.0 | 0 | 0 |
-| `make lvs-klayout KIT=sg13g2` (the kit's deck, 9 cells) | sg13g2 | — | — | 28.1 | 28.1 | 0 | 0 |
-| `signoff run signoff/primitives-sky130.toml` (drc, lvs and pex on 9 cells, capratio, mirror_ratio, tgate_ron and gate_logic at 4 corners, diffpair_offset at 4 corners x 40 samples, and 4 faults, one of them re-running the gate bench) | sky130 | 4 (4 x 40) | 4 | 31.1 | 115.4 | 180 | 9 |
-| `signoff run signoff/primitives-sg13g2.toml` (the same) | sg13g2 | 4 (4 x 40) | 4 | 29.6 | 120.2 | 180 | 9 |
-| `signoff run signoff/dsm2-sky130.toml` (nothing built: lock and pending rows) | sky130 | — | 0 | 0.8 | 1.6 | 0 | 0 |
-| `signoff run signoff/dsm2-sg13g2.toml` (nothing built: lock and pending rows) | sg13g2 | — | 0 | 0.6 | 1.4 | 0 | 0 |
+| `make check-structure KIT=sg13g2` (9 cells) | sg13g2 | — | — | 1.8 | 1.8 | 0 | 0 |
+| `make lvs-klayout KIT=sg13g2` (the kit's deck, 9 cells) | sg13g2 | — | — | 28.6 | 28.6 | 0 | 0 |
+| `signoff run signoff/primitives-sky130.toml` (drc, lvs and pex on 9 cells, capratio, mirror_ratio, tgate_ron and gate_logic at 4 corners, diffpair_offset at 4 corners x 40 samples, and 4 faults, one of them re-running the gate bench) | sky130 | 4 (4 x 40) | 4 | 18.0 | 80.3 | 180 | 9 |
+| `signoff run signoff/primitives-sg13g2.toml` (the same) | sg13g2 | 4 (4 x 40) | 4 | 18.5 | 88.3 | 180 | 9 |
+| `signoff run signoff/dsm2-sky130.toml` (nothing built: lock and pending rows) | sky130 | — | 0 | 0.5 | 1.2 | 0 | 0 |
+| `signoff run signoff/dsm2-sg13g2.toml` (nothing built: lock and pending rows) | sg13g2 | — | 0 | 0.5 | 1.2 | 0 | 0 |
 
 The ngspice starts count one session per corner and per mismatch sample. signoff runs them side by side on
 the machine's cores, so on 2 cores the core seconds, not the wall, are what counts. The capratio bench is
 one ngspice session per corner with four single-point AC analyses inside it. The pair's offset row runs
 40 samples at each of the 4 corners, 160 of the 180 starts of each primitives run.
 
-The sum is about 5.8 core-minutes. `.ci/run` on a clean clone adds the venv install (numpy, scipy, klayout
-and pytest from PyPI).
+The sum is about 5.5 core-minutes. A whole `.ci/run` on a clean clone with an empty HOME took 240 s wall
+and 444 core seconds on this machine while other runs shared it; it adds the venv install (numpy, scipy,
+klayout and pytest from PyPI).
+
+The deletion draw (`tests/deletion_draw.py --seed 20261223 --per-kit 20`) is not in CI. It took about
+11 minutes for 40 deletions, most of it in the 40 signoff drc and lvs runs, one at a time.
 
 ## The loop model's speed
 
