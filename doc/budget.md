@@ -25,9 +25,9 @@ the machine's cores, so on 2 cores the core seconds, not the wall, are what coun
 one ngspice session per corner with four single-point AC analyses inside it. The pair's offset row runs
 40 samples at each of the 4 corners, 160 of the 180 starts of each primitives run.
 
-The sum is about 5.5 core-minutes. A whole `.ci/run` on a clean clone with an empty HOME took 240 s wall
-and 444 core seconds on this machine while other runs shared it; it adds the venv install (numpy, scipy,
-klayout and pytest from PyPI).
+The sum is about 5.5 core-minutes. A whole `.ci/run` on a clean clone with an empty HOME took 203 s wall
+and 334 core seconds on this machine; it adds the venv install (numpy, scipy, klayout and pytest from
+PyPI).
 
 The deletion draw (`tests/deletion_draw.py --seed 20261223 --per-kit 20`) is not in CI. It took about
 11 minutes for 40 deletions, most of it in the 40 signoff drc and lvs runs, one at a time.
