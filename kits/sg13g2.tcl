@@ -11,7 +11,7 @@ dict set kit grid        0.005
 dict set kit vdd         1.2
 
 # Keys that only this kit carries (its KLayout LVS deck); every other key is every kit's.
-dict set kit optional_keys {klayout_lvs}
+dict set kit optional_keys {klayout_lvs via_lower_enclosure}
 
 # Routing metals, lowest first: minimum width, spacing and area (um^2) (m6 is TopMetal1, m7 TopMetal2).
 dict set kit metal m1 {width 0.16 space 0.18 area 0.09}
@@ -33,6 +33,8 @@ dict set kit via {m3 m4} {type via3 size 0.20 enclosure 0.05}
 dict set kit via {m4 m5} {type via4 size 0.20 enclosure 0.05}
 dict set kit via {m5 m6} {type via5 size 0.62 enclosure 0.32}
 dict set kit via {m6 m7} {type via6 size 1.90 enclosure 0.20}
+# Magic's via5 (TopVia1) is drawn with Metal5's 0.1 um enclosure inside it: Metal5 needs no more around it.
+dict set kit via_lower_enclosure {{m5 m6} 0.0}
 
 # Substrate and well taps: diffusion and contact types, the strip they need, and the well around an n-tap.
 dict set kit tap p {diff psd contact psc well {}}
@@ -48,11 +50,16 @@ dict set kit cap unit       {w 5.0 l 5.0}
 dict set kit cap density    {area_ff_um2 1.50 perimeter_ff_um 0.19}
 dict set kit cap plate_layer m5
 dict set kit cap top_contact mimcc
-# Bottom-plate stubs run on the plate metal and meet tracks one metal lower; top-plate stubs likewise one metal lower.
-dict set kit cap bottom_route {stub m5 track m4}
-dict set kit cap top_route    {stub m6 track m5}
+# Bottom-plate stubs run on the plate metal and meet tracks one metal lower, joined on spines of the plate metal.
+# Top-plate tracks run below the plate metal, so that no summing-node track lies on the bottom plates' metal;
+# their spines lie one metal lower still.
+dict set kit cap bottom_route {stub m5 runner m5 track m4 spine m5}
+dict set kit cap top_route    {stub m6 runner m5 track m4 spine m3}
 # Clearance from a unit's bottom plate to any unrelated plate-metal shape.
 dict set kit cap unit_gap 1.2
+# Space between a top-plate track and the grounded shield track beside it: wider than the metal's rule, so that
+# the summing node's coupling to ground stays within its share of the feedback factor.
+dict set kit cap shield_space 1.0
 
 # Transistors from Magic's generators.
 dict set kit nfet {generator sg13g2::sg13_lv_nmos device sg13_lv_nmos lmin 0.13 params {guard 0 viagate 0 botc 0}}

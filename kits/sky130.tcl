@@ -44,12 +44,17 @@ dict set kit cap unit       {w 5.0 l 5.0}
 dict set kit cap density    {area_ff_um2 2.00 perimeter_ff_um 0.19}
 dict set kit cap plate_layer m3
 dict set kit cap top_contact mimcc
-# Bottom-plate stubs run on the plate metal and meet tracks one metal lower; top-plate stubs likewise one metal lower.
-dict set kit cap bottom_route {stub m3 track m2}
-dict set kit cap top_route    {stub m4 track m3}
+# Bottom-plate stubs run on the plate metal and meet tracks one metal lower, joined on spines of the plate metal.
+# Top-plate tracks run below the plate metal, so that no summing-node track lies on the bottom plates' metal;
+# their spines lie one metal lower still.
+dict set kit cap bottom_route {stub m3 runner m3 track m2 spine m3}
+dict set kit cap top_route    {stub m4 runner m4 track m2 spine m1}
 # Clearance from a unit's bottom plate to any unrelated plate-metal shape (capm.2b 1.2 um; capm.11 1.34 um from
 # the capm edge, which lies 0.2 um inside the plate).
 dict set kit cap unit_gap 1.2
+# Space between a top-plate track and the grounded shield track beside it: wider than the metal's rule, so that
+# the summing node's coupling to ground stays within its share of the feedback factor.
+dict set kit cap shield_space 1.0
 
 # Transistors from Magic's generators.
 dict set kit nfet {generator sky130::sky130_fd_pr__nfet_01v8 device sky130_fd_pr__nfet_01v8 lmin 0.15 params {guard 0 botc 0}}

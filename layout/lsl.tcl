@@ -79,16 +79,26 @@ proc lsl::landing {lower upper} {
 }
 
 # One contact between neighbouring metals at (x, y), with both metals enclosing it; a lone via (one
-# that no wire continues) also grows its pads to the metals' minimum area.
+# that no wire continues) also grows its pads to the metals' minimum area. lone is 1 for both metals, or
+# the list of metals whose pads no wire continues.
 proc lsl::via {lower upper x y {lone 0}} {
     set v [fact via [list $lower $upper]]
     set h [expr {[dict get $v size] / 2.0}]
     foreach m [list $lower $upper] {
-        set e [expr {max($h + [dict get $v enclosure], [fact metal $m width] / 2.0)}]
-        if {$lone} { set e [expr {max($e, sqrt([fact metal $m area]) / 2.0)}] }
+        set e [expr {max($h + [via_enclosure $lower $upper $m], [fact metal $m width] / 2.0)}]
+        if {$lone eq "1" || $m in $lone} { set e [expr {max($e, sqrt([fact metal $m area]) / 2.0)}] }
         rect $m [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
     }
     rect [dict get $v type] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Enclosure of a via by one of its metals: the kit's, or its own for the lower metal where the kit gives one.
+proc lsl::via_enclosure {lower upper metal} {
+    variable kit
+    if {$metal eq $lower && [dict exists $kit via_lower_enclosure [list $lower $upper]]} {
+        return [dict get $kit via_lower_enclosure [list $lower $upper]]
+    }
+    return [dict get [fact via [list $lower $upper]] enclosure]
 }
 
 # The metals from one to another in the kit's order, both included.
@@ -108,15 +118,17 @@ proc lsl::metal_above {m} {
     return [lindex $order $i+1]
 }
 
-# Contacts through every metal from one layer to another (either order) at (x, y).
-proc lsl::via_stack {from to x y} {
+# Contacts through every metal from one layer to another (either order) at (x, y). Pads grow to the
+# metals' minimum area, except on the two end metals when wired is 1 (wires continue there).
+proc lsl::via_stack {from to x y {wired 0}} {
     set order [fact metal_order]
     set i [lsearch $order $from]
     set j [lsearch $order $to]
     if {$i < 0 || $j < 0} { error "lsl: via_stack between unknown metals $from $to" }
     if {$i > $j} { lassign [list $i $j] j i }
+    set inner [lrange $order [expr {$i + 1}] [expr {$j - 1}]]
     for {set k $i} {$k < $j} {incr k} {
-        via [lindex $order $k] [lindex $order [expr {$k + 1}]] $x $y 1
+        via [lindex $order $k] [lindex $order [expr {$k + 1}]] $x $y [expr {$wired ? $inner : 1}]
     }
 }
 

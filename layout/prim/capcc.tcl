@@ -1,13 +1,37 @@
 # Common-centroid MIM array
 # lsl::capcc draws the kit's MIM capacitor as a common-centroid array inside one complete ring of dummy
-# units. Every unit, dummy or not, has the same two stubs (top plate up, bottom plate down) across its
-# row's two channels, and only the via onto its group's track differs. Tracks join on spines at the sides.
+# units, for a differential pair of sides (P and N). Rows are mirrored in pairs: two rows share each
+# top-plate channel and each bottom-plate channel, and every unit's two stubs cross their whole channels.
+# In the rows that share a top-plate channel one side takes the left half and the other the right half,
+# turn about from one pair of rows to the next, so that each side's top-plate tracks in a channel run only
+# over its own half, collinear with the other side's, to the top-plate spines in a column at the array's
+# middle. Grounded dummy tracks edge every top-plate channel, no bottom-plate metal enters it, and top-plate
+# tracks run below the plate metal, sized to the via that lands on them. Bottom-plate tracks join on
+# spines left of the array.
 
 namespace eval lsl {}
 
 proc lsl::capcc_defaults {} {
-    return [dict create groups {CSP 2 CIP 9 CSN 2 CIN 9} rows 4 cols 6 \
+    return [dict create groups {CSP 2 CIP 10 CSN 2 CIN 10} sides {} rows 2 cols 12 \
         w [fact cap unit w] l [fact cap unit l]]
+}
+
+# The two sides' groups: given, or split by the names' last letter (P or N).
+proc lsl::capcc_sides {groups sides} {
+    if {$sides eq {}} {
+        set sides [list {} {}]
+        foreach name [dict keys $groups] {
+            switch -- [string index $name end] {
+                P { lset sides 0 end+1 $name }
+                N { lset sides 1 end+1 $name }
+                default { error "lsl::capcc: group $name ends in neither P nor N; give sides" }
+            }
+        }
+    }
+    if {[llength $sides] != 2 || [lsort [concat {*}$sides]] ne [lsort [dict keys $groups]]} {
+        error "lsl::capcc: sides '$sides' do not split the groups [dict keys $groups] in two"
+    }
+    return $sides
 }
 
 # Unit cells: the kit's capacitor from Magic's generator, wrapped once as a unit and once as a dummy.
@@ -26,100 +50,325 @@ proc lsl::capcc_units {name w l} {
     # Return positions relative to the unit's lower-left corner, which is where place puts it
     lassign $bb x0 y0 x1 y1
     return [dict create w [expr {$x1 - $x0}] h [expr {$y1 - $y0}] \
-        top_x [expr {([lindex $top 0] + [lindex $top 2]) / 2.0 - $x0}] top_y1 [expr {[lindex $top 3] - $y0}] \
+        top_x [expr {([lindex $top 0] + [lindex $top 2]) / 2.0 - $x0}] top_w [expr {[lindex $top 2] - [lindex $top 0]}] \
+        top_y0 [expr {[lindex $top 1] - $y0}] top_y1 [expr {[lindex $top 3] - $y0}] \
         bot_x [expr {($x1 - $x0) / 2.0}]]
 }
 
-# Channel and pitch geometry, in um, shared by the unit and spine drawing.
-proc lsl::capcc_geometry {unit groups rows cols} {
-    set g [dict create unit $unit R [expr {$rows + 2}] C [expr {$cols + 2}]]
-
-    # Edge every channel with dummy tracks: they shield each group's top tracks from bottom-plate metal.
-    dict set g tracks [concat DUMMY [dict keys $groups] DUMMY]
-    dict set g nets [concat DUMMY [dict keys $groups]]
-
-    # Size both sides' tracks and spines
-    foreach side {top bottom} {
-        set route [fact cap ${side}_route]
-        set stub [dict get $route stub]
-        set track [dict get $route track]
-        set w [landing $track $stub]
-        dict set g $side [dict create stub $stub track $track w $w pitch [expr {$w + [space_beside $track $w]}] \
-            spine_pitch [expr {$w + [space_beside $stub $w]}]]
+# Widest pad of a via stack on one metal between two metals (either order), or 0 if it has none there;
+# a pad on a metal inside the stack grows to the metal's minimum area.
+proc lsl::stack_pad {from to metal} {
+    set order [fact metal_order]
+    set i [lsearch $order $from]
+    set j [lsearch $order $to]
+    if {$i > $j} { lassign [list $i $j] j i }
+    set inside [expr {$metal in [lrange $order $i+1 $j-1]}]
+    set pad 0
+    for {set k $i} {$k < $j} {incr k} {
+        set pair [lrange $order $k $k+1]
+        if {$metal ni $pair} continue
+        set v [fact via $pair]
+        set pad [expr {max($pad, [dict get $v size] + 2 * [via_enclosure {*}$pair $metal], [fact metal $metal width])}]
+        if {$inside} { set pad [expr {max($pad, sqrt([fact metal $metal area]))}] }
     }
+    return $pad
+}
 
-    # Stack the channels and the unit into a row pitch
-    set n [llength [dict get $g tracks]]
-    set gap [expr {max([fact cap unit_gap], [fact metal [dict get $g top track] space], [fact metal [dict get $g top stub] space])}]
-    dict set g gap $gap
-    dict set g hb [expr {$gap + $n * [dict get $g bottom pitch]}]
+# Order two metals from the kit's lowest up.
+proc lsl::metal_order_compare {a b} {
+    set order [fact metal_order]
+    return [expr {[lsearch $order $a] - [lsearch $order $b]}]
+}
+
+# Widths, pitches and clearances of one side's stubs, tracks and spines, in um.
+proc lsl::capcc_route {unit side} {
+    set route [fact cap ${side}_route]
+    dict with route {}
+
+    # Size the stub, runner, track and spine to the vias that land on them
+    set sw [expr {max([fact metal $stub width], [stack_pad $stub $runner $stub], [stack_pad $runner $track $stub])}]
+    set rw [expr {max([fact metal $runner width], [stack_pad $runner $track $runner])}]
+    set tw [expr {max([fact metal $track width], [stack_pad $runner $track $track], [stack_pad $track $spine $track])}]
+    set pw [expr {max([fact metal $spine width], [stack_pad $track $spine $spine])}]
+
+    # Drop from the stub to the runner once clear of the plates
+    set plate [fact cap plate_layer]
+    set drop [expr {$stub eq $runner ? 0 : [fact cap unit_gap] + [stack_pad $stub $runner $plate] / 2.0}]
+
+    # Keep the pads on the plate metal, and the far row's runner, clear of a row's plates and contacts
+    set pad [expr {max([stack_pad $runner $track $plate], [stack_pad $track $spine $plate], $runner eq $plate ? $rw : 0)}]
+    set inset [expr {$side eq "top" ? [dict get $unit top_y0] : 0}]
+    set edge [expr {max([fact cap unit_gap] + $pad / 2.0, [space_beside $runner $rw] + $rw / 2.0 - $inset, \
+        [fact metal $track space] + $tw / 2.0, $drop)}]
+
+    # Offset the two rows' stubs so that they, their runners and the pads of two landings on one track pass
+    # each other
+    set reach [expr {max($sw + [space_beside $stub $sw], $rw + [space_beside $runner $rw])}]
+    foreach m [lrange [metal_range {*}[lsort -command metal_order_compare [list $stub $track]]] 1 end-1] {
+        set p [expr {max([stack_pad $stub $runner $m], [stack_pad $runner $track $m])}]
+        set reach [expr {max($reach, $p + [space_beside $m $p])}]
+    }
+    set offset [expr {$reach / 2.0}]
+
+    # Spread the two rows' top-plate stubs to the contact's edges: side by side across the channel, a P
+    # stub beside an N stub would couple the two summing nodes
+    if {$side eq "top"} { set offset [expr {max($offset, ([dict get $unit top_w] - $sw) / 2.0)}] }
+    set offset [expr {ceil($offset / [fact grid]) * [fact grid]}]
+    return [dict create stub $stub runner $runner track $track spine $spine sw $sw rw $rw tw $tw pw $pw \
+        drop $drop edge $edge offset $offset \
+        pitch [expr {$tw + [space_beside $track $tw]}] \
+        shield_pitch [expr {$tw + max([space_beside $track $tw], $side eq "top" ? [fact cap shield_space] : 0)}] \
+        spine_pitch [expr {$pw + [space_beside $spine $pw]}]]
+}
+
+# Offsets of a channel's tracks from its first: a top-plate track keeps the kit's shield space from a
+# dummy track and from the other side's tracks beside it, which keeps its coupling small.
+proc lsl::capcc_offsets {g side tracks} {
+    set offsets {}
+    set y 0.0
+    set last {}
+    foreach net $tracks {
+        set kind [expr {$net eq "DUMMY" ? 2 : [lsearch [lindex [dict get $g sides] 1] $net] >= 0}]
+        if {$last ne {}} {
+            set y [expr {$y + [dict get $g $side [expr {$kind != $last ? "shield_pitch" : "pitch"}]]}]
+        }
+        lappend offsets [snap $y]
+        set last $kind
+    }
+    return $offsets
+}
+
+# Channel, row and column geometry of the array, in um.
+proc lsl::capcc_geometry {unit groups sides rows cols} {
+    set g [dict create unit $unit R [expr {$rows + 2}] C [expr {$cols + 2}] sides $sides]
+    foreach side {top bottom} { dict set g $side [capcc_route $unit $side] }
+
+    # Edge top-plate channels with dummy tracks
+    dict set g tracks top [concat DUMMY {*}$sides DUMMY]
+    dict set g tracks bottom [concat DUMMY [dict keys $groups] DUMMY]
+
+    # Give every shared channel the taller of the two heights, so that rows sit at one pitch
+    set height 0
+    foreach side {top bottom} {
+        set span [lindex [capcc_offsets $g $side [dict get $g tracks $side]] end]
+        set height [expr {max($height, 2 * [dict get $g $side edge] + $span)}]
+    }
+    dict set g channel [snap [expr {ceil($height / [fact grid]) * [fact grid]}]]
     dict set g px [expr {[dict get $unit w] + [fact cap unit_gap]}]
-    dict set g py [snap [expr {[dict get $g hb] + [dict get $unit h] + $gap + $n * [dict get $g top pitch]}]]
+    dict set g py [expr {[dict get $unit h] + [dict get $g channel]}]
+
+    # Place the top-plate spines in a column at the middle: the P side's, the dummy, the N side's, the
+    # dummy spine the shield space from its neighbours
+    dict with g top {
+        set x [expr {[fact cap unit_gap] + $pw / 2.0}]
+        set last {}
+        foreach net [concat [lindex $sides 0] DUMMY [lindex $sides 1]] {
+            if {$last ne {}} {
+                set shielded [expr {($net eq "DUMMY") != ($last eq "DUMMY")}]
+                set x [expr {$x + $spine_pitch + ($shielded ? max(0, [fact cap shield_space] - [space_beside $spine $pw]) : 0)}]
+            }
+            dict set g spine_x top $net $x
+            set last $net
+        }
+        set split [expr {ceil(($x + $pw / 2.0) / [fact grid]) * [fact grid]}]
+    }
+    dict set g split $split
     return $g
 }
 
-# Centre height of track t in row r's top or bottom channel.
-proc lsl::capcc_track_y {g side r t} {
-    set base [expr {$r * [dict get $g py] + [dict get $g gap] + ($t + 0.5) * [dict get $g $side pitch]}]
-    if {$side eq "top"} { set base [expr {$base + [dict get $g hb] + [dict get $g unit h]}] }
-    return $base
-}
-
-# One unit at row r, column c: the cell, its two full-length stubs and the vias onto its group's tracks.
-proc lsl::capcc_unit {name g r c group} {
-    set u [dict get $g unit]
+# Left edge of column c's plates: the right half sits past the spine column.
+proc lsl::capcc_col_x {g c} {
     set x [expr {$c * [dict get $g px]}]
-    set yu [expr {$r * [dict get $g py] + [dict get $g hb]}]
-    place ${name}_[expr {$group eq "DUMMY" ? "capdummy" : "capunit"}] $x $yu
-    set t [lsearch [dict get $g tracks] $group]
-    set last [expr {[llength [dict get $g tracks]] - 1}]
+    if {$c >= [dict get $g C] / 2} { set x [expr {$x + [dict get $g split]}] }
+    return $x
+}
 
-    # Run the top stub up to the last track
-    dict with g top {
-        set xt [expr {$x + [dict get $u top_x]}]
-        wire $stub $xt [expr {$yu + [dict get $u top_y1] - $w / 2.0}] $xt [capcc_track_y $g top $r $last] $w
-        via $track $stub $xt [capcc_track_y $g top $r $t]
+# Right edge of the left half's last plate: the spine column starts here.
+proc lsl::capcc_middle {g} {
+    return [expr {[capcc_col_x $g [expr {[dict get $g C] / 2 - 1}]] + [dict get $g unit w]}]
+}
+
+# Index of the side on the left half of row r (rows counted with the dummy rows): rows 2k and 2k + 1
+# share a top-plate channel and one side's half, which turns about from one pair to the next.
+proc lsl::capcc_left_side {r} {
+    return [expr {($r / 2) % 2}]
+}
+
+# Bottom edge of row r's plates; row 0 sits above the outer bottom-plate channel.
+proc lsl::capcc_row_y {g r} {
+    return [expr {[dict get $g bottom edge] + $r * [dict get $g py]}]
+}
+
+# Channels beside row r, as {side y_start direction tracks offsets}: a row with an even index has its
+# bottom-plate channel below it and its top-plate channel above it, an odd row the other way round. y_start
+# is the centre of the track nearest the row, and direction is +1 upwards. A channel beyond the first or
+# last row serves only dummy units and holds one dummy track. offsets run from the track nearest the row.
+proc lsl::capcc_channels {g r} {
+    set y0 [capcc_row_y $g $r]
+    set y1 [expr {$y0 + [dict get $g unit h]}]
+    set odd [expr {$r % 2}]
+    set result {}
+    foreach side {top bottom} {
+        set up [expr {($side eq "top") != $odd}]
+        set outer [expr {$up ? $r == [dict get $g R] - 1 : $r == 0}]
+        set tracks [expr {$outer ? "DUMMY" : [dict get $g tracks $side]}]
+        set offsets [capcc_offsets $g $side $tracks]
+        set span [lindex $offsets end]
+
+        # Centre the tracks in the shared channel
+        set margin [expr {$outer ? [dict get $g $side edge] : ([dict get $g channel] - $span) / 2.0}]
+        set dir [expr {$up ? 1 : -1}]
+        set start [expr {$up ? $y1 + $margin : $y0 - $margin}]
+
+        # Order tracks from the lower row upwards in both rows of a pair
+        if {!$up} {
+            set tracks [lreverse $tracks]
+            set offsets [lmap o [lreverse $offsets] {expr {$span - $o}}]
+        }
+        lappend result $side $start $dir $tracks $offsets
     }
+    return $result
+}
 
-    # Run the bottom stub down to the first track
-    dict with g bottom {
-        set xb [expr {$x + [dict get $u bot_x]}]
-        wire $stub $xb [expr {$yu + $w / 2.0}] $xb [capcc_track_y $g bottom $r 0] $w
-        via $track $stub $xb [capcc_track_y $g bottom $r $t]
+# Key of the landings on one track.
+proc lsl::capcc_land_key {side net y} {
+    return [format "%s %s %.4f" $side $net $y]
+}
+
+# One unit at row r, column c: the cell, its two stubs across their channels and the vias onto its
+# group's tracks.
+proc lsl::capcc_unit {name g r c group} {
+    variable capcc_lands
+    set u [dict get $g unit]
+    set x [capcc_col_x $g $c]
+    set yu [capcc_row_y $g $r]
+    place ${name}_[expr {$group eq "DUMMY" ? "capdummy" : "capunit"}] $x $yu
+    set sign [expr {$r % 2 ? 1 : -1}]
+
+    foreach {side start dir tracks offsets} [capcc_channels $g $r] {
+        dict with g $side {
+            # Start each stub on the plate's contact or edge facing its channel
+            if {$side eq "top"} {
+                set xs [expr {$x + [dict get $u top_x] + $sign * $offset}]
+                set from [expr {$yu + ($dir > 0 ? [dict get $u top_y1] - $sw / 2.0 : [dict get $u top_y0] + $sw / 2.0)}]
+                set t [lsearch $tracks $group]
+            } else {
+                set xs [expr {$x + [dict get $u bot_x] + $sign * $offset}]
+                set from [expr {$yu + ($dir > 0 ? [dict get $u h] - $sw / 2.0 : $sw / 2.0)}]
+                set t [lsearch $tracks $group]
+            }
+
+            # Run the stub, then its runner, across the whole channel
+            set last [expr {$start + $dir * [lindex $offsets end]}]
+            if {$stub eq $runner} {
+                wire $stub $xs $from $xs $last $sw
+            } else {
+                set yd [expr {($dir > 0 ? $yu + [dict get $u h] : $yu) + $dir * $drop}]
+                wire $stub $xs $from $xs $yd $sw
+                via_stack $stub $runner $xs $yd 1
+                wire $runner $xs $yd $xs $last $rw
+            }
+
+            # Land it on its group's track
+            set yt [expr {$start + $dir * [lindex $offsets $t]}]
+            via_stack $runner $track $xs $yt 1
+            dict lappend capcc_lands [capcc_land_key $side $group $yt] $xs
+        }
     }
 }
 
-# Tracks of one net in every row, joined on its spine: top spines right of the array, bottom spines left,
-# the dummy net's innermost. Returns the spine's top end {x y} on each side.
-proc lsl::capcc_spine {g k} {
-    set u [dict get $g unit]
-    set net [lindex [dict get $g nets] $k]
-    set tidx [lsearch -all [dict get $g tracks] $net]
-
-    # Place the spines beside the array
-    set xend [expr {([dict get $g C] - 1) * [dict get $g px]}]
-    set xs(top) [expr {$xend + [dict get $u w] + [dict get $g gap] + ($k + 0.5) * [dict get $g top spine_pitch]}]
-    set xs(bottom) [expr {-[dict get $g gap] - ($k + 0.5) * [dict get $g bottom spine_pitch]}]
-    set from(top) [dict get $u top_x]
-    set from(bottom) [expr {$xend + [dict get $u bot_x]}]
-
-    # Draw the net's tracks and join them
-    set ends {}
-    foreach side {top bottom} {
-        set ys {}
-        dict with g $side {
-            for {set r 0} {$r < [dict get $g R]} {incr r} {
-                foreach t $tidx {
-                    set y [capcc_track_y $g $side $r $t]
-                    wire $track [expr {$from($side) - $w / 2.0}] $y $xs($side) $y $w
-                    via $track $stub $xs($side) $y
-                    lappend ys $y
-                }
+# Every track of one side, as {name y}: each shared channel once, from its lower row.
+proc lsl::capcc_tracks {g side} {
+    set found {}
+    for {set r 0} {$r < [dict get $g R]} {incr r} {
+        foreach {s start dir tracks offsets} [capcc_channels $g $r] {
+            if {$s ne $side || ($dir < 0 && $r > 0)} continue
+            foreach name $tracks offset $offsets {
+                lappend found $name [expr {$start + $dir * $offset}]
             }
-            set ys [lsort -real $ys]
-            wire $stub $xs($side) [lindex $ys 0] $xs($side) [lindex $ys end] $w
         }
-        lappend ends $xs($side) [lindex $ys end] [lindex $ys 0]
+    }
+    return $found
+}
+
+# x extent of a side's stubs over the whole array, outer edges.
+proc lsl::capcc_reach {g side} {
+    set u [dict get $g unit]
+    set at [dict get $u [expr {$side eq "top" ? "top_x" : "bot_x"}]]
+    dict with g $side {
+        set half [expr {$offset + max($sw, $rw) / 2.0}]
+    }
+    return [list [expr {$at - $half}] [expr {[capcc_col_x $g [expr {[dict get $g C] - 1}]] + $at + $half}]]
+}
+
+# A spine through the given track heights, at least the metal's minimum area long.
+proc lsl::capcc_spine {layer x ys width} {
+    set ys [lsort -real $ys]
+    set grow [expr {max(0, [fact metal $layer area] / $width - $width - ([lindex $ys end] - [lindex $ys 0])) / 2.0 + [fact grid]}]
+    wire $layer $x [expr {[lindex $ys 0] - $grow}] $x [expr {[lindex $ys end] + $grow}] $width
+    return [list $x [lindex $ys 0] [lindex $ys end]]
+}
+
+# Top-plate tracks joined on the middle column's spines: a group's track in a channel runs from its
+# furthest landing to its spine, a dummy track across the whole array. Returns net -> {x y_low y_high}.
+proc lsl::capcc_top_spines {g} {
+    variable capcc_lands
+    lassign [capcc_reach $g top] xl xr
+    set ends [dict create]
+    dict with g top {
+        dict for {net xs} [dict get $g spine_x top] {
+            set xs [expr {[capcc_middle $g] + $xs}]
+            set ys {}
+            foreach {name y} [capcc_tracks $g top] {
+                # Take the dummy tracks whole, and each group's track where the group lands
+                if {$name ne $net} continue
+                set key [capcc_land_key top $net $y]
+                if {$net eq "DUMMY"} {
+                    wire $track $xl $y $xr $y $tw
+                } elseif {[dict exists $capcc_lands $key]} {
+                    set lands [lsort -real [dict get $capcc_lands $key]]
+                    set far [expr {[lindex $lands 0] < $xs ? [lindex $lands 0] - $sw / 2.0 : [lindex $lands end] + $sw / 2.0}]
+                    wire $track $far $y $xs $y $tw
+                } else {
+                    continue
+                }
+                via_stack $track $spine $xs $y 1
+                lappend ys $y
+            }
+            dict set ends $net [capcc_spine $spine $xs $ys $pw]
+        }
+    }
+    return $ends
+}
+
+# Bottom-plate tracks joined on spines left of the array, the dummy's innermost: a group's track in a
+# channel runs from its furthest landing, a dummy track across the whole array.
+proc lsl::capcc_bottom_spines {g} {
+    variable capcc_lands
+    lassign [capcc_reach $g bottom] xl xr
+    set ends [dict create]
+    set k 0
+    dict with g bottom {
+        foreach net [concat DUMMY [dict keys [dict get $g groups]]] {
+            set xs [expr {-$edge - ($k + 0.5) * $spine_pitch}]
+            set ys {}
+            foreach {name y} [capcc_tracks $g bottom] {
+                if {$name ne $net} continue
+                set key [capcc_land_key bottom $net $y]
+                if {$net eq "DUMMY"} {
+                    set far $xr
+                } elseif {[dict exists $capcc_lands $key]} {
+                    set far [expr {[lindex [lsort -real [dict get $capcc_lands $key]] end] + $sw / 2.0}]
+                } else {
+                    continue
+                }
+                wire $track $far $y $xs $y $tw
+                via_stack $track $spine $xs $y 1
+                lappend ys $y
+            }
+            dict set ends $net [capcc_spine $spine $xs $ys $pw]
+            incr k
+        }
     }
     return $ends
 }
@@ -127,14 +376,23 @@ proc lsl::capcc_spine {g k} {
 # Draw the array cell; returns a dict of ports: name -> {layer x y}.
 proc lsl::capcc {name args} {
     set p [dict merge [capcc_defaults] $args]
+    set groups [dict get $p groups]
+    set sides [capcc_sides $groups [dict get $p sides]]
+    set rows [dict get $p rows]
+    set cols [dict get $p cols]
+    if {[llength [lindex $sides 0]] != [llength [lindex $sides 1]]} {
+        error "lsl::capcc: sides '$sides' hold different numbers of groups"
+    }
 
-    # Deal the groups and check the centroids
-    set grid [common_centroid_grid [dict get $p groups] [dict get $p rows] [dict get $p cols]]
+    # Deal each side's groups on its halves and check the centroids
+    set lefts [lmap r [lsearch -all [lrepeat $rows x] x] {capcc_left_side [expr {$r + 1}]}]
+    set grid [common_centroid_sides $sides $groups $rows $cols $lefts]
     check_common_centroid $grid
-    set g [capcc_geometry [capcc_units $name [dict get $p w] [dict get $p l]] \
-        [dict get $p groups] [dict get $p rows] [dict get $p cols]]
+    set g [capcc_geometry [capcc_units $name [dict get $p w] [dict get $p l]] $groups $sides $rows $cols]
+    dict set g groups $groups
 
-    # Draw the units, the outer ring as dummies
+    # Draw the units, the outer ring as dummies, noting where each lands on its tracks
+    variable capcc_lands [dict create]
     new_cell $name
     set R [dict get $g R]
     set C [dict get $g C]
@@ -146,26 +404,22 @@ proc lsl::capcc {name args} {
     }
 
     # Join every net on its spines
+    set top [capcc_top_spines $g]
+    set bottom [capcc_bottom_spines $g]
     set ports [dict create]
-    set tl [dict get $g top stub]
-    set bl [dict get $g bottom stub]
-    set tw [dict get $g top w]
-    foreach net [dict get $g nets] k [lsearch -all [dict get $g nets] *] {
-        lassign [capcc_spine $g $k] xt yt ytlo xb yb yblo
-        if {$net ne "DUMMY"} {
-            dict set ports ${net}_TOP [list $tl $xt $yt]
-            dict set ports ${net}_BOT [list $bl $xb $yb]
-            continue
-        }
-
-        # Tie the dummy plates together under the array: never floating.
-        set ys [expr {-[dict get $g gap] - $tw}]
-        wire $tl $xt $ys $xt $ytlo $tw
-        wire $bl $xb $ys $xb $yblo [dict get $g bottom w]
-        wire $tl $xb $ys $xt $ys $tw
-        via $bl $tl $xb $ys
-        dict set ports DUM [list $tl $xb $ys]
+    foreach net [dict keys $groups] {
+        lassign [dict get $top $net] x - y
+        dict set ports ${net}_TOP [list [dict get $g top spine] $x $y]
+        lassign [dict get $bottom $net] x - y
+        dict set ports ${net}_BOT [list [dict get $g bottom spine] $x $y]
     }
+
+    # Tie the dummy plates together along the lowest dummy track: never floating
+    lassign [dict get $top DUMMY] xt ytlo
+    set low [lindex [capcc_tracks $g bottom] 1]
+    wire [dict get $g top spine] $xt $low $xt $ytlo [dict get $g top pw]
+    via_stack [dict get $g bottom track] [dict get $g top spine] $xt $low 1
+    dict set ports DUM [list [dict get $g bottom track] [expr {[lindex [dict get $bottom DUMMY] 0] + [dict get $g bottom edge]}] $low]
 
     # Pin the ports
     dict for {pname at} $ports {

@@ -29,20 +29,20 @@ proc lsl::symmetric_pairs {rows cols} {
     return [list $pairs $centre]
 }
 
-# The group name at every grid position, as a list of rows: odd groups share the innermost positions,
-# spare positions (DUMMY) go outermost, and the rest is dealt pair by pair to the group furthest behind
-# its share, which spreads every group evenly from the centre outwards.
-proc lsl::common_centroid_grid {groups rows cols} {
+# Deal groups onto pairs of positions (innermost first) and a centre position, if any: odd groups share
+# the centre and the innermost pairs, spare positions (DUMMY) go outermost, and the rest is dealt pair by
+# pair to the group furthest behind its share, which spreads every group evenly from the centre outwards.
+# Returns position -> group.
+proc lsl::deal_pairs {groups pairs centre} {
     # Check the counts
     set total 0
     dict for {g n} $groups {
         if {![string is integer -strict $n] || $n < 1} { error "lsl::common_centroid_grid: group $g count '$n'" }
         incr total $n
     }
-    set spare [expr {$rows * $cols - $total}]
-    if {$spare < 0} { error "lsl::common_centroid_grid: $total units do not fit $rows x $cols" }
+    set spare [expr {2 * [llength $pairs] + [llength $centre] - $total}]
+    if {$spare < 0} { error "lsl::common_centroid_grid: $total units do not fit [expr {2 * [llength $pairs] + [llength $centre]}] positions" }
     if {$spare > 0} { dict set groups DUMMY $spare }
-    lassign [symmetric_pairs $rows $cols] pairs centre
     set need $groups
     set cell [dict create]
 
@@ -88,8 +88,11 @@ proc lsl::common_centroid_grid {groups rows cols} {
         dict incr got $best
         foreach p $pair { dict set cell $p $best }
     }
+    return $cell
+}
 
-    # Read the grid out row by row
+# Read a position -> group dict out as a list of rows.
+proc lsl::grid_rows {cell rows cols} {
     set grid {}
     for {set r 0} {$r < $rows} {incr r} {
         set row {}
@@ -97,6 +100,42 @@ proc lsl::common_centroid_grid {groups rows cols} {
         lappend grid $row
     }
     return $grid
+}
+
+# The group name at every grid position, as a list of rows, every group dealt over the whole grid.
+proc lsl::common_centroid_grid {groups rows cols} {
+    lassign [symmetric_pairs $rows $cols] pairs centre
+    return [grid_rows [deal_pairs $groups $pairs $centre] $rows $cols]
+}
+
+# The same for a differential array: in each row one side's groups take the left half and the other
+# side's the right half (lefts: the index of the side on the left, one for each row), each side dealt on
+# its own half. The mirror image of a position through the centre must stay on its side, so that every
+# group is still common-centroid: row r's left side must be the other one in the mirrored row.
+proc lsl::common_centroid_sides {sides groups rows cols lefts} {
+    if {$cols % 2} { error "lsl::common_centroid_sides: $cols columns cannot be halved" }
+    if {[llength $lefts] != $rows} { error "lsl::common_centroid_sides: [llength $lefts] left sides for $rows rows" }
+    for {set r 0} {$r < $rows} {incr r} {
+        if {[lindex $lefts $r] == [lindex $lefts end-$r]} {
+            error "lsl::common_centroid_sides: rows $r and [expr {$rows - 1 - $r}] mirror each other but put one side on the left in both"
+        }
+    }
+    lassign [symmetric_pairs $rows $cols] pairs
+    set cell [dict create]
+    foreach names $sides index {0 1} {
+        # Take the pairs on this side's halves
+        set mine [lmap pair $pairs {
+            set p [lindex $pair 0]
+            set left [expr {$p % $cols < $cols / 2}]
+            expr {([lindex $lefts [expr {$p / $cols}]] == $index) == $left ? $pair : [continue]}
+        }]
+
+        # Deal this side's groups on them
+        set side_groups [dict create]
+        foreach name $names { dict set side_groups $name [dict get $groups $name] }
+        set cell [dict merge $cell [deal_pairs $side_groups $mine {}]]
+    }
+    return [grid_rows $cell $rows $cols]
 }
 
 # Each group's centroid offset from the grid's centre, in pitches {dx dy}.
