@@ -55,8 +55,10 @@ dict set kit cap top_contact mimcc
 # their spines lie one metal lower still.
 dict set kit cap bottom_route {stub m5 runner m5 track m4 spine m5}
 dict set kit cap top_route    {stub m6 runner m5 track m4 spine m3}
-# Clearance from a unit's bottom plate to any unrelated plate-metal shape.
-dict set kit cap unit_gap 1.2
+# Clearance from a unit's bottom plate to any unrelated plate-metal shape. Metal5 needs 0.24 um beside wide
+# lines; 0.6 um also keeps a stub's TopVia1 clear of the next unit's MIM contact (Magic's 1.17 um rule), which
+# 0.3 um breaks.
+dict set kit cap unit_gap 0.6
 # Space between a top-plate track and the grounded shield track beside it: wider than the metal's rule, so that
 # the summing node's coupling to ground stays within its share of the feedback factor.
 dict set kit cap shield_space 1.0

@@ -7,6 +7,10 @@ set sizes [dict create]
 # area estimate assumed for this kit; 6 x 12 inner grid with 2 spare units.
 dict set sizes capcc_int1 {groups {CSP 6 CIP 29 CSN 6 CIN 29} rows 6 cols 12 w 5.0 l 5.0}
 
+# Second integrator's differential array: sampling (CS, from the first integrator), DAC (CD) and integrating (CI)
+# groups a side, the study's cs2, cd2 and ci2.
+dict set sizes capcc_int2 {groups {CSP 12 CDP 5 CIP 23 CSN 12 CDN 5 CIN 23} rows 6 cols 14 w 5.0 l 5.0}
+
 # A one-finger nfet inside a p-tap guard ring.
 dict set sizes guardring_nfet {w 2.0 l 0.5}
 

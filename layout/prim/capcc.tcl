@@ -102,8 +102,9 @@ proc lsl::capcc_route {unit side} {
         [fact metal $track space] + $tw / 2.0, $drop)}]
 
     # Offset the two rows' stubs so that they, their runners and the pads of two landings on one track pass
-    # each other
-    set reach [expr {max($sw + [space_beside $stub $sw], $rw + [space_beside $runner $rw])}]
+    # each other; a stub that drops to a runner stays near its own row and passes nothing
+    set reach [expr {$rw + [space_beside $runner $rw]}]
+    if {$stub eq $runner} { set reach [expr {max($reach, $sw + [space_beside $stub $sw])}] }
     foreach m [lrange [metal_range {*}[lsort -command metal_order_compare [list $stub $track]]] 1 end-1] {
         set p [expr {max([stack_pad $stub $runner $m], [stack_pad $runner $track $m])}]
         set reach [expr {max($reach, $p + [space_beside $m $p])}]
