@@ -246,7 +246,7 @@ def test_optional_key_the_kit_does_not_carry_fails(tmp_path):
      "nokit: via m2 m3 has no field 'enclosure'"),
     ("tap n {diff nsd contact nsc well nwell}", "tap n {diff nsd contact nsc}", "nokit: tap n has no field 'well'"),
     ("cap unit       {w 5.0 l 5.0}", "cap unit       {w 5.0}", "nokit: cap unit has no field 'l'"),
-    ("cap top_route    {stub m4 track m3}", "cap top_route    {stub m4}", "nokit: cap top_route has no field 'track'"),
+    ("cap top_route    {stub m4 runner m4 track m2 spine m1}", "cap top_route    {stub m4 runner m4 spine m1}", "nokit: cap top_route has no field 'track'"),
     ("tap_metal {conductor li first_metal m1}", "tap_metal {conductor li}",
      "nokit: tap_metal has no field 'first_metal'"),
     ("fet_route {stub m1 track m2 spine m3}", "fet_route {stub m1 track m2}", "nokit: fet_route has no field 'spine'"),

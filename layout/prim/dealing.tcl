@@ -117,7 +117,7 @@ proc lsl::common_centroid_sides {sides groups rows cols lefts} {
     if {[llength $lefts] != $rows} { error "lsl::common_centroid_sides: [llength $lefts] left sides for $rows rows" }
     for {set r 0} {$r < $rows} {incr r} {
         if {[lindex $lefts $r] == [lindex $lefts end-$r]} {
-            error "lsl::common_centroid_sides: rows $r and [expr {$rows - 1 - $r}] mirror each other but put one side on the left in both"
+            error "lsl::common_centroid_sides: rows $r and [expr {$rows - 1 - $r}] are images through the centre but put one side on the left in both"
         }
     }
     lassign [symmetric_pairs $rows $cols] pairs
