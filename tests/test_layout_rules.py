@@ -31,6 +31,36 @@ def test_space_beside_a_wire(kit, metal, width, space, tmp_path):
     assert space_beside(kit, metal, width, tmp_path) == pytest.approx(space)
 
 
+def tcl_value(kit, expression, tmp_path):
+    script = tmp_path / "value.tcl"
+    script.write_text(f"source {{{ROOT / 'layout' / 'lsl.tcl'}}}\nlsl::load_kit {kit}\nputs [{expression}]\n")
+    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return float(run.stdout)
+
+
+@pytest.mark.parametrize("kit, lower, upper, metal, enclosure", [
+    ("sg13g2", "m5", "m6", "m5", 0.0),    # Magic's via5 holds Metal5's enclosure inside it
+    ("sg13g2", "m5", "m6", "m6", 0.32),   # TopMetal1 still needs its own
+    ("sg13g2", "m4", "m5", "m4", 0.05),   # no override below other vias
+    ("sky130", "m3", "m4", "m3", 0.06),
+])
+def test_via_enclosure(kit, lower, upper, metal, enclosure, tmp_path):
+    assert tcl_value(kit, f"lsl::via_enclosure {lower} {upper} {metal}", tmp_path) == pytest.approx(enclosure)
+
+
+@pytest.mark.parametrize("kit, start, end, metal, pad", [
+    ("sg13g2", "m6", "m4", "m5", 0.62),   # inner Metal5: via5's own size, above Metal5's minimum-area square
+    ("sg13g2", "m4", "m6", "m5", 0.62),   # either order
+    ("sg13g2", "m6", "m4", "m4", 0.30),   # end metal: via4 and its enclosure, no area growth
+    ("sky130", "m4", "m2", "m3", 0.49),   # inner m3: grown to m3's 0.24 um^2 minimum area
+    ("sky130", "m4", "m2", "m2", 0.38),   # end metal: via2 and its enclosure
+    ("sky130", "m4", "m2", "m1", 0.0),    # a metal outside the stack has no pad
+])
+def test_stack_pad(kit, start, end, metal, pad, tmp_path):
+    assert tcl_value(kit, f"lsl::stack_pad {start} {end} {metal}", tmp_path) == pytest.approx(pad, abs=1e-3)
+
+
 def copy_of_the_tree(tmp_path):
     for folder in ("layout", "kits", "design", "checks"):
         shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
@@ -104,3 +134,35 @@ def test_a_missing_report_fails_and_others_still_print(tmp_path):
 def test_drc_check_without_cells_fails(tmp_path):
     code, out = magic_drc(copy_of_the_tree(tmp_path), "sky130")
     assert code == 1 and "usage" in out
+
+
+def capcc_error(kit, arguments, tmp_path):
+    """The error lsl::capcc stops with before it draws anything, or '' when it passes its checks."""
+    script = tmp_path / "capcc.tcl"
+    script.write_text(f"source {{{ROOT / 'layout' / 'lsl.tcl'}}}\nlsl::load_kit {kit}\n"
+                      "proc lsl::capcc_units {args} { error reached-drawing }\n"
+                      f"if {{[catch {{lsl::capcc probe {arguments}}} message]}} {{ puts $message }}\n")
+    run = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.strip()
+
+
+@pytest.mark.parametrize("rows, reason", [
+    (2, "reached-drawing"),
+    (6, "reached-drawing"),
+    (4, "lsl::capcc: 4 rows; the sides' halves need 2, 6, 10, ... rows"),
+    (8, "lsl::capcc: 8 rows; the sides' halves need 2, 6, 10, ... rows"),
+])
+def test_capcc_rows_let_each_side_map_onto_itself(rows, reason, tmp_path):
+    groups = "{CSP 2 CIP 10 CSN 2 CIN 10}" if rows == 2 else "{CSP 5 CIP 24 CSN 5 CIN 24}"
+    cols = 12 if rows == 2 else 10
+    assert capcc_error("sky130", f"groups {groups} rows {rows} cols {cols}", tmp_path) == reason
+
+
+@pytest.mark.parametrize("groups, reason", [
+    ("{CSP 2 CIP 10 CSN 2 CIN 10}", "reached-drawing"),
+    ("{CSP 2 CIP 10 CSX 2 CIN 10}", "lsl::capcc: group CSX ends in neither P nor N; give sides"),
+    ("{CSP 2 CIP 10 CDP 1 CSN 2 CIN 10}", "lsl::capcc: sides '{CSP CIP CDP} {CSN CIN}' hold different numbers of groups"),
+])
+def test_capcc_splits_the_groups_into_two_sides(groups, reason, tmp_path):
+    assert capcc_error("sky130", f"groups {groups} rows 2 cols 12", tmp_path) == reason

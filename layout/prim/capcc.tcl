@@ -385,6 +385,9 @@ proc lsl::capcc {name args} {
         error "lsl::capcc: sides '$sides' hold different numbers of groups"
     }
 
+    # Demand 2, 6, 10, ... rows: only then does each side's half map onto itself through the centre
+    if {$rows % 4 != 2} { error "lsl::capcc: $rows rows; the sides' halves need 2, 6, 10, ... rows" }
+
     # Deal each side's groups on its halves and check the centroids
     set lefts [lmap r [lsearch -all [lrepeat $rows x] x] {capcc_left_side [expr {$r + 1}]}]
     set grid [common_centroid_sides $sides $groups $rows $cols $lefts]
