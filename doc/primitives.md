@@ -9,6 +9,7 @@ the mirror have a guide of their own, doc/matching.md.
 | cell | what it is | drawn by |
 |---|---|---|
 | `capcc_int1` | the first integrator's differential MIM array with the study's unit counts (`design/<kit>/coefficients.toml`), SKY130 CSP 5, CIP 24, CSN 5, CIN 24 units on a 6 x 10 inner grid and SG13G2 CSP 6, CIP 29, CSN 6, CIN 29 on 6 x 12, with 2 spare units each and one complete ring of dummy units (36 and 40) with plates tied to VSS, inside a p-tap guard ring | `lsl::capcc`, `lsl::guardring` |
+| `capcc_int2` | the second integrator's differential MIM array, Cs2 (CSP, CSN), Cd2 (CDP, CDN) and Ci2 (CIP, CIN) a side: SKY130 12, 5 and 24 units and SG13G2 12, 5 and 23, on a 6 x 14 inner grid with 2 and 4 spare units and a ring of 44 dummy units, inside a p-tap guard ring | `lsl::capcc`, `lsl::guardring` |
 | `guardring_nfet` | one nfet (W 2 um, L 0.5 um, `sky130_fd_pr__nfet_01v8` or `sg13_lv_nmos`) from Magic's generator inside a p-tap ring that is its body contact | `lsl::device`, `lsl::guardring` |
 | `diffpair_in` | the OTA's input-pair size class, an nfet pair in ABBA order with 4 fingers a side of W 2.5 um, L 0.5 um on SKY130 (6 fingers of L 0.7 um on SG13G2, for the offset row), a dummy finger with every terminal on VSS at each row end, inside a p-tap ring | `lsl::diffpair` (on `lsl::fetrows`), `lsl::guardring` |
 | `mirror_n112` | a 1:1:2 cascoded nfet mirror with a mirror row of W 2 um, L 1 um and a cascode row of W 2 um, L 0.5 um on SKY130 (W 4 um, L 4 and 2 um on SG13G2, for the output resistance row), 2 fingers per unit of ratio (reference 2, outputs 2 and 4) in common-centroid order in x, the cascode row in the same order above, and dummies at both ends of both rows | `lsl::mirror` (on `lsl::fetrows`), `lsl::guardring` |
@@ -16,8 +17,9 @@ the mirror have a guide of their own, doc/matching.md.
 | `tgate_sw` | the integrators' switch, an nfet row in a p-tap ring and a pfet row in an n-tap ring in n-well, 2 fingers each in parallel between A and B with gates on CLK and CLKB. SKY130 uses low-threshold devices (`nfet_01v8_lvt` W 2 um, `pfet_01v8_lvt` W 4 um, L 0.35 um), SG13G2 W 3 and 6 um at L 0.13 um | `lsl::tgate` (on `lsl::fetrows`), `lsl::guardring` |
 | `gate_inv`, `gate_nand2`, `gate_nor2` | static CMOS logic for the clock generator, SR latch and DAC drivers, nfets in a p-tap ring under pfets in an n-tap ring, with inputs A (and B) and output Y. The nfet and pfet widths are 1 and 2 um for the inverter, 2 and 2 um for the NAND2 and 1 and 4 um for the NOR2, all at minimum length | `lsl::gate` (on `lsl::cmos_blocks`) |
 
-Units are 5 x 5 um on both kits. A `sky130_fd_pr__cap_mim_m3_1` unit is 53.8 fF by hand, and a `cap_cmim`
-unit 41.3 fF by hand with the generator's densities, near the 40 fF unit the plan's area estimate assumed.
+Each array has its own unit, chosen below. The first array's unit is 5 x 5 um on both kits: a
+`sky130_fd_pr__cap_mim_m3_1` unit is 53.8 fF by hand, and a `cap_cmim` unit 41.3 fF by hand with the
+generator's densities. The second array's unit is 4 x 5 um (43.4 fF) on SKY130 and 5 x 5 um on SG13G2.
 The schematics are hand-written in `design/<kit>/*.spice`. The sizes are in `design/<kit>/sizes.tcl`, which
 `tests/test_sizes.py` holds equal to the study's counts.
 
@@ -26,6 +28,7 @@ Side by side (`make pictures`, doc/pictures.py), SKY130 on the left and SG13G2 o
 | cell | SKY130 | SG13G2 |
 |---|---|---|
 | capcc_int1 | ![](img/capcc_int1-sky130.png) | ![](img/capcc_int1-sg13g2.png) |
+| capcc_int2 | ![](img/capcc_int2-sky130.png) | ![](img/capcc_int2-sg13g2.png) |
 | guardring_nfet | ![](img/guardring_nfet-sky130.png) | ![](img/guardring_nfet-sg13g2.png) |
 | diffpair_in | ![](img/diffpair_in-sky130.png) | ![](img/diffpair_in-sg13g2.png) |
 | mirror_n112 | ![](img/mirror_n112-sky130.png) | ![](img/mirror_n112-sg13g2.png) |
@@ -33,41 +36,54 @@ Side by side (`make pictures`, doc/pictures.py), SKY130 on the left and SG13G2 o
 | tgate_sw | ![](img/tgate_sw-sky130.png) | ![](img/tgate_sw-sg13g2.png) |
 | gate_nand2 | ![](img/gate_nand2-sky130.png) | ![](img/gate_nand2-sg13g2.png) |
 
-### How `lsl::capcc` keeps the groups matched
+### How `lsl::capcc` keeps the groups matched and the summing node small
 
-**Placement.** The inner grid is split into mirror pairs about its centre. Odd groups share the innermost
-cells (a centre cell where the grid has one), and spare cells go to the outermost pairs. The remaining pairs
-are dealt, innermost first, to the group furthest behind its share. `lsl::check_common_centroid` refuses a
-placement whose group centroid lies more than half a pitch from the centre (tests in
-`tests/test_capcc_placement.py`).
+While an integrator integrates, the top plates of every group of a side are joined at the OTA's input, the
+summing node. Whatever else that node sees lowers the feedback factor β = Ci / (everything on the node), and
+the OTA must make up for it with gain and bandwidth. The array is drawn so that its share of the node stays
+small. Its rows `capcc_beta_int1` and `capcc_beta_int2` below measure that share.
 
-**Routing.** Every unit, dummy or not, has the same two stubs. Its top plate goes up across its row's top
-channel and its bottom plate down across its bottom channel. Only the via onto its group's track moves.
-Top-plate tracks sit one metal below the top stub and bottom-plate tracks one metal below the bottom stub,
-so a stub crosses the other groups' tracks without touching them. A dummy-net track runs at both edges of
-every channel and shields each group's top tracks from bottom-plate metal of its own and the next row.
-Bottom plates, which are switched, stay on the lower metals.
+**Placement.** The inner grid is split into pairs of cells that are images of each other through its
+centre. In each row one side (P) takes one half and the other side (N) the other half, and the halves turn
+about from one pair of rows to the next. A pair of cells then always lies on one side, so each side's groups
+are dealt on its own halves. Odd groups share the innermost pairs (with a spare cell when a side has only
+one), spare cells go to the outermost pairs, and the remaining pairs are dealt, innermost first, to the
+group furthest behind its share. Every group's centroid stays within half a pitch of the centre
+(`lsl::check_common_centroid`), and each row holds a single boundary between P and N. The halves turn about
+correctly only for 2, 6, 10, ... inner rows, and `lsl::capcc` refuses other counts.
 
-**What the routing does not keep apart.** Each group's top plates, the summing-node side, are joined on
-their own track and spine, but the tracks of different groups run side by side in the same channels, next to
-the VSS shield tracks. The extracted array therefore couples one group's top plate to another's and to VSS:
+**Routing.** Rows are mirrored in pairs, so two rows share each top-plate channel and each bottom-plate
+channel. Every unit, dummy or not, has the same two stubs across the whole width of its two channels, and
+only the via onto its group's track moves. Because the two rows that share a top-plate channel also share
+their P and N halves, a group's top-plate track runs only over its own side's half. It runs to the group's
+spine in a column at the array's middle, so no P track runs past an N unit. In that channel the tracks lie
+in the order dummy, P groups, N groups, dummy. A dummy track at each edge and the shield space between the
+sides (`cap shield_space`, 0.5 um on SKY130 and 1.0 um on SG13G2) keep the coupling small. No
+bottom-plate metal enters a top-plate channel. Top-plate tracks run below the bottom plates' metal (metal 2
+on SKY130 and Metal4 on SG13G2), sized to the via that lands on them. Their spines run one metal lower. On
+SG13G2 the top stub is TopMetal1 only as far as it must be, and a TopVia1 about 1.5 um past the plate drops
+it to a 0.3 um Metal5 runner that crosses the channel. The two rows' top stubs are spread to the edges of
+their plates' contacts, so that a P stub and an N stub never run side by side. Bottom plates are switched
+and stay on the lower metals. Their tracks join on spines left of the array.
 
-| kit | CIP_TOP to CSN_TOP | CIN_TOP to VSS |
+**Unit choice.** Each array's unit is the largest that any of four needs asks for.
+
+| need | first array | second array |
 |---|---|---|
-| sky130 | 96 fF | 114 fF |
-| sg13g2 | 209 fF | 248 fF |
+| kT/C | Cs1 at least 74 fF on SKY130 and 167 fF on SG13G2 (the study's in-band kT/C at most -88 dBFS at 85 C and VREF - 10 %), at 5 and 6 units a unit of 15 and 28 fF | none, its noise is shaped by the first integrator |
+| matching | with SKY130's mismatch model (2.8 % um over the square root of the area), 3 sigma of Cs1/Ci1 within the study's 2 % coefficient budget needs 4.3 um^2; SG13G2's model carries no mismatch | the same for Cd2/Ci2, 5 against 24 units: 4.3 um^2 |
+| the kit's minimum MIM | 2 x 2 um, about 9.5 fF on SKY130 and 7.5 fF on SG13G2 | the same |
+| the summing node's budget | β at least 0.95 of its ideal at every corner: 5 x 5 um gives 0.962 on SKY130 and 0.960 on SG13G2 at ff_cold, the worst corner (no smaller unit was tried for this array) | the same row: at ff_cold SKY130's 4 x 4 um unit gave 0.947 and 4 x 5 um 0.956, SG13G2's 4 x 4 um 0.943, 4 x 5 um 0.952 and 5 x 5 um 0.958 |
+| chosen | 5 x 5 um on both kits | 4 x 5 um on SKY130, 5 x 5 um on SG13G2, which keeps 0.8 % over the row at ff_cold for 1 700 um^2 more than 4 x 5 um |
 
-These are sums of the capacitors between the two nets in the pex netlist that `signoff run
-signoff/primitives-<kit>.toml` extracts (`build/signoff/primitives-<kit>/netlists/capcc_int1.spice`). On
-SG13G2 the first drawing gave 233 and 270 fF; the wide-metal space below moved its Metal5 tracks apart. The array will be redrawn to bring them down.
-Until then the capacitor rows below do not see them, because they measure each group's own capacitance with
-every top plate at AC ground.
+The trial figures come from `signoff sim signoff/primitives-<kit>.toml capbeta2 --corner ff_cold` on each
+trial size. The budget is the need that binds: a unit that keeps β is far above the kT/C, matching and
+minimum-size needs. A unit that is long in y costs no summing-node metal, since tracks run in x, which is
+why SKY130's second unit is 4 x 5 um rather than 4.5 x 4.5 um.
 
-The first drawing had no shield tracks, and the highest top-plate track of one row faced the lowest
-bottom-plate track of the row above. The capratio bench then read a CI/CS error of 0.55 % and a P/N
-mismatch of 0.46 % at tt on SKY130 (run `signoff sim signoff/primitives-sky130.toml capratio --corner tt`
-on the 2/9 placeholder array, before the shield tracks). With the shields the same bench read 0.083 % and
-0.074 %.
+The unit counts are the study's: the fewest units that realise every coefficient within 2 % and the
+in-band NTF within 0.1 dB, with Cs1 at least the kT/C count (doc/study.md). The unit sets only the
+capacitance each count stands for.
 
 ### How `lsl::fetrows` keeps fingers matched
 
@@ -91,15 +107,20 @@ Four differences could not be written as facts of the first shape, so the shape 
   metal from the conductor up to the first metal with the kit's via between neighbours (none on SG13G2).
   `tap_rules conductor_width` replaced the former `li_width`.
 - **Minimum area.** A lone via stack (the dummy tie to the ring) failed SG13G2's Metal2-4 area rule. Each
-  metal now carries `area`, and `lsl::via` grows a lone via's pads to it. Wires keep minimum-width pads.
+  metal now carries `area`, and `lsl::via` grows a lone via's pads to it. Wires keep minimum-width pads, and
+  a via stack that lands on wires at both ends grows only its inner pads (`lsl::via_stack ... 1`).
+- **A via that holds its lower metal.** Magic's SG13G2 `via5` (TopVia1) is drawn 0.62 um square with
+  Metal5's enclosure inside it, so Metal5 needs no more around it while TopMetal1 needs 0.32 um.
+  `via_lower_enclosure` names such vias (SG13G2 only, in its `optional_keys`), and `lsl::via_enclosure`
+  reads it.
 - **Generated pads.** SG13G2's nfet generator draws gate pads under Metal1's minimum area. `lsl::device`
   finds each terminal's pad on first metal and stretches a short one away from the device (`lsl::legal_pad`).
 - **Wide metal.** A wire wider than a threshold needs more space beside it: on SG13G2 0.24 um beside
   Metal2 to Metal5 wider than 0.39 um (Mn.e), on SKY130 0.28 to 0.40 um beside metal 1 to 4 wider than
   3 um. `metal_wide` holds these per metal and `lsl::space_beside` gives the space a track needs. The
-  array's summing tracks on SG13G2 are Metal5 at TopMetal1's 1.64 um landing width, so their pitch grew
-  from 1.85 to 1.88 um. Sign-off on SG13G2 runs only the kit's KLayout deck, whose Mn.e flags nothing on
-  such tracks (pending row `drc:sg13g2-wide-metal`); the first drawing had 128 Magic DRC errors there.
+  first drawing of the array ran its summing tracks on SG13G2's Metal5 at TopMetal1's 1.64 um landing width
+  and had 128 Magic DRC errors of this rule. Sign-off on SG13G2 runs only the kit's KLayout deck, whose Mn.e
+  flags nothing on such tracks (pending row `drc:sg13g2-wide-metal`).
   `make check-drc KIT=<kit>` now reads Magic's DRC report that the build writes beside every GDS and fails
   on any error.
 
