@@ -1,5 +1,6 @@
 """Bench values: each kit's design/<kit>/bench.param holds the unit counts that sizes.tcl draws and the
-study chose; every deck a configuration names exists, and no deck under benches/ names a kit."""
+study chose, for both integrator arrays, and the OTA's allowance on each summing node; every deck a
+configuration names exists, and no deck under benches/ names a kit."""
 import pathlib
 import re
 import subprocess
@@ -16,6 +17,14 @@ SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u"
             ("p", 1e-12), ("f", 1e-15)]
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?")
 PARAM_LINE = re.compile(r"\.(param|csparam)\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+# Each array's bench counts and the groups, P and N side, that draw each one
+ARRAYS = {
+    "capcc_int1": {"cs1": ("CSP", "CSN"), "ci1": ("CIP", "CIN")},
+    "capcc_int2": {"cs2": ("CSP", "CSN"), "cd2": ("CDP", "CDN"), "ci2": ("CIP", "CIN")},
+}
+# The OTA's allowance on each integrator's summing nodes, in fF, whole tens
+ALLOWANCES = ("ota_allowance_int1_ff", "ota_allowance_int2_ff")
 
 
 class BenchValueError(Exception):
@@ -67,31 +76,46 @@ def unit_count(params, key, path):
     return int(value)
 
 
-def bench_counts(path):
+def bench_counts(path, cell="capcc_int1"):
+    """One array's unit counts in a bench value file, by the study's key (cs1, ci1, ...)."""
     params = read_bench_params(path)
-    return {"cs1": unit_count(params, "cs1_units", path), "ci1": unit_count(params, "ci1_units", path)}
+    return {key: unit_count(params, f"{key}_units", path) for key in ARRAYS[cell]}
 
 
-def sizes_groups(path):
-    """The first-integrator array's groups in a sizes.tcl, read by tclsh."""
-    script = f"source {{{path}}}; puts [dict get [dict get $sizes capcc_int1] groups]"
+def allowances(path):
+    """The OTA's allowance on each integrator's summing nodes: present, positive, whole tens of fF."""
+    params = read_bench_params(path)
+    found = {}
+    for key in ALLOWANCES:
+        if key not in params:
+            raise BenchValueError(f"{path}: {key}: missing")
+        value = params[key]
+        if value <= 0 or value % 10:
+            raise BenchValueError(f"{path}: {key}: {value} is not a positive whole number of tens of fF")
+        found[key] = value
+    return found
+
+
+def sizes_groups(path, cell="capcc_int1"):
+    """One integrator array's groups in a sizes.tcl, read by tclsh."""
+    script = f"source {{{path}}}; puts [dict get [dict get $sizes {cell}] groups]"
     run = subprocess.run(["tclsh"], input=script + "\n", capture_output=True, text=True)
     words = run.stdout.split()
     if run.returncode != 0 or not words or len(words) % 2:
-        raise BenchValueError(f"{path}: capcc_int1 groups not read: {run.stderr.strip() or run.stdout.strip()}")
+        raise BenchValueError(f"{path}: {cell} groups not read: {run.stderr.strip() or run.stdout.strip()}")
     groups = {}
     for name, text in zip(words[::2], words[1::2]):
         if not text.isdigit():
-            raise BenchValueError(f"{path}: capcc_int1 group {name}: {text!r} is not a unit count")
+            raise BenchValueError(f"{path}: {cell} group {name}: {text!r} is not a unit count")
         groups[name] = int(text)
-    for name in ("CSP", "CIP", "CSN", "CIN"):
+    for name in sorted(name for sides in ARRAYS[cell].values() for name in sides):
         if name not in groups:
-            raise BenchValueError(f"{path}: capcc_int1 group {name}: missing")
+            raise BenchValueError(f"{path}: {cell} group {name}: missing")
     return groups
 
 
-def study_counts(path):
-    """[counts] cs1 and ci1 of a study's coefficients.toml."""
+def study_counts(path, cell="capcc_int1"):
+    """One array's [counts] (cs1 and ci1, or cs2, cd2 and ci2) of a study's coefficients.toml."""
     try:
         with open(path, "rb") as f:
             study = tomllib.load(f)
@@ -99,20 +123,21 @@ def study_counts(path):
         raise BenchValueError(f"{path}: not read as TOML: {error}") from error
     counts = study.get("counts", {})
     result = {}
-    for key in ("cs1", "ci1"):
+    for key in ARRAYS[cell]:
         if not isinstance(counts.get(key), int) or isinstance(counts.get(key), bool):
             raise BenchValueError(f"{path}: [counts] {key}: missing or not a whole number")
         result[key] = counts[key]
     return result
 
 
-def count_mismatches(bench, groups, study):
-    """Every place where the bench's unit counts differ from the drawn groups or the study's counts."""
-    pairs = [("cs1", "CSP"), ("cs1", "CSN"), ("ci1", "CIP"), ("ci1", "CIN")]
+def count_mismatches(bench, groups, study, cell="capcc_int1"):
+    """Every place where the bench's unit counts differ from the drawn groups, either side, or the study's
+    counts."""
+    pairs = [(key, group) for key, sides in ARRAYS[cell].items() for group in sides]
     found = [f"bench.param {key} {bench[key]} against sizes.tcl {group} {groups[group]}"
              for key, group in pairs if bench[key] != groups[group]]
     found += [f"bench.param {key} {bench[key]} against the study's {key} {study[key]}"
-              for key in ("cs1", "ci1") if bench[key] != study[key]]
+              for key in ARRAYS[cell] if bench[key] != study[key]]
     return found
 
 
@@ -161,12 +186,22 @@ def test_every_kit_has_bench_values():
         assert (ROOT / "design" / kit / "bench.param").is_file(), f"design/{kit}/bench.param missing"
 
 
+@pytest.mark.parametrize("cell", sorted(ARRAYS))
 @pytest.mark.parametrize("kit", KITS)
-def test_bench_unit_counts_equal_sizes_and_study(kit):
+def test_bench_unit_counts_equal_sizes_and_study(kit, cell):
     folder = ROOT / "design" / kit
-    bench = bench_counts(folder / "bench.param")
-    print(f"{kit}: bench.param cs1 {bench['cs1']}, ci1 {bench['ci1']}")
-    assert count_mismatches(bench, sizes_groups(folder / "sizes.tcl"), study_counts(folder / "coefficients.toml")) == []
+    bench = bench_counts(folder / "bench.param", cell)
+    print(f"{kit} {cell}: bench.param {bench}")
+    groups = sizes_groups(folder / "sizes.tcl", cell)
+    study = study_counts(folder / "coefficients.toml", cell)
+    assert count_mismatches(bench, groups, study, cell) == []
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_bench_values_declare_the_otas_allowance(kit):
+    found = allowances(ROOT / "design" / kit / "bench.param")
+    print(f"{kit}: {found}")
+    assert sorted(found) == sorted(ALLOWANCES)
 
 
 @pytest.mark.parametrize("config", CONFIGS, ids=lambda p: p.name)
@@ -322,6 +357,87 @@ def test_one_drawn_group_one_unit_off_fails(step):
 def test_study_one_unit_off_fails(step):
     found = count_mismatches(EQUAL, GROUPS, {"cs1": 5, "ci1": 24 + step})
     assert found == [f"bench.param ci1 24 against the study's ci1 {24 + step}"]
+
+
+# The second array's made-up counts
+
+SIZES2 = SIZES + "dict set sizes capcc_int2 {groups {CSP 12 CDP 5 CIP 24 CSN 12 CDN 5 CIN 24} rows 6 cols 14}\n"
+STUDY2 = STUDY + "cs2 = 12\ncd2 = 5\nci2 = 24\n"
+EQUAL2 = {"cs2": 12, "cd2": 5, "ci2": 24}
+GROUPS2 = {"CSP": 12, "CDP": 5, "CIP": 24, "CSN": 12, "CDN": 5, "CIN": 24}
+PARAMS2 = GOOD_PARAMS + ".csparam cs2_units = 12\n.csparam cd2_units = 5\n.csparam ci2_units = 24\n"
+
+
+def test_second_array_read_from_every_file(tmp_path):
+    assert bench_counts(write(tmp_path / "bench.param", PARAMS2), "capcc_int2") == EQUAL2
+    assert sizes_groups(write(tmp_path / "sizes.tcl", SIZES2), "capcc_int2") == GROUPS2
+    assert study_counts(write(tmp_path / "coefficients.toml", STUDY2), "capcc_int2") == EQUAL2
+    assert count_mismatches(EQUAL2, GROUPS2, EQUAL2, "capcc_int2") == []
+
+
+def test_second_array_missing_from_sizes_fails(tmp_path):
+    path = write(tmp_path / "sizes.tcl", SIZES)
+    with pytest.raises(BenchValueError, match=r"capcc_int2 groups not read"):
+        sizes_groups(path, "capcc_int2")
+
+
+def test_second_array_without_its_dac_group_fails(tmp_path):
+    path = write(tmp_path / "sizes.tcl", SIZES2.replace(" CDN 5", ""))
+    with pytest.raises(BenchValueError, match=r"capcc_int2 group CDN: missing"):
+        sizes_groups(path, "capcc_int2")
+
+
+def test_second_array_count_missing_from_bench_fails(tmp_path):
+    path = write(tmp_path / "bench.param", PARAMS2.replace(".csparam cd2_units = 5\n", ""))
+    with pytest.raises(BenchValueError, match=r": cd2_units: missing"):
+        bench_counts(path, "capcc_int2")
+
+
+def test_second_array_count_missing_from_study_fails(tmp_path):
+    path = write(tmp_path / "coefficients.toml", STUDY2.replace("ci2 = 24\n", ""))
+    with pytest.raises(BenchValueError, match=r"\[counts\] ci2: missing"):
+        study_counts(path, "capcc_int2")
+
+
+@pytest.mark.parametrize("key", ["cs2", "cd2", "ci2"])
+@pytest.mark.parametrize("step", [1, -1])
+def test_second_array_bench_one_unit_off_fails(key, step):
+    found = count_mismatches({**EQUAL2, key: EQUAL2[key] + step}, GROUPS2, EQUAL2, "capcc_int2")
+    assert len(found) == 3 and all(key in line for line in found), found
+
+
+@pytest.mark.parametrize("group", sorted(GROUPS2))
+def test_second_array_one_drawn_group_one_unit_off_fails(group):
+    found = count_mismatches(EQUAL2, {**GROUPS2, group: GROUPS2[group] + 1}, EQUAL2, "capcc_int2")
+    assert len(found) == 1 and f"sizes.tcl {group} {GROUPS2[group] + 1}" in found[0], found
+
+
+def test_second_array_study_one_unit_off_fails():
+    found = count_mismatches(EQUAL2, GROUPS2, {**EQUAL2, "cd2": 6}, "capcc_int2")
+    assert found == ["bench.param cd2 5 against the study's cd2 6"]
+
+
+# Made-up allowances
+
+ALLOWED = GOOD_PARAMS + ".param ota_allowance_int1_ff = 80\n.param ota_allowance_int2_ff = 90\n"
+
+
+def test_allowances_read(tmp_path):
+    found = allowances(write(tmp_path / "bench.param", ALLOWED))
+    assert found == {"ota_allowance_int1_ff": 80, "ota_allowance_int2_ff": 90}
+
+
+def test_missing_allowance_fails(tmp_path):
+    path = write(tmp_path / "bench.param", ALLOWED.replace(".param ota_allowance_int2_ff = 90\n", ""))
+    with pytest.raises(BenchValueError, match=r": ota_allowance_int2_ff: missing"):
+        allowances(path)
+
+
+@pytest.mark.parametrize("value", ["85", "0", "-10", "10.5"])
+def test_allowance_that_is_no_whole_ten_fails(tmp_path, value):
+    path = write(tmp_path / "bench.param", ALLOWED.replace("int1_ff = 80", f"int1_ff = {value}"))
+    with pytest.raises(BenchValueError, match=r": ota_allowance_int1_ff: .* is not a positive whole number"):
+        allowances(path)
 
 
 # Made-up configurations and decks
