@@ -146,21 +146,33 @@ there is read as a device and stops the run.
 The figures come from `signoff run signoff/primitives-<kit>.toml` at the corners tt, ss_hot, ss_cold and
 ff_cold, the locked modulator's extremes, on cells extracted with Magic ("c").
 
-### The capacitor array: `capcc_ratio_err` and `capcc_pn_mismatch`
+### The capacitor arrays: ratio and P/N rows
 
 Bench `benches/capcc_ratio.sp` holds every top plate of `capcc_int1` at AC ground with a 0 V source that
 carries its current, drives one group's bottom plate at a time with 1 V AC at 100 kHz, and reads that
-group's capacitance from its top plate's current. The figures are each group's own top-to-bottom plate
-capacitance only. Coupling from a top plate to another group's top plate or to VSS carries no current in
-this bench and is not in them (see the table of coupling above). The unit counts come from bench.param as
-`cs1_units` and `ci1_units`.
+group's capacitance from its top plate's current. `benches/capcc_int2_ratio.sp` does the same for the three
+groups a side of `capcc_int2`. The figures are each group's own top-to-bottom plate capacitance only.
+Coupling from a top plate to another group's top plate or to VSS carries no current in these benches and is
+not in them. The feedback-factor rows below see it. The unit counts come from bench.param.
 
-| kit | row | figure | bound | worst measured | where |
-|---|---|---|---|---|---|
-| sky130 | capcc_ratio_err | CI/CS ratio error against the unit-count ratio 24/5, the worse side | <= 0.5 % | 0.148 % | ff_cold |
-| sky130 | capcc_pn_mismatch | P against N, sampling and integrating groups, the worse | <= 0.1 % | 0.045 % | ff_cold |
-| sg13g2 | capcc_ratio_err | CI/CS ratio error against 29/6 | <= 0.5 % | 0.055 % | ff_cold |
-| sg13g2 | capcc_pn_mismatch | P against N | <= 0.1 % | 0.007 % | ff_cold |
+| kit | row | figure | bound | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|---|
+| sky130 | capcc_ratio_err | CI/CS against 24/5, the worse side (%) | <= 0.5 | 0.260 | 0.227 | 0.227 | 0.301 |
+| sky130 | capcc_pn_mismatch | P against N, CS and CI, the worse (%) | <= 0.1 | 0.045 | 0.039 | 0.039 | 0.052 |
+| sky130 | capcc2_cs_ratio_err | Cs2/Ci2 against 12/24 (%) | <= 0.5 | 0.126 | 0.110 | 0.110 | 0.147 |
+| sky130 | capcc2_cd_ratio_err | Cd2/Ci2 against 5/24 (%) | <= 0.5 | 0.269 | 0.234 | 0.234 | 0.313 |
+| sky130 | capcc2_pn_mismatch | P against N, all three groups (%) | <= 0.1 | 0.017 | 0.015 | 0.015 | 0.019 |
+| sg13g2 | capcc_ratio_err | CI/CS against 29/6 (%) | <= 0.5 | 0.186 | 0.170 | 0.170 | 0.206 |
+| sg13g2 | capcc_pn_mismatch | P against N (%) | <= 0.1 | 0.0072 | 0.0065 | 0.0065 | 0.0079 |
+| sg13g2 | capcc2_cs_ratio_err | Cs2/Ci2 against 12/23 (%) | <= 0.5 | 0.133 | 0.122 | 0.122 | 0.148 |
+| sg13g2 | capcc2_cd_ratio_err | Cd2/Ci2 against 5/23 (%) | <= 0.5 | 0.157 | 0.143 | 0.143 | 0.174 |
+| sg13g2 | capcc2_pn_mismatch | P against N, all three groups (%) | <= 0.1 | 0.030 | 0.027 | 0.027 | 0.033 |
+
+The figures are from `signoff run signoff/primitives-<kit>.toml`. SKY130 reads the same at ss_hot and
+ss_cold because its MIM model has no temperature term. The redrawn first array reads 0.30 % at ff_cold on
+SKY130, against 0.148 % as first drawn. In its pex netlist the wiring between a group's top and bottom
+plates is 2.88 fF a unit for CI and 2.76 fF for CS, a 0.2 % difference on a 56 fF unit that makes most of
+the error. Which part of the wiring differs between the groups was not traced.
 
 - **Ratio error, 0.5 % on both kits.** The plan keeps every realised coefficient within 2 % of the scaled
   set (section 3, capacitor ratios). Integer unit counts spend most of that budget, and 0.5 % is left for
@@ -172,12 +184,70 @@ this bench and is not in them (see the table of coupling above). The unit counts
   50 uV. That is about -91 dBFS against SKY130's 1.8 V and -88 dBFS against SG13G2's 1.2 V peak differential
   full scale, 18 dB or more under the -70 dBFS in-band noise and distortion that the sndr_peak row (70 dB)
   allows.
-- **Wiring.** What remains is wiring. The extracted top-to-bottom wiring capacitance per unit (the pex
-  netlist's GROUP_BOT to GROUP_TOP capacitor, `signoff extract`) is 2.71 fF for CSP, 2.72 fF for CSN,
-  2.77 fF for CIP and 2.79 fF for CIN on SKY130, and 0.46 fF for CSP and CSN and 0.48 fF for CIP and CIN on
-  SG13G2. It differs between groups because each group's via sits on a different track. SG13G2's is smaller
-  because its top stub is TopMetal1, far above the Metal5 bottom plate.
 - **Random mismatch** of the MIM units was not simulated. The rows are systematic, from extraction.
+
+### The feedback factor: `capcc_beta_int1` and `capcc_beta_int2`
+
+While an integrator integrates, each side's summing node holds the top plates of every group of that side
+(Cs1 and Ci1; Cs2, Cd2 and Ci2), the Ci bottoms are the OTA's outputs, and the other bottoms sit at an AC
+ground. The benches `benches/capcc_beta.sp` and `benches/capcc_int2_beta.sp` join the tops of every group of
+a side on the extracted cell, drive the outputs differentially (+-0.5 V AC at 100 kHz) and let each summing
+node float. The node's voltage over its output's is that side's β with every extracted coupling in. The
+row's figure is the worse side's β over its ideal, Ci1/(Ci1 + Cs1) = 0.828 (SKY130) and 0.829 (SG13G2) for
+the first array and Ci2/(Ci2 + Cs2 + Cd2) = 0.585 and 0.575 for the second, and its bound is **at least
+0.95**. A second run adds 100 fF from each summing node to ground. Since 1/β is linear in that load, the two
+runs give the node's feedback capacitance Cf and its total capacitance Csum = Cf / β.
+
+| kit | row | tt | ss_hot | ss_cold | ff_cold | Csum at tt |
+|---|---|---|---|---|---|---|
+| sky130 | capcc_beta_int1 | 0.9673 | 0.9714 | 0.9714 | 0.9623 | 1677 fF |
+| sky130 | capcc_beta_int2 | 0.9620 | 0.9668 | 0.9668 | 0.9561 | 1927 fF |
+| sg13g2 | capcc_beta_int1 | 0.9635 | 0.9667 | 0.9666 | 0.9598 | 1412 fF |
+| sg13g2 | capcc_beta_int2 | 0.9619 | 0.9651 | 0.9651 | 0.9580 | 1617 fF |
+
+The figures are from `signoff run signoff/primitives-<kit>.toml`. ff_cold, where the MIM's capacitance is
+lowest against the wiring's, is the worst corner for every array. The first drawing read 0.82 (SKY130) and
+0.60 (SG13G2) for the first array at tt.
+
+**What the summing node sees.** The worse side's node of each array, summed from the tt pex netlist of the
+capbeta benches (fF). "Own bottoms" is the wiring between the side's top plates and its sampling and DAC
+bottoms, which sit at AC ground; it is part of each unit's capacitance and equal from unit to unit.
+
+| kit | array | to VSS | own bottoms | to the other side's node | to the other side's output |
+|---|---|---|---|---|---|
+| sky130 | int1 | 46.9 | 14.6 | 2.8 | 0.8 |
+| sky130 | int2 | 65.2 | 42.9 | 2.1 | 0.9 |
+| sg13g2 | int1 | 46.8 | 3.7 | 1.3 | 0.8 |
+| sg13g2 | int2 | 55.2 | 10.4 | 2.0 | 0.6 |
+
+In the first drawing CIP_TOP to CSN_TOP alone was 96 fF on SKY130 and 209 fF on SG13G2, and CIN_TOP to VSS
+114 and 248 fF.
+
+**The allowance for the OTA.** The array's share of the node is what keeps β at 0.95 of its ideal, about
+5 % of the node's capacitance. The OTA's input pair and the switches get a share of the same size of their
+own, declared in `design/<kit>/bench.param` as 5 % of the node's total capacitance at tt, rounded down to
+10 fF: 80 fF on each node of the first array and 90 fF of the second on SKY130, 70 and 80 fF on SG13G2. The
+benches print β with that allowance added on each node (`beta_ota_ratio`, no row): 0.923 and 0.919 of ideal
+at tt on SKY130 and 0.918 and 0.917 on SG13G2, and at ff_cold 0.912, 0.907, 0.910 and 0.908. The OTA
+issues check their input and switches against the allowance (pending row `bench:ota-allowance`), and size the
+OTA's gain A from the loop gain A·β that the study asks for (doc/study.md) with the β measured here.
+
+**A second calculation.** `benches/beta_by_hand.py` reads the extracted netlist of a run, takes each MIM
+device's capacitance from its W, L and m with the kit's densities, adds every parasitic capacitor, and
+solves the capacitive network for β per side (tests in `tests/test_beta_by_hand.py`). On the tt netlists:
+
+| kit | array | bench | by hand | difference |
+|---|---|---|---|---|
+| sky130 | int1 | 0.96727 | 0.96769 | +0.04 % |
+| sky130 | int2 | 0.96198 | 0.96252 | +0.06 % |
+| sg13g2 | int1 | 0.96355 | 0.96607 | +0.26 % |
+| sg13g2 | int2 | 0.96186 | 0.96449 | +0.27 % |
+
+The difference is the unit's capacitance. SKY130's model gives 2 fF/um^2 over (W + 0.15)(L + 0.15) with no
+perimeter term, 1.4 % under the densities' 53.8 fF, and SG13G2's model gives 1.5 fF/um^2 and 0.04 fF/um of
+perimeter, 7.8 % under the generator's 41.3 fF. A larger unit shrinks the wiring's share, so the hand figure
+sits closer to ideal. The agreement is tight enough that a doubled coupling, a lost group or swapped
+outputs would show.
 
 ### The switch: `tgate_ron`
 
