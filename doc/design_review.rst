@@ -150,7 +150,10 @@ means a text or a check claims more than it measures.
        and 1.7 times the planned gain and bandwidth.
      - high
      - The array redrawn with a shielded, short summing node, and a ``capcc_beta`` row.
-     - Not built yet (step 3b).
+     - ``signoff run signoff/primitives-<kit>.toml``: ``capcc_beta_int1`` and ``capcc_beta_int2`` are met at
+       all four corners on both kits, worst 0.9561 (SKY130's second array at ff_cold) against 0.95. The
+       first array's summing node couples 2.8 fF (SKY130) and 1.3 fF (SG13G2) to the other side's node and
+       47 fF to VSS, from the capbeta benches' tt pex netlists (``doc/primitives.md``).
    * - R2
      - The capacitors take 17 % (SKY130) and 11 % (SG13G2) of the array's area. The first integrator's
        array is 13 760 and 24 739 µm², a drafted second one 21 002 and 35 080 µm², so both arrays fill
@@ -158,7 +161,9 @@ means a text or a check claims more than it measures.
      - high
      - A dense array, a unit chosen per integrator, and an area plan with both arrays at most
        24 000 µm².
-     - Not built yet (step 3b).
+     - ``signoff run signoff/primitives-<kit>.toml`` (figures ``capcc_int1.area_um2`` and
+       ``capcc_int2.area_um2``): both arrays take 23 213 µm² on SKY130 and 23 702 µm² on SG13G2. The area
+       plan is in ``doc/budget.md`` and the unit choice in ``doc/primitives.md``.
    * - R3
      - ``pair_offset`` left out ss_cold with a reason that is not true: the mirror and switch rows do
        not touch the pair's tail.
@@ -204,26 +209,35 @@ means a text or a check claims more than it measures.
      - high
      - The node budgeted at 0.053 of its total capacitance, summing tracks shortened (two rows share
        one top channel), each unit sized to the largest of kT/C, matching and this budget.
-     - Not built yet (step 3b): ``capcc_beta`` on both arrays of both kits.
+     - ``signoff run signoff/primitives-<kit>.toml``: ``capcc_beta_int1`` and ``capcc_beta_int2`` on both
+       kits at all four corners, with the summing tracks over their own side's half only, to spines at the
+       array's middle. A check of the figure by hand from the tt pex netlists (``benches/beta_by_hand.py``)
+       agrees within 0.3 %.
    * - A2
      - Cd2 is on the second integrator's summing node while it integrates, so its ideal β is
        24/41 = 0.585, not 0.667, and a bench that joins only Cs and Ci reads 14 % high.
      - medium
      - The reference is Ci over every group on the node, and the bench joins every top plate.
-     - Not built yet (step 3b).
+     - ``signoff run signoff/primitives-<kit>.toml``: ``benches/capcc_int2_beta.sp`` joins the tops of Cs2,
+       Cd2 and Ci2, and ``capcc_beta_int2`` holds β against Ci2/(Ci2 + Cs2 + Cd2), 0.585 on SKY130 and
+       0.575 on SG13G2.
    * - A3
      - SG13G2's Metal5 landings drawn at TopMetal1's 1.64 µm width make each row 23.6 µm tall, so with
        a shield the first array is about 26 600 µm² and the second about 37 000 µm².
      - high
      - Landings sized to the via, shared top channels.
-     - Not built yet (step 3b): the measured bounding boxes in ``doc/budget.md``.
+     - ``signoff run signoff/primitives-sg13g2.toml``: SG13G2's top-plate tracks run on Metal4 at 0.30 µm,
+       the TopMetal1 stub drops to a Metal5 runner once clear of the plate, and the arrays are 10 629 and
+       13 073 µm² (``doc/budget.md``).
    * - A4
      - The SG13G2 input pair adds 55 to 110 fF a node, 0.8 to 1.5 times the whole array budget, so an
        array that just passes at 0.787 gives an integrator β of 0.73 to 0.75.
      - medium
      - A declared allowance for the OTA's input and the switches, checked with the OTA, and β measured
        again in the integrator.
-     - Not built yet (steps 4, 7).
+     - Declared: ``design/<kit>/bench.param`` allows the OTA's input and switches 80 and 90 fF a node on
+       SKY130 and 70 and 80 fF on SG13G2, and the capbeta benches print β with it (0.907 to 0.923 of ideal).
+       The check against the OTA waits for steps 4 and 7 (pending row ``bench:ota-allowance``).
    * - A5
      - A bound of −75 dB on the charge-fit residual against the first integrator's own swing is −61 dB
        at the modulator input (divided by b1 = 0.21), 14 dB above the HD3 row.
