@@ -54,7 +54,7 @@ dict set kit cap top_route    {stub m4 runner m4 track m2 spine m1}
 dict set kit cap unit_gap 1.2
 # Space between a top-plate track and the grounded shield track beside it: wider than the metal's rule, so that
 # the summing node's coupling to ground stays within its share of the feedback factor.
-dict set kit cap shield_space 0.5
+dict set kit cap shield_space 0.3
 
 # Transistors from Magic's generators.
 dict set kit nfet {generator sky130::sky130_fd_pr__nfet_01v8 device sky130_fd_pr__nfet_01v8 lmin 0.15 params {guard 0 botc 0}}

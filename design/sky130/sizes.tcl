@@ -8,7 +8,7 @@ dict set sizes capcc_int1 {groups {CSP 5 CIP 24 CSN 5 CIN 24} rows 6 cols 10 w 5
 
 # Second integrator's differential array: sampling (CS, from the first integrator), DAC (CD) and integrating (CI)
 # groups a side, the study's cs2, cd2 and ci2.
-dict set sizes capcc_int2 {groups {CSP 12 CDP 5 CIP 24 CSN 12 CDN 5 CIN 24} rows 6 cols 14 w 4.0 l 5.0}
+dict set sizes capcc_int2 {groups {CSP 12 CDP 5 CIP 24 CSN 12 CDN 5 CIN 24} rows 6 cols 14 w 4.0 l 6.0}
 
 # A one-finger nfet inside a p-tap guard ring.
 dict set sizes guardring_nfet {w 2.0 l 0.5}
