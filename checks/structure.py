@@ -560,17 +560,42 @@ def nearest(groups, value):
     return min(range(len(groups)), key=lambda i: abs(groups[i] - value))
 
 
-def spacing_problem(name, axis, positions, dbu, grid):
-    """A problem if the array's rows or columns do not sit at one pitch."""
+def middle_spacing(positions):
+    """Index of the spacing between the two middle positions of an even number, or None. Two positions have
+    no spacing besides it to set the pitch."""
+    n = len(positions)
+    return n // 2 - 1 if n % 2 == 0 and n >= 4 else None
+
+
+def spacing_problem(name, axis, positions, dbu, grid, middle=None):
+    """Problems if the array's rows or columns do not sit at one pitch, and the middle gap: the spacing at
+    index middle, if given, may be wider than the pitch (never narrower); (problems, middle gap or None),
+    database units."""
     if len(positions) < 2:
-        return []
+        return [], None
     spacings = [b - a for a, b in zip(positions, positions[1:])]
-    pitch = min(spacings)
-    widest, at = largest_spacing(positions)
-    if widest - pitch > grid / dbu + 0.5:
-        return [f"{name}: {axis} at {positions[at] * dbu:g} and {positions[at + 1] * dbu:g} are "
-                f"{widest * dbu:g} um apart, off the pitch {pitch * dbu:g} um"]
-    return []
+    others = [i for i in range(len(spacings)) if i != middle]
+    pitch = min(spacings[i] for i in others)
+    tolerance = grid / dbu + 0.5
+
+    def off_pitch(at):
+        return (f"{name}: {axis} at {positions[at] * dbu:g} and {positions[at + 1] * dbu:g} are "
+                f"{spacings[at] * dbu:g} um apart, off the pitch {pitch * dbu:g} um")
+
+    # Judge every spacing but the middle one against the pitch, the widest first (the leftmost on a tie)
+    problems = []
+    at = max(others, key=lambda i: (spacings[i], -i))
+    if spacings[at] - pitch > tolerance:
+        problems.append(off_pitch(at))
+
+    # Allow the middle one wider only
+    gap = None
+    if middle is not None:
+        if pitch - spacings[middle] > tolerance:
+            problems.append(off_pitch(middle))
+        elif spacings[middle] - pitch > tolerance:
+            gap = spacings[middle]
+    return problems, gap
 
 
 @dataclass
@@ -630,7 +655,11 @@ def check_array(layers, array, cell_box):
     n_rows, n_cols = len(rows), len(cols)
     if n_rows < 3 or n_cols < 3:
         problems.append(f"{name}: {n_rows} x {n_cols} grid is smaller than 3 x 3")
-    problems += spacing_problem(name, "rows", rows, dbu, grid) + spacing_problem(name, "columns", cols, dbu, grid)
+    # Hold rows at one pitch, and columns too but for one wider gap at the middle (the top-plate spines)
+    found, _ = spacing_problem(name, "rows", rows, dbu, grid)
+    problems += found
+    found, middle_gap = spacing_problem(name, "columns", cols, dbu, grid, middle_spacing(cols))
+    problems += found
     ring_tie = array.ring.net if array.ring else None
     outer = [(r, c) for r in range(n_rows) for c in range(n_cols) if r in (0, n_rows - 1) or c in (0, n_cols - 1)]
     outer_dummies = 0
@@ -654,8 +683,10 @@ def check_array(layers, array, cell_box):
     if tie is None and len(dummy_nets) == 1:
         tie = next(p.top for p in units if p.dummy)
     dummies = sum(dummy_nets.values())
-    line = (f"{name}: {n_rows} x {n_cols} plates of {unit[0] * dbu:g} x {unit[1] * dbu:g} um, {dummies} dummies, "
-            f"{outer_dummies} of {len(outer)} outer positions dummies, tie net {tie if tie else 'none'}")
+    gap_text = "" if middle_gap is None else f", middle column gap {middle_gap * dbu:g} um"
+    line = (f"{name}: {n_rows} x {n_cols} plates of {unit[0] * dbu:g} x {unit[1] * dbu:g} um{gap_text}, "
+            f"{dummies} dummies, {outer_dummies} of {len(outer)} outer positions dummies, "
+            f"tie net {tie if tie else 'none'}")
     if tie is None:
         problems.append(f"{name}: no tie net (no guard ring around it, and its dummies are not on one net)")
     unit_rows = []
@@ -719,9 +750,12 @@ def pieces_in(layers, box):
 def channel_tracks(layers, box, side, far_row):
     """Tracks of the channel that a row's stubs cross from one edge of the box ('bottom' or 'top').
 
-    A stub is a piece that reaches the box edge at the row; a track is a piece that reaches no edge where a
-    row of units lies (far_row: the other edge is one too) and that two or more stubs on other conductors
-    overlap.
+    A crossing piece is a stub, a piece that reaches the box edge at the row, or a piece taller than wide: a
+    runner, which reaches neither edge (a stub that drops through a via onto a runner leaves it clear of the
+    row), or a piece from the far edge, such as the far row's stub. A track is a piece wider than tall that
+    reaches no edge where a row of units lies (far_row: the other edge is one too) and that two or more
+    crossing pieces on other conductors overlap, one at least a stub or a runner: tracks that only pieces from
+    the far edge cross belong to the far row's own channel.
     """
     pieces = pieces_in(layers, box)
     near, far = (box.bottom, box.top) if side == "bottom" else (box.top, box.bottom)
@@ -730,15 +764,28 @@ def channel_tracks(layers, box, side, far_row):
         b = polygon.bbox()
         return b.bottom <= y <= b.top
 
-    stubs = {name: db.Region([p for p in region.each() if reaches(p, near)]) for name, region in pieces.items()}
+    def tall(polygon):
+        return polygon.bbox().height() > polygon.bbox().width()
+
+    def wide(polygon):
+        return polygon.bbox().width() > polygon.bbox().height()
+
+    # Sort the crossing pieces: this row's stubs and the runners, and tall pieces from the far edge
+    own, beyond = {}, {}
+    for name, region in pieces.items():
+        own[name] = db.Region([p for p in region.each() if reaches(p, near) or (tall(p) and not reaches(p, far))])
+        beyond[name] = db.Region([p for p in region.each() if tall(p) and reaches(p, far) and not reaches(p, near)])
+
+    # Take as tracks the wide pieces clear of the rows that two pieces cross, one of them this row's
     tracks = []
     for name, region in pieces.items():
         for polygon in region.each():
-            if reaches(polygon, near) or (far_row and reaches(polygon, far)):
+            if not wide(polygon) or reaches(polygon, near) or (far_row and reaches(polygon, far)):
                 continue
             single = db.Region(polygon)
-            crossing = sum(stubs[other].overlapping(single).count() for other in stubs if other != name)
-            if crossing >= 2:
+            mine = sum(own[other].overlapping(single).count() for other in own if other != name)
+            theirs = sum(beyond[other].overlapping(single).count() for other in beyond if other != name)
+            if mine >= 1 and mine + theirs >= 2:
                 point = inner_point(polygon)
                 at = point.to_dtype(layers.dbu)
                 tracks.append(Track(name, polygon, point.y, layers.net_at(name, at.x, at.y)))

@@ -30,6 +30,7 @@ VIA, PAD, STUB = 150, 200, 140
 # Capacitor units
 PLATE, PLATE_PITCH_X, PLATE_ENCLOSURE = 5000, 6200, 200
 CAP_TRACK_WIDTH, CAP_TOP_PITCH, CAP_BOTTOM_PITCH = 300, 700, 500
+RUNNER_DROP = 400  # from the plate's top edge to where a stub drops to its runner, below the first track
 
 
 class Sketch:
@@ -239,9 +240,11 @@ def cap_row_height(top_nets, bottom_nets):
         len(top_nets) * CAP_TOP_PITCH + 400
 
 
-def cap_unit(sk, x, plate_y, letter, top_tracks, bottom_tracks, size=(PLATE, PLATE)):
+def cap_unit(sk, x, plate_y, letter, top_tracks, bottom_tracks, size=(PLATE, PLATE), runners=False):
     """One MIM unit: the top plate (capm) over its m3 bottom plate, a top-plate contact and m4 stub up
-    across the top channel, an m3 stub down across the bottom channel, and a via onto each net's track."""
+    across the top channel, an m3 stub down across the bottom channel, and a via onto each net's track.
+    runners stops the m4 stub short of the top channel's tracks and drops it to an m5 runner across them,
+    which reaches neither the row nor the channel's far edge."""
     top_net, bottom_net = CAP_NETS[letter]
     w, h = size
     sk.rect("m3", x - PLATE_ENCLOSURE, plate_y - PLATE_ENCLOSURE, x + w + PLATE_ENCLOSURE, plate_y + h + PLATE_ENCLOSURE)
@@ -249,26 +252,36 @@ def cap_unit(sk, x, plate_y, letter, top_tracks, bottom_tracks, size=(PLATE, PLA
     xt, yt = x + w // 2 + 1500, plate_y + h - 1000
     sk.rect("via3", xt - 160, yt - 160, xt + 160, yt + 160)
     sk.rect("m4", xt - 250, yt - 250, xt + 250, yt + 250)
-    sk.rect("m4", xt - 150, yt, xt + 150, max(t for _, t in top_tracks) + 150)
+    far = max(t for _, t in top_tracks) + 150
+    top_pair = ("m3", "m4")
+    if runners:
+        drop = plate_y + h + RUNNER_DROP
+        sk.rect("m4", xt - 150, yt, xt + 150, drop)
+        sk.via(xt, drop, "m4", "m5")
+        sk.rect("m5", xt - 150, drop, xt + 150, far)
+        top_pair = ("m3", "m5")
+    else:
+        sk.rect("m4", xt - 150, yt, xt + 150, far)
     xb = x + w // 2
     sk.rect("m3", xb - 150, plate_y, xb + 150, min(t for _, t in bottom_tracks) - 150)
-    for net, tracks, xc, pair in ((top_net, top_tracks, xt, ("m3", "m4")), (bottom_net, bottom_tracks, xb, ("m2", "m3"))):
+    for net, tracks, xc, pair in ((top_net, top_tracks, xt, top_pair), (bottom_net, bottom_tracks, xb, ("m2", "m3"))):
         on = [t for n, t in tracks if n == net]
         if on:
             sk.via(xc, on[0], *pair)
 
 
 def cap_array(sk, rows, cols, letters=None, drop=(), top_nets=("VSS", "CT", "VSS"), bottom_nets=("VSS", "CB", "VSS"),
-              sizes=None, shifts=None, under_shield=False, bare=()):
+              sizes=None, shifts=None, under_shield=False, bare=(), row_shifts=None, runners=False):
     """A rows x cols array of units: the outer ring dummies (T), the inside active (A) unless letters gives
     {(r, c): letter}; drop leaves positions empty, sizes gives {(r, c): (w, h)}, shifts {c: dx} moves
-    columns, bare {(r, c)} leaves a unit without its bottom plate. under_shield runs an m2 tie plate
-    under each row's top-plate tracks."""
+    columns and row_shifts {r: dy} rows, bare {(r, c)} leaves a unit without its bottom plate. under_shield
+    runs an m2 tie plate under each row's top-plate tracks; runners drops every top-plate stub to an m5
+    runner (cap_unit)."""
     letters = letters or {}
     height = cap_row_height(top_nets, bottom_nets)
-    right = (cols - 1) * PLATE_PITCH_X + PLATE
+    right = (cols - 1) * PLATE_PITCH_X + PLATE + max([0, *(shifts or {}).values()])
     for r in range(rows):
-        base = r * height
+        base = r * height + (row_shifts or {}).get(r, 0)
         bottom = [(n, base + CHANNEL_GAP + (len(bottom_nets) - 1 - k) * CAP_BOTTOM_PITCH) for k, n in enumerate(bottom_nets)]
         plate_y = base + CHANNEL_GAP + len(bottom_nets) * CAP_BOTTOM_PITCH + CHANNEL_GAP
         top = [(n, plate_y + PLATE + 800 + k * CAP_TOP_PITCH) for k, n in enumerate(top_nets)]
@@ -281,7 +294,7 @@ def cap_array(sk, rows, cols, letters=None, drop=(), top_nets=("VSS", "CT", "VSS
             if (r, c) in bare:
                 sk.rect("mim", x, plate_y, x + PLATE, plate_y + PLATE)
                 continue
-            cap_unit(sk, x, plate_y, letter, top, bottom, (sizes or {}).get((r, c), (PLATE, PLATE)))
+            cap_unit(sk, x, plate_y, letter, top, bottom, (sizes or {}).get((r, c), (PLATE, PLATE)), runners)
         for net, ty in top:
             sk.track("m3", 0, right + 2000, ty, net, CAP_TRACK_WIDTH)
         for net, ty in bottom:

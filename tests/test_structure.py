@@ -290,6 +290,33 @@ def test_shared_channel_without_shield_fails(tmp_path):
     assert_fail(run_check(gds, fet_rows=2, rings="p:1"), "track of net G", "has no shield track above it")
 
 
+def short_track_gds(path, nets):
+    """Two rows facing each other across one gate channel, the upper row offset by half a pitch; the channel's
+    tracks (nets, lowest first) all run the rows' length but K, which one stub of each row crosses."""
+    sketch = Sketch()
+    shared = sk.channel_ys(2050, nets, 1)
+    fet_row(sketch, 0, "DAAAAD", high_tracks=shared, draw_high=False)
+    fet_row(sketch, shared[-1][1] + sk.CHANNEL_GAP + 450, "DAAAAD", xs=[i * sk.PITCH + 500 for i in range(6)],
+            flip=True, high_tracks=shared, draw_high=False)
+    for net, y in shared:
+        sketch.track("m2", *((2200, 2900) if net == "K" else (-200, 6300)), y, net)
+    sketch.ring()
+    return sketch.write(path)
+
+
+def test_track_crossed_by_one_stub_of_each_row_passes(tmp_path):
+    """A short track that one stub of this row and one of the row across cross is a track of the channel."""
+    code, out, _ = check_output(short_track_gds(tmp_path / "f.gds", ("VSS", "G", "K", "VSS")), fet_rows=2, rings="p:1")
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert "channel above fet row y=0.5 (nfet, 6 fingers): 4 tracks, nets bottom to top VSS G K VSS" in out, out
+    assert "channel below fet row y=5.1 (nfet, 6 fingers): 4 tracks, nets bottom to top VSS G K VSS" in out, out
+
+
+def test_short_track_without_shield_fails(tmp_path):
+    gds = short_track_gds(tmp_path / "f.gds", ("VSS", "G", "K"))
+    assert_fail(run_check(gds, fet_rows=2, rings="p:1"), "track of net K at y=3.05 (m2) has no shield track above it")
+
+
 def test_shield_plate_under_top_plate_tracks_passes(tmp_path):
     assert_pass(run_check(array_gds(tmp_path / "a.gds", under_shield=True), **ARRAY))
 
@@ -297,6 +324,44 @@ def test_shield_plate_under_top_plate_tracks_passes(tmp_path):
 def test_array_channel_without_shield_fails(tmp_path):
     gds = array_gds(tmp_path / "a.gds", top_nets=("VSS", "CT"))
     assert_fail(run_check(gds, **ARRAY), "channel above array", "track of net CT", "has no shield track above it")
+
+
+def test_channel_crossed_by_runners_passes(tmp_path):
+    """Top-plate stubs that drop to runners clear of the row: the runners cross the tracks."""
+    code, out, _ = check_output(array_gds(tmp_path / "a.gds", runners=True), **ARRAY)
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert len(re.findall(r"channel above array \(.*\) row \d: 3 tracks, nets bottom to top VSS CT VSS", out)) == 5, out
+
+
+@pytest.mark.parametrize("top_nets, side", [(("VSS", "CT"), "above"), (("CT", "VSS"), "below")])
+def test_runner_channel_without_shield_fails(tmp_path, top_nets, side):
+    gds = array_gds(tmp_path / "a.gds", runners=True, top_nets=top_nets)
+    assert_fail(run_check(gds, **ARRAY), "channel above array", "track of net CT", f"has no shield track {side} it")
+
+
+def test_piece_taller_than_wide_is_no_track(tmp_path):
+    """An m3 piece over the gate channel, 1.2 um wide and 1.4 um tall, that two gate stubs cross: a runner,
+    not a track."""
+    sketch = Sketch()
+    fet_row(sketch, 0, "DAAAAD")
+    sketch.rect("m3", 1200, 1700, 2400, 3100)
+    sketch.label("m3", "V", 1800, 2400)
+    sketch.ring()
+    code, out, _ = check_output(sketch.write(tmp_path / "f.gds"), **ROW)
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert "channel above fet row y=0.5 (nfet, 6 fingers): 3 tracks, nets bottom to top VSS G VSS" in out, out
+
+
+def test_far_row_stubs_alone_make_no_track(tmp_path):
+    """Two rows facing each other across two channels: the upper row's gate tracks, which only its own stubs
+    cross, are no tracks of the lower row's channel."""
+    sketch = Sketch()
+    fet_row(sketch, 0, "DAAAAD")
+    fet_row(sketch, 6000, "DAAAAD", flip=True, low=("VSS", "S", "D", "VSS"), high=("VSS", "H", "VSS"))
+    sketch.ring()
+    code, out, _ = check_output(sketch.write(tmp_path / "f.gds"), fet_rows=2, rings="p:1")
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert "channel above fet row y=0.5 (nfet, 6 fingers): 3 tracks, nets bottom to top VSS G VSS" in out, out
 
 
 # ---- capacitor arrays ---------------------------------------------------------------------------
@@ -356,6 +421,66 @@ def test_column_pitch_limit(tmp_path, shift, code):
 def test_array_names_its_widest_column_spacing(tmp_path, shifts, reason):
     shifts = {c: sum(v for k, v in shifts.items() if k <= c) for c in range(6)}
     assert_fail(run_check(array_gds(tmp_path / "a.gds", shifts=shifts), **ARRAY), reason)
+
+
+MIDDLE_GAP = 3000  # nm added to the pitch at the middle, as the top-plate spines' column does
+
+
+def gap_after(column, cols=6, gap=MIDDLE_GAP):
+    """Column shifts that widen the spacing after one column by gap."""
+    return {c: gap for c in range(column + 1, cols)}
+
+
+def test_middle_column_gap_passes(tmp_path):
+    code, out, _ = check_output(array_gds(tmp_path / "a.gds", shifts=gap_after(2)), **ARRAY)
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert "5 x 6 plates of 5 x 5 um, middle column gap 9.2 um, 18 dummies" in out, out
+
+
+def test_array_at_one_pitch_reports_no_middle_gap(tmp_path):
+    code, out, _ = check_output(array_gds(tmp_path / "a.gds"), **ARRAY)
+    assert code == 0 and "middle column gap" not in out, out
+
+
+@pytest.mark.parametrize("column, reason", [(3, "columns at 21.1 and 30.3 are 9.2 um apart, off the pitch 6.2 um"),
+                                            (1, "columns at 8.7 and 17.9 are 9.2 um apart, off the pitch 6.2 um")])
+def test_gap_one_column_off_the_middle_fails(tmp_path, column, reason):
+    assert_fail(run_check(array_gds(tmp_path / "a.gds", shifts=gap_after(column)), **ARRAY), reason)
+
+
+@pytest.mark.parametrize("column", [2, 3])
+def test_middle_gap_in_odd_column_count_fails(tmp_path, column):
+    """Seven columns have no spacing at the middle: a wide gap next to the middle column fails."""
+    gds = array_gds(tmp_path / "a.gds", cols=7, shifts=gap_after(column, cols=7))
+    assert_fail(run_check(gds, **ARRAY), "are 9.2 um apart, off the pitch 6.2 um")
+
+
+@pytest.mark.parametrize("gaps, reason", [
+    ({1: 3000, 2: 4000}, "columns at 8.7 and 17.9 are 9.2 um apart, off the pitch 6.2 um"),
+    ({3: 4000, 2: 3000}, "columns at 24.1 and 34.3 are 10.2 um apart, off the pitch 6.2 um"),
+])
+def test_second_wide_gap_beside_the_middle_one_fails(tmp_path, gaps, reason):
+    """A middle gap and a gap elsewhere, either the wider: the other one is named, the middle one never."""
+    shifts = {c: sum(gap for after, gap in gaps.items() if after < c) for c in range(6)}
+    result = run_check(array_gds(tmp_path / "a.gds", shifts=shifts), **ARRAY)
+    assert_fail(result, reason)
+    assert "columns at 14.9" not in result[1], result
+
+
+@pytest.mark.parametrize("shift, code", [(-2 * GRID, 1), (-GRID, 0)])
+def test_narrow_middle_spacing_limit(tmp_path, shift, code):
+    """The middle spacing may be wider than the pitch, never narrower by more than a grid step."""
+    result = run_check(array_gds(tmp_path / "a.gds", shifts=gap_after(2, gap=shift)), **ARRAY)
+    assert result[0] == code, result
+    if code:
+        assert_fail(result, f"columns at 14.9 and {(21100 + shift) / 1000:g} are {(6200 + shift) / 1000:g} um apart, "
+                            "off the pitch 6.2 um")
+
+
+def test_middle_row_gap_fails(tmp_path):
+    """Rows keep one pitch: a gap at the middle of six rows fails."""
+    gds = array_gds(tmp_path / "a.gds", rows=6, row_shifts={r: MIDDLE_GAP for r in range(3, 6)})
+    assert_fail(run_check(gds, **ARRAY), "array", "rows at", "off the pitch")
 
 
 def test_array_count_mismatch_fails(tmp_path):
