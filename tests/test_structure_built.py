@@ -53,6 +53,7 @@ DELETIONS = [
     ("sky130", "guardring_nfet", delete_ring_cuts(0, "right", "mcon"), ["mcon gap", "on the right side exceeds 1 um"]),
     ("sky130", "gate_inv", delete_ring_cuts(-1, "right", "mcon"), ["ring n", "mcon gap", "on the right side"]),
     ("sky130", "capcc_int1", delete_ring_cuts(0, "top", "mcon"), ["mcon gap", "on the top side exceeds 1 um"]),
+    ("sky130", "capcc_int2", delete_ring_cuts(0, "top", "mcon"), ["mcon gap", "on the top side exceeds 1 um"]),
     ("sg13g2", "mirror_n112", delete_top_track(0), ["channel above fet row y=17.025", "track of net GC",
                                                      "has no shield track above it"]),
     ("sg13g2", "tgate_sw", delete_top_track(-1), ["channel above fet row y=18.535 (pfet", "track of net CLKB",
@@ -101,22 +102,24 @@ def metal(number, kit, cell, layer, box, reason):
 
 
 # Deletions of the seed 20261223 draw, 20 a kit, that neither this check, Magic's DRC nor signoff's drc and
-# lvs caught: (kit, cell, edit, what the failure would name); numbered as in the draw's report
+# lvs caught: (kit, cell, edit, what the failure would name); numbered as in the draw's report. The draw ran
+# on the first capcc_int1; its deletions there stand at the same unit and cut of the redrawn array, and its
+# ring cut at the same place along the ring's bottom side
 DRAWN_DELETIONS = [
     ring_cut(1, "sky130", "tgate_sw", "mcon", (-0.315, 9.65, -0.145, 9.82), "ring n (-3.13,9.53;5.91,21.36)", 0.55),
     ring_cut(3, "sky130", "diffpair_in", "licon", (-1.39, 3.44, -1.22, 3.61), "ring p (-1.51,-1.87;16.17,9.26)", 0.51),
     contact_cut(4, "sky130", "diffpair_in", "licon", (0.06, 4.495, 0.23, 4.665), 7, "diffusion to li"),
     contact_cut(5, "sky130", "tgate_sw", "mcon", (2.2, 18.105, 2.37, 18.275), 11, "li to m1"),
     contact_cut(6, "sky130", "gate_nor2", "mcon", (3.83, 14.23, 4.0, 14.4), 11, "li to m1"),
-    contact_cut(7, "sky130", "capcc_int1", "via3", (35.24, 82.12, 35.44, 82.32), 121, "a MIM top plate to m4"),
-    contact_cut(8, "sky130", "capcc_int1", "via3", (33.24, 67.56, 33.44, 67.76), 121, "a MIM top plate to m4"),
+    contact_cut(7, "sky130", "capcc_int1", "via3", (35.24, 62.24, 35.44, 62.44), 121, "a MIM top plate to m4"),
+    contact_cut(8, "sky130", "capcc_int1", "via3", (33.24, 51.07, 33.44, 51.27), 121, "a MIM top plate to m4"),
     ring_cut(9, "sky130", "tgate_sw", "licon", (4.075, -1.75, 4.245, -1.58), "ring p (-1.51,-1.87;6.09,7.72)", 0.51),
     contact_cut(10, "sky130", "diffpair_in", "mcon", (4.01, 4.855, 4.18, 5.025), 7, "li to m1"),
     metal(11, "sky130", "tgate_sw", "m1", (2.45, 18.595, 2.76, 18.865),
           "trims 0.04 um off a gate pad whose mcon the transistor generator's own m1 still encloses; the nets and "
           "every shape the check judges stay as they were"),
     ring_cut(12, "sky130", "tgate_sw", "mcon", (-3.01, 11.94, -2.84, 12.11), "ring n (-3.13,9.53;5.91,21.36)", 0.55),
-    contact_cut(13, "sky130", "capcc_int1", "via3", (18.32, 66.76, 18.52, 66.96), 121, "a MIM top plate to m4"),
+    contact_cut(13, "sky130", "capcc_int1", "via3", (18.32, 50.27, 18.52, 50.47), 121, "a MIM top plate to m4"),
     metal(15, "sky130", "diffpair_in", "m1", (13.505, 0.49, 13.645, 1.42),
           "the part of a stub that runs on past its via1 over two lower m2 tracks: no cut touches it, so no net "
           "changes, and the check judges nets, not dangling metal"),
@@ -130,13 +133,13 @@ DRAWN_DELETIONS = [
     ring_cut(3, "sg13g2", "diffpair_in", "cont", (22.92, -1.655, 23.08, -1.495), "ring p (-1.305,-1.725;26.57,9.37)",
              0.52),
     ring_cut(4, "sg13g2", "diffpair_in", "cont", (26.34, 3.57, 26.5, 3.73), "ring p (-1.305,-1.725;26.57,9.37)", 0.52),
-    contact_cut(7, "sg13g2", "capcc_int1", "vmim", (2.89, 126.69, 3.31, 127.11), 9, "a MIM top plate to m6"),
+    contact_cut(7, "sg13g2", "capcc_int1", "vmim", (2.89, 68.34, 3.31, 68.76), 9, "a MIM top plate to m6"),
     metal(9, "sg13g2", "gate_nor2", "m1", (0.275, 3.45, 0.535, 3.61),
           "other m1 covers the shape wholly, so the layer's merged geometry does not change"),
-    ring_cut(10, "sg13g2", "capcc_int1", "cont", (99.165, -5.33, 99.325, -5.17),
-             "ring p (-5.385,-5.4;120.92,191.74)", 0.52),
+    ring_cut(10, "sg13g2", "capcc_int1", "cont", (82.395, -1.385, 82.555, -1.225),
+             "ring p (-4.495,-1.455;100.425,99.735)", 0.52),
     contact_cut(12, "sg13g2", "tgate_sw", "via1", (1.435, 15.775, 1.625, 15.965), 14, "m1 to m2"),
-    contact_cut(13, "sg13g2", "capcc_int1", "vmim", (76.89, 56.49, 77.31, 56.91), 9, "a MIM top plate to m6"),
+    contact_cut(13, "sg13g2", "capcc_int1", "vmim", (75.415, 30.78, 75.835, 31.2), 9, "a MIM top plate to m6"),
     ring_cut(14, "sg13g2", "gate_nor2", "cont", (3.18, 20.625, 3.34, 20.785), "ring n (-4.095,8.86;5.18,20.855)", 0.52),
     ring_cut(16, "sg13g2", "gate_inv", "cont", (-0.565, 8.42, -0.405, 8.58), "ring n (-3.475,8.35;3.87,17.325)", 0.52),
     ring_cut(17, "sg13g2", "mirror_n112", "cont", (51.82, 14.675, 51.98, 14.835),
@@ -182,7 +185,7 @@ def test_flattened_cell_passes(built, tmp_path, kit, cell):
 
 
 @pytest.mark.parametrize("kit", bc.KITS)
-@pytest.mark.parametrize("cell", ["capcc_int1", "diffpair_in", "mirror_n112", "tgate_sw"])
+@pytest.mark.parametrize("cell", ["capcc_int1", "capcc_int2", "diffpair_in", "mirror_n112", "tgate_sw"])
 def test_renamed_dummy_cells_pass(built, tmp_path, kit, cell):
     def rename(layout, kit, top):
         assert bc.rename_cells(layout, r"_(cap|fet)dummy$", "spare_") > 0
@@ -191,6 +194,7 @@ def test_renamed_dummy_cells_pass(built, tmp_path, kit, cell):
 
 @pytest.mark.parametrize("kit", bc.KITS)
 @pytest.mark.parametrize("cell, fragments", [("capcc_int1", ["outer row 0 column 0", "holds no plate"]),
+                                             ("capcc_int2", ["outer row 0 column 1", "is not a dummy"]),
                                              ("diffpair_in", ["left end finger", "is not a dummy"])])
 def test_emptied_dummy_cells_fail(built, tmp_path, kit, cell, fragments):
     def empty(layout, kit, top):
@@ -234,22 +238,52 @@ def rewire_end_finger_gate(layout, kit, top):
     assert bc.move_inside(layout, top, via, dummy, neighbour.center().y - dummy.center().y) > 0
 
 
+def top_route_stack(kit):
+    """Cut and metal layers of the via stack from a top-plate runner down to its track, the two metals
+    themselves left out."""
+    words = bc.structure.tcl_list(bc.structure.kit_fact(kit, "cap", "top_route"))
+    route = dict(zip(words[::2], words[1::2]))
+    facts = bc.structure.read_kit(kit)
+    order = facts.conductors
+    low, high = sorted((route["track"], route["runner"]), key=order.index)
+    metals = order[order.index(low):order.index(high) + 1]
+    cuts = [cut for below, cut, above in facts.connect
+            if below in metals and above in metals and order.index(above) == order.index(below) + 1]
+    return cuts + metals[1:-1]
+
+
 def rewire_outer_plate_top(layout, kit, top):
-    """Move the top-plate via of the bottom row's fourth plate from the tie track onto the next track up."""
+    """Move the top-plate via stack of the bottom row's fourth plate from the tie track, the lowest of the
+    channel it shares with the row above, onto the next track up that passes over the plate."""
     plates = bc.flat_region(layout, top, bc.layer(layout, kit, "mim"))
     boxes = sorted((p.bbox() for p in plates.each()), key=lambda b: (b.bottom, b.left))
     row = [b for b in boxes if b.bottom == boxes[0].bottom]
     above = min(b.bottom for b in boxes if b.bottom > row[0].top)
-    channel = bc.db.Box(row[0].left, row[0].top, row[-1].right, above)
-    metal, via = {"sky130": ("m3", "via3"), "sg13g2": ("m5", "via5")}[kit]
-    tracks = bc.horizontal_tracks(layout, kit, top, metal, channel)
     plate = row[3]
-    # Take only the cuts outside the plates: on SKY130 the same layer also contacts the top plates
-    own = bc.db.Region(bc.db.Box(plate.left, row[0].top, plate.right, above)) - plates
-    mine = (bc.flat_region(layout, top, bc.layer(layout, kit, via)) & own).bbox()
-    assert mine.center().y == tracks[0].center().y, "the dummy's via sits on the lowest (tie) track"
-    assert bc.move_inside(layout, top, bc.layer(layout, kit, via), mine.enlarged(1, 1),
-                          tracks[1].center().y - tracks[0].center().y) > 0
+    column = bc.db.Box(plate.left, row[0].top, plate.right, above)
+    facts = bc.structure.read_kit(kit)
+    words = bc.structure.tcl_list(bc.structure.kit_fact(kit, "cap", "top_route"))
+    track_metal = dict(zip(words[::2], words[1::2]))["track"]
+    stack = top_route_stack(kit)
+
+    # Find the dummy's landing: the cut of the stack on the lowest track over the plate, outside the plates
+    channel = bc.db.Box(row[0].left, row[0].top, row[-1].right, above)
+    pieces = bc.flat_region(layout, top, bc.layer(layout, kit, track_metal)) & bc.db.Region(channel)
+    tracks = sorted((p.bbox() for p in pieces.merged().each()
+                     if p.bbox().width() > p.bbox().height() and p.bbox().left < plate.right
+                     and p.bbox().right > plate.left), key=lambda b: b.bottom)
+    tie = tracks[0]
+    cut = bc.layer(layout, kit, stack[0])
+    landing = (bc.flat_region(layout, top, cut) & bc.db.Region(column & tie) - plates).bbox()
+    assert not landing.empty(), "the dummy's via sits on the lowest (tie) track"
+    passing = [b for b in tracks[1:] if b.left <= landing.left and b.right >= landing.right]
+    assert passing, "a signal track passes over the plate"
+
+    # Move every cut and pad of the stack there
+    window = landing.enlarged(400, 400)
+    dy = passing[0].center().y - tie.center().y
+    moved = sum(bc.move_inside(layout, top, bc.layer(layout, kit, name), window, dy) for name in stack)
+    assert moved >= len([name for name in stack if name in facts.cuts]), moved
 
 
 @pytest.mark.parametrize("kit", bc.KITS)
@@ -260,7 +294,8 @@ def test_end_finger_wired_as_active_fails(built, tmp_path, kit):
     assert_fail(*bc.check(kit, gds, "diffpair_in"), ["right end finger", "is not a dummy (gate on G"])
 
 
-@pytest.mark.parametrize("kit", bc.KITS)
-def test_outer_plate_wired_as_active_fails(built, tmp_path, kit):
-    gds = edited(built, tmp_path, kit, "capcc_int1", rewire_outer_plate_top)
-    assert_fail(*bc.check(kit, gds, "capcc_int1"), ["outer row 0 column 3", "is not a dummy (top plate on CSP_TOP"])
+@pytest.mark.parametrize("kit, cell, net", [("sky130", "capcc_int1", "CSP_TOP"), ("sg13g2", "capcc_int1", "CIP_TOP"),
+                                            ("sky130", "capcc_int2", "CIP_TOP"), ("sg13g2", "capcc_int2", "CIP_TOP")])
+def test_outer_plate_wired_as_active_fails(built, tmp_path, kit, cell, net):
+    gds = edited(built, tmp_path, kit, cell, rewire_outer_plate_top)
+    assert_fail(*bc.check(kit, gds, cell), ["outer row 0 column 3", f"is not a dummy (top plate on {net}"])
