@@ -92,3 +92,103 @@ def test_mirror_row_deals_every_branch_about_the_centre(branches):
     for branch, n in counts.items():
         assert centroid(grid, branch) == (n, 0.0, 0.0), grid
     assert "DUMMY" not in grid[0]
+
+
+# ---- differential arrays: each side on its own halves (lsl::common_centroid_sides) ---------------
+
+KITS = sorted(p.stem for p in (ROOT / "kits").glob("*.tcl"))
+ARRAYS = ("capcc_int1", "capcc_int2")
+
+
+def sides_tcl(script):
+    """Run a Tcl snippet with the dealing and the array's own procs (lsl::capcc_sides, lsl::capcc_left_side)."""
+    return tcl(f"source {{{ROOT / 'layout/prim/capcc.tcl'}}}\n" + script)
+
+
+def dealt_array(kit, cell):
+    """(groups, sides, lefts, grid) of one array as lsl::capcc deals it, with the sizes of design/<kit>/sizes.tcl."""
+    code, out = sides_tcl(f"""
+        source {{{ROOT / 'design' / kit / 'sizes.tcl'}}}
+        set p [dict get $sizes {cell}]
+        set groups [dict get $p groups]
+        set rows [dict get $p rows]
+        set cols [dict get $p cols]
+        set sides [lsl::capcc_sides $groups {{}}]
+        set lefts [lmap r [lsearch -all [lrepeat $rows x] x] {{lsl::capcc_left_side [expr {{$r + 1}}]}}]
+        set grid [lsl::common_centroid_sides $sides $groups $rows $cols $lefts]
+        puts [join $groups ,]
+        puts [join [lmap s $sides {{join $s ,}}] ";"]
+        puts [join $lefts ,]
+        foreach row $grid {{ puts [join $row ,] }}
+    """)
+    assert code == 0, out
+    lines = out.splitlines()
+    words = lines[0].split(",")
+    groups = dict(zip(words[::2], map(int, words[1::2])))
+    sides = [s.split(",") for s in lines[1].split(";")]
+    lefts = [int(v) for v in lines[2].split(",")]
+    grid = [line.split(",") for line in lines[3:]]
+    print(f"{kit} {cell}: {len(grid)} x {len(grid[0])}, sides {sides}, left sides by row {lefts}")
+    return groups, sides, lefts, grid
+
+
+def side_of(sides, group):
+    """Index of the side that holds a group, or None for a spare position."""
+    return None if group == "DUMMY" else next(i for i, names in enumerate(sides) if group in names)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("cell", ARRAYS)
+def test_every_group_within_half_a_pitch_of_the_centre(kit, cell):
+    groups, _, _, grid = dealt_array(kit, cell)
+    for group, count in groups.items():
+        found, dx, dy = centroid(grid, group)
+        assert found == count, (group, found, count)
+        assert (dx * dx + dy * dy) ** 0.5 <= 0.5, (group, dx, dy)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("cell", ARRAYS)
+def test_each_side_only_on_its_halves(kit, cell):
+    _, sides, lefts, grid = dealt_array(kit, cell)
+    cols = len(grid[0])
+    for r, row in enumerate(grid):
+        for c, group in enumerate(row):
+            expected = lefts[r] if c < cols // 2 else 1 - lefts[r]
+            assert side_of(sides, group) in (expected, None), (r, c, group)
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("cell", ARRAYS)
+def test_each_row_holds_one_boundary_between_the_sides(kit, cell):
+    _, sides, _, grid = dealt_array(kit, cell)
+    for r, row in enumerate(grid):
+        order = [side_of(sides, group) for group in row if group != "DUMMY"]
+        changes = sum(a != b for a, b in zip(order, order[1:]))
+        assert changes == 1, (r, row)
+
+
+def test_odd_column_count_fails():
+    code, out = tcl("lsl::common_centroid_sides {{A} {B}} {A 6 B 6} 4 3 {0 1 1 0}")
+    assert code != 0 and "3 columns cannot be halved" in out, out
+
+
+@pytest.mark.parametrize("lefts, rows", [("0 1 1 0", "0 and 3"), ("1 0 0 1", "0 and 3"), ("0 1 1 1", "1 and 2")])
+def test_mirrored_rows_with_one_side_on_the_left_fail(lefts, rows):
+    """Rows r and rows - 1 - r mirror each other: the same side on the left of both fails, either side, either
+    pair of rows."""
+    code, out = tcl(f"lsl::common_centroid_sides {{{{A}} {{B}}}} {{A 8 B 8}} 4 4 {{{lefts}}}")
+    assert code != 0 and f"rows {rows} mirror each other" in out, out
+
+
+@pytest.mark.parametrize("lefts", ["0 1 0", "0 1 1 0 1", ""])
+def test_wrong_length_lefts_fails(lefts):
+    code, out = tcl(f"lsl::common_centroid_sides {{{{A}} {{B}}}} {{A 8 B 8}} 4 4 {{{lefts}}}")
+    assert code != 0 and f"{len(lefts.split())} left sides for 4 rows" in out, out
+
+
+def test_alternating_left_sides_deal_both_sides():
+    """The one passing case beside the failures: four rows, halves turning from each row to its mirror."""
+    code, out = tcl("puts [lsl::common_centroid_sides {{A} {B}} {A 8 B 8} 4 4 {0 1 0 1}]")
+    assert code == 0, out
+    assert out == "{A A B B} {B B A A} {A A B B} {B B A A}", out
