@@ -239,8 +239,20 @@ or regroup cells without changing its verdict.
 | finger | a gate: poly over device diffusion, with the nets of its gate, source and drain | nothing on its own |
 | row | fingers of one vertical extent inside one ring | at least three fingers; every spacing within one grid step of the row's pitch (its smallest spacing); a dummy finger at each end, with gate, source and drain on the tie net |
 | lone transistor | a finger with no other of its extent in its ring | nothing on its own; you declare how many there are |
-| capacitor array | MIM top plates inside one ring; the unit is the plate size most of them have | at least 3 x 3 positions at one pitch in x and in y, each holding one plate of the unit's size that lies wholly over its bottom plate; every outer position a dummy, a plate whose top and bottom plates are on one net |
-| channel | horizontal tracks between a row of units and what lies next to it (another row, the ring, the end of the cell) that two or more of the row's stubs cross | every signal track has tie tracks between it and both edges of the channel along its whole length |
+| capacitor array | MIM top plates inside one ring; the unit is the plate size most of them have | at least 3 x 3 positions, rows at one pitch and columns at one pitch but for one wider gap between the two middle columns of an even number; each position holding one plate of the unit's size that lies wholly over its bottom plate; every outer position a dummy, a plate whose top and bottom plates are on one net |
+| channel | tracks, pieces wider than tall, between a row of units and what lies next to it (another row, the ring, the end of the cell) that two or more crossing pieces cross, one of them the row's own | every signal track has tie tracks between it and both edges of the channel along its whole length |
+
+`lsl::capcc` runs the top-plate spines in a column at the array's middle, so the two middle columns of plates
+are further apart than the others. The check allows that one gap and reports it on the array's line, for
+example `middle column gap 12.34 um`. A wide gap anywhere else fails, and so does a middle gap narrower than
+the pitch. Rows keep one pitch.
+
+A crossing piece is a stub, a piece that reaches the row's edge, or a piece taller than wide. On SG13G2 a
+top-plate stub is a short TopMetal1 piece that drops through a TopVia1 to a Metal5 runner about 1.5 um from
+the row, and the runner crosses the channel without reaching the row. The check counts such a runner as the
+row's own, as it does a stub. A tall piece that comes in from the far edge, such as the stub of the row
+across a shared channel, counts only on a track that one of the row's own pieces crosses too. Between two
+transistor rows that face each other there are two channels, and each row's stubs cross only its own.
 
 The shield rule does not depend on the order of the tracks. A channel shared by two rows that face each
 other, or a tie plate under the tracks, passes as long as no signal track lies open towards a row, the
@@ -362,7 +374,10 @@ of metal that change no net. They stand in `tests/test_structure_built.py` as ex
 - Inner positions may hold dummies, as the spare units do, so an inner unit wired as a dummy passes; LVS
   sees it.
 - A channel whose tracks are all gone is no channel; LVS sees the open nets.
-- A piece that fewer than two stubs cross is no track and shields nothing.
+- A piece that fewer than two crossing pieces cross, or none of the row's own, is no track and shields
+  nothing.
+- The middle gap may be any width wider than the pitch. The check does not compare it with the spines it
+  holds.
 - One cut missing from a contact of several, or from a ring's row while the run without cuts stays
   within the limit, and metal that changes no net.
 
