@@ -339,6 +339,20 @@ def test_runner_channel_without_shield_fails(tmp_path, top_nets, side):
     assert_fail(run_check(gds, **ARRAY), "channel above array", "track of net CT", f"has no shield track {side} it")
 
 
+@pytest.mark.parametrize("x1, nets", [(1400, "3 tracks, nets bottom to top VSS G VSS"),
+                                       (2400, "4 tracks, nets bottom to top VSS G K VSS")])
+def test_track_needs_two_crossing_pieces(tmp_path, x1, nets):
+    """A short piece K in the gate channel from x=1.2 um: one gate stub crosses it up to 1.4 um, two up to
+    2.4 um."""
+    sketch = Sketch()
+    fet_row(sketch, 0, "DAAAAD")
+    sketch.track("m2", 1200, x1, 2800, "K")
+    sketch.ring()
+    code, out, _ = check_output(sketch.write(tmp_path / "f.gds"), **ROW)
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert f"channel above fet row y=0.5 (nfet, 6 fingers): {nets}" in out, out
+
+
 def test_piece_taller_than_wide_is_no_track(tmp_path):
     """An m3 piece over the gate channel, 1.2 um wide and 1.4 um tall, that two gate stubs cross: a runner,
     not a track."""
