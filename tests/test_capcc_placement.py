@@ -175,10 +175,10 @@ def test_odd_column_count_fails():
 
 @pytest.mark.parametrize("lefts, rows", [("0 1 1 0", "0 and 3"), ("1 0 0 1", "0 and 3"), ("0 1 1 1", "1 and 2")])
 def test_mirrored_rows_with_one_side_on_the_left_fail(lefts, rows):
-    """Rows r and rows - 1 - r mirror each other: the same side on the left of both fails, either side, either
+    """Rows r and rows - 1 - r are images through the centre: the same side on the left of both fails, either side, either
     pair of rows."""
     code, out = tcl(f"lsl::common_centroid_sides {{{{A}} {{B}}}} {{A 8 B 8}} 4 4 {{{lefts}}}")
-    assert code != 0 and f"rows {rows} mirror each other" in out, out
+    assert code != 0 and f"rows {rows} are images through the centre" in out, out
 
 
 @pytest.mark.parametrize("lefts", ["0 1 0", "0 1 1 0 1", ""])

@@ -111,15 +111,15 @@ DRAWN_DELETIONS = [
     contact_cut(4, "sky130", "diffpair_in", "licon", (0.06, 4.495, 0.23, 4.665), 7, "diffusion to li"),
     contact_cut(5, "sky130", "tgate_sw", "mcon", (2.2, 18.105, 2.37, 18.275), 11, "li to m1"),
     contact_cut(6, "sky130", "gate_nor2", "mcon", (3.83, 14.23, 4.0, 14.4), 11, "li to m1"),
-    contact_cut(7, "sky130", "capcc_int1", "via3", (35.24, 62.24, 35.44, 62.44), 121, "a MIM top plate to m4"),
-    contact_cut(8, "sky130", "capcc_int1", "via3", (33.24, 51.07, 33.44, 51.27), 121, "a MIM top plate to m4"),
+    contact_cut(7, "sky130", "capcc_int1", "via3", (35.24, 59.24, 35.44, 59.44), 121, "a MIM top plate to m4"),
+    contact_cut(8, "sky130", "capcc_int1", "via3", (33.24, 48.67, 33.44, 48.87), 121, "a MIM top plate to m4"),
     ring_cut(9, "sky130", "tgate_sw", "licon", (4.075, -1.75, 4.245, -1.58), "ring p (-1.51,-1.87;6.09,7.72)", 0.51),
     contact_cut(10, "sky130", "diffpair_in", "mcon", (4.01, 4.855, 4.18, 5.025), 7, "li to m1"),
     metal(11, "sky130", "tgate_sw", "m1", (2.45, 18.595, 2.76, 18.865),
           "trims 0.04 um off a gate pad whose mcon the transistor generator's own m1 still encloses; the nets and "
           "every shape the check judges stay as they were"),
     ring_cut(12, "sky130", "tgate_sw", "mcon", (-3.01, 11.94, -2.84, 12.11), "ring n (-3.13,9.53;5.91,21.36)", 0.55),
-    contact_cut(13, "sky130", "capcc_int1", "via3", (18.32, 50.27, 18.52, 50.47), 121, "a MIM top plate to m4"),
+    contact_cut(13, "sky130", "capcc_int1", "via3", (18.32, 47.87, 18.52, 48.07), 121, "a MIM top plate to m4"),
     metal(15, "sky130", "diffpair_in", "m1", (13.505, 0.49, 13.645, 1.42),
           "the part of a stub that runs on past its via1 over two lower m2 tracks: no cut touches it, so no net "
           "changes, and the check judges nets, not dangling metal"),
