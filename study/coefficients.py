@@ -9,6 +9,7 @@ import numpy as np
 
 from model import kit as kitfacts
 from model import spectrum
+from model.finite_gain import feedback_factor, integrator_gain, integrator_pole, ota_gain
 from model.loop import UNSCALED, Coefficients, Integrator, Loop, simulate, sine
 from model.noise import integrator_noise, min_sampling_units
 from model.ratios import realise
@@ -21,7 +22,7 @@ NOISE_CORNER = {"temperature_c": 85.0, "vref_factor": 0.9}  # the array is sized
 HD3_INPUT_DBFS = -6.0
 SEED = 1
 NOISE_RUNS = 4    # noise records per amplitude: the peak-SNDR input from one record moves with its noise (L1)
-OTA_GAINS = (100, 200, 500, 1000)  # open-loop gains tried for the OTA requirement (leak 1 - 1/A)
+LOOP_GAINS = (10, 20, 30, 40, 50, 70, 100, 200, 500, 1000)  # trial loop gains T = A*beta, both integrators at once
 GAIN_NEEDS = {"sndr_peak_db": 78.0, "dr_db": 82.0}  # the stretch row, and DR 10 dB over its 72 dB row
 PEAK_ROUNDS = 4  # scalings until the scaled loop's peak-SNDR input lies inside the range it was scaled over
 
@@ -87,11 +88,14 @@ def integrator(a, noise_rms, limited=True):
                       limits=lim, noise_rms=noise_rms)
 
 
-def model_builder(a, unit_f, counts, vref, noisy=True):
-    """build(coef, limited=True) -> Loop with the kit's assumed integrators and the kT/C of the arrays."""
+def model_builder(a, unit_f, counts, vref, noisy=True, second=None):
+    """build(coef, limited=True) -> Loop with the kit's assumed integrators and the kT/C of the arrays;
+    second, when given, is the second integrator's own model."""
+    second = a if second is None else second
+
     def build(coef, limited=True):
         n1, n2 = integrator_noise(coef, unit_f, counts, vref, a.temperature_c) if noisy else (0.0, 0.0)
-        return Loop(coef, integrator(a, n1, limited), integrator(a, n2, limited))
+        return Loop(coef, integrator(a, n1, limited), integrator(second, n2, limited))
     return build
 
 
@@ -177,29 +181,65 @@ def study(kit):
     flipped = model_builder(Assumed(**{**a.__dict__, "sign": -a.sign}), unit_f, counts, vref)
     faults = {"int1_array_doubled": fault_figures(build(doubled)),
               "int1_sign_flipped": fault_figures(flipped(realised))}
-    gains = ota_gain_table(a, unit_f, counts, vref, realised)
-    return {"kit": kit, "vref": vref, "gains": gains, "gain_min": gain_requirement(gains), "unit_ff": unit_f * 1e15, "cs1_min": cs1_min, "assumed": a,
-            "scaling_ranges_dbfs": ranges, "f1": f1, "f2": f2, "log": log, "scaled": scaled,
+    # 6. The loop gain T = A*beta that both integrators need, and the OTA gain at each ideal beta
+    gains = loop_gain_table(a, unit_f, counts, vref, realised)
+    loop_gain_min = loop_gain_requirement(gains)
+    betas = ideal_betas(counts)
+    ota = {"loop_gain_min": loop_gain_min, "beta_int1_ideal": betas[0], "beta_int2_ideal": betas[1],
+           "a_int1_at_ideal_beta": ota_gain(loop_gain_min, betas[0]),
+           "a_int2_at_ideal_beta": ota_gain(loop_gain_min, betas[1])}
+    return {"kit": kit, "vref": vref, "gains": gains, "ota": ota, "unit_ff": unit_f * 1e15, "cs1_min": cs1_min,
+            "assumed": a, "scaling_ranges_dbfs": ranges, "f1": f1, "f2": f2, "log": log, "scaled": scaled,
             "counts": counts, "realised": realised, "ntf_error_db": ntf_err, "final": final,
             "d_ntf_db": d_ntf, "d_stf_db": d_stf, "bitstreams_equal": same, "faults": faults}
 
 
-def ota_gain_table(a, unit_f, counts, vref, coef):
-    """The realised loop's figures with each trial OTA gain A as the integrators' leak 1 - 1/A."""
+def integrator_inputs(counts):
+    """(Cin, Ci) of each integrator in units: Cs1 into the first, Cs2 and Cd2 into the second."""
+    return (counts.cs1, counts.ci1), (counts.cs2 + counts.cd2, counts.ci2)
+
+
+def ideal_betas(counts):
+    """Each integrator's feedback factor Ci/(Ci + Cin) from the counts, with no parasitic."""
+    return tuple(feedback_factor(c_in, c_int) for c_in, c_int in integrator_inputs(counts))
+
+
+def with_loop_gain(a, c_in, c_int, loop_gain):
+    """The assumed integrator with its leak and gain replaced by those of loop gain T."""
+    return Assumed(**{**a.__dict__, "leak": integrator_pole(c_in, c_int, loop_gain),
+                      "gain": integrator_gain(loop_gain)})
+
+
+def loop_gain_table(a, unit_f, counts, vref, coef):
+    """The realised loop's figures with each trial loop gain T on both integrators, each with its own
+    Cin/Ci; limits, curve, offset and noise stay as assumed."""
+    (cin1, ci1), (cin2, ci2) = integrator_inputs(counts)
     rows = []
-    for gain in OTA_GAINS:
-        leaky = Assumed(**{**a.__dict__, "leak": 1.0 - 1.0 / gain})
-        f = figures(model_builder(leaky, unit_f, counts, vref)(coef))
-        rows.append((gain, f["sndr_peak_db"], f["dr_db"]))
+    for loop_gain in LOOP_GAINS:
+        print(f"study: loop gain T = {loop_gain}", flush=True)
+        first = with_loop_gain(a, cin1, ci1, loop_gain)
+        second = with_loop_gain(a, cin2, ci2, loop_gain)
+        f = figures(model_builder(first, unit_f, counts, vref, second=second)(coef))
+        rows.append((loop_gain, f["sndr_peak_db"], f["dr_db"]))
     return rows
 
 
-def gain_requirement(rows):
-    """G from the model: the smallest trial gain whose figures meet GAIN_NEEDS."""
-    for gain, sndr, dr in rows:
-        if sndr >= GAIN_NEEDS["sndr_peak_db"] and dr >= GAIN_NEEDS["dr_db"]:
-            return gain
-    raise ValueError(f"no trial OTA gain up to {OTA_GAINS[-1]} meets {GAIN_NEEDS}")
+def meets_needs(sndr, dr):
+    return sndr >= GAIN_NEEDS["sndr_peak_db"] and dr >= GAIN_NEEDS["dr_db"]
+
+
+def loop_gain_requirement(rows):
+    """The smallest trial loop gain T at which that trial and every larger one meet GAIN_NEEDS: a trial
+    that passes below a failing one is not taken, since the figures then do not settle with T."""
+    ordered = sorted(rows)
+    found = None
+    for loop_gain, sndr, dr in reversed(ordered):
+        if not meets_needs(sndr, dr):
+            break
+        found = loop_gain
+    if found is None:
+        raise ValueError(f"no trial loop gain up to {ordered[-1][0]} meets {GAIN_NEEDS}")
+    return found
 
 
 def fault_figures(loop):
@@ -240,8 +280,13 @@ def write_toml(r, path):
         f"swing_model_vref = {fmt(f['swing_model_vref'])}",
         "",
     ]
-    lines += ["[ota]  # G from the model: the smallest trial open-loop gain meeting the figures below",
-              f"gain_min = {r['gain_min']}",
+    o = r["ota"]
+    lines += ["[ota]  # loop gain T = A*beta that both integrators need; size the OTA as A = T/beta with the measured beta",
+              f"loop_gain_min = {o['loop_gain_min']}  # the smallest trial T that, with every larger one, meets the figures below",
+              f"beta_int1_ideal = {fmt(o['beta_int1_ideal'])}  # Ci1/(Ci1 + Cs1)",
+              f"beta_int2_ideal = {fmt(o['beta_int2_ideal'])}  # Ci2/(Ci2 + Cs2 + Cd2)",
+              f"a_int1_at_ideal_beta = {fmt(o['a_int1_at_ideal_beta'])}",
+              f"a_int2_at_ideal_beta = {fmt(o['a_int2_at_ideal_beta'])}",
               f"needs_sndr_peak_db = {fmt(GAIN_NEEDS['sndr_peak_db'])}", f"needs_dr_db = {fmt(GAIN_NEEDS['dr_db'])}", ""]
     for name, fig in r["faults"].items():
         lines += [f"[faults.{name}]  # model prediction", f"sndr_peak_db = {fmt(fig['sndr_peak_db'])}",

@@ -8,11 +8,39 @@ from contextlib import redirect_stdout
 import numpy as np
 
 from model import kit as kitfacts
-from model import kochan
+from model import finite_gain, kochan
 from study import coefficients, crff_table, kochan_table
 
 KITS = ("sky130", "sg13g2")
 COMMAND = "make study"
+
+
+# The derivation behind model/finite_gain.py, once for both kits
+FINITE_GAIN_SECTION = [
+    "## The integrator with a finite OTA gain",
+    "",
+    "While an integrator integrates, its input capacitors Cin (Cs1 on the first integrator, Cs2 and Cd2 on "
+    "the second) and its integrating capacitor Ci meet at the summing node. With an OTA of gain A and output "
+    "y, that node sits at -y/A. Before the phase, Cin brings the sampled charge Cin·u and Ci holds "
+    "Ci·(1 + 1/A)·y[n-1]. After it, the node holds Cin·y[n]/A + Ci·(1 + 1/A)·y[n] = Ci·(1 + 1/T)·y[n], with "
+    "the feedback factor β = Ci/(Ci + Cin) and the loop gain T = A·β. Charge is conserved, so",
+    "",
+    "```",
+    "y[n] = p·y[n-1] + g·(Cin/Ci)·u[n]",
+    "p = (1 + 1/A)/(1 + 1/T) = 1 - (Cin/Ci)·β/(1 + T)",
+    "g = 1/(1 + 1/T)",
+    "```",
+    "",
+    "The pole p is the integrator's leak and g scales every input branch of it. Both depend on T and on "
+    "Cin/Ci only, so the study states the OTA's need as a loop gain T (model/finite_gain.py, "
+    "`[ota] loop_gain_min` in design/<kit>/coefficients.toml).",
+    "",
+    "You size each integrator's OTA as A = T/β, with the β that the arrays' `capcc_beta` rows measure "
+    "(`capcc_beta_int1`, `capcc_beta_int2`) and, once the OTA is in, the β of the integrator itself. The "
+    "arrays' couplings and the OTA's input load the summing node, so the measured β lies below the ideal one "
+    "and the OTA needs more gain than the figures at ideal β in the kit sections.",
+    "",
+]
 
 
 def coefficient_section(r):
@@ -62,15 +90,7 @@ def coefficient_section(r):
         + ", ".join(f"{name} {m:+.3f}" for name, m in margins.items())
         + " (margins; > 0 passes; see the Kochan section for what each means).",
         "",
-        "The OTA's gain from the model: the realised loop with the integrators' leak set to 1 - 1/A "
-        f"(nothing else changed); G = {r['gain_min']} ({20 * np.log10(r['gain_min']):.0f} dB) is the smallest trial gain "
-        f"with peak SNDR >= {coefficients.GAIN_NEEDS['sndr_peak_db']:g} dB (the stretch row) and DR >= "
-        f"{coefficients.GAIN_NEEDS['dr_db']:g} dB (10 dB over the dr row):",
-        "",
-        "| A | peak SNDR | DR |",
-        "|---|---|---|",
-        *[f"| {g} ({20 * np.log10(g):.0f} dB) | {s:.1f} dB | {d:.1f} dB |" for g, s, d in r["gains"]],
-        "",
+        *loop_gain_text(r),
         "Model predictions for the planted faults (reference for the transistor-level faults):",
         "",
         "| fault | peak SNDR over the sweep | largest swing |",
@@ -80,6 +100,33 @@ def coefficient_section(r):
         sndr = "latched (no SNDR)" if fig["sndr_peak_db"] == -np.inf else f"{fig['sndr_peak_db']:.1f} dB"
         out.append(f"| {name} | {sndr} | {fig['swing_vref']:.3f} VREF |")
     return out + [""]
+
+
+def loop_gain_text(r):
+    """The loop gain T = A*beta that both integrators need, its table and the OTA gain it implies."""
+    q, o = r["counts"], r["ota"]
+    (cin1, ci1), (cin2, ci2) = coefficients.integrator_inputs(q)
+    needs = coefficients.GAIN_NEEDS
+    t = o["loop_gain_min"]
+    return [
+        "The OTA's loop gain from the model: the realised loop with both integrators at each trial loop gain "
+        "T = A·β, each integrator's leak and gain set from T and its own Cin/Ci (the integrator with a finite "
+        "OTA gain, below). Limits, offset and noise stay as assumed. "
+        f"T = {t} is the smallest trial from which every trial meets peak SNDR >= {needs['sndr_peak_db']:g} dB "
+        f"(the stretch row) and DR >= {needs['dr_db']:g} dB (10 dB over the dr row):",
+        "",
+        "| T | pole of integrator 1 | pole of integrator 2 | gain g | peak SNDR | DR |",
+        "|---|---|---|---|---|---|",
+        *[f"| {g} | {finite_gain.integrator_pole(cin1, ci1, g):.5f} | {finite_gain.integrator_pole(cin2, ci2, g):.5f} "
+          f"| {finite_gain.integrator_gain(g):.4f} | {s:.1f} dB | {d:.1f} dB |" for g, s, d in r["gains"]],
+        "",
+        f"At the ideal feedback factors β1 = Ci1/(Ci1 + Cs1) = {q.ci1}/{q.ci1 + q.cs1} = {o['beta_int1_ideal']:.3f} "
+        f"and β2 = Ci2/(Ci2 + Cs2 + Cd2) = {q.ci2}/{q.ci2 + q.cs2 + q.cd2} = {o['beta_int2_ideal']:.3f}, T = {t} "
+        f"asks for A = {o['a_int1_at_ideal_beta']:.1f} ({20 * np.log10(o['a_int1_at_ideal_beta']):.1f} dB) from the "
+        f"first integrator's OTA and A = {o['a_int2_at_ideal_beta']:.1f} "
+        f"({20 * np.log10(o['a_int2_at_ideal_beta']):.1f} dB) from the second's.",
+        "",
+    ]
 
 
 def captured(fn):
@@ -103,6 +150,7 @@ def report(results):
     ]
     for r in results:
         lines += coefficient_section(r)
+    lines += FINITE_GAIN_SECTION
     lines += ["## Kochan: Table 1 and the criterion", "", "```"] + captured(kochan_table.print_table) + ["```", ""]
     lines += ["The mapping of his gains onto our loop is written out in model/kochan.py.", ""]
     lines += ["## The scaling paper's CRFF tables", "", "```"] + captured(crff_table.main) + ["```", ""]
@@ -117,6 +165,7 @@ def main(out, kits=KITS):
         coefficients.read_integrators(kit)
     results = []
     for kit in kits:
+        print(f"study: {kit}", flush=True)
         r = coefficients.study(kit)
         path = out / "design" / kit / "coefficients.toml"
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,7 +1,10 @@
-"""The study's own rules: noise streams per row, the peak-SNDR input it fixes, a latched loop's figures."""
+"""The study's own rules: noise streams per row, the peak-SNDR input it fixes, a latched loop's figures, the
+loop gain it asks of the OTA."""
 import numpy as np
+import pytest
 
 from model.loop import UNSCALED, Coefficients, Integrator, Loop, simulate, sine
+from model.ratios import UnitCounts
 from study import coefficients as study
 
 
@@ -37,3 +40,41 @@ def test_peak_input_is_the_highest_amplitude_within_1_db():
     assert spectrum.peak_input_dbfs(study.SWEEP_DBFS, sndr) == -3.0
     sndr[i_near] = 78.9  # just past 1 dB: the peak input is the maximum's own amplitude
     assert spectrum.peak_input_dbfs(study.SWEEP_DBFS, sndr) == -6.0
+
+
+def test_loop_gain_requirement_just_past_each_limit():
+    needs = study.GAIN_NEEDS
+    sndr, dr = needs["sndr_peak_db"], needs["dr_db"]
+    assert study.loop_gain_requirement([(20, sndr, dr), (50, 90.0, 90.0)]) == 20
+    assert study.loop_gain_requirement([(20, sndr - 0.01, dr), (50, 90.0, 90.0)]) == 50
+    assert study.loop_gain_requirement([(20, sndr, dr - 0.01), (50, 90.0, 90.0)]) == 50
+
+
+def test_loop_gain_requirement_is_the_least_in_either_order():
+    rows = [(30, 77.0, 81.0), (40, 83.0, 83.0), (100, 84.0, 86.0)]
+    assert study.loop_gain_requirement(rows) == 40
+    assert study.loop_gain_requirement(list(reversed(rows))) == 40
+
+
+def test_a_pass_below_a_failing_trial_is_not_taken():
+    # 40 passes but 70 fails: the figures have not settled with T until 100
+    rows = [(30, 77.0, 81.0), (40, 83.0, 83.0), (70, 83.0, 81.5), (100, 84.0, 86.0)]
+    assert study.loop_gain_requirement(rows) == 100
+
+
+def test_no_passing_loop_gain_fails():
+    with pytest.raises(ValueError, match="no trial loop gain up to 1000"):
+        study.loop_gain_requirement([(100, 84.0, 86.0), (1000, 84.0, 81.9)])
+
+
+def test_each_integrator_takes_its_own_inputs_and_beta():
+    counts = UnitCounts(cs1=5, ci1=24, cs2=12, cd2=5, ci2=24)
+    assert study.integrator_inputs(counts) == ((5, 24), (17, 24))
+    assert study.ideal_betas(counts) == pytest.approx((24 / 29, 24 / 41))
+    a = study.Assumed(temperature_c=27.0, leak=0.999, gain=1.0, sign=1.0, offset=0.0, curve=(), limits_vref=0.8)
+    first = study.with_loop_gain(a, 5, 24, 50)
+    second = study.with_loop_gain(a, 17, 24, 50)
+    assert first.leak == pytest.approx(1 - (5 / 24) * (24 / 29) / 51)
+    assert second.leak == pytest.approx(1 - (17 / 24) * (24 / 41) / 51)
+    assert first.gain == second.gain == pytest.approx(50 / 51)
+    assert first.limits_vref == a.limits_vref and a.leak == 0.999

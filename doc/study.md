@@ -31,14 +31,22 @@ Invariance: max |dNTF| 8.88e-15 dB and |dSTF| 6.75e-15 dB between the unscaled s
 
 Linear-mode criterion on the realised set at K = 0.631 (the peak-SNDR input): x1 +0.029, x2_ct -0.240, x2_dt -0.325, x2_max_gain -0.531, last_gain_7 +0.000, last_gain_6_split +0.292 (margins; > 0 passes; see the Kochan section for what each means).
 
-The OTA's gain from the model: the realised loop with the integrators' leak set to 1 - 1/A (nothing else changed); G = 200 (46 dB) is the smallest trial gain with peak SNDR >= 78 dB (the stretch row) and DR >= 82 dB (10 dB over the dr row):
+The OTA's loop gain from the model: the realised loop with both integrators at each trial loop gain T = A·β, each integrator's leak and gain set from T and its own Cin/Ci (the integrator with a finite OTA gain, below). Limits, offset and noise stay as assumed. T = 40 is the smallest trial from which every trial meets peak SNDR >= 78 dB (the stretch row) and DR >= 82 dB (10 dB over the dr row):
 
-| A | peak SNDR | DR |
-|---|---|---|
-| 100 (40 dB) | 82.7 dB | 80.8 dB |
-| 200 (46 dB) | 84.5 dB | 84.6 dB |
-| 500 (54 dB) | 84.0 dB | 87.4 dB |
-| 1000 (60 dB) | 84.3 dB | 87.4 dB |
+| T | pole of integrator 1 | pole of integrator 2 | gain g | peak SNDR | DR |
+|---|---|---|---|---|---|
+| 10 | 0.98433 | 0.96231 | 0.9091 | 76.8 dB | 69.7 dB |
+| 20 | 0.99179 | 0.98026 | 0.9524 | 81.3 dB | 77.7 dB |
+| 30 | 0.99444 | 0.98662 | 0.9677 | 83.8 dB | 81.4 dB |
+| 40 | 0.99579 | 0.98989 | 0.9756 | 83.9 dB | 83.0 dB |
+| 50 | 0.99662 | 0.99187 | 0.9804 | 84.3 dB | 84.3 dB |
+| 70 | 0.99757 | 0.99416 | 0.9859 | 84.8 dB | 85.7 dB |
+| 100 | 0.99829 | 0.99589 | 0.9901 | 83.9 dB | 86.7 dB |
+| 200 | 0.99914 | 0.99794 | 0.9950 | 85.0 dB | 87.7 dB |
+| 500 | 0.99966 | 0.99917 | 0.9980 | 84.8 dB | 87.8 dB |
+| 1000 | 0.99983 | 0.99959 | 0.9990 | 83.7 dB | 87.1 dB |
+
+At the ideal feedback factors β1 = Ci1/(Ci1 + Cs1) = 24/29 = 0.828 and β2 = Ci2/(Ci2 + Cs2 + Cd2) = 24/41 = 0.585, T = 40 asks for A = 48.3 (33.7 dB) from the first integrator's OTA and A = 68.3 (36.7 dB) from the second's.
 
 Model predictions for the planted faults (reference for the transistor-level faults):
 
@@ -75,14 +83,22 @@ Invariance: max |dNTF| 1.42e-14 dB and |dSTF| 7.71e-15 dB between the unscaled s
 
 Linear-mode criterion on the realised set at K = 0.708 (the peak-SNDR input): x1 -0.061, x2_ct -0.387, x2_dt -0.479, x2_max_gain -0.691, last_gain_7 -0.022, last_gain_6_split +0.261 (margins; > 0 passes; see the Kochan section for what each means).
 
-The OTA's gain from the model: the realised loop with the integrators' leak set to 1 - 1/A (nothing else changed); G = 200 (46 dB) is the smallest trial gain with peak SNDR >= 78 dB (the stretch row) and DR >= 82 dB (10 dB over the dr row):
+The OTA's loop gain from the model: the realised loop with both integrators at each trial loop gain T = A·β, each integrator's leak and gain set from T and its own Cin/Ci (the integrator with a finite OTA gain, below). Limits, offset and noise stay as assumed. T = 40 is the smallest trial from which every trial meets peak SNDR >= 78 dB (the stretch row) and DR >= 82 dB (10 dB over the dr row):
 
-| A | peak SNDR | DR |
-|---|---|---|
-| 100 (40 dB) | 80.8 dB | 80.7 dB |
-| 200 (46 dB) | 82.5 dB | 84.6 dB |
-| 500 (54 dB) | 83.1 dB | 87.1 dB |
-| 1000 (60 dB) | 83.2 dB | 86.3 dB |
+| T | pole of integrator 1 | pole of integrator 2 | gain g | peak SNDR | DR |
+|---|---|---|---|---|---|
+| 10 | 0.98442 | 0.96136 | 0.9091 | 76.4 dB | 69.3 dB |
+| 20 | 0.99184 | 0.97976 | 0.9524 | 80.9 dB | 77.5 dB |
+| 30 | 0.99447 | 0.98629 | 0.9677 | 82.1 dB | 81.3 dB |
+| 40 | 0.99582 | 0.98963 | 0.9756 | 83.3 dB | 83.0 dB |
+| 50 | 0.99664 | 0.99167 | 0.9804 | 83.9 dB | 85.2 dB |
+| 70 | 0.99759 | 0.99401 | 0.9859 | 82.6 dB | 85.0 dB |
+| 100 | 0.99830 | 0.99579 | 0.9901 | 83.4 dB | 86.3 dB |
+| 200 | 0.99915 | 0.99789 | 0.9950 | 83.5 dB | 87.0 dB |
+| 500 | 0.99966 | 0.99915 | 0.9980 | 83.6 dB | 86.7 dB |
+| 1000 | 0.99983 | 0.99958 | 0.9990 | 83.6 dB | 86.7 dB |
+
+At the ideal feedback factors β1 = Ci1/(Ci1 + Cs1) = 29/35 = 0.829 and β2 = Ci2/(Ci2 + Cs2 + Cd2) = 23/40 = 0.575, T = 40 asks for A = 48.3 (33.7 dB) from the first integrator's OTA and A = 69.6 (36.8 dB) from the second's.
 
 Model predictions for the planted faults (reference for the transistor-level faults):
 
@@ -90,6 +106,20 @@ Model predictions for the planted faults (reference for the transistor-level fau
 |---|---|---|
 | int1_array_doubled | 26.2 dB | 0.700 VREF |
 | int1_sign_flipped | 32.7 dB | 0.700 VREF |
+
+## The integrator with a finite OTA gain
+
+While an integrator integrates, its input capacitors Cin (Cs1 on the first integrator, Cs2 and Cd2 on the second) and its integrating capacitor Ci meet at the summing node. With an OTA of gain A and output y, that node sits at -y/A. Before the phase, Cin brings the sampled charge Cin·u and Ci holds Ci·(1 + 1/A)·y[n-1]. After it, the node holds Cin·y[n]/A + Ci·(1 + 1/A)·y[n] = Ci·(1 + 1/T)·y[n], with the feedback factor β = Ci/(Ci + Cin) and the loop gain T = A·β. Charge is conserved, so
+
+```
+y[n] = p·y[n-1] + g·(Cin/Ci)·u[n]
+p = (1 + 1/A)/(1 + 1/T) = 1 - (Cin/Ci)·β/(1 + T)
+g = 1/(1 + 1/T)
+```
+
+The pole p is the integrator's leak and g scales every input branch of it. Both depend on T and on Cin/Ci only, so the study states the OTA's need as a loop gain T (model/finite_gain.py, `[ota] loop_gain_min` in design/<kit>/coefficients.toml).
+
+You size each integrator's OTA as A = T/β, with the β that the arrays' `capcc_beta` rows measure (`capcc_beta_int1`, `capcc_beta_int2`) and, once the OTA is in, the β of the integrator itself. The arrays' couplings and the OTA's input load the summing node, so the measured β lies below the ideal one and the OTA needs more gain than the figures at ideal β in the kit sections.
 
 ## Kochan: Table 1 and the criterion
 
