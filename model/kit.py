@@ -20,9 +20,10 @@ def vref(kit):
     return float(fact(kit, "vdd"))
 
 
-def unit_cap_ff(kit):
-    """Hand value of the unit capacitor: area x density + perimeter x density."""
-    w, l = (float(fact(kit, "cap", "unit", k)) for k in ("w", "l"))
+def unit_cap_ff(kit, w, l):
+    """Hand value of a w x l um unit of the kit's capacitor: area x density + perimeter x density."""
+    if not (w > 0 and l > 0):
+        raise ValueError(f"unit_cap_ff: unit {w} x {l} um is not above 0")
     area = float(fact(kit, "cap", "density", "area_ff_um2"))
     perimeter = float(fact(kit, "cap", "density", "perimeter_ff_um"))
     return w * l * area + 2 * (w + l) * perimeter

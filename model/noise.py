@@ -12,12 +12,13 @@ def ktc_rms(cap_f, vref, temperature_c):
     return float(np.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) / cap_f) / vref)
 
 
-def integrator_noise(coef, unit_f, counts, vref, temperature_c):
+def integrator_noise(coef, unit1_f, unit2_f, counts, vref, temperature_c):
     """Per-cycle noise added to each integrator's input sum: integrator 1 samples input and DAC on one
-    array (b1 times the input-referred kT/C of Cs1), integrator 2 has two arrays (c1 and a2 branches)."""
-    n1 = coef.b1 * ktc_rms(counts.cs1 * unit_f, vref, temperature_c)
-    n2 = np.hypot(coef.c1 * ktc_rms(counts.cs2 * unit_f, vref, temperature_c),
-                  coef.a2 * ktc_rms(counts.cd2 * unit_f, vref, temperature_c))
+    array of unit1_f units (b1 times the input-referred kT/C of Cs1), integrator 2 has two groups of
+    unit2_f units (c1 and a2 branches)."""
+    n1 = coef.b1 * ktc_rms(counts.cs1 * unit1_f, vref, temperature_c)
+    n2 = np.hypot(coef.c1 * ktc_rms(counts.cs2 * unit2_f, vref, temperature_c),
+                  coef.a2 * ktc_rms(counts.cd2 * unit2_f, vref, temperature_c))
     return n1, float(n2)
 
 

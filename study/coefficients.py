@@ -1,6 +1,8 @@
 """The coefficient study of one kit: peak-SNDR input, integrator scaling, unit counts, realised loop,
 invariance and the model's fault predictions. study/report.py runs it for every kit
 and writes design/KIT/coefficients.toml (generated; make study)."""
+import os
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -82,19 +84,88 @@ def read_integrators(kit, root=None):
     return Assumed(**values)
 
 
+# Arrays whose units the study reads from design/<kit>/sizes.tcl: the first and the second integrator's
+ARRAYS = ("capcc_int1", "capcc_int2")
+UNIT_KEYS = ("w", "l")
+
+# Print each array's unit w and l, one "array key value" line each, or "array key" alone when it is missing.
+SIZES_READER = r"""
+if {[catch {source $env(STUDY_SIZES)} message]} {
+    puts stderr "does not load: $message"
+    exit 1
+}
+if {![info exists sizes]} {
+    puts stderr "defines no sizes dict"
+    exit 1
+}
+foreach array $env(STUDY_ARRAYS) {
+    foreach key $env(STUDY_KEYS) {
+        if {[catch {dict get $sizes $array $key} value]} {
+            puts "$array $key"
+        } else {
+            puts "$array $key [string map [list \n { }] $value]"
+        }
+    }
+}
+"""
+
+
+def read_array_units(kit, root=None):
+    """Each array's unit (w, l) in um from design/<kit>/sizes.tcl, read by tclsh, every key checked."""
+    path = (root or kitfacts.ROOT) / "design" / kit / "sizes.tcl"
+    if not path.is_file():
+        raise StudyInputError(f"{path}: file not found")
+
+    # Source the file in tclsh, as the layout does
+    env = {**os.environ, "STUDY_SIZES": str(path), "STUDY_ARRAYS": " ".join(ARRAYS), "STUDY_KEYS": " ".join(UNIT_KEYS)}
+    try:
+        run = subprocess.run(["tclsh"], input=SIZES_READER, env=env, capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise StudyInputError(f"{path}: not read: no tclsh on this machine") from None
+    if run.returncode != 0:
+        raise StudyInputError(f"{path}: {run.stderr.strip() or 'tclsh failed'}")
+
+    # Check every value
+    found = {}
+    for line in run.stdout.splitlines():
+        words = line.split(" ", 2)
+        found[(words[0], words[1])] = words[2] if len(words) == 3 else None
+    units = {}
+    for array in ARRAYS:
+        size = []
+        for key in UNIT_KEYS:
+            if (array, key) not in found or found[(array, key)] is None:
+                raise StudyInputError(f"{path}: missing key '{array} {key}' (unit {key} in um)")
+            text = found[(array, key)]
+            try:
+                value = float(text)
+            except ValueError:
+                value = None
+            if value is None or not np.isfinite(value) or value <= 0:
+                raise StudyInputError(f"{path}: key '{array} {key}' is {text!r}, not a length in um above 0")
+            size.append(value)
+        units[array] = tuple(size)
+    return units
+
+
+def read_inputs(kit, root=None):
+    """Every input file of one kit's study, checked before any work."""
+    return read_integrators(kit, root), read_array_units(kit, root)
+
+
 def integrator(a, noise_rms, limited=True):
     lim = (-a.limits_vref, a.limits_vref) if limited else (-np.inf, np.inf)
     return Integrator(gain=a.gain, leak=a.leak, sign=a.sign, offset=a.offset, curve=a.curve,
                       limits=lim, noise_rms=noise_rms)
 
 
-def model_builder(a, unit_f, counts, vref, noisy=True, second=None):
-    """build(coef, limited=True) -> Loop with the kit's assumed integrators and the kT/C of the arrays;
-    second, when given, is the second integrator's own model."""
+def model_builder(a, units_f, counts, vref, noisy=True, second=None):
+    """build(coef, limited=True) -> Loop with the kit's assumed integrators and the kT/C of the arrays.
+    units_f holds each array's unit in farads; second, when given, is the second integrator's own model."""
     second = a if second is None else second
 
     def build(coef, limited=True):
-        n1, n2 = integrator_noise(coef, unit_f, counts, vref, a.temperature_c) if noisy else (0.0, 0.0)
+        n1, n2 = integrator_noise(coef, *units_f, counts, vref, a.temperature_c) if noisy else (0.0, 0.0)
         return Loop(coef, integrator(a, n1, limited), integrator(second, n2, limited))
     return build
 
@@ -140,10 +211,13 @@ def figures(loop, seed=SEED):
 
 
 def study(kit):
-    a = read_integrators(kit)
+    a, units = read_inputs(kit)
     vref = kitfacts.vref(kit)
-    unit_f = kitfacts.unit_cap_ff(kit) * 1e-15
-    cs1_min = min_sampling_units(unit_f, vref * NOISE_CORNER["vref_factor"], NOISE_CORNER["temperature_c"],
+
+    # Take each array's unit from sizes.tcl: the first sets Cs1's count, the second the Cs2 and Cd2 noise
+    units_ff = tuple(kitfacts.unit_cap_ff(kit, *units[array]) for array in ARRAYS)
+    units_f = tuple(u * 1e-15 for u in units_ff)
+    cs1_min = min_sampling_units(units_f[0], vref * NOISE_CORNER["vref_factor"], NOISE_CORNER["temperature_c"],
                                  KTC_TARGET_DBFS)
     # 1. The ideal unscaled loop gives the first sweep range that scaling looks at (its peak-SNDR input).
     p_in = figures(Loop(UNSCALED))["peak_input_dbfs"]
@@ -155,12 +229,12 @@ def study(kit):
         # The same noise records as the figures, so that f_i reads the swing statistic the figures report.
         m = int(np.sum(SWEEP_DBFS <= p_in))
         upto = np.tile(10 ** (SWEEP_DBFS[:m] / 20), NOISE_RUNS)
-        scaled, f1, f2, log = scale_loop(model_builder(a, unit_f, guess, vref), UNSCALED, upto, seed=SEED,
+        scaled, f1, f2, log = scale_loop(model_builder(a, units_f, guess, vref), UNSCALED, upto, seed=SEED,
                                          row_ids=row_ids(m, NOISE_RUNS))
         # 3. Unit counts and the realised set; every later figure uses the realised set.
         counts, ntf_err = realise(scaled, f2, cs1_min)
         realised = counts.coefficients()
-        build = model_builder(a, unit_f, counts, vref)
+        build = model_builder(a, units_f, counts, vref)
         final = figures(build(realised))
         ranges.append(p_in)
         guess = counts
@@ -178,17 +252,18 @@ def study(kit):
                                simulate(Loop(scaled, Integrator(), Integrator()), amps)[0]))
     # 5. The model's predictions for the planted faults of the modulator.
     doubled = Coefficients(realised.a1 * 2, realised.b1 * 2, realised.c1, realised.a2)
-    flipped = model_builder(Assumed(**{**a.__dict__, "sign": -a.sign}), unit_f, counts, vref)
+    flipped = model_builder(Assumed(**{**a.__dict__, "sign": -a.sign}), units_f, counts, vref)
     faults = {"int1_array_doubled": fault_figures(build(doubled)),
               "int1_sign_flipped": fault_figures(flipped(realised))}
     # 6. The loop gain T = A*beta that both integrators need, and the OTA gain at each ideal beta
-    gains = loop_gain_table(a, unit_f, counts, vref, realised)
+    gains = loop_gain_table(a, units_f, counts, vref, realised)
     loop_gain_min = loop_gain_requirement(gains)
     betas = ideal_betas(counts)
     ota = {"loop_gain_min": loop_gain_min, "beta_int1_ideal": betas[0], "beta_int2_ideal": betas[1],
            "a_int1_at_ideal_beta": ota_gain(loop_gain_min, betas[0]),
            "a_int2_at_ideal_beta": ota_gain(loop_gain_min, betas[1])}
-    return {"kit": kit, "vref": vref, "gains": gains, "ota": ota, "unit_ff": unit_f * 1e15, "cs1_min": cs1_min,
+    return {"kit": kit, "vref": vref, "gains": gains, "ota": ota, "units_um": units,
+            "unit1_ff": units_ff[0], "unit2_ff": units_ff[1], "cs1_min": cs1_min,
             "assumed": a, "scaling_ranges_dbfs": ranges, "f1": f1, "f2": f2, "log": log, "scaled": scaled,
             "counts": counts, "realised": realised, "ntf_error_db": ntf_err, "final": final,
             "d_ntf_db": d_ntf, "d_stf_db": d_stf, "bitstreams_equal": same, "faults": faults}
@@ -210,7 +285,7 @@ def with_loop_gain(a, c_in, c_int, loop_gain):
                       "gain": integrator_gain(loop_gain)})
 
 
-def loop_gain_table(a, unit_f, counts, vref, coef):
+def loop_gain_table(a, units_f, counts, vref, coef):
     """The realised loop's figures with each trial loop gain T on both integrators, each with its own
     Cin/Ci; limits, curve, offset and noise stay as assumed."""
     (cin1, ci1), (cin2, ci2) = integrator_inputs(counts)
@@ -219,7 +294,7 @@ def loop_gain_table(a, unit_f, counts, vref, coef):
         print(f"study: loop gain T = {loop_gain}", flush=True)
         first = with_loop_gain(a, cin1, ci1, loop_gain)
         second = with_loop_gain(a, cin2, ci2, loop_gain)
-        f = figures(model_builder(first, unit_f, counts, vref, second=second)(coef))
+        f = figures(model_builder(first, units_f, counts, vref, second=second)(coef))
         rows.append((loop_gain, f["sndr_peak_db"], f["dr_db"]))
     return rows
 
@@ -258,7 +333,8 @@ def write_toml(r, path):
         f"# Generated by study/coefficients.py (make study) for kit {r['kit']}; do not edit by hand.",
         f'kit = "{r["kit"]}"',
         f"vref_v = {fmt(r['vref'])}",
-        f"unit_ff = {fmt(r['unit_ff'])}",
+        f"unit1_ff = {fmt(r['unit1_ff'])}  # capcc_int1's unit, {r['units_um']['capcc_int1'][0]:g} x {r['units_um']['capcc_int1'][1]:g} um",
+        f"unit2_ff = {fmt(r['unit2_ff'])}  # capcc_int2's unit, {r['units_um']['capcc_int2'][0]:g} x {r['units_um']['capcc_int2'][1]:g} um",
         "",
         "[scaled]  # integrator scaling, swing target 0.6 VREF",
         f"a1 = {fmt(s.a1)}", f"b1 = {fmt(s.b1)}", f"c1 = {fmt(s.c1)}", f"a2 = {fmt(s.a2)}",

@@ -51,9 +51,11 @@ def coefficient_section(r):
     out = [
         f"## {r['kit']}",
         "",
-        f"VREF {r['vref']:g} V; unit capacitor {r['unit_ff']:.1f} fF by hand from the kit's density; "
-        f"first sampling array at least {r['cs1_min']} units (in-band kT/C at most "
-        f"{coefficients.KTC_TARGET_DBFS:g} dBFS at 85 C and VREF - 10 %).",
+        f"VREF {r['vref']:g} V. Each integrator's array has its own unit (design/{r['kit']}/sizes.tcl), "
+        f"{unit_text(r, 'capcc_int1', r['unit1_ff'])} for the first and {unit_text(r, 'capcc_int2', r['unit2_ff'])} "
+        "for the second, by hand from the kit's densities. The first sampling array takes at least "
+        f"{r['cs1_min']} of its units (in-band kT/C at most {coefficients.KTC_TARGET_DBFS:g} dBFS at 85 C and "
+        "VREF - 10 %).",
         "",
         f"Integrator model (design/{r['kit']}/integrators.toml, assumed until measured): leak {a.leak:g}, "
         f"gain {a.gain:g}, output limits +-{a.limits_vref:g} VREF, no gain curve; noise: kT/C of every "
@@ -100,6 +102,11 @@ def coefficient_section(r):
         sndr = "latched (no SNDR)" if fig["sndr_peak_db"] == -np.inf else f"{fig['sndr_peak_db']:.1f} dB"
         out.append(f"| {name} | {sndr} | {fig['swing_vref']:.3f} VREF |")
     return out + [""]
+
+
+def unit_text(r, array, unit_ff):
+    w, l = r["units_um"][array]
+    return f"{w:g} x {l:g} um ({unit_ff:.1f} fF)"
 
 
 def loop_gain_text(r):
@@ -162,7 +169,7 @@ def main(out, kits=KITS):
     that `make study-check` compares with the committed files)."""
     # Read every kit's inputs before any work
     for kit in kits:
-        coefficients.read_integrators(kit)
+        coefficients.read_inputs(kit)
     results = []
     for kit in kits:
         print(f"study: {kit}", flush=True)

@@ -1,11 +1,14 @@
-"""Study inputs: an empty, garbled or incomplete integrators.toml fails with the file and the key named."""
+"""Study inputs: an empty, garbled or incomplete integrators.toml or sizes.tcl fails with the file and the key
+named; the committed units are sizes.tcl's."""
 import pathlib
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
+from model import kit as kitfacts
 from study import coefficients
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -55,15 +58,112 @@ def test_missing_file_is_named(tmp_path):
         coefficients.read_integrators("sky130", root=tmp_path)
 
 
-def test_study_command_fails_without_a_traceback(tmp_path):
-    """The study in a copy of the tree with SG13G2's file emptied: it stops before any work."""
+def copy_tree(tmp_path):
     for folder in ("model", "study", "kits", "design", "checks"):
         shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+
+
+def run_report(tmp_path):
+    return subprocess.run([sys.executable, "-m", "study.report", str(tmp_path / "out")], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_study_command_fails_without_a_traceback(tmp_path):
+    """The study in a copy of the tree with SG13G2's file emptied: it stops before any work."""
+    copy_tree(tmp_path)
     (tmp_path / "design" / "sg13g2" / "integrators.toml").write_text("")
     print("study: running the report on an emptied integrators.toml")
-    run = subprocess.run([sys.executable, "-m", "study.report", str(tmp_path / "out")], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=600)
+    run = run_report(tmp_path)
     assert run.returncode != 0
     assert "Traceback" not in run.stderr, run.stderr
     assert "study: FAIL:" in run.stderr and "sg13g2/integrators.toml: missing key 'temperature_c'" in run.stderr
     assert not (tmp_path / "out").exists(), "nothing is written before the inputs are read"
+
+
+# Sizes: each array's unit w and l, read by tclsh
+SIZES = """set sizes [dict create]
+dict set sizes capcc_int1 {groups {CSP 5 CIP 24 CSN 5 CIN 24} rows 6 cols 10 w 5.0 l 5.0}
+dict set sizes capcc_int2 {groups {CSP 12 CDP 5 CIP 24 CSN 12 CDN 5 CIN 24} rows 6 cols 14 w 4.0 l 5.0}
+"""
+
+
+def write_sizes(tmp_path, text, kit="sky130"):
+    path = tmp_path / "design" / kit / "sizes.tcl"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def test_good_sizes_are_read(tmp_path):
+    write_sizes(tmp_path, SIZES)
+    units = coefficients.read_array_units("sky130", root=tmp_path)
+    assert units == {"capcc_int1": (5.0, 5.0), "capcc_int2": (4.0, 5.0)}
+
+
+@pytest.mark.parametrize("text, message", [
+    (SIZES.replace(" w 4.0 l 5.0", " l 5.0"), "missing key 'capcc_int2 w'"),
+    (SIZES.replace(" w 5.0 l 5.0", " w 5.0"), "missing key 'capcc_int1 l'"),
+    (SIZES.replace("dict set sizes capcc_int1", "dict set sizes capcc_int0"), "missing key 'capcc_int1 w'"),
+    (SIZES.replace("w 4.0", "w four"), "key 'capcc_int2 w' is 'four', not a length in um above 0"),
+    (SIZES.replace("w 4.0", "w {4.0 um}"), "key 'capcc_int2 w' is '4.0 um', not a length in um above 0"),
+    (SIZES.replace("w 4.0", "w 0.0"), "key 'capcc_int2 w' is '0.0', not a length in um above 0"),
+    (SIZES.replace("l 5.0}\n", "l -5.0}\n", 1), "key 'capcc_int1 l' is '-5.0', not a length in um above 0"),
+    (SIZES.replace("w 4.0", "w nan"), "key 'capcc_int2 w' is 'nan', not a length in um above 0"),
+    (SIZES.replace("w 4.0", "w Inf"), "key 'capcc_int2 w' is 'Inf', not a length in um above 0"),
+    (SIZES.replace("dict set sizes capcc_int2 {", "dict set sizes capcc_int2 {{"), "does not load"),
+    ("set other 1\n", "defines no sizes dict"),
+    ("", "defines no sizes dict"),
+])
+def test_bad_sizes_name_file_and_key(tmp_path, text, message):
+    path = write_sizes(tmp_path, text)
+    with pytest.raises(coefficients.StudyInputError) as error:
+        coefficients.read_array_units("sky130", root=tmp_path)
+    assert str(path) in str(error.value) and message in str(error.value), str(error.value)
+
+
+def test_missing_sizes_file_is_named(tmp_path):
+    with pytest.raises(coefficients.StudyInputError, match="sizes.tcl: file not found"):
+        coefficients.read_array_units("sky130", root=tmp_path)
+
+
+def test_sizes_without_tclsh_fail(tmp_path, monkeypatch):
+    write_sizes(tmp_path, SIZES)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(coefficients.StudyInputError, match="no tclsh"):
+        coefficients.read_array_units("sky130", root=tmp_path)
+
+
+def test_study_command_stops_on_a_garbled_unit(tmp_path):
+    """The study in a copy of the tree with SG13G2's second unit garbled: it stops before any work."""
+    copy_tree(tmp_path)
+    path = tmp_path / "design" / "sg13g2" / "sizes.tcl"
+    text = path.read_text()
+    assert "rows 6 cols 14 w 5.0 l 5.0}" in text
+    path.write_text(text.replace("rows 6 cols 14 w 5.0 l 5.0}", "rows 6 cols 14 w 5.0 l 5,0}"))
+    print("study: running the report on a garbled sizes.tcl")
+    run = run_report(tmp_path)
+    assert run.returncode != 0
+    assert "Traceback" not in run.stderr, run.stderr
+    assert "study: FAIL:" in run.stderr and "sg13g2/sizes.tcl: key 'capcc_int2 l' is '5,0'" in run.stderr
+    assert not (tmp_path / "out").exists(), "nothing is written before the inputs are read"
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_units_are_the_sizes_units(kit):
+    with open(ROOT / "design" / kit / "coefficients.toml", "rb") as f:
+        study = tomllib.load(f)
+    units = coefficients.read_array_units(kit)
+    print(f"study: {kit} units {units}")
+    assert "unit_ff" not in study
+    assert study["unit1_ff"] == pytest.approx(kitfacts.unit_cap_ff(kit, *units["capcc_int1"]), rel=1e-5)
+    assert study["unit2_ff"] == pytest.approx(kitfacts.unit_cap_ff(kit, *units["capcc_int2"]), rel=1e-5)
+
+
+def test_unit_capacitance_by_hand():
+    assert kitfacts.unit_cap_ff("sky130", 5.0, 5.0) == pytest.approx(2.00 * 25 + 0.19 * 20)
+    assert kitfacts.unit_cap_ff("sky130", 4.0, 5.0) == pytest.approx(2.00 * 20 + 0.19 * 18)
+    assert kitfacts.unit_cap_ff("sg13g2", 5.0, 5.0) == pytest.approx(1.50 * 25 + 0.19 * 20)
+    with pytest.raises(ValueError, match="not above 0"):
+        kitfacts.unit_cap_ff("sky130", 0.0, 5.0)
+    with pytest.raises(ValueError, match="nokit"):
+        kitfacts.unit_cap_ff("nokit", 5.0, 5.0)

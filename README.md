@@ -36,7 +36,8 @@ are equal copies of the locked files (`signoff lock` compares them).
 
 ## Layout
 
-    kits/<kit>.tcl        every kit fact: generators, Magic layers, rules, via stacks, unit capacitor, GDS layers
+    kits/<kit>.tcl        every kit fact: generators, Magic layers, rules, via stacks, the capacitor's densities
+                          and the library's default unit, GDS layers
     layout/lsl.tcl        the package: kit loading, drawing helpers and the list of files it sources
     layout/prim/*.tcl     the primitives, one a file
     layout/blocks/        the modulator's blocks, drawn from the primitives (none yet; see its README.md)
@@ -46,7 +47,8 @@ are equal copies of the locked files (`signoff lock` compares them).
     benches/*.sp          one ngspice deck a bench for both kits, run by signoff on the extracted cells
     design/<kit>/bench.param  the kit's bench values (unit counts, bias, common mode), included by signoff
     model/                the loop model, spectrum, scaling, capacitor ratios, Kochan's criterion, the CRFF check
-    study/                scripts that run the study and reproduce the papers' tables
+    study/                scripts that run the study and reproduce the papers' tables; the study takes each
+                          integrator array's unit from design/<kit>/sizes.tcl
     checks/structure.py   layout rules extraction cannot see (dummy rings, row-end dummies, shield tracks,
                           guard rings closed and contacted), by geometry
     checks/lvs_klayout.sh the SG13G2 kit's KLayout LVS deck as a second opinion

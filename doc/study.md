@@ -5,29 +5,29 @@ Every figure below comes from `make study` (study/report.py), which also writes 
 
 ## sky130
 
-VREF 1.8 V; unit capacitor 53.8 fF by hand from the kit's density; first sampling array at least 2 units (in-band kT/C at most -88 dBFS at 85 C and VREF - 10 %).
+VREF 1.8 V. Each integrator's array has its own unit (design/sky130/sizes.tcl), 5 x 5 um (53.8 fF) for the first and 4 x 6 um (51.8 fF) for the second, by hand from the kit's densities. The first sampling array takes at least 2 of its units (in-band kT/C at most -88 dBFS at 85 C and VREF - 10 %).
 
 Integrator model (design/sky130/integrators.toml, assumed until measured): leak 0.999, gain 1, output limits +-0.8 VREF, no gain curve; noise: kT/C of every array (4kT/C per branch, both phases), OTA noise not yet in (pending).
 
 | step | a1 = b1 | c1 | a2 | notes |
 |---|---|---|---|---|
 | unscaled | 1 | 1 | 2 | NTF (1 - z^-1)^2, STF z^-2 |
-| scaled | 0.20945 | 0.49605 | 0.20780 | f1 = 4.7744, f2 = 9.6248 (k) |
-| realised | 0.20833 | 0.50000 | 0.20833 | Cs1/Ci1 = 5/24, Cs2/Cd2/Ci2 = 12/5/24; in-band NTF 0.022 dB off |
+| scaled | 0.20945 | 0.49601 | 0.20778 | f1 = 4.7744, f2 = 9.6256 (k) |
+| realised | 0.20833 | 0.50000 | 0.20833 | Cs1/Ci1 = 5/24, Cs2/Cd2/Ci2 = 12/5/24; in-band NTF 0.023 dB off |
 
-Scaling rounds (integrator, round, f): (1, 1, 5.1909), (1, 2, 0.9198), (1, 3, 1.0000), (2, 1, 9.6248), (2, 2, 1.0000); sweep ranges used, up to -4, -3 dBFS.
+Scaling rounds (integrator, round, f): (1, 1, 5.1909), (1, 2, 0.9198), (1, 3, 1.0000), (2, 1, 9.6256), (2, 2, 1.0000); sweep ranges used, up to -4, -3 dBFS.
 
 Realised loop at tt with noise (SNDR the mean over 4 noise records per amplitude, fixed seed; swings the largest over them):
 
 | figure | value |
 |---|---|
-| peak SNDR | 84.3 dB at -4 dBFS |
+| peak SNDR | 84.6 dB at -4 dBFS |
 | peak-SNDR input (highest within 1 dB of the maximum) | -4 dBFS |
-| DR | 87.4 dB |
+| DR | 87.3 dB |
 | HD3 at -6 dBFS | -96.1 dBc |
 | swing_model_vref up to the peak-SNDR input | 0.626 (x1 0.626, x2 0.544) |
 
-Invariance: max |dNTF| 8.88e-15 dB and |dSTF| 6.75e-15 dB between the unscaled set (k = 1) and the scaled set (k = f2) over 4001 frequencies; bitstreams of the two loops without clipping or noise, over the scaling sweep, identical: True.
+Invariance: max |dNTF| 1.42e-14 dB and |dSTF| 6.75e-15 dB between the unscaled set (k = 1) and the scaled set (k = f2) over 4001 frequencies; bitstreams of the two loops without clipping or noise, over the scaling sweep, identical: True.
 
 Linear-mode criterion on the realised set at K = 0.631 (the peak-SNDR input): x1 +0.029, x2_ct -0.240, x2_dt -0.325, x2_max_gain -0.531, last_gain_7 +0.000, last_gain_6_split +0.292 (margins; > 0 passes; see the Kochan section for what each means).
 
@@ -37,14 +37,14 @@ The OTA's loop gain from the model: the realised loop with both integrators at e
 |---|---|---|---|---|---|
 | 10 | 0.98433 | 0.96231 | 0.9091 | 76.8 dB | 69.7 dB |
 | 20 | 0.99179 | 0.98026 | 0.9524 | 81.3 dB | 77.7 dB |
-| 30 | 0.99444 | 0.98662 | 0.9677 | 83.8 dB | 81.4 dB |
+| 30 | 0.99444 | 0.98662 | 0.9677 | 83.8 dB | 81.3 dB |
 | 40 | 0.99579 | 0.98989 | 0.9756 | 83.9 dB | 83.0 dB |
 | 50 | 0.99662 | 0.99187 | 0.9804 | 84.3 dB | 84.3 dB |
-| 70 | 0.99757 | 0.99416 | 0.9859 | 84.8 dB | 85.7 dB |
-| 100 | 0.99829 | 0.99589 | 0.9901 | 83.9 dB | 86.7 dB |
+| 70 | 0.99757 | 0.99416 | 0.9859 | 83.9 dB | 85.7 dB |
+| 100 | 0.99829 | 0.99589 | 0.9901 | 84.2 dB | 86.7 dB |
 | 200 | 0.99914 | 0.99794 | 0.9950 | 85.0 dB | 87.7 dB |
-| 500 | 0.99966 | 0.99917 | 0.9980 | 84.8 dB | 87.8 dB |
-| 1000 | 0.99983 | 0.99959 | 0.9990 | 83.7 dB | 87.1 dB |
+| 500 | 0.99966 | 0.99917 | 0.9980 | 84.9 dB | 87.8 dB |
+| 1000 | 0.99983 | 0.99959 | 0.9990 | 83.9 dB | 87.2 dB |
 
 At the ideal feedback factors β1 = Ci1/(Ci1 + Cs1) = 24/29 = 0.828 and β2 = Ci2/(Ci2 + Cs2 + Cd2) = 24/41 = 0.585, T = 40 asks for A = 48.3 (33.7 dB) from the first integrator's OTA and A = 68.3 (36.7 dB) from the second's.
 
@@ -52,12 +52,12 @@ Model predictions for the planted faults (reference for the transistor-level fau
 
 | fault | peak SNDR over the sweep | largest swing |
 |---|---|---|
-| int1_array_doubled | 28.2 dB | 0.800 VREF |
+| int1_array_doubled | 28.1 dB | 0.800 VREF |
 | int1_sign_flipped | 39.3 dB | 0.800 VREF |
 
 ## sg13g2
 
-VREF 1.2 V; unit capacitor 41.3 fF by hand from the kit's density; first sampling array at least 5 units (in-band kT/C at most -88 dBFS at 85 C and VREF - 10 %).
+VREF 1.2 V. Each integrator's array has its own unit (design/sg13g2/sizes.tcl), 5 x 5 um (41.3 fF) for the first and 5 x 5 um (41.3 fF) for the second, by hand from the kit's densities. The first sampling array takes at least 5 of its units (in-band kT/C at most -88 dBFS at 85 C and VREF - 10 %).
 
 Integrator model (design/sg13g2/integrators.toml, assumed until measured): leak 0.999, gain 1, output limits +-0.7 VREF, no gain curve; noise: kT/C of every array (4kT/C per branch, both phases), OTA noise not yet in (pending).
 
