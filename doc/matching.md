@@ -120,19 +120,24 @@ two sides do not share.
 
 ### `mirror_rout` (both kits)
 
-The OTA's gain comes from the model (architecture section 5, "G from the model"). `make study` runs the
-realised loop with the integrators' leak set to 1 - 1/A for A = 100, 200, 500 and 1000 and takes the
-smallest A whose peak SNDR meets the 78 dB stretch row and whose DR is 10 dB over the 72 dB row. That gives
-G = 200 (46 dB) on both kits (doc/study.md, `[ota] gain_min` in design/<kit>/coefficients.toml). With the
-pair at 10 uA a side, gm >= 15 V^-1 x 10 uA = 150 uS, so the folded cascode's output resistance must reach
-A / gm = 200 / 150 uS = 1.33 Mohm. It is the nfet cascode sink in parallel with the pfet cascode side. With
-the nfet sink at twice that, the pfet side may be as low too and the parallel still reaches 1.33 Mohm. The
-bound is **at least 2.67 Mohm** on both kits, at the unit current of 10 uA that the OTA's sinks carry.
+The OTA's gain comes from the model. `make study` runs the realised loop with each integrator's pole at
+1 - (Cin/Ci) β / (1 + T) and its gain at 1 / (1 + 1/T), for trial loop gains T = A β, and takes the smallest
+T from which every larger trial meets the 78 dB stretch row and a DR 10 dB over the 72 dB row. That gives
+T = 40 on both kits (doc/study.md, `[ota] loop_gain_min` in design/<kit>/coefficients.toml). The OTA's gain is
+then A = T / β with the β that the arrays' `capcc_beta` rows measure. With the OTA's own allowance on the
+summing node the second integrator's β is about 0.91 of its ideal 0.585 (SKY130) or 0.575 (SG13G2)
+(doc/primitives.md), so A must reach about 40 / (0.91 x 0.575) = 76. With the pair at 10 uA a side,
+gm >= 15 V^-1 x 10 uA = 150 uS, so the folded cascode's output resistance must reach A / gm = 0.51 Mohm.
 
-A first draft of this row took the study's assumed integrator leak (0.999, 60 dB, a placeholder in
+The bound was derived from the first study, which modelled a finite gain as the leak 1 - 1/A and asked for
+A = 200: Rout >= 200 / 150 uS = 1.33 Mohm for the folded cascode, the nfet cascode sink at twice that so that
+the pfet side may be as low too. The bound stays **at least 2.67 Mohm** on both kits, at the unit current of
+10 uA that the OTA's sinks carry. It is now 2.6 times what the loop-gain study asks for, and the OTA issue
+derives the OTA's own row from T and the measured β.
+
+A first draft of this row took the study's assumed integrator leak (0.999, a placeholder in
 design/<kit>/integrators.toml until the integrators are measured) as the requirement and asked for
-13.4 Mohm. No configuration carried that bound. The model shows that the loop does not need it (A = 1000
-gains less than 3 dB of DR over A = 200), so the row holds the model's G.
+13.4 Mohm. No configuration carried that bound.
 
 ## Measured
 
@@ -259,8 +264,8 @@ All three rows failed on SG13G2 at the first sizes and passed on SKY130. The cel
 - **Mirror ratio.** The reference cascode sat at its saturation edge with a fixed GC. Longer, wider devices
   and a GC that tracks the mirror's gate (as the OTA's bias will) bring the error to 0.14 to 0.36 %.
 - **Output resistance.** `sg13_lv_nmos` has little intrinsic gain at L 0.5 to 1 um. With L 4 and 2 um the
-  sink reaches 5.5 to 10.3 Mohm, over the 2.67 Mohm that the model's G needs. A 60 dB folded cascode on SG13G2
-  would still need more (review finding O2), and the model does not ask for it.
+  sink reaches 5.5 to 10.3 Mohm, over the 2.67 Mohm row. A 60 dB folded cascode on SG13G2 would still need
+  more (review finding O2), and the model does not ask for it.
 
 ## Not done here
 
