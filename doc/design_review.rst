@@ -151,9 +151,9 @@ means a text or a check claims more than it measures.
      - high
      - The array redrawn with a shielded, short summing node, and a ``capcc_beta`` row.
      - ``signoff run signoff/primitives-<kit>.toml``: ``capcc_beta_int1`` and ``capcc_beta_int2`` are met at
-       all four corners on both kits, worst 0.9561 (SKY130's second array at ff_cold) against 0.95. The
-       first array's summing node couples 2.8 fF (SKY130) and 1.3 fF (SG13G2) to the other side's node and
-       47 fF to VSS, from the capbeta benches' tt pex netlists (``doc/primitives.md``).
+       all four corners on both kits, worst 0.9580 (SG13G2's second array at ff_cold) against 0.95. The
+       first array's summing node couples 2.9 fF (SKY130) and 1.3 fF (SG13G2) to the other side's node and
+       50 and 47 fF to VSS, from the capbeta benches' tt pex netlists (``doc/primitives.md``).
    * - R2
      - The capacitors take 17 % (SKY130) and 11 % (SG13G2) of the array's area. The first integrator's
        array is 13 760 and 24 739 µm², a drafted second one 21 002 and 35 080 µm², so both arrays fill
@@ -162,7 +162,7 @@ means a text or a check claims more than it measures.
      - A dense array, a unit chosen per integrator, and an area plan with both arrays at most
        24 000 µm².
      - ``signoff run signoff/primitives-<kit>.toml`` (figures ``capcc_int1.area_um2`` and
-       ``capcc_int2.area_um2``): both arrays take 23 213 µm² on SKY130 and 23 702 µm² on SG13G2. The area
+       ``capcc_int2.area_um2``): both arrays take 23 161 µm² on SKY130 and 23 702 µm² on SG13G2. The area
        plan is in ``doc/budget.md`` and the unit choice in ``doc/primitives.md``.
    * - R3
      - ``pair_offset`` left out ss_cold with a reason that is not true: the mirror and switch rows do
@@ -235,8 +235,8 @@ means a text or a check claims more than it measures.
      - medium
      - A declared allowance for the OTA's input and the switches, checked with the OTA, and β measured
        again in the integrator.
-     - Declared: ``design/<kit>/bench.param`` allows the OTA's input and switches 80 and 90 fF a node on
-       SKY130 and 70 and 80 fF on SG13G2, and the capbeta benches print β with it (0.907 to 0.923 of ideal).
+     - Declared: ``design/<kit>/bench.param`` allows the OTA's input and switches 80 and 110 fF a node on
+       SKY130 and 70 and 80 fF on SG13G2, and the capbeta benches print β with it (0.908 to 0.922 of ideal).
        The check against the OTA waits for steps 4 and 7 (pending row ``bench:ota-allowance``).
    * - A5
      - A bound of −75 dB on the charge-fit residual against the first integrator's own swing is −61 dB

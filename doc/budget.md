@@ -42,19 +42,19 @@ shares are plans. A cell that outgrows its share is redrawn before the top cell 
 
 | block | SKY130 share | SG13G2 share | SKY130 aim | SG13G2 aim |
 |---|---|---|---|---|
-| `capcc_int1`, measured | 10 260 | 10 629 | 10 260 | 10 629 |
-| `capcc_int2`, measured | 12 953 | 13 073 | 12 953 | 13 073 |
-| both arrays (at most 24 000) | 23 213 | 23 702 | 23 213 | 23 702 |
+| `capcc_int1`, measured | 9 772 | 10 629 | 9 772 | 10 629 |
+| `capcc_int2`, measured | 13 389 | 13 073 | 13 389 | 13 073 |
+| both arrays (at most 24 000) | 23 161 | 23 702 | 23 161 | 23 702 |
 | two `ota_fc` | 8 000 | 8 000 | 3 000 | 2 800 |
 | two `cmfb_sc` | 4 000 | 4 000 | 800 | 700 |
 | the integrators' switches, about 26 | 8 000 | 8 000 | 1 500 | 1 400 |
 | `latch_sa`, `sr_latch` and the DAC drivers | 2 000 | 2 000 | 500 | 450 |
 | `clkgen` | 2 000 | 2 000 | 500 | 450 |
-| wiring, supply rings and pins | 12 000 | 12 000 | 487 | 498 |
-| total | 59 213 | 59 702 | 30 000 | 30 000 |
+| wiring, supply rings and pins | 12 000 | 12 000 | 539 | 498 |
+| total | 59 161 | 59 702 | 30 000 | 30 000 |
 
 The shares hold to the specification's row with about a fifth of the core left for wiring. The aim is tight:
-with the arrays measured, 6 787 um^2 (SKY130) and 6 298 um^2 (SG13G2) remain for everything else. The test
+with the arrays measured, 6 839 um^2 (SKY130) and 6 298 um^2 (SG13G2) remain for everything else. The test
 cells of the library's transistor primitives take 165 to 1 310 um^2 each with their own guard rings, so the
 aim holds only if the OTAs, switches and logic share rings and the wiring runs over the cells. The OTA issues
 measure their cells against the aim's shares, and the share columns stay the limit.

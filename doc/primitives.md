@@ -19,7 +19,7 @@ the mirror have a guide of their own, doc/matching.md.
 
 Each array has its own unit, chosen below. The first array's unit is 5 x 5 um on both kits: a
 `sky130_fd_pr__cap_mim_m3_1` unit is 53.8 fF by hand, and a `cap_cmim` unit 41.3 fF by hand with the
-generator's densities. The second array's unit is 4 x 5 um (43.4 fF) on SKY130 and 5 x 5 um on SG13G2.
+generator's densities. The second array's unit is 4 x 6 um (51.8 fF) on SKY130 and 5 x 5 um on SG13G2.
 The schematics are hand-written in `design/<kit>/*.spice`. The sizes are in `design/<kit>/sizes.tcl`, which
 `tests/test_sizes.py` holds equal to the study's counts.
 
@@ -58,7 +58,7 @@ only the via onto its group's track moves. Because the two rows that share a top
 their P and N halves, a group's top-plate track runs only over its own side's half. It runs to the group's
 spine in a column at the array's middle, so no P track runs past an N unit. In that channel the tracks lie
 in the order dummy, P groups, N groups, dummy. A dummy track at each edge and the shield space between the
-sides (`cap shield_space`, 0.5 um on SKY130 and 1.0 um on SG13G2) keep the coupling small. No
+sides (`cap shield_space`, 0.3 um on SKY130 and 1.0 um on SG13G2) keep the coupling small. No
 bottom-plate metal enters a top-plate channel. Top-plate tracks run below the bottom plates' metal (metal 2
 on SKY130 and Metal4 on SG13G2), sized to the via that lands on them. Their spines run one metal lower. On
 SG13G2 the top stub is TopMetal1 only as far as it must be, and a TopVia1 about 1.5 um past the plate drops
@@ -73,13 +73,17 @@ and stay on the lower metals. Their tracks join on spines left of the array.
 | kT/C | Cs1 at least 74 fF on SKY130 and 167 fF on SG13G2 (the study's in-band kT/C at most -88 dBFS at 85 C and VREF - 10 %), at 5 and 6 units a unit of 15 and 28 fF | none, its noise is shaped by the first integrator |
 | matching | with SKY130's mismatch model (2.8 % um over the square root of the area), 3 sigma of Cs1/Ci1 within the study's 2 % coefficient budget needs 4.3 um^2; SG13G2's model carries no mismatch | the same for Cd2/Ci2, 5 against 24 units: 4.3 um^2 |
 | the kit's minimum MIM | 2 x 2 um, about 9.5 fF on SKY130 and 7.5 fF on SG13G2 | the same |
-| the summing node's budget | β at least 0.95 of its ideal at every corner: 5 x 5 um gives 0.962 on SKY130 and 0.960 on SG13G2 at ff_cold, the worst corner (no smaller unit was tried for this array) | the same row: at ff_cold SKY130's 4 x 4 um unit gave 0.947 and 4 x 5 um 0.956, SG13G2's 4 x 4 um 0.943, 4 x 5 um 0.952 and 5 x 5 um 0.958 |
-| chosen | 5 x 5 um on both kits | 4 x 5 um on SKY130, 5 x 5 um on SG13G2, which keeps 0.8 % over the row at ff_cold for 1 700 um^2 more than 4 x 5 um |
+| the summing node's budget | β at least 0.95 of its ideal at every corner: 5 x 5 um gives 0.960 on both kits at ff_cold, the worst corner (no smaller unit was tried for this array) | the same row: at ff_cold SKY130's 4 x 4 um unit gave 0.947 and 4 x 5 um 0.956, SG13G2's 4 x 4 um 0.943, 4 x 5 um 0.952 and 5 x 5 um 0.958 |
+| chosen | 5 x 5 um on both kits | 4 x 6 um on SKY130 and 5 x 5 um on SG13G2 |
 
 The trial figures come from `signoff sim signoff/primitives-<kit>.toml capbeta2 --corner ff_cold` on each
-trial size. The budget is the need that binds: a unit that keeps β is far above the kT/C, matching and
-minimum-size needs. A unit that is long in y costs no summing-node metal, since tracks run in x, which is
-why SKY130's second unit is 4 x 5 um rather than 4.5 x 4.5 um.
+trial size, SKY130's with a shield space of 0.5 um. The budget is the need that binds: a unit that keeps β
+is far above the kT/C, matching and minimum-size needs. A unit that is long in y costs no summing-node metal,
+since tracks run in x. Two more things set the second array's unit. On SG13G2, 5 x 5 um keeps 0.8 % over the
+row at ff_cold where 4 x 5 um keeps 0.2 %, for 1 700 um^2 more. On SKY130, 4 x 5 um met the row, but the
+study then chose other unit counts (2/9 for Cs1/Ci1 and 16/7/31 for Cs2/Cd2/Ci2, pending row
+`study:count-stability`), and 5 x 5 um took both arrays to 24 856 um^2, over the plan's 24 000. A 4 x 6 um
+unit keeps the study's counts, and with a shield space of 0.3 um both arrays fit.
 
 The unit counts are the study's: the fewest units that realise every coefficient within 2 % and the
 in-band NTF within 0.1 dB, with Cs1 at least the kT/C count (doc/study.md). The unit sets only the
@@ -157,10 +161,10 @@ not in them. The feedback-factor rows below see it. The unit counts come from be
 
 | kit | row | figure | bound | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| sky130 | capcc_ratio_err | CI/CS against 24/5, the worse side (%) | <= 0.5 | 0.260 | 0.227 | 0.227 | 0.301 |
+| sky130 | capcc_ratio_err | CI/CS against 24/5, the worse side (%) | <= 0.5 | 0.262 | 0.228 | 0.228 | 0.303 |
 | sky130 | capcc_pn_mismatch | P against N, CS and CI, the worse (%) | <= 0.1 | 0.045 | 0.039 | 0.039 | 0.052 |
-| sky130 | capcc2_cs_ratio_err | Cs2/Ci2 against 12/24 (%) | <= 0.5 | 0.126 | 0.110 | 0.110 | 0.147 |
-| sky130 | capcc2_cd_ratio_err | Cd2/Ci2 against 5/24 (%) | <= 0.5 | 0.269 | 0.234 | 0.234 | 0.313 |
+| sky130 | capcc2_cs_ratio_err | Cs2/Ci2 against 12/24 (%) | <= 0.5 | 0.130 | 0.113 | 0.113 | 0.151 |
+| sky130 | capcc2_cd_ratio_err | Cd2/Ci2 against 5/24 (%) | <= 0.5 | 0.272 | 0.236 | 0.236 | 0.314 |
 | sky130 | capcc2_pn_mismatch | P against N, all three groups (%) | <= 0.1 | 0.017 | 0.015 | 0.015 | 0.019 |
 | sg13g2 | capcc_ratio_err | CI/CS against 29/6 (%) | <= 0.5 | 0.186 | 0.170 | 0.170 | 0.206 |
 | sg13g2 | capcc_pn_mismatch | P against N (%) | <= 0.1 | 0.0072 | 0.0065 | 0.0065 | 0.0079 |
@@ -171,7 +175,7 @@ not in them. The feedback-factor rows below see it. The unit counts come from be
 The figures are from `signoff run signoff/primitives-<kit>.toml`. SKY130 reads the same at ss_hot and
 ss_cold because its MIM model has no temperature term. The redrawn first array reads 0.30 % at ff_cold on
 SKY130, against 0.148 % as first drawn. In its pex netlist the wiring between a group's top and bottom
-plates is 2.88 fF a unit for CI and 2.76 fF for CS, a 0.2 % difference on a 56 fF unit that makes most of
+plates is 2.89 fF a unit for CI and 2.76 fF for CS, a 0.2 % difference on a 56 fF unit that makes most of
 the error. Which part of the wiring differs between the groups was not traced.
 
 - **Ratio error, 0.5 % on both kits.** The plan keeps every realised coefficient within 2 % of the scaled
@@ -200,8 +204,8 @@ runs give the node's feedback capacitance Cf and its total capacitance Csum = Cf
 
 | kit | row | tt | ss_hot | ss_cold | ff_cold | Csum at tt |
 |---|---|---|---|---|---|---|
-| sky130 | capcc_beta_int1 | 0.9673 | 0.9714 | 0.9714 | 0.9623 | 1677 fF |
-| sky130 | capcc_beta_int2 | 0.9620 | 0.9668 | 0.9668 | 0.9561 | 1927 fF |
+| sky130 | capcc_beta_int1 | 0.9653 | 0.9696 | 0.9696 | 0.9601 | 1681 fF |
+| sky130 | capcc_beta_int2 | 0.9659 | 0.9702 | 0.9702 | 0.9607 | 2291 fF |
 | sg13g2 | capcc_beta_int1 | 0.9635 | 0.9667 | 0.9666 | 0.9598 | 1412 fF |
 | sg13g2 | capcc_beta_int2 | 0.9619 | 0.9651 | 0.9651 | 0.9580 | 1617 fF |
 
@@ -215,8 +219,8 @@ bottoms, which sit at AC ground; it is part of each unit's capacitance and equal
 
 | kit | array | to VSS | own bottoms | to the other side's node | to the other side's output |
 |---|---|---|---|---|---|
-| sky130 | int1 | 46.9 | 14.6 | 2.8 | 0.8 |
-| sky130 | int2 | 65.2 | 42.9 | 2.1 | 0.9 |
+| sky130 | int1 | 50.0 | 14.7 | 2.9 | 0.8 |
+| sky130 | int2 | 66.5 | 50.9 | 3.7 | 0.9 |
 | sg13g2 | int1 | 46.8 | 3.7 | 1.3 | 0.8 |
 | sg13g2 | int2 | 55.2 | 10.4 | 2.0 | 0.6 |
 
@@ -226,9 +230,9 @@ In the first drawing CIP_TOP to CSN_TOP alone was 96 fF on SKY130 and 209 fF on 
 **The allowance for the OTA.** The array's share of the node is what keeps β at 0.95 of its ideal, about
 5 % of the node's capacitance. The OTA's input pair and the switches get a share of the same size of their
 own, declared in `design/<kit>/bench.param` as 5 % of the node's total capacitance at tt, rounded down to
-10 fF: 80 fF on each node of the first array and 90 fF of the second on SKY130, 70 and 80 fF on SG13G2. The
-benches print β with that allowance added on each node (`beta_ota_ratio`, no row): 0.923 and 0.919 of ideal
-at tt on SKY130 and 0.918 and 0.917 on SG13G2, and at ff_cold 0.912, 0.907, 0.910 and 0.908. The OTA
+10 fF: 80 fF on each node of the first array and 110 fF of the second on SKY130, 70 and 80 fF on SG13G2.
+The benches print β with that allowance added on each node (`beta_ota_ratio`, no row): 0.921 and 0.922 of
+ideal at tt on SKY130 and 0.918 and 0.917 on SG13G2, and at ff_cold 0.910, 0.910, 0.910 and 0.908. The OTA
 issues check their input and switches against the allowance (pending row `bench:ota-allowance`), and size the
 OTA's gain A from the loop gain A·β that the study asks for (doc/study.md) with the β measured here.
 
@@ -238,13 +242,13 @@ solves the capacitive network for β per side (tests in `tests/test_beta_by_hand
 
 | kit | array | bench | by hand | difference |
 |---|---|---|---|---|
-| sky130 | int1 | 0.96727 | 0.96769 | +0.04 % |
-| sky130 | int2 | 0.96198 | 0.96252 | +0.06 % |
+| sky130 | int1 | 0.96529 | 0.96573 | +0.05 % |
+| sky130 | int2 | 0.96590 | 0.96635 | +0.05 % |
 | sg13g2 | int1 | 0.96355 | 0.96607 | +0.26 % |
 | sg13g2 | int2 | 0.96186 | 0.96449 | +0.27 % |
 
 The difference is the unit's capacitance. SKY130's model gives 2 fF/um^2 over (W + 0.15)(L + 0.15) with no
-perimeter term, 1.4 % under the densities' 53.8 fF, and SG13G2's model gives 1.5 fF/um^2 and 0.04 fF/um of
+perimeter term, 1.4 % under the densities' 53.8 fF for a 5 x 5 um unit, and SG13G2's model gives 1.5 fF/um^2 and 0.04 fF/um of
 perimeter, 7.8 % under the generator's 41.3 fF. A larger unit shrinks the wiring's share, so the hand figure
 sits closer to ideal. The agreement is tight enough that a doubled coupling, a lost group or swapped
 outputs would show.
@@ -382,7 +386,8 @@ everywhere, every unit's top and bottom plates short and every unit reads as a d
 
 | kit | cell | guard rings (largest gap, cut levels in order) | rows (fingers, pitch) | array |
 |---|---|---|---|---|
-| sky130 | capcc_int1 | p: 0.26, 0.33 um | | 8 x 12, 38 dummies, all 36 outer positions |
+| sky130 | capcc_int1 | p: 0.235, 0.315 um | | 8 x 12, middle gap 11.94 um, 38 dummies, all 36 outer positions |
+| sky130 | capcc_int2 | p: 0.305, 0.255 um | | 8 x 16, middle gap 11.94 um, 46 dummies, all 44 outer positions |
 | sky130 | diffpair_in | p: 0.305, 0.365 um | 10 at 1.58 um | |
 | sky130 | mirror_n112 | p: 0.255, 0.285 um | 10 at 2.08 um, 10 at 1.58 um | |
 | sky130 | mirror_p112 | n: 0.315, 0.305 um | 10 at 2.44 um, 10 at 1.94 um | |
@@ -391,7 +396,8 @@ everywhere, every unit's top and bottom plates short and every unit reads as a d
 | sky130 | gate_nand2 | p: 0.305, 0.365 um; n: 0.29, 0.325 um | 4 at 1.23 um, 4 at 1.59 um | |
 | sky130 | gate_nor2 | p: 0.305, 0.325 um; n: 0.19, 0.325 um | 4 at 1.23 um, 4 at 1.59 um | |
 | sky130 | guardring_nfet | p: 0.335, 0.33 um | one lone nfet | |
-| sg13g2 | capcc_int1 | p: 0.34 um | | 8 x 14, 42 dummies, all 40 outer positions |
+| sg13g2 | capcc_int1 | p: 0.305 um | | 8 x 14, middle gap 11.325 um, 42 dummies, all 40 outer positions |
+| sg13g2 | capcc_int2 | p: 0.305 um | | 8 x 16, middle gap 12.34 um, 48 dummies, all 44 outer positions |
 | sg13g2 | diffpair_in | p: 0.31 um | 14 at 1.88 um | |
 | sg13g2 | mirror_n112 | p: 0.275 um | 10 at 5.18 um, 10 at 3.18 um | |
 | sg13g2 | mirror_p112 | n: 0.275 um | 10 at 2.8 um, 10 at 2.3 um | |
@@ -402,8 +408,9 @@ everywhere, every unit's top and bottom plates short and every unit reads as a d
 | sg13g2 | guardring_nfet | p: 0.205 um | one lone nfet | |
 
 The cut levels are licon and mcon on SKY130 and Cont on SG13G2; the limit is 1 um on both. Every row
-ends in a dummy at each end. Each kit's cells have 42 channels, and every one has a tie track at both
-edges. The check takes about 2 s for a kit's nine cells.
+ends in a dummy at each end. Each kit's cells have 58 channels, and every one has a tie track at both
+edges. A top-plate channel lists only the groups that land in it, since a group's track runs only where it
+lands. The check takes about 2 s for a kit's ten cells.
 
 When a rule fails, the last line names the element and what is missing, for example:
 
@@ -424,8 +431,8 @@ fail, each with a message that names what is missing:
 | sky130 | guardring_nfet, gate_inv, capcc_int1 | the mcon row of one side of a ring deleted | mcon gap on that side |
 | sg13g2 | mirror_n112, tgate_sw | the top shield track of a gate channel deleted | the gate track has no shield track above it |
 | both | diffpair_in | the right-end dummy's gate via moved onto a signal track, its cell keeping the dummy's name | right end finger not a dummy (gate on GA) |
-| both | capcc_int1 | an outer unit's top-plate via moved onto a signal track, its cell keeping the dummy's name | outer position not a dummy (top plate on CSP_TOP) |
-| both | capcc_int1, diffpair_in | dummy cells emptied | an outer position without a plate; an end finger not a dummy |
+| both | capcc_int1, capcc_int2 | an outer unit's top-plate via stack moved onto the next track, its cell keeping the dummy's name | outer position not a dummy (top plate on CSP_TOP; CIP_TOP on SG13G2's first array) |
+| both | capcc_int1, capcc_int2, diffpair_in | dummy cells emptied | an outer position without a plate; an end finger not a dummy |
 
 The planted faults in `tests/faults/` fail `make check-structure` on both kits: `capcc_dummy_row_deleted`
 (the outer row holds active units), `guardring_deleted` (no closed ring, rows with no tie net) and
