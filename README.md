@@ -45,7 +45,9 @@ are equal copies of the locked files (`signoff lock` compares them).
                           line what the structure check expects; sizes from design/<kit>/sizes.tcl
     design/<kit>/*.spice  hand-written schematics, the other side of LVS
     benches/*.sp          one ngspice deck a bench for both kits, run by signoff on the extracted cells
-    design/<kit>/bench.param  the kit's bench values (unit counts, bias, common mode), included by signoff
+    benches/beta_by_hand.py  the arrays' feedback factor solved from an extracted netlist, a second calculation
+    design/<kit>/bench.param  the kit's bench values (unit counts, bias, common mode, the OTA's allowance on
+                          the summing nodes), included by signoff
     model/                the loop model, spectrum, scaling, capacitor ratios, Kochan's criterion, the CRFF check
     study/                scripts that run the study and reproduce the papers' tables; the study takes each
                           integrator array's unit from design/<kit>/sizes.tcl
