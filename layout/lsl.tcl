@@ -132,6 +132,31 @@ proc lsl::via_stack {from to x y {wired 0}} {
     }
 }
 
+# Widest pad that lsl::via_stack with wired ends draws on one metal between two metals (either order), or 0
+# if the stack has none there: a pad on a metal inside the stack grows to the metal's minimum area.
+proc lsl::stack_pad {from to metal} {
+    set order [fact metal_order]
+    set i [lsearch $order $from]
+    set j [lsearch $order $to]
+    if {$i > $j} { lassign [list $i $j] j i }
+    set inside [expr {$metal in [lrange $order $i+1 $j-1]}]
+    set pad 0
+    for {set k $i} {$k < $j} {incr k} {
+        set pair [lrange $order $k $k+1]
+        if {$metal ni $pair} continue
+        set v [fact via $pair]
+        set pad [expr {max($pad, [dict get $v size] + 2 * [via_enclosure {*}$pair $metal], [fact metal $metal width])}]
+        if {$inside} { set pad [expr {max($pad, sqrt([fact metal $metal area]))}] }
+    }
+    return $pad
+}
+
+# Order two metals from the kit's lowest up.
+proc lsl::metal_order_compare {a b} {
+    set order [fact metal_order]
+    return [expr {[lsearch $order $a] - [lsearch $order $b]}]
+}
+
 # A port label on a metal rectangle, made a port so that extraction keeps the name.
 proc lsl::pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1

@@ -8,14 +8,15 @@ import tomllib
 
 import pytest
 
+import benchscripts
+
+# Read ngspice numbers as the hand calculation of the feedback factor does
+spice_number = benchscripts.load("beta_by_hand").spice_number
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KITS = sorted(p.stem for p in (ROOT / "kits").glob("*.tcl"))
 CONFIGS = sorted(p for p in (ROOT / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml"))
 
-# ngspice scale suffixes, longest first so that "meg" is not read as "m"
-SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
-            ("p", 1e-12), ("f", 1e-15)]
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?")
 PARAM_LINE = re.compile(r"\.(param|csparam)\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 # Each array's bench counts and the groups, P and N side, that draw each one
@@ -29,15 +30,6 @@ ALLOWANCES = ("ota_allowance_int1_ff", "ota_allowance_int2_ff")
 
 class BenchValueError(Exception):
     """A bench value file, sizes file or study file that cannot be read as expected."""
-
-
-def spice_number(text):
-    """Value of a plain ngspice number with an optional scale suffix; None when it is not one."""
-    text = text.lower()
-    for suffix, scale in SUFFIXES:
-        if text.endswith(suffix) and NUMBER.fullmatch(text[: -len(suffix)]):
-            return float(text[: -len(suffix)]) * scale
-    return float(text) if NUMBER.fullmatch(text) else None
 
 
 def read_bench_params(path):

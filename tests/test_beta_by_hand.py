@@ -1,30 +1,18 @@
 """Feedback factor by hand (benches/beta_by_hand.py): small made-up netlists whose beta is known, MIM units
 from the kits' densities, and inputs it must refuse."""
-import importlib.util
 import pathlib
 import subprocess
 import sys
 
 import pytest
 
+import benchscripts
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "beta_by_hand.py"
 
 
-def load_program():
-    # Load without bytecode: a cache folder under benches/ would be read as a deck
-    spec = importlib.util.spec_from_file_location("beta_by_hand", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    writes = sys.dont_write_bytecode
-    sys.dont_write_bytecode = True
-    try:
-        spec.loader.exec_module(module)
-    finally:
-        sys.dont_write_bytecode = writes
-    return module
-
-
-hand = load_program()
+hand = benchscripts.load("beta_by_hand")
 
 PORTS = "CSP_TOP CSP_BOT CIP_TOP CIP_BOT CSN_TOP CSN_BOT CIN_TOP CIN_BOT VSS"
 PARAMS = "* nokit bench values\n.csparam cs1_units = 1\n.csparam ci1_units = 3\n"

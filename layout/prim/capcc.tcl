@@ -4,8 +4,7 @@
 # top-plate channel and each bottom-plate channel, and every unit's two stubs cross their whole channels.
 # In the rows that share a top-plate channel one side takes the left half and the other the right half,
 # turn about from one pair of rows to the next, so that each side's top-plate tracks in a channel run only
-# over its own half, collinear with the other side's, to the top-plate spines in a column at the array's
-# middle. Grounded dummy tracks edge every top-plate channel, no bottom-plate metal enters it, and top-plate
+# over its own half, to the top-plate spines in a column at the array's middle. Grounded dummy tracks edge every top-plate channel, no bottom-plate metal enters it, and top-plate
 # tracks run below the plate metal, sized to the via that lands on them. Bottom-plate tracks join on
 # spines left of the array.
 
@@ -53,31 +52,6 @@ proc lsl::capcc_units {name w l} {
         top_x [expr {([lindex $top 0] + [lindex $top 2]) / 2.0 - $x0}] top_w [expr {[lindex $top 2] - [lindex $top 0]}] \
         top_y0 [expr {[lindex $top 1] - $y0}] top_y1 [expr {[lindex $top 3] - $y0}] \
         bot_x [expr {($x1 - $x0) / 2.0}]]
-}
-
-# Widest pad of a via stack on one metal between two metals (either order), or 0 if it has none there;
-# a pad on a metal inside the stack grows to the metal's minimum area.
-proc lsl::stack_pad {from to metal} {
-    set order [fact metal_order]
-    set i [lsearch $order $from]
-    set j [lsearch $order $to]
-    if {$i > $j} { lassign [list $i $j] j i }
-    set inside [expr {$metal in [lrange $order $i+1 $j-1]}]
-    set pad 0
-    for {set k $i} {$k < $j} {incr k} {
-        set pair [lrange $order $k $k+1]
-        if {$metal ni $pair} continue
-        set v [fact via $pair]
-        set pad [expr {max($pad, [dict get $v size] + 2 * [via_enclosure {*}$pair $metal], [fact metal $metal width])}]
-        if {$inside} { set pad [expr {max($pad, sqrt([fact metal $metal area]))}] }
-    }
-    return $pad
-}
-
-# Order two metals from the kit's lowest up.
-proc lsl::metal_order_compare {a b} {
-    set order [fact metal_order]
-    return [expr {[lsearch $order $a] - [lsearch $order $b]}]
 }
 
 # Widths, pitches and clearances of one side's stubs, tracks and spines, in um.
@@ -252,11 +226,9 @@ proc lsl::capcc_unit {name g r c group} {
             if {$side eq "top"} {
                 set xs [expr {$x + [dict get $u top_x] + $sign * $offset}]
                 set from [expr {$yu + ($dir > 0 ? [dict get $u top_y1] - $sw / 2.0 : [dict get $u top_y0] + $sw / 2.0)}]
-                set t [lsearch $tracks $group]
             } else {
                 set xs [expr {$x + [dict get $u bot_x] + $sign * $offset}]
                 set from [expr {$yu + ($dir > 0 ? [dict get $u h] - $sw / 2.0 : $sw / 2.0)}]
-                set t [lsearch $tracks $group]
             }
 
             # Run the stub, then its runner, across the whole channel
@@ -271,7 +243,7 @@ proc lsl::capcc_unit {name g r c group} {
             }
 
             # Land it on its group's track
-            set yt [expr {$start + $dir * [lindex $offsets $t]}]
+            set yt [expr {$start + $dir * [lindex $offsets [lsearch $tracks $group]]}]
             via_stack $runner $track $xs $yt 1
             dict lappend capcc_lands [capcc_land_key $side $group $yt] $xs
         }
