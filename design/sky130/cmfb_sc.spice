@@ -1,0 +1,34 @@
+* cmfb_sc (SKY130): the OTA's switched-capacitor common-mode feedback. Sensing units CCP and CCN hold VCMFB
+* against the outputs; sampling units CSP and CSN take VCM and VBIAS in phase 1 and join the sensing units
+* in phase 2. Top plates face VCMFB. Written by hand to match design/sky130/sizes.tcl until
+* xschem/cmfb_sc.sch replaces it.
+.subckt cmfb_sc OUTP OUTN VCMFB VCM VBIAS P1 P1B P2 P2B VDD VSS
+* Sensing and sampling units, top plate first
+XCCP VCMFB OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XCCN VCMFB OUTN sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XCSP SPT SPB sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+XCSN SNT SNB sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+* The dummy ring of the 2 x 2 array, both plates on VSS
+XCD VSS VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=12
+* Phase 1: bottoms to VCM, tops to VBIAS
+XN1 SPB P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 m=1
+XP1 SPB P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 m=1
+XN2 SPT P1 VBIAS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 m=1
+XP2 SPT P1B VBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 m=1
+XN3 SNB P1 VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 m=1
+XP3 SNB P1B VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 m=1
+XN4 SNT P1 VBIAS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 m=1
+XP4 SNT P1B VBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 m=1
+* Phase 2: bottoms to the outputs, tops to VCMFB
+XN5 SPB P2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 m=1
+XP5 SPB P2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 m=1
+XN6 SPT P2 VCMFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 m=1
+XP6 SPT P2B VCMFB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 m=1
+XN7 SNB P2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 m=1
+XP7 SNB P2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 m=1
+XN8 SNT P2 VCMFB VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 m=1
+XP8 SNT P2B VCMFB VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 m=1
+* Row-end dummies
+XDN VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1 m=2
+XDP VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 m=2
+.ends
