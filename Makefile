@@ -72,6 +72,16 @@ study-check: venv
 	cmp build/study/doc/study.md doc/study.md
 	$(foreach k,$(KITS),cmp build/study/design/$(k)/coefficients.toml design/$(k)/coefficients.toml &&) true
 
+# Second simulations and hand checks of the OTA benches at tt on the schematic: the three benches run by
+# signoff sim, then benches/ota_checks.py's own decks against their figures. A bench whose row is missed
+# exits 1 and still prints its figures, so its status is ignored here; the checks fail on any figure missing.
+.PHONY: ota-checks
+ota-checks: venv
+	-signoff sim signoff/dsm2-$(KIT).toml ota_op --schematic --corner tt
+	-signoff sim signoff/dsm2-$(KIT).toml ota_loop --schematic --corner tt
+	-signoff sim signoff/dsm2-$(KIT).toml ota_noise --schematic --corner tt
+	$(PYTHON) benches/ota_checks.py --config dsm2-$(KIT) --corner tt
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 

@@ -1,0 +1,359 @@
+#!/usr/bin/env python3
+"""OTA second simulations: the ota_op, ota_loop and ota_noise figures against hand estimates and own decks.
+
+Reads the three benches' runs that `signoff sim CONFIG BENCH --schematic --corner CORNER` left in
+build/signoff/CONFIG.sim.BENCH/spec/BENCH/CORNER/ (run.sp, cells.spice, run.log), writes its own ngspice
+decks to build/ota_checks/CONFIG/CORNER/ on the header of those runs (the same models, temperature and
+cells), runs them with one thread and compares:
+
+  a. T at 10 Hz and near its unity-gain frequency (ota_loop, Tian's method) against the open-loop OTA's
+     gain times beta_ota: an .ac of the OTA alone, its bias held by a slow servo, each output loaded as in
+     ota_loop (ota_load_ff and the first array, the summing nodes carrying the OTA input that beta_ota shows);
+  b. the white density (ota_noise) against the channel noise of the pair, the folding sources and the sinks
+     referred to the input, with gm and current from the op; and the folded in-band noise against
+     white^2 x pi/2 x beta_ota x f_u / OSR, f_u = gm1 / (2 pi C_eff);
+  c. the supply current (ota_op) against IBIAS times the branches' unit counts.
+
+Usage: python3 benches/ota_checks.py --config dsm2-KIT [--corner tt]
+Exits 1 when a comparison misses its bound or anything it needs is missing or unread.
+"""
+import argparse
+import cmath
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# Read ngspice numbers with the project's one reader, beta_by_hand's, without a cache folder under benches/
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from beta_by_hand import spice_number  # noqa: E402
+BENCHES = ("ota_op", "ota_loop", "ota_noise")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+PARAM_LINE = re.compile(r"^\s*\.(?:param|csparam)\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# Bounds
+# each catches a factor of 2, a missing pi/2 or a swapped side; the current one also a missing unit (8 %)
+T_10HZ_TOLERANCE = 0.05
+T_UGF_TOLERANCE = 0.10
+PM_TOLERANCE_DEG = 5.0
+WHITE_RATIO = (1 / math.sqrt(2), math.sqrt(2))
+FOLDED_TOLERANCE = 0.15
+CURRENT_TOLERANCE = 0.06
+
+# A pair at gm/Id above this is taken as in weak inversion
+WEAK_INVERSION_GM_ID = 20.0
+
+# Unit counts of the supply branches: the IBIAS diode, the bias branches and the folding sources; the tail's
+# 4 units come out of the sources' 8 and draw nothing more from VDD
+SUPPLY_BRANCHES = {"XB0": 1, "XB1": 1, "XB2": 1, "XBP2": 1, "XSP": 4, "XSN": 4}
+INFORMATION_BRANCHES = {"XT": 4, "XQP": 2, "XQN": 2}
+
+
+class CheckError(Exception):
+    """A run, file or figure the checks cannot use; the program then fails."""
+
+
+def say(text):
+    print(f"ota_checks: {text}", flush=True)
+
+
+# ---- the benches' runs ----------------------------------------------------------------------------
+
+def run_folder(config, bench, corner, root=ROOT):
+    return root / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / corner
+
+
+def read_figures(text, where):
+    """name -> value of every 'name = number' line; the last one of a name counts."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    if not figures:
+        raise CheckError(f"{where}: no 'name = number' line")
+    return figures
+
+
+def need(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise CheckError(f"{where}: no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(figures[name])]
+    if bad:
+        raise CheckError(f"{where}: {', '.join(bad)} not finite")
+    return {name: figures[name] for name in names}
+
+
+def read_run(folder):
+    """The header lines (models to cells), the cells file and the figures of one bench run."""
+    files = {name: folder / name for name in ("run.sp", "cells.spice", "run.log")}
+    for name, path in files.items():
+        if not path.is_file():
+            raise CheckError(f"{path}: no such file (run the bench with signoff sim first)")
+    lines = files["run.sp"].read_text().splitlines()
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if len(ends) != 1:
+        raise CheckError(f"{files['run.sp']}: {len(ends)} '.include cells.spice' lines, one expected")
+    header = lines[: ends[0] + 1]
+    figures = read_figures(files["run.log"].read_text(), files["run.log"])
+    return header, files["cells.spice"], figures
+
+
+def header_values(header, where):
+    """Temperature, supply and the numeric bench values that the header's includes hold."""
+    values = {}
+    for line in header:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".temp":
+            values["temperature"] = spice_number(words[1])
+        match = re.match(r'^\s*\.include\s+"?([^"\s]+bench\.param)"?\s*$', line)
+        if match:
+            for text in pathlib.Path(match.group(1)).read_text().splitlines():
+                found = PARAM_LINE.match(text)
+                if found and spice_number(found.group(2)) is not None:
+                    values[found.group(1)] = spice_number(found.group(2))
+        found = PARAM_LINE.match(line)
+        if found and found.group(1).lower() == "vdd" and spice_number(found.group(2)) is not None:
+            values["vdd"] = spice_number(found.group(2))
+    return need(values, ["temperature", "vdd", "pair_common_mode", "ota_bias_current", "ota_load_ff",
+                         "int1_unit_ff", "cs1_units", "ci1_units", "oversampling_ratio"], where)
+
+
+def device_paths(cells, cell="ota_fc"):
+    """ngspice path of each transistor of the cell, m.xdut.<instance>.m<model>, from the cells file."""
+    paths = {}
+    inside = False
+    for line in cells.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if inside and words[0][0].upper() == "X" and len(words) >= 6:
+            paths[words[0].upper()] = f"m.xdut.{words[0].lower()}.m{words[5].lower()}"
+    wanted = sorted(set(SUPPLY_BRANCHES) | set(INFORMATION_BRANCHES) | {"XIP"})
+    missing = [name for name in wanted if name not in paths]
+    if missing:
+        raise CheckError(f"{cells}: subcircuit {cell} lacks {', '.join(missing)}")
+    return paths
+
+
+# ---- own decks ------------------------------------------------------------------------------------
+
+def op_deck(header, paths):
+    """The OTA's operating point with gm and current of every device the checks use."""
+    lines = ["ota_checks op: operating point of the OTA, its output common mode held by a CMFB loop", *header,
+             "Xdut inp inn outp outn vcmfb ibias vdd 0 ota_fc",
+             "Vdd vdd 0 {vdd}",
+             "Vinp inp 0 {pair_common_mode}",
+             "Vinn inn 0 {pair_common_mode}",
+             "Ibias vdd ibias {ota_bias_current}",
+             "Bcmfb vcmfb 0 V = 0.7 + 0.7 * tanh(1000 * ((v(outp) + v(outn)) / 2 - ota_output_common_mode) / 0.7)",
+             ".control", "set num_threads=1", "op", "let idd = -i(vdd)", "print idd"]
+    for name in sorted(set(SUPPLY_BRANCHES) | set(INFORMATION_BRANCHES) | {"XIP"}):
+        key = name.lower()
+        lines += [f"let id_{key} = abs(@{paths[name]}[id])", f"let gm_{key} = @{paths[name]}[gm]",
+                  f"print id_{key} gm_{key}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def open_loop_deck(header, input_ff, frequency_ugf):
+    """The open-loop OTA's differential gain at 10 Hz and at the loop's unity-gain frequency."""
+    lines = ["ota_checks open loop: differential gain of the OTA, loaded as in ota_loop", *header,
+             "Xdut g_p g_n out_p out_n vcmfb ibias vdd 0 ota_fc",
+             "Xarr sum_p 0 sum_p out_n sum_n 0 sum_n out_p 0 capcc_int1",
+             f"Cin_p sum_p 0 {input_ff:.6g}f",
+             f"Cin_n sum_n 0 {input_ff:.6g}f",
+             "Rsum_p sum_p 0 1e12",
+             "Rsum_n sum_n 0 1e12",
+             "Clp out_p 0 {ota_load_ff * 1e-15}",
+             "Cln out_n 0 {ota_load_ff * 1e-15}",
+             "Vdd vdd 0 {vdd}",
+             "Ibias vdd ibias {ota_bias_current}",
+             "Bcmfb vcmfb 0 V = 0.7 + 0.7 * tanh(1000 * ((v(out_p) + v(out_n)) / 2 - ota_output_common_mode) / 0.7)",
+             "Vid vid 0 dc 0 ac 1",
+             "Bservo servo_raw 0 V = 0.3 * tanh(10 * (v(out_n) - v(out_p)) / 0.3)",
+             "Rservo servo_raw servo 1e6",
+             "Cservo servo 0 1",
+             "Bg_p g_p 0 V = pair_common_mode + (v(vid) + v(servo)) / 2",
+             "Bg_n g_n 0 V = pair_common_mode - (v(vid) + v(servo)) / 2",
+             ".control", "set num_threads=1",
+             "ac lin 1 10 10",
+             "let a10_re = real(v(out_p) - v(out_n))", "let a10_im = imag(v(out_p) - v(out_n))",
+             "print a10_re a10_im",
+             f"ac lin 1 {frequency_ugf:.6g} {frequency_ugf:.6g}",
+             "let augf_re = real(v(out_p) - v(out_n))", "let augf_im = imag(v(out_p) - v(out_n))",
+             "print augf_re augf_im",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_deck(folder, name, text, cells):
+    """Run one deck with ngspice in its folder; its printed figures."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    shutil.copyfile(cells, folder / "cells.spice")
+    say(f"running {deck}")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise CheckError("ngspice not found") from error
+    log = folder / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"^\s*error", line, re.I)]
+    if done.returncode != 0 or errors:
+        raise CheckError(f"{deck}: ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}); see {log}")
+    return read_figures(done.stdout, log)
+
+
+# ---- the hand estimates -----------------------------------------------------------------------------
+
+def input_capacitance_ff(values, beta_ota, beta_array):
+    """The OTA's input on each summing node from the two feedback factors, with Ci1 at its drawn value."""
+    ci = values["ci1_units"] * values["int1_unit_ff"]
+    return ci * (1 / beta_ota - 1 / beta_array)
+
+
+def white_by_hand(op, kelvin):
+    """Input-referred differential white density (V/sqrt(Hz)) and the pair's form: each side's drain noise
+    currents over gm1. The pair takes 2qI in weak inversion, else 4kT(2/3)gm; the sources and sinks
+    4kT(2/3)gm."""
+    gm1, id1 = op["gm_xip"], op["id_xip"]
+    weak = gm1 / id1 > WEAK_INVERSION_GM_ID
+    pair = 2 * CHARGE * id1 if weak else 4 * BOLTZMANN * kelvin * (2 / 3) * gm1
+    loads = 4 * BOLTZMANN * kelvin * (2 / 3) * (op["gm_xsp"] + op["gm_xqp"])
+    density = math.sqrt(2 * (pair + loads)) / gm1
+    strong = math.sqrt(16 * BOLTZMANN * kelvin / (3 * gm1) * (1 + (op["gm_xsp"] + op["gm_xqp"]) / gm1))
+    return density, ("weak inversion, 2qI" if weak else "strong inversion, 4kT(2/3)gm"), strong
+
+
+def folded_by_hand(white, values, op, beta_ota, input_ff):
+    """Folded white noise in band, V: white^2 x pi/2 x beta x f_u / OSR, f_u = gm1 / (2 pi C_eff)."""
+    unit = values["int1_unit_ff"] * 1e-15
+    ci, cs, cin = values["ci1_units"] * unit, values["cs1_units"] * unit, input_ff * 1e-15
+    effective = values["ota_load_ff"] * 1e-15 + ci * (cs + cin) / (ci + cs + cin)
+    unity = op["gm_xip"] / (2 * math.pi * effective)
+    return white * math.sqrt(math.pi / 2 * beta_ota * unity / values["oversampling_ratio"]), unity, effective
+
+
+def white_agrees(measured, hand):
+    """The bench's white density within a factor of 2 in power of the hand's."""
+    if not hand > 0:
+        return False
+    return WHITE_RATIO[0] <= measured / hand <= WHITE_RATIO[1]
+
+
+def supply_by_hand(values):
+    return values["ota_bias_current"] * sum(SUPPLY_BRANCHES.values())
+
+
+# ---- comparisons ------------------------------------------------------------------------------------
+
+def within(measured, expected, tolerance):
+    """Relative agreement: |measured / expected - 1| <= tolerance; a zero or negative expectation fails."""
+    if not expected > 0:
+        return False
+    return abs(measured / expected - 1) <= tolerance
+
+
+def compare(results, name, measured, expected, ok, bound, unit=""):
+    verdict = "PASS" if ok else "FAIL"
+    print(f"{verdict}  {name}: {measured:.5g}{unit} against {expected:.5g}{unit} ({bound})", flush=True)
+    results.append((name, ok))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--config", required=True, help="configuration name, e.g. dsm2-<kit>")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--root", default=str(ROOT), help="project root holding build/signoff")
+    args = parser.parse_args(argv)
+    root = pathlib.Path(args.root)
+    results = []
+
+    try:
+        # Read the three benches' runs
+        runs = {bench: read_run(run_folder(args.config, bench, args.corner, root)) for bench in BENCHES}
+        header, cells, _ = runs["ota_loop"]
+        values = header_values(header, run_folder(args.config, "ota_loop", args.corner, root) / "run.sp")
+        loop = need(runs["ota_loop"][2], ["loop_gain_db", "ugf_mhz", "pm_deg", "beta_ota", "beta_array"], "ota_loop")
+        noise = need(runs["ota_noise"][2], ["vn_white_nv", "enbw_mhz", "folded_uv"], "ota_noise")
+        supply = need(runs["ota_op"][2], ["idd_ua"], "ota_op")
+        kelvin = values["temperature"] + 273.15
+        say(f"{args.config} at {args.corner}: {kelvin:.2f} K, vdd {values['vdd']} V")
+
+        # Run the own decks
+        folder = root / "build" / "ota_checks" / args.config / args.corner
+        folder.mkdir(parents=True, exist_ok=True)
+        paths = device_paths(cells)
+        op = need(run_deck(folder, "op", op_deck(header, paths), cells),
+                  [f"{kind}_{name.lower()}" for name in sorted(set(SUPPLY_BRANCHES) | set(INFORMATION_BRANCHES) | {"XIP"})
+                   for kind in ("id", "gm")] + ["idd"], "op deck")
+        input_ff = input_capacitance_ff(values, loop["beta_ota"], loop["beta_array"])
+        ugf = loop["ugf_mhz"] * 1e6
+        gain = need(run_deck(folder, "open_loop", open_loop_deck(header, input_ff, ugf), cells),
+                    ["a10_re", "a10_im", "augf_re", "augf_im"], "open-loop deck")
+    except CheckError as error:
+        say(f"FAIL: {error}")
+        return 1
+
+    # a. Loop gain against A times beta
+    print(f"a. loop gain: OTA input {input_ff:.1f} fF a summing node (Ci1 x (1/beta_ota - 1/beta_array))")
+    a10 = complex(gain["a10_re"], gain["a10_im"])
+    augf = complex(gain["augf_re"], gain["augf_im"])
+    t10 = 10 ** (loop["loop_gain_db"] / 20)
+    compare(results, "T at 10 Hz, probe against |A| beta_ota", t10, abs(a10) * loop["beta_ota"],
+            within(t10, abs(a10) * loop["beta_ota"], T_10HZ_TOLERANCE), f"within {T_10HZ_TOLERANCE:.0%}")
+    compare(results, f"|A| beta_ota at the probe's UGF, {loop['ugf_mhz']:.4g} MHz", abs(augf) * loop["beta_ota"], 1.0,
+            within(abs(augf) * loop["beta_ota"], 1.0, T_UGF_TOLERANCE), f"within {T_UGF_TOLERANCE:.0%}")
+    margin = 180 + math.degrees(cmath.phase(augf))
+    compare(results, "phase margin, probe against 180 + phase(A)", loop["pm_deg"], margin,
+            abs(loop["pm_deg"] - margin) <= PM_TOLERANCE_DEG, f"within {PM_TOLERANCE_DEG:g} deg", " deg")
+
+    # b. White and folded noise by hand
+    white, form, strong = white_by_hand(op, kelvin)
+    print(f"b. noise: pair gm {op['gm_xip'] * 1e6:.2f} uS at {op['id_xip'] * 1e6:.3f} uA "
+          f"(gm/Id {op['gm_xip'] / op['id_xip']:.1f} /V, {form}), sources {op['gm_xsp'] * 1e6:.2f} uS, "
+          f"sinks {op['gm_xqp'] * 1e6:.2f} uS; 16kT/(3 gm1) with the loads' share gives {strong * 1e9:.2f} nV/sqrt(Hz)")
+    measured_white = noise["vn_white_nv"] * 1e-9
+    compare(results, "white density, bench against hand", noise["vn_white_nv"], white * 1e9,
+            white_agrees(measured_white, white), "within a factor of 2 in power", " nV/sqrt(Hz)")
+    folded, unity, effective = folded_by_hand(measured_white, values, op, loop["beta_ota"], input_ff)
+    print(f"   folded by hand: bench white x sqrt(pi/2 x beta_ota x f_u / OSR), f_u = gm1 / (2 pi C_eff) = "
+          f"{unity / 1e6:.3g} MHz with C_eff = C_load + Ci1 (Cs1 + Cin) / (Ci1 + Cs1 + Cin) = {effective * 1e15:.0f} fF; "
+          f"bench enbw {noise['enbw_mhz']:.4g} MHz against pi/2 beta f_u {math.pi / 2 * loop['beta_ota'] * unity / 1e6:.4g} MHz")
+    compare(results, "folded white noise in band, bench against hand", noise["folded_uv"], folded * 1e6,
+            within(noise["folded_uv"], folded * 1e6, FOLDED_TOLERANCE), f"within {FOLDED_TOLERANCE:.0%}", " uV")
+
+    # c. Supply current against the branches
+    print("c. supply: " + ", ".join(f"{name} {op[f'id_{name.lower()}'] * 1e6:.3f} uA ({count} units)"
+                                    for name, count in {**SUPPLY_BRANCHES, **INFORMATION_BRANCHES}.items()))
+    expected = supply_by_hand(values) * 1e6
+    compare(results, "supply current, bench against IBIAS x 12 units", supply["idd_ua"], expected,
+            within(supply["idd_ua"], expected, CURRENT_TOLERANCE), f"within {CURRENT_TOLERANCE:.0%}", " uA")
+
+    # Give the verdict
+    failed = [name for name, ok in results if not ok]
+    print(f"{len(results) - len(failed)} passed, {len(failed)} failed")
+    say("PASS" if not failed else f"FAIL: {'; '.join(failed)}")
+    return 0 if not failed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
