@@ -3,9 +3,10 @@ ota_noise: input-referred noise of ota_fc in the first integrator's integrating 
 * the clock and the oversampling ratio come from the kit's design/<kit>/bench.param, which signoff includes
 * in every run.
 * The OTA sits in the connection of ota_loop (capcc_int1 closing the loop, ota_load_ff on each output), with
-* a test source in series with each input: its noise gain is the OTA's own input noise's, so .noise referred
-* to it is the OTA's input-referred differential density, and its AC transfer to the outputs is the H(f)
-* whose noise bandwidth folds the white noise into the band.
+* a test source in series with each input terminal, where an amplifier's equivalent input noise sits: .noise
+* referred to it is the OTA's input-referred differential density, and its AC transfer to the outputs is the
+* H(f) whose noise bandwidth folds the white noise into the band. The OTA's input capacitance lies behind
+* that source, so H(0) is 1/beta of the array alone; the bandwidth is a ratio to H(0) and does not see it.
 * White floor: the density's least value between 1 kHz and 100 MHz (white_at_mhz says where); above that
 * the cascodes' noise and the second pole raise it. Flicker in band: the band's integrated density, 62.5 Hz
 * to 4 kHz, less the white floor's share of it. Every resistor of the bench is noiseless.
