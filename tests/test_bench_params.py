@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 KITS = sorted(p.stem for p in (ROOT / "kits").glob("*.tcl"))
 CONFIGS = sorted(p for p in (ROOT / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml"))
 
-PARAM_LINE = re.compile(r"\.(param|csparam)\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+PARAM_LINE = re.compile(r"\.(param|csparam)\s+(\w+)\s*=\s*(\{[^{}]*\}|\S+)\s*$", re.IGNORECASE)
 
 # Each array's bench counts and the groups, P and N side, that draw each one
 ARRAYS = {
@@ -49,9 +49,14 @@ def read_bench_params(path):
         if not match:
             raise BenchValueError(f"{path}: line {number}: not a '.param NAME = VALUE' line: {stripped!r}")
         name, text = match.group(2), match.group(3)
-        value = spice_number(text)
+
+        # Keep an expression in braces as its text: ngspice evaluates it in each run
+        if text.startswith("{") and text.endswith("}") and len(text) > 2:
+            value = text
+        else:
+            value = spice_number(text)
         if value is None:
-            raise BenchValueError(f"{path}: {name}: value {text!r} is not a number")
+            raise BenchValueError(f"{path}: {name}: value {text!r} is not a number or a {{expression}}")
         if name in values and values[name] != value:
             raise BenchValueError(f"{path}: {name}: set twice, to {values[name]} and {value}")
         values[name] = value
@@ -63,6 +68,8 @@ def unit_count(params, key, path):
     if key not in params:
         raise BenchValueError(f"{path}: {key}: missing")
     value = params[key]
+    if isinstance(value, str):
+        raise BenchValueError(f"{path}: {key}: value {value!r} is not a number")
     if value != int(value) or value < 1:
         raise BenchValueError(f"{path}: {key}: {value} is not a whole number of units")
     return int(value)
@@ -82,6 +89,8 @@ def allowances(path):
         if key not in params:
             raise BenchValueError(f"{path}: {key}: missing")
         value = params[key]
+        if isinstance(value, str):
+            raise BenchValueError(f"{path}: {key}: value {value!r} is not a number")
         if value <= 0 or value % 10:
             raise BenchValueError(f"{path}: {key}: {value} is not a positive whole number of tens of fF")
         found[key] = value
@@ -224,6 +233,18 @@ def test_reads_values_and_suffixes(tmp_path):
     assert params == {"cs1_units": 5, "ci1_units": 24, "pair_tail_current": pytest.approx(20e-6)}
     assert spice_number("2meg") == 2e6 and spice_number("1.5m") == pytest.approx(1.5e-3)
     assert spice_number("1e-3") == 1e-3 and spice_number("five") is None and spice_number("5x") is None
+
+
+def test_expression_kept_as_text(tmp_path):
+    params = read_bench_params(write(tmp_path / "bench.param", GOOD_PARAMS + ".param half = {vdd / 2}\n"))
+    assert params["half"] == "{vdd / 2}"
+
+
+@pytest.mark.parametrize("garbled", ["{}", "{vdd", "vdd}"])
+def test_garbled_expression_fails(tmp_path, garbled):
+    path = write(tmp_path / "bench.param", GOOD_PARAMS + f".param half = {garbled}\n")
+    with pytest.raises(BenchValueError, match=r": half: value .* is not a number or a \{expression\}"):
+        read_bench_params(path)
 
 
 def test_missing_count_names_file_and_key(tmp_path):
