@@ -67,6 +67,10 @@ dict set kit cap shield_space 1.0
 dict set kit nfet {generator sg13g2::sg13_lv_nmos device sg13_lv_nmos lmin 0.13 params {guard 0 viagate 0 botc 0}}
 dict set kit pfet {generator sg13g2::sg13_lv_pmos device sg13_lv_pmos lmin 0.13 params {guard 0 viagate 0 botc 0}}
 
+# How the kit's SPICE models take a size, for the xschem device symbols: a format of w and l in um for
+# transistors (one finger each; m counts the fingers) and for the MIM capacitor.
+dict set kit spice {fet {w=%gu l=%gu ng=1} cap {w=%gu l=%gu}}
+
 # Transistor rows (lsl::fetrows): finger stubs on one metal, channel tracks one above, spines above that;
 # the gap between neighbouring fingers' cells and between a channel's tracks and what lies beside it.
 dict set kit fet_route {stub m1 track m2 spine m3}

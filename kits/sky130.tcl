@@ -63,6 +63,10 @@ dict set kit pfet {generator sky130::sky130_fd_pr__pfet_01v8 device sky130_fd_pr
 dict set kit nfet_lvt {generator sky130::sky130_fd_pr__nfet_01v8_lvt device sky130_fd_pr__nfet_01v8_lvt lmin 0.15 params {guard 0 botc 0}}
 dict set kit pfet_lvt {generator sky130::sky130_fd_pr__pfet_01v8_lvt device sky130_fd_pr__pfet_01v8_lvt lmin 0.35 params {guard 0 botc 0}}
 
+# How the kit's SPICE models take a size, for the xschem device symbols: a format of w and l in um for
+# transistors (one finger each; m counts the fingers) and for the MIM capacitor.
+dict set kit spice {fet {W=%g L=%g nf=1} cap {W=%g L=%g}}
+
 # Transistor rows (lsl::fetrows): finger stubs on one metal, channel tracks one above, spines above that;
 # the gap between neighbouring fingers' cells and between a channel's tracks and what lies beside it.
 dict set kit fet_route {stub m1 track m2 spine m3}

@@ -54,6 +54,7 @@ FIXED_SHAPES = [
     ("tap_rules",),
     ("tap_metal",),
     ("fet_route",),
+    ("spice",),
     ("gds",),
 ]
 
@@ -251,6 +252,7 @@ def test_optional_key_the_kit_does_not_carry_fails(tmp_path):
      "nokit: tap_metal has no field 'first_metal'"),
     ("fet_route {stub m1 track m2 spine m3}", "fet_route {stub m1 track m2}", "nokit: fet_route has no field 'spine'"),
     ("lmin 0.35 params", "params", "nokit: pfet_lvt has no field 'lmin'"),
+    ("spice {fet {W=%g L=%g nf=1} cap {W=%g L=%g}}", "spice {fet {W=%g L=%g nf=1}}", "nokit: spice has no field 'cap'"),
 ])
 def test_missing_field_names_the_entry_and_the_kit(tmp_path, old, new, message):
     assert errors_with(tmp_path, nokit=nokit(replace=[(old, new)])) == [message]
