@@ -23,7 +23,8 @@ GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
 LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) $(wildcard layout/blocks/*.tcl) kits/$(KIT).tcl \
 	design/$(KIT)/sizes.tcl
 
-.PHONY: all layout check-drc check-structure signoff test pytest venv clean pictures lvs-klayout study study-check
+.PHONY: all layout check-drc check-structure signoff test pytest venv clean pictures lvs-klayout study study-check \
+	schematics schematics-check benches benches-check
 all: study layout check-drc check-structure
 
 venv: $(VENV)/.done
@@ -72,13 +73,32 @@ study-check: venv
 	cmp build/study/doc/study.md doc/study.md
 	$(foreach k,$(KITS),cmp build/study/design/$(k)/coefficients.toml design/$(k)/coefficients.toml &&) true
 
+# Cell schematics: xschem/<cell>.sch netlisted into design/<kit>/<cell>.spice (generated, committed), the
+# kit's models and sizes read through xschem/xschemrc. Test benches: xschem/tb_<bench>.sch netlisted into
+# benches/<bench>.sp, one deck for every kit (xschem/README.md).
+CELL_SCHEMATICS := $(filter-out tb_%,$(sort $(basename $(notdir $(wildcard xschem/*.sch)))))
+BENCH_SCHEMATICS := $(patsubst tb_%,%,$(filter tb_%,$(sort $(basename $(notdir $(wildcard xschem/*.sch))))))
+
+schematics:
+	@for c in $(CELL_SCHEMATICS); do bash xschem/netlist.sh cell $(KIT) $$c design/$(KIT)/$$c.spice || exit 1; done
+
+benches:
+	@for b in $(BENCH_SCHEMATICS); do bash xschem/netlist.sh bench $(KIT) $$b benches/$$b.sp || exit 1; done
+
+# The committed netlists and decks are what the schematics give now, on every kit.
+schematics-check:
+	bash xschem/check.sh schematics
+
+benches-check:
+	bash xschem/check.sh benches
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # Every signoff configuration (locked limits files are included by them, not run alone).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: pytest study-check
+test: pytest study-check schematics-check benches-check
 	@for k in $(KITS); do $(MAKE) --no-print-directory KIT=$$k check-drc check-structure || exit 1; done
 	$(MAKE) --no-print-directory KIT=sg13g2 lvs-klayout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
