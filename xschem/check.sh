@@ -28,7 +28,7 @@ compare() {
         echo "FAIL $committed: not committed (make ${what} KIT=$kit writes it)"
         status=1
     elif cmp -s "$built" "$committed"; then
-        echo "same $committed"
+        echo "same $committed ($kit)"
     else
         echo "FAIL $committed differs from its schematic:"
         diff "$committed" "$built" | head -20

@@ -13,18 +13,21 @@ clip, and switched-capacitor cells are redrawn by hand for every block and kit. 
 
 ## Use
 
-From a fresh clone, on a machine with the open-PDK tools (Magic, netgen, ngspice, KLayout, tclsh, `$PDK_ROOT`):
+From a fresh clone, on a machine with the open-PDK tools (Magic, netgen, ngspice, KLayout, xschem, tclsh,
+`$PDK_ROOT`):
 
     make                 # the study, then the default kit's (KIT=sky130) layouts, their Magic DRC
                          # and their structure check
     make test            # what CI runs: pytest, the study against its committed output, both kits'
-                         # layouts, Magic DRC and structure check, the SG13G2 KLayout LVS, `signoff run`
-                         # on every configuration
+                         # layouts, Magic DRC and structure check, the SG13G2 KLayout LVS, the netlists
+                         # and decks against their xschem schematics, `signoff run` on every configuration
 
 Each target does its own set-up (a Python venv under `build/` from `requirements.txt`). Other targets:
 `make layout KIT=sg13g2`, `make check-drc KIT=sg13g2`, `make check-structure KIT=sg13g2`,
 `make signoff KIT=sg13g2`, `make study` (writes `design/<kit>/coefficients.toml` and `doc/study.md`),
-`make study-check`, `make lvs-klayout KIT=sg13g2`, `make pictures`. A target given a kit that has no
+`make study-check`, `make lvs-klayout KIT=sg13g2`, `make pictures`, `make schematics KIT=sg13g2` (netlists
+`xschem/<cell>.sch` into `design/<kit>/<cell>.spice`), `make benches` (netlists `xschem/tb_<bench>.sch` into
+`benches/<bench>.sp`), `make schematics-check` and `make benches-check` (`xschem/README.md`). A target given a kit that has no
 `kits/<kit>.tcl` stops before any work and names the kits there are.
 
 ## Sign-off
@@ -43,8 +46,12 @@ are equal copies of the locked files (`signoff lock` compares them).
     layout/blocks/        the modulator's blocks, drawn from the primitives (none yet; see its README.md)
     layout/cells/*.tcl    kit-neutral test-cell scripts, the one cell list; each names on its '# structure:'
                           line what the structure check expects; sizes from design/<kit>/sizes.tcl
-    design/<kit>/*.spice  hand-written schematics, the other side of LVS
-    benches/*.sp          one ngspice deck a bench for both kits, run by signoff on the extracted cells
+    xschem/               xschem schematics of the cells (one for both kits, sized from design/<kit>/sizes.tcl)
+                          and of the benches, their symbols, the rc and the netlister (xschem/README.md)
+    design/<kit>/*.spice  schematics, the other side of LVS: netlisted from xschem/ where a schematic
+                          exists (ota_fc, cmfb_sc), hand-written for the test cells
+    benches/*.sp          one ngspice deck a bench for both kits, run by signoff on the extracted cells;
+                          netlisted from xschem/tb_<bench>.sch where one exists
     benches/beta_by_hand.py  the arrays' feedback factor solved from an extracted netlist, a second calculation
     design/<kit>/bench.param  the kit's bench values (unit counts, bias, common mode, the OTA's allowance on
                           the summing nodes), included by signoff
