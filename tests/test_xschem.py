@@ -2,6 +2,7 @@
 symbol, size or kit fails the netlisting. Each case works in a copy of kits/, design/, xschem/ and benches/.
 Without xschem on PATH every case fails.
 """
+import os
 import pathlib
 import re
 import shutil
@@ -190,6 +191,16 @@ def test_unknown_kit_fails(copy):
     result, _ = netlist(copy, "cell", "nokit", "ota_fc")
     assert result.returncode == 1
     assert "unknown kit 'nokit'" in result.stderr
+
+
+def test_rc_without_a_kit_fails(copy):
+    environment = {key: value for key, value in os.environ.items() if key != "LSL_KIT"}
+    environment["HOME"] = str(copy)
+    result = subprocess.run(["xschem", "--rcfile", str(copy / "xschem/xschemrc"), "-x", "-q", "-r", "--pipe"],
+                            cwd=copy, capture_output=True, text=True, timeout=60, env=environment)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 1
+    assert "lsl: set LSL_KIT to a kit of kits/ before starting xschem; the kits are: sg13g2 sky130" in result.stderr
 
 
 def test_bench_without_its_title_fails(copy):

@@ -9,7 +9,8 @@ set lsl_root [file dirname [file dirname [file normalize [info script]]]]
 
 # Take the kit from the environment
 if {![info exists env(LSL_KIT)] || $env(LSL_KIT) eq {}} {
-    puts stderr "lsl: set LSL_KIT to a kit of kits/ (sky130, sg13g2) before starting xschem"
+    set kit_names [lmap path [lsort [glob -directory [file join $lsl_root kits] *.tcl]] {file rootname [file tail $path]}]
+    puts stderr "lsl: set LSL_KIT to a kit of kits/ before starting xschem; the kits are: $kit_names"
     exit 1
 }
 
