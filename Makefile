@@ -23,7 +23,7 @@ GDS = $(CELLS:%=build/$(KIT)/gds/%.gds)
 LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) $(wildcard layout/blocks/*.tcl) kits/$(KIT).tcl \
 	design/$(KIT)/sizes.tcl
 
-.PHONY: all layout check-drc check-structure signoff test pytest venv clean pictures lvs-klayout study study-check
+.PHONY: all layout check-drc check-structure signoff test pytest venv clean pictures lvs-klayout study study-check settle-check
 all: study layout check-drc check-structure
 
 venv: $(VENV)/.done
@@ -71,6 +71,11 @@ study-check: venv
 	PYTHONPATH=. $(PYTHON) -m study.report build/study
 	cmp build/study/doc/study.md doc/study.md
 	$(foreach k,$(KITS),cmp build/study/design/$(k)/coefficients.toml design/$(k)/coefficients.toml &&) true
+
+# The settling bench's second simulation: the first integrator's settling against the single-pole
+# prediction from its loop gain, at the typical corner on the schematics; decks and logs in build/settle_check/.
+settle-check: venv
+	$(PYTHON) benches/settle_check.py --kit $(KIT) --out build/settle_check/$(KIT)
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -7,6 +7,11 @@ dict set kit name        sg13g2
 dict set kit signoff_kit ihp-sg13g2
 # Magic set-up, under $PDK_ROOT.
 dict set kit magicrc     ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# ngspice for the project's own decks: the kit's init file (it loads the PSP OSDI models from $PDK_ROOT/$PDK) and
+# its typical model sections (library, section), both under $PDK_ROOT; signoff's runs take their models from
+# signoff itself.
+dict set kit spice_init ihp-sg13g2/libs.tech/ngspice/.spiceinit
+dict set kit spice_typical {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ}
 dict set kit grid        0.005
 dict set kit vdd         1.2
 

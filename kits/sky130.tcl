@@ -7,6 +7,10 @@ dict set kit name        sky130
 dict set kit signoff_kit sky130
 # Magic set-up, under $PDK_ROOT.
 dict set kit magicrc     sky130A/libs.tech/magic/sky130A.magicrc
+# ngspice for the project's own decks: the kit's init file and its typical model sections (library, section),
+# both under $PDK_ROOT; signoff's runs take their models from signoff itself.
+dict set kit spice_init sky130A/libs.tech/ngspice/spinit
+dict set kit spice_typical {sky130A/libs.tech/combined/sky130.lib.spice tt}
 dict set kit grid        0.005
 dict set kit vdd         1.8
 
