@@ -112,7 +112,7 @@ Srcmfb vcmfb ibias reset 0 phase_switch
 set num_threads=1
 
 * Run the warm-up and both steps
-* steps of at most 0.5 ns, a tenth of the slope's fastest expected rise
+* steps of at most 0.5 ns, about a thirtieth of the loop's time constant (16 ns at tt, make settle-check)
 let stop_time = step_start_s + 2 * clock_period_s
 tran 0.2n $&stop_time 0 0.5n
 
