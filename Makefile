@@ -24,7 +24,7 @@ LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) $(wildcard layout/
 	design/$(KIT)/sizes.tcl
 
 .PHONY: all layout check-drc check-structure signoff test pytest venv clean pictures lvs-klayout study study-check \
-	schematics schematics-check benches benches-check
+	schematics schematics-check benches benches-check settle-check
 all: study layout check-drc check-structure
 
 venv: $(VENV)/.done
@@ -101,6 +101,11 @@ schematics-check:
 
 benches-check:
 	bash xschem/check.sh benches
+
+# The settling bench's second simulation: the first integrator's settling against the single-pole
+# prediction from its loop gain, at the typical corner on the schematics; decks and logs in build/settle_check/.
+settle-check: venv
+	$(PYTHON) benches/settle_check.py --kit $(KIT) --out build/settle_check/$(KIT)
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
