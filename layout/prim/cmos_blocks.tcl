@@ -1,7 +1,7 @@
 # Complementary blocks
-# lsl::cmos_blocks draws an nfet row in a p-tap ring (tie VSS) under a pfet row in an n-tap ring in
-# n-well (tie VDD), and joins the nets they share right of both rings. lsl::tgate and lsl::gate build on
-# it; lsl::pair_length gives both of them one channel length for the two kinds.
+# lsl::cmos_blocks draws nfet rows in a p-tap ring (tie VSS) under pfet rows in an n-tap ring in n-well
+# (tie VDD), and joins the nets they share right of both rings. lsl::tgate, lsl::gate and the OTA build
+# on it; lsl::pair_length gives the first two one channel length for the two kinds.
 
 namespace eval lsl {}
 
@@ -12,15 +12,17 @@ proc lsl::pair_length {kinds l} {
 }
 
 # An nfet block in a p-tap ring (tie VSS) under a pfet block in an n-tap ring in n-well (tie VDD), each
-# one row of fingers {S D G}; the nets in joins are tied between the blocks right of both rings. Returns
-# the ports of the cell: every net of either block (a joined one where the nfet block has it).
-proc lsl::cmos_blocks {name nrow prow joins {internal {}}} {
+# a list of rows {kind w l fingers} of fingers {S D G}, lowest first; the nets in joins are tied between
+# the blocks right of both rings. Internal nets get neither pin nor label; inner nets get a label in this
+# cell but no pin in any cell. Returns the ports of the cell: every other net of either block (a joined
+# one where the nfet block has it).
+proc lsl::cmos_blocks {name nrows prows joins {internal {}} {inner {}}} {
     # Draw each block in its ring
     set blocks [dict create]
-    foreach kind {nfet pfet} row [list $nrow $prow] tie {VSS VDD} ring {p n} {
-        set ports [fetrows ${name}_$kind [list $row] $tie $internal]
+    foreach kind {nfet pfet} rows [list $nrows $prows] tie {VSS VDD} ring {p n} {
+        set ports [fetrows ${name}_$kind $rows $tie $internal $inner]
         new_cell ${name}_${kind}_ring
-        set box [wrap_in_ring ${name}_$kind $ports $tie type $ring net $tie]
+        set box [wrap_in_ring ${name}_$kind [dict remove $ports {*}$inner] $tie type $ring net $tie]
         # Take the ring's own pin, mid-way along its bottom side on first metal, as the tie port.
         set m1 [dict get [fact tap_metal] first_metal]
         dict set ports $tie [list $m1 [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}] \
@@ -40,7 +42,7 @@ proc lsl::cmos_blocks {name nrow prow joins {internal {}}} {
 
     # Join the shared nets and pin the ports
     join_blocks $blocks $joins $dx $dy [expr {max($nx1, $px1 + $dx)}]
-    return [block_ports $blocks $dx $dy]
+    return [block_ports $blocks $dx $dy $inner]
 }
 
 # Each joined net from the nfet block to the pfet block: out on the track metal past the rings, up on the
@@ -67,8 +69,9 @@ proc lsl::join_blocks {blocks joins dx dy xedge} {
     }
 }
 
-# The cell's pins: the nfet block's nets, then the pfet block's others, shifted to where it sits.
-proc lsl::block_ports {blocks dx dy} {
+# The cell's pins: the nfet block's nets, then the pfet block's others, shifted to where it sits. Inner
+# nets get a label without a pin and are not returned.
+proc lsl::block_ports {blocks dx dy {inner {}}} {
     # Collect the ports, nfet block first
     set ports [dict get $blocks nfet]
     dict for {net at} [dict get $blocks pfet] {
@@ -77,11 +80,16 @@ proc lsl::block_ports {blocks dx dy} {
         dict set ports $net [list $layer [expr {$x + $dx}] [expr {$y + $dy}]]
     }
 
-    # Pin them in this cell
+    # Pin them in this cell, label the inner nets
     dict for {name at} $ports {
         lassign $at layer x y
         set h [expr {[fact metal $layer width] / 2.0}]
-        pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        if {$name in $inner} {
+            rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+            label $name c $layer
+        } else {
+            pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        }
     }
-    return $ports
+    return [dict remove $ports {*}$inner]
 }

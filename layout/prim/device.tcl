@@ -81,6 +81,25 @@ proc lsl::legal_pad {pad yc} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# Lengthen a pad below its metal's minimum area equally at both ends of its longer side and paint it: a
+# generator's vias on a narrow finger's source and drain leave too little metal there.
+proc lsl::legal_area {metal x0 y0 x1 y1} {
+    set w [expr {$x1 - $x0}]
+    set h [expr {$y1 - $y0}]
+    set area [fact metal $metal area]
+    if {$w * $h >= $area} return
+
+    # Round the growth up to the grid, so that snapping keeps the area
+    set g [fact grid]
+    set long [expr {max($w, $h)}]
+    set grow [expr {ceil(($area / min($w, $h) - $long) / 2.0 / $g - 1e-9) * $g}]
+    if {$h >= $w} {
+        rect $metal $x0 [expr {$y0 - $grow}] $x1 [expr {$y1 + $grow}]
+    } else {
+        rect $metal [expr {$x0 - $grow}] $y0 [expr {$x1 + $grow}] $y1
+    }
+}
+
 # Place a one-finger transistor (kind nfet or pfet) at the box's lower-left corner; returns its
 # terminals {S box D box G box} on first metal, in the parent's um: S leftmost, D rightmost, G topmost.
 proc lsl::device {kind name x y args} {
@@ -102,6 +121,15 @@ proc lsl::device {kind name x y args} {
     set dy [expr {$y - [lindex $bb 1]}]
     set pads [lmap p $pads {list [expr {[lindex $p 0] + $dx}] [expr {[lindex $p 1] + $dy}] [expr {[lindex $p 2] + $dx}] [expr {[lindex $p 3] + $dy}]}]
     set pads [lmap p $pads {legal_pad $p [expr {$y + ([lindex $bb 3] - [lindex $bb 1]) / 2.0}]}]
+
+    # Grow the generator's pads one metal up to that metal's area
+    set m2 [metal_above $m1]
+    set via [dict get [fact via [list $m1 $m2]] type]
+    set upper [inside $def {concat [mag_rects $def [fact mag_type $m2]] [mag_rects $def $via]}]
+    foreach p [merge_touching $upper [fact metal $m2 space]] {
+        legal_area $m2 [expr {[lindex $p 0] + $dx}] [expr {[lindex $p 1] + $dy}] \
+            [expr {[lindex $p 2] + $dx}] [expr {[lindex $p 3] + $dy}]
+    }
 
     # Name the terminals by position
     set byx [lsort -real -index 0 $pads]

@@ -121,8 +121,8 @@ proc lsl::fetrow_draw {plan y} {
 
 # Draw the rows (each {kind w l fingers}, a finger {S D G} nets) into cell name; returns ports
 # name -> {layer x y}: every net but the internal ones on the right end of a track, the tie net on its
-# spine's foot.
-proc lsl::fetrows {name rows tie {internal {}}} {
+# spine's foot. Inner nets are returned too, but get no pin: a caller labels them or routes to them.
+proc lsl::fetrows {name rows tie {internal {}} {inner {}}} {
     # Plan every row before the cell: planning draws the unit cells, each as the edit cell.
     set plans {}
     set i 0
@@ -136,11 +136,12 @@ proc lsl::fetrows {name rows tie {internal {}}} {
         lassign [fetrow_draw $plan $y] y more
         dict for {net list} $more { foreach t $list { dict lappend tracks $net $t } }
     }
-    return [fetrow_ports $tracks $tie $internal]
+    return [fetrow_ports $tracks $tie $internal $inner]
 }
 
-# Spines left of the rows join each net's tracks; every net but the tie net gets a pin on a track end.
-proc lsl::fetrow_ports {tracks tie {internal {}}} {
+# Spines left of the rows join each net's tracks; every net but the tie net, the internal and the inner
+# ones gets a pin on a track end.
+proc lsl::fetrow_ports {tracks tie {internal {}} {inner {}}} {
     set r [fact fet_route]
     set track [dict get $r track]
     set spine [dict get $r spine]
@@ -169,7 +170,7 @@ proc lsl::fetrow_ports {tracks tie {internal {}}} {
         if {$net ne $tie && $net ni $internal} {
             lassign [lindex $list 0] yt xr
             set h [expr {[fact metal $track width] / 2.0}]
-            pin $net $track [expr {$xr - 2 * $h}] [expr {$yt - $h}] $xr [expr {$yt + $h}]
+            if {$net ni $inner} { pin $net $track [expr {$xr - 2 * $h}] [expr {$yt - $h}] $xr [expr {$yt + $h}] }
             dict set ports $net [list $track [expr {$xr - $h}] $yt]
         }
     }

@@ -22,6 +22,6 @@ proc lsl::gate {name args} {
     }
 
     # Draw both rows, X kept internal
-    return [cmos_blocks $name [list [dict get $p nkind] [dict get $p wn] $l $nf] \
-        [list [dict get $p pkind] [dict get $p wp] $l $pf] $joins X]
+    return [cmos_blocks $name [list [list [dict get $p nkind] [dict get $p wn] $l $nf]] \
+        [list [list [dict get $p pkind] [dict get $p wp] $l $pf]] $joins X]
 }

@@ -16,6 +16,6 @@ proc lsl::tgate {name args} {
 
     # Draw both rows, A and B joined
     return [cmos_blocks $name \
-        [list [dict get $p nkind] [dict get $p wn] $l [lrepeat $n {A B CLK}]] \
-        [list [dict get $p pkind] [dict get $p wp] $l [lrepeat $n {A B CLKB}]] {A B}]
+        [list [list [dict get $p nkind] [dict get $p wn] $l [lrepeat $n {A B CLK}]]] \
+        [list [list [dict get $p pkind] [dict get $p wp] $l [lrepeat $n {A B CLKB}]]] {A B}]
 }
