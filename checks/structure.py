@@ -24,6 +24,7 @@ GDS_KEYS = ("diff", "tap", "poly", "nwell", "conductors", "labels", "cuts", "mim
 ROW_MIN = 3  # fingers: a dummy at each end and at least one between
 PROBE_STEP = 0.01  # um outside a gate's edge, where its source or drain is probed
 SIDES = ("bottom", "top", "left", "right")
+BAND_REACH = 2 ** 30  # database units: past any layout, the x extent of a channel taken whole
 
 
 class CheckError(Exception):
@@ -759,6 +760,8 @@ def channel_tracks(layers, box, side, far_row):
     """
     pieces = pieces_in(layers, box)
     near, far = (box.bottom, box.top) if side == "bottom" else (box.top, box.bottom)
+    # Pieces across the channel's whole height, for the pieces that the box's sides cut
+    band = pieces_in(layers, db.Box(-BAND_REACH, box.bottom, BAND_REACH, box.top))
 
     def reaches(polygon, y):
         b = polygon.bbox()
@@ -770,11 +773,20 @@ def channel_tracks(layers, box, side, far_row):
     def wide(polygon):
         return polygon.bbox().width() > polygon.bbox().height()
 
+    def whole(name, polygon):
+        """The piece as it runs across the channel: a side of the box can cut a sliver off a neighbouring
+        row's via pad, which alone would look like a runner."""
+        b = polygon.bbox()
+        if box.left < b.left and b.right < box.right:
+            return polygon
+        return next(band[name].interacting(db.Region(polygon)).each())
+
     # Sort the crossing pieces: this row's stubs and the runners, and tall pieces from the far edge
     own, beyond = {}, {}
     for name, region in pieces.items():
-        own[name] = db.Region([p for p in region.each() if reaches(p, near) or (tall(p) and not reaches(p, far))])
-        beyond[name] = db.Region([p for p in region.each() if tall(p) and reaches(p, far) and not reaches(p, near)])
+        kept = [(p, whole(name, p)) for p in region.each()]
+        own[name] = db.Region([p for p, w in kept if reaches(w, near) or (tall(w) and not reaches(w, far))])
+        beyond[name] = db.Region([p for p, w in kept if tall(w) and reaches(w, far) and not reaches(w, near)])
 
     # Take as tracks the wide pieces clear of the rows that two pieces cross, one of them this row's
     tracks = []

@@ -1,4 +1,5 @@
-"""Cell list: the cell scripts under layout/cells are the one list; the signoff configurations hold the same."""
+"""Cell list: the cell scripts under layout/cells are the one list; the primitives and modulator signoff
+configurations hold the same cells between them, but for the modulator's top cell, which has no script yet."""
 import pathlib
 import re
 import subprocess
@@ -22,11 +23,30 @@ def make_cells():
     return run.stdout.split()
 
 
-@pytest.mark.parametrize("kit", KITS)
-def test_signoff_configuration_lists_every_cell_script(kit):
-    with open(ROOT / "signoff" / f"primitives-{kit}.toml", "rb") as f:
-        cells = tomllib.load(f)["library"]["cells"]
-    assert sorted(cells) == script_cells()
+# Cells that a configuration lists before they have a script: the modulator's top cell.
+NO_SCRIPT_YET = {"dsm2"}
+
+
+def configuration_cells(name):
+    with open(ROOT / "signoff" / f"{name}.toml", "rb") as f:
+        return tomllib.load(f)["library"]["cells"]
+
+
+def waits_for_cmfb(kit):
+    """SKY130's modulator configuration lists cmfb_sc, whose script is drawn on another branch."""
+    missing = kit == "sky130" and not (ROOT / "layout" / "cells" / "cmfb_sc.tcl").exists()
+    return pytest.param(kit, marks=pytest.mark.xfail(missing, strict=True,
+                                                     reason="cmfb_sc is listed in signoff/dsm2-sky130.toml but has no cell script yet"))
+
+
+@pytest.mark.parametrize("kit", [waits_for_cmfb(kit) for kit in KITS])
+def test_signoff_configurations_list_every_cell_script(kit):
+    primitives = configuration_cells(f"primitives-{kit}")
+    modulator = configuration_cells(f"dsm2-{kit}")
+    print(f"{kit}: {len(primitives)} primitive cells, modulator cells {' '.join(modulator)}")
+    assert len(set(primitives)) == len(primitives) and len(set(modulator)) == len(modulator)
+    assert NO_SCRIPT_YET <= set(modulator)
+    assert sorted((set(primitives) | set(modulator)) - NO_SCRIPT_YET) == script_cells()
 
 
 def test_makefile_takes_the_cells_from_the_scripts():

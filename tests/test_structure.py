@@ -378,6 +378,33 @@ def test_far_row_stubs_alone_make_no_track(tmp_path):
     assert "channel above fet row y=0.5 (nfet, 6 fingers): 3 tracks, nets bottom to top VSS G VSS" in out, out
 
 
+def cut_pad_gds(path, high, shift):
+    """A row of three fingers (gate channel nets high) under a wider row drawn upside down, whose fingers sit
+    shift nm right of the lower row's pitch: at 380 the via pad of the upper row's third gate stub reaches
+    20 nm left of the lower row's right end (2.6 um), and the stub itself stays right of it."""
+    sketch = Sketch()
+    fet_row(sketch, 0, "DAD", high=high)
+    fet_row(sketch, 6000, "DAAAAD", xs=[i * sk.PITCH + shift for i in range(6)], flip=True,
+            low=("VSS", "S", "D", "VSS"), high=("VSS", "G", "VSS"))
+    sketch.ring()
+    return sketch.write(path)
+
+
+@pytest.mark.parametrize("shift", [380, 500])
+def test_pad_cut_by_a_narrow_rows_end_is_no_runner(tmp_path, shift):
+    """The sliver of the upper row's via pad inside the lower row's span is part of a stub from the far
+    edge, so the upper row's gate tracks stay out of the lower row's channel."""
+    code, out, _ = check_output(cut_pad_gds(tmp_path / "f.gds", ("VSS", "G", "VSS"), shift), fet_rows=2, rings="p:1")
+    assert code == 0 and out.strip().endswith("structure: PASS"), out
+    assert "channel above fet row y=0.5 (nfet, 3 fingers): 3 tracks, nets bottom to top VSS G VSS" in out, out
+
+
+def test_narrow_row_without_shield_beside_a_cut_pad_fails(tmp_path):
+    gds = cut_pad_gds(tmp_path / "f.gds", ("VSS", "G"), 380)
+    assert_fail(run_check(gds, fet_rows=2, rings="p:1"), "channel above fet row y=0.5 (nfet, 3 fingers)",
+                "track of net G", "has no shield track above it")
+
+
 # ---- capacitor arrays ---------------------------------------------------------------------------
 
 def test_full_dummy_ring_passes(tmp_path):

@@ -35,11 +35,13 @@ dict set sizes gate_nor2 {type nor2 wn 1.0 wp 4.0}
 # The integrators' folded-cascode OTA: an nfet input pair at 1.0 V input common mode, cascoded pfet sources
 # and nfet sinks with the sinks' gates on VCMFB, 2 uA into IBIAS setting every branch (doc/ota.md). One row
 # per size, fingers per device (the names of design/sky130/ota_fc.spice); a dummy finger ends each row.
+# Rows stack in this order from the bottom of each ring: the narrow diode row sits mid-ring, where a
+# wider row would lie more than 15 um from every tap (Magic's full rules, LU.2).
 dict set sizes ota_fc {rows {
     nsource  {kind nfet w 4.0 l 2.0 devices {T 4 QP 2 QN 2 B0 1 B1 1 B2 1}}
+    ndiode   {kind nfet w 0.42 l 2.0 devices {B3 1}}
     ncascode {kind nfet w 2.0 l 0.5 devices {KP 4 KN 4}}
     pair     {kind nfet w 2.5 l 0.5 devices {IP 8 IN 8}}
-    ndiode   {kind nfet w 0.42 l 2.0 devices {B3 1}}
     psource  {kind pfet w 4.0 l 2.0 devices {SP 4 SN 4 BP0 1 BP2 1}}
     pcascode {kind pfet w 4.0 l 0.5 devices {CP 4 CN 4}}
     pdiode   {kind pfet w 0.84 l 1.0 devices {BP1 1}}
