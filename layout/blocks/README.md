@@ -1,8 +1,17 @@
 # Blocks
 
 This folder holds the modulator's blocks, each drawn from the primitives in `layout/prim/`: the OTA, the
-CMFB, the latch, the clock generator, the integrators and the modulator top. It is empty until the first
-block is built.
+CMFB, the latch, the clock generator, the integrators and the modulator top. The OTA is built so far.
+
+| block | what it draws | test cell |
+|---|---|---|
+| `ota_fc.tcl` | `lsl::ota_fc name sizes`, the folded-cascode OTA: four nfet rows in a p-tap ring under three pfet rows in an n-tap ring (`lsl::cmos_blocks`), each row common-centroid in x with a dummy finger at each end. Its ports are INP INN OUTP OUTN VCMFB IBIAS VDD VSS. The inner nets TAIL FP FN KP KN VBP VBPC VBNC carry labels but are no ports | `ota_fc` |
+
+In `lsl::ota_fc` the topology (each device's nets) is fixed, and the rows come from `design/<kit>/sizes.tcl`.
+The rows stack in the order that file gives them. The narrow diode row sits in the middle of the nfet ring,
+because on SKY130 a wider row there would lie more than 15 um from every tap (LU.2 in Magic's full rules).
+A pair of devices of equal count takes `lsl::diffpair`'s ABBA order, and any other row is dealt by
+`lsl::common_centroid_grid`.
 
 ## What a block script is
 
