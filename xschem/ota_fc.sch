@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ota_fc: folded-cascode OTA, nfet input pair, cascoded pfet sources and nfet sinks on VCMFB} -320 -560 0 0 0.4 0.4 {}
+T {ota_fc: folded-cascode OTA, pfet input pair, nfet folding sinks on VCMFB, cascoded pfet output sources} -320 -560 0 0 0.4 0.4 {}
 T {Sizes and models come from design/<kit>/sizes.tcl and kits/<kit>.tcl (xschem/README.md)} -320 -520 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -300 -370 0 0 {name=p2 lab=INN}
@@ -30,61 +30,61 @@ C {lab_pin.sym} 660 -370 0 1 {name=l17 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 620 -400 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 660 -430 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 -400 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {Folding sources and pfet cascodes} 40 -310 0 0 0.3 0.3 {}
-C {devices/pfet.sym} 120 -230 0 0 {name=XSP cell=ota_fc device=SP}
-C {lab_pin.sym} 140 -200 0 1 {name=l21 sig_type=std_logic lab=FP}
+T {Tail and pfet input pair} 40 -310 0 0 0.3 0.3 {}
+C {devices/pfet.sym} 120 -230 0 0 {name=XT cell=ota_fc device=T}
+C {lab_pin.sym} 140 -200 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 100 -230 0 0 {name=l22 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 140 -260 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 160 -230 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {devices/pfet.sym} 380 -230 0 0 {name=XSN cell=ota_fc device=SN}
+C {devices/pfet.sym} 380 -230 0 0 {name=XIP cell=ota_fc device=IP}
 C {lab_pin.sym} 400 -200 0 1 {name=l25 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 360 -230 0 0 {name=l26 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 400 -260 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 -230 0 0 {name=l26 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 400 -260 0 1 {name=l27 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -230 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {devices/pfet.sym} 640 -230 0 0 {name=XCP cell=ota_fc device=CP}
-C {lab_pin.sym} 660 -200 0 1 {name=l29 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 620 -230 0 0 {name=l30 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 660 -260 0 1 {name=l31 sig_type=std_logic lab=FP}
+C {devices/pfet.sym} 640 -230 0 0 {name=XIN cell=ota_fc device=IN}
+C {lab_pin.sym} 660 -200 0 1 {name=l29 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 620 -230 0 0 {name=l30 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 660 -260 0 1 {name=l31 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 680 -230 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {devices/pfet.sym} 900 -230 0 0 {name=XCN cell=ota_fc device=CN}
-C {lab_pin.sym} 920 -200 0 1 {name=l33 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 880 -230 0 0 {name=l34 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 920 -260 0 1 {name=l35 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 940 -230 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {Tail and input pair} 40 -140 0 0 0.3 0.3 {}
-C {devices/nfet.sym} 120 -60 0 0 {name=XT cell=ota_fc device=T}
-C {lab_pin.sym} 140 -90 0 1 {name=l37 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 100 -60 0 0 {name=l38 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 140 -30 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 160 -60 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {devices/nfet.sym} 380 -60 0 0 {name=XIP cell=ota_fc device=IP}
-C {lab_pin.sym} 400 -90 0 1 {name=l41 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 360 -60 0 0 {name=l42 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 400 -30 0 1 {name=l43 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 420 -60 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {devices/nfet.sym} 640 -60 0 0 {name=XIN cell=ota_fc device=IN}
-C {lab_pin.sym} 660 -90 0 1 {name=l45 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 620 -60 0 0 {name=l46 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 660 -30 0 1 {name=l47 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 680 -60 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {Nfet cascodes and the sinks on VCMFB} 40 30 0 0 0.3 0.3 {}
+T {Output sources and pfet cascodes} 40 -140 0 0 0.3 0.3 {}
+C {devices/pfet.sym} 120 -60 0 0 {name=XSP cell=ota_fc device=SP}
+C {lab_pin.sym} 140 -30 0 1 {name=l33 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 100 -60 0 0 {name=l34 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 140 -90 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 160 -60 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {devices/pfet.sym} 380 -60 0 0 {name=XSN cell=ota_fc device=SN}
+C {lab_pin.sym} 400 -30 0 1 {name=l37 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 360 -60 0 0 {name=l38 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 400 -90 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -60 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {devices/pfet.sym} 640 -60 0 0 {name=XCP cell=ota_fc device=CP}
+C {lab_pin.sym} 660 -30 0 1 {name=l41 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 620 -60 0 0 {name=l42 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 660 -90 0 1 {name=l43 sig_type=std_logic lab=XP}
+C {lab_pin.sym} 680 -60 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {devices/pfet.sym} 900 -60 0 0 {name=XCN cell=ota_fc device=CN}
+C {lab_pin.sym} 920 -30 0 1 {name=l45 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 880 -60 0 0 {name=l46 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 920 -90 0 1 {name=l47 sig_type=std_logic lab=XN}
+C {lab_pin.sym} 940 -60 0 1 {name=l48 sig_type=std_logic lab=VDD}
+T {Nfet cascodes and the folding sinks on VCMFB} 40 30 0 0 0.3 0.3 {}
 C {devices/nfet.sym} 120 110 0 0 {name=XKP cell=ota_fc device=KP}
 C {lab_pin.sym} 140 80 0 1 {name=l49 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 100 110 0 0 {name=l50 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 140 140 0 1 {name=l51 sig_type=std_logic lab=KP}
+C {lab_pin.sym} 140 140 0 1 {name=l51 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 160 110 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {devices/nfet.sym} 380 110 0 0 {name=XKN cell=ota_fc device=KN}
 C {lab_pin.sym} 400 80 0 1 {name=l53 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 360 110 0 0 {name=l54 sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 400 140 0 1 {name=l55 sig_type=std_logic lab=KN}
+C {lab_pin.sym} 400 140 0 1 {name=l55 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 420 110 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {devices/nfet.sym} 640 110 0 0 {name=XQP cell=ota_fc device=QP}
-C {lab_pin.sym} 660 80 0 1 {name=l57 sig_type=std_logic lab=KP}
+C {lab_pin.sym} 660 80 0 1 {name=l57 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 620 110 0 0 {name=l58 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 660 140 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 110 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/nfet.sym} 900 110 0 0 {name=XQN cell=ota_fc device=QN}
-C {lab_pin.sym} 920 80 0 1 {name=l61 sig_type=std_logic lab=KN}
+C {lab_pin.sym} 920 80 0 1 {name=l61 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 880 110 0 0 {name=l62 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 920 140 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 110 0 1 {name=l64 sig_type=std_logic lab=VSS}
@@ -115,33 +115,33 @@ C {lab_pin.sym} 140 420 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 450 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 480 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 450 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {devices/nfet.sym} 380 450 0 0 {name=XDNC cell=ota_fc device=dummy row=ncascode}
+C {devices/nfet.sym} 380 450 0 0 {name=XDND cell=ota_fc device=dummy row=ndiode}
 C {lab_pin.sym} 400 420 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 360 450 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 480 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 450 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {devices/nfet.sym} 640 450 0 0 {name=XDNP cell=ota_fc device=dummy row=pair}
+C {devices/nfet.sym} 640 450 0 0 {name=XDNC cell=ota_fc device=dummy row=ncascode}
 C {lab_pin.sym} 660 420 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 450 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 480 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 450 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {devices/nfet.sym} 900 450 0 0 {name=XDND cell=ota_fc device=dummy row=ndiode}
-C {lab_pin.sym} 920 420 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 450 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 480 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 450 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/pfet.sym} 120 620 0 0 {name=XDPS cell=ota_fc device=dummy row=psource}
-C {lab_pin.sym} 140 650 0 1 {name=l97 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 100 620 0 0 {name=l98 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 140 590 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 160 620 0 1 {name=l100 sig_type=std_logic lab=VDD}
-C {devices/pfet.sym} 380 620 0 0 {name=XDPC cell=ota_fc device=dummy row=pcascode}
-C {lab_pin.sym} 400 650 0 1 {name=l101 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 360 620 0 0 {name=l102 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 400 590 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 620 0 1 {name=l104 sig_type=std_logic lab=VDD}
-C {devices/pfet.sym} 640 620 0 0 {name=XDPD cell=ota_fc device=dummy row=pdiode}
-C {lab_pin.sym} 660 650 0 1 {name=l105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 620 0 0 {name=l106 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 660 590 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 680 620 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 650 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 100 620 0 0 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 140 590 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 160 620 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {devices/pfet.sym} 380 620 0 0 {name=XDPD cell=ota_fc device=dummy row=pdiode}
+C {lab_pin.sym} 400 650 0 1 {name=l97 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 620 0 0 {name=l98 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 590 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 620 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/pfet.sym} 640 620 0 0 {name=XDPP cell=ota_fc device=dummy row=pair}
+C {lab_pin.sym} 660 650 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 620 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 590 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 680 620 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {devices/pfet.sym} 900 620 0 0 {name=XDPC cell=ota_fc device=dummy row=pcascode}
+C {lab_pin.sym} 920 650 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 620 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 590 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 620 0 1 {name=l108 sig_type=std_logic lab=VDD}

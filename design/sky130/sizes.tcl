@@ -32,19 +32,22 @@ dict set sizes gate_inv {type inv wn 1.0 wp 2.0}
 dict set sizes gate_nand2 {type nand2 wn 2.0 wp 2.0}
 dict set sizes gate_nor2 {type nor2 wn 1.0 wp 4.0}
 
-# The integrators' folded-cascode OTA: an nfet input pair at 1.0 V input common mode, cascoded pfet sources
-# and nfet sinks with the sinks' gates on VCMFB, 2 uA into IBIAS setting every branch (doc/ota.md). One row
-# per size, fingers per device (the names of design/sky130/ota_fc.spice); a dummy finger ends each row.
-# Rows stack in this order from the bottom of each ring: the narrow diode row sits mid-ring, where a
-# wider row would lie more than 15 um from every tap (Magic's full rules, LU.2).
+# The integrators' folded-cascode OTA: a pfet input pair at 0.2 V input common mode (doc/ota.md says why: the
+# nfet pair's flicker noise filled the band), a cascoded pfet tail and output sources, nfet folding sinks on
+# VCMFB under nfet cascodes, 2 uA into IBIAS setting every branch. Every nfet current finger is the IBIAS
+# diode's own (W 6, L 3), so that the sinks carry what the bias says and the CMFB has little to correct; the
+# pfet current fingers are the VBP diode's (W 4, L 2). One row per size, fingers per device (the names of
+# xschem/ota_fc.sch), stacked in this order from the bottom of each ring; a dummy finger ends each row. Only
+# narrow rows sit mid-ring: a wider one would lie more than 15 um from every tap (Magic's full rules, LU.2
+# and LU.3), which is why the pfet cascodes are one wide finger each.
 dict set sizes ota_fc {rows {
-    nsource  {kind nfet w 4.0 l 2.0 devices {T 4 QP 2 QN 2 B0 1 B1 1 B2 1}}
+    nsource  {kind nfet w 6.0 l 3.0 devices {QP 5 QN 5 B0 1 B1 1 B2 1}}
     ndiode   {kind nfet w 0.42 l 2.0 devices {B3 1}}
-    ncascode {kind nfet w 2.0 l 0.5 devices {KP 4 KN 4}}
-    pair     {kind nfet w 2.5 l 0.5 devices {IP 8 IN 8}}
-    psource  {kind pfet w 4.0 l 2.0 devices {SP 4 SN 4 BP0 1 BP2 1}}
-    pcascode {kind pfet w 4.0 l 0.5 devices {CP 4 CN 4}}
-    pdiode   {kind pfet w 0.84 l 1.0 devices {BP1 1}}
+    ncascode {kind nfet w 2.0 l 0.5 devices {KP 2 KN 2}}
+    psource  {kind pfet w 4.0 l 2.0 devices {T 8 SP 1 SN 1 BP0 1 BP2 1}}
+    pcascode {kind pfet w 8.0 l 0.5 devices {CP 1 CN 1}}
+    pdiode   {kind pfet w 0.42 l 1.3 devices {BP1 1}}
+    pair     {kind pfet w 2.5 l 0.5 devices {IP 8 IN 8}}
 }}
 
 # The OTA's switched-capacitor common-mode feedback: a sensing and a sampling unit a side, the first array's

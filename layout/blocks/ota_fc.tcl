@@ -5,21 +5,21 @@
 
 namespace eval lsl {}
 
-# Each device's channel type and its nets {S D G}: nfet input pair on the tail, pfet folding sources and
-# cascodes to the outputs, nfet cascodes over the sinks on VCMFB, and the bias network from IBIAS.
+# Each device's channel type and its nets {S D G}: pfet input pair on the tail folding into nfet sinks on
+# VCMFB, nfet cascodes up to the outputs, cascoded pfet output sources, and the bias network from IBIAS.
 proc lsl::ota_fc_devices {} {
     return {
-        T   {n VSS TAIL IBIAS}
-        IP  {n TAIL FN INP}
-        IN  {n TAIL FP INN}
-        SP  {p VDD FP VBP}
-        SN  {p VDD FN VBP}
-        CP  {p FP OUTP VBPC}
-        CN  {p FN OUTN VBPC}
-        KP  {n KP OUTP VBNC}
-        KN  {n KN OUTN VBNC}
-        QP  {n VSS KP VCMFB}
-        QN  {n VSS KN VCMFB}
+        T   {p VDD TAIL VBP}
+        IP  {p TAIL FN INP}
+        IN  {p TAIL FP INN}
+        SP  {p VDD XP VBP}
+        SN  {p VDD XN VBP}
+        CP  {p XP OUTP VBPC}
+        CN  {p XN OUTN VBPC}
+        KP  {n FP OUTP VBNC}
+        KN  {n FN OUTN VBNC}
+        QP  {n VSS FP VCMFB}
+        QN  {n VSS FN VCMFB}
         B0  {n VSS IBIAS IBIAS}
         B1  {n VSS VBP IBIAS}
         B2  {n VSS VBPC IBIAS}
@@ -32,7 +32,7 @@ proc lsl::ota_fc_devices {} {
 
 # The ports in the schematic's order, and the inner nets that get a label.
 proc lsl::ota_fc_ports {} { return {INP INN OUTP OUTN VCMFB IBIAS VDD VSS} }
-proc lsl::ota_fc_inner {} { return {TAIL FP FN KP KN VBP VBPC VBNC} }
+proc lsl::ota_fc_inner {} { return {TAIL FP FN XP XN VBP VBPC VBNC} }
 
 # The device of every finger along a row of {device fingers}: two devices of equal count (a matched pair)
 # in lsl::diffpair's ABBA order, any other mix dealt by lsl::common_centroid_grid.
