@@ -20,6 +20,7 @@ namespace eval lsl {
         prim cmos_blocks "complementary blocks"
         prim tgate       "transmission gate"
         prim gate        "static CMOS gates"
+        blocks cmfb_sc   "switched-capacitor CMFB"
     }
 }
 

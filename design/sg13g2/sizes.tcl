@@ -35,3 +35,8 @@ dict set sizes tgate_sw {wn 3.0 wp 6.0 fingers 2}
 dict set sizes gate_inv {type inv wn 1.0 wp 2.0}
 dict set sizes gate_nand2 {type nand2 wn 2.0 wp 2.0}
 dict set sizes gate_nor2 {type nor2 wn 1.0 wp 4.0}
+
+# The OTA's switched-capacitor common-mode feedback, provisional: a sensing and a sampling unit a side, the
+# first array's unit, inside a dummy ring; eight switches in one pair of rings, standard devices (the kit has
+# no low-threshold kind) at a quarter of the integrators' switch width, as on SKY130. No bench measures them yet.
+dict set sizes cmfb_sc {w 5.0 l 5.0 sense 1 sample 1 switch {nkind nfet pkind pfet wn 1.5 wp 3.0 fingers 1}}

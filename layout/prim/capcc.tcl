@@ -6,13 +6,14 @@
 # turn about from one pair of rows to the next, so that each side's top-plate tracks in a channel run only
 # over its own half, to the top-plate spines in a column at the array's middle. Grounded dummy tracks edge every top-plate channel, no bottom-plate metal enters it, and top-plate
 # tracks run below the plate metal, sized to the via that lands on them. Bottom-plate tracks join on
-# spines left of the array.
+# spines left of the array. Groups of one unit need lone 1: no grid of even rows and columns has a centre
+# position, so each such unit sits next to the centre instead.
 
 namespace eval lsl {}
 
 proc lsl::capcc_defaults {} {
     return [dict create groups {CSP 2 CIP 10 CSN 2 CIN 10} sides {} rows 2 cols 12 \
-        w [fact cap unit w] l [fact cap unit l]]
+        w [fact cap unit w] l [fact cap unit l] lone 0]
 }
 
 # The two sides' groups: given, or split by the names' last letter (P or N).
@@ -363,7 +364,7 @@ proc lsl::capcc {name args} {
     # Deal each side's groups on its halves and check the centroids
     set lefts [lmap r [lsearch -all [lrepeat $rows x] x] {capcc_left_side [expr {$r + 1}]}]
     set grid [common_centroid_sides $sides $groups $rows $cols $lefts]
-    check_common_centroid $grid
+    check_common_centroid $grid [dict get $p lone]
     set g [capcc_geometry [capcc_units $name [dict get $p w] [dict get $p l]] $groups $sides $rows $cols]
     dict set g groups $groups
 

@@ -1,9 +1,12 @@
 # Complementary blocks
 # lsl::cmos_blocks draws an nfet row in a p-tap ring (tie VSS) under a pfet row in an n-tap ring in
 # n-well (tie VDD), and joins the nets they share right of both rings. lsl::tgate and lsl::gate build on
-# it; lsl::pair_length gives both of them one channel length for the two kinds.
+# it; lsl::pair_length gives both of them one channel length for the two kinds. lsl::join_columns holds,
+# for each cell drawn, where each joined net runs up between the rings, so that a block can land on it.
 
-namespace eval lsl {}
+namespace eval lsl {
+    variable join_columns [dict create]
+}
 
 # One length for a pair of kinds: by default the longer of their minimum lengths.
 proc lsl::pair_length {kinds l} {
@@ -39,17 +42,19 @@ proc lsl::cmos_blocks {name nrow prow joins {internal {}}} {
     place ${name}_pfet_ring [expr {$px0 + $dx}] [expr {$py0 + $dy}]
 
     # Join the shared nets and pin the ports
-    join_blocks $blocks $joins $dx $dy [expr {max($nx1, $px1 + $dx)}]
+    variable join_columns
+    dict set join_columns $name [join_blocks $blocks $joins $dx $dy [expr {max($nx1, $px1 + $dx)}]]
     return [block_ports $blocks $dx $dy]
 }
 
 # Each joined net from the nfet block to the pfet block: out on the track metal past the rings, up on the
-# spine metal, one column per net.
+# spine metal, one column per net. Returns net -> {layer x y_low y_high} of each column.
 proc lsl::join_blocks {blocks joins dx dy xedge} {
     set r [fact fet_route]
     set track [dict get $r track]
     set spine [dict get $r spine]
     set w [landing $track $spine]
+    set columns [dict create]
     set k 0
     foreach net $joins {
         set x [expr {$xedge + [fact tap_rules device_space] + ($k + 0.5) * ($w + [space_beside $spine $w])}]
@@ -63,8 +68,10 @@ proc lsl::join_blocks {blocks joins dx dy xedge} {
         via $track $spine $x $yn
         via $track $spine $x $yp
         wire $spine $x $yn $x $yp $w
+        dict set columns $net [list $spine $x [expr {min($yn, $yp)}] [expr {max($yn, $yp)}]]
         incr k
     }
+    return $columns
 }
 
 # The cell's pins: the nfet block's nets, then the pfet block's others, shifted to where it sits.

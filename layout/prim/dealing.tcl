@@ -161,11 +161,16 @@ proc lsl::group_centroids {grid} {
 }
 
 # The common-centroid rule: every group but the spare positions has its centroid within half a pitch
-# of the centre, counted in pitches of each axis; an error names the first group past it.
-proc lsl::check_common_centroid {grid} {
+# of the centre, counted in pitches of each axis; an error names the first group past it. With lone 1, a
+# group of one unit passes on a position next to the centre instead (at most half a pitch off on each
+# axis): a grid of even rows and columns has no centre position, so that is as near as one unit comes.
+proc lsl::check_common_centroid {grid {lone 0}} {
+    set counts [dict create]
+    foreach row $grid { foreach g $row { dict incr counts $g } }
     dict for {g d} [group_centroids $grid] {
         if {$g eq "DUMMY"} continue
         lassign $d dx dy
+        if {$lone && [dict get $counts $g] == 1 && abs($dx) <= 0.5 && abs($dy) <= 0.5} continue
         if {hypot($dx, $dy) > 0.5} {
             error "lsl::check_common_centroid: group $g centroid off centre by ($dx, $dy) pitches"
         }
