@@ -68,6 +68,32 @@ def test_lone_unit_without_a_centre_cell_fails_the_check():
     assert code != 0 and "group A" in out
 
 
+def test_lone_unit_next_to_the_centre_passes_when_allowed():
+    # A 2 x 2 grid: every position is half a pitch off on each axis, the nearest one unit comes
+    code, out = tcl("lsl::check_common_centroid {{A B} {C D}} 1; puts ok")
+    assert code == 0 and out.endswith("ok"), out
+
+
+@pytest.mark.parametrize("grid, passes", [
+    ("{{B B} {B B} {A B} {B B}}", True),   # (-0.5, 0.5): next to the centre of a 4 x 2 grid
+    ("{{B B} {B B} {B B} {A B}}", False),  # (-0.5, 1.5): the next position out, just past
+    ("{{A B B B} {B B B B}}", False),      # (-1.5, -0.5): the next position out along x
+])
+def test_lone_unit_allowance_reaches_only_the_positions_next_to_the_centre(grid, passes):
+    code, out = tcl(f"lsl::check_common_centroid {grid} 1; puts ok")
+    if passes:
+        assert code == 0 and out.endswith("ok"), out
+    else:
+        assert code != 0 and "group A centroid off centre" in out, out
+
+
+def test_lone_unit_allowance_leaves_larger_groups_to_the_rule():
+    # A holds two units whose centroid is (-0.5, -0.5): as far off as a lone unit, but a group of two must
+    # meet the rule itself
+    code, out = tcl("lsl::check_common_centroid {{B A B} {A B B} {B B B}} 1")
+    assert code != 0 and "group A" in out, out
+
+
 @pytest.mark.parametrize("groups,rows,cols,message", [
     ("A 10 B 10", 4, 4, "do not fit"),
     ("A 0 B 4", 2, 2, "count"),

@@ -166,3 +166,14 @@ def test_capcc_rows_let_each_side_map_onto_itself(rows, reason, tmp_path):
 ])
 def test_capcc_splits_the_groups_into_two_sides(groups, reason, tmp_path):
     assert capcc_error("sky130", f"groups {groups} rows 2 cols 12", tmp_path) == reason
+
+
+@pytest.mark.parametrize("lone, reason", [
+    ("", "lsl::check_common_centroid: group CCP centroid off centre by (-0.5, -0.5) pitches"),
+    ("lone 0", "lsl::check_common_centroid: group CCP centroid off centre by (-0.5, -0.5) pitches"),
+    ("lone 1", "reached-drawing"),
+])
+def test_capcc_takes_groups_of_one_unit_only_when_asked(lone, reason, tmp_path):
+    # The CMFB's array: one unit a group on a 2 x 2 grid, which has no centre position
+    arguments = "groups {CCP 1 CSP 1 CCN 1 CSN 1} rows 2 cols 2 " + lone
+    assert capcc_error("sky130", arguments, tmp_path) == reason

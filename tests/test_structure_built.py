@@ -299,3 +299,21 @@ def test_end_finger_wired_as_active_fails(built, tmp_path, kit):
 def test_outer_plate_wired_as_active_fails(built, tmp_path, kit, cell, net):
     gds = edited(built, tmp_path, kit, cell, rewire_outer_plate_top)
     assert_fail(*bc.check(kit, gds, cell), ["outer row 0 column 3", f"is not a dummy (top plate on {net}"])
+
+
+# ---- the CMFB's band: its levels run in a channel above the array, shielded like the array's own -------
+
+def delete_band_upper_shield(layout, kit, top):
+    """Delete the tie track above the CMFB's levels, with the cuts that join it to the ring and the straps:
+    the highest track on m2 inside the largest ring (the array's)."""
+    outer, hole = max(bc.rings(layout, kit, top), key=lambda ring: ring[1].area())
+    shield = bc.horizontal_tracks(layout, kit, top, "m2", hole)[-1]
+    strip = bc.db.Box(outer.left, shield.bottom, outer.right, shield.top)
+    for name in ("m2", "via1"):
+        assert bc.delete_over(layout, top, bc.layer(layout, kit, name), strip) > 0
+
+
+@pytest.mark.parametrize("kit", bc.KITS)
+def test_cmfb_band_without_its_upper_shield_fails(built, tmp_path, kit):
+    gds = edited(built, tmp_path, kit, "cmfb_sc", delete_band_upper_shield)
+    assert_fail(*bc.check(kit, gds, "cmfb_sc"), ["track of net VCMFB", "has no shield track above it"])

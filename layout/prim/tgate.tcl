@@ -10,7 +10,7 @@ proc lsl::tgate_defaults {} {
 }
 
 # Switched nets of a bank, each once in first-seen order, after checking every switch's nets: a net that
-# one switch passes may drive no gate.
+# one switch passes may clock no switch.
 proc lsl::tgate_joins {switches} {
     if {[llength $switches] == 0} { error "lsl::tgate: no switches" }
     set joins {}
@@ -23,7 +23,7 @@ proc lsl::tgate_joins {switches} {
         lappend clocks $clk $clkb
     }
     foreach net $clocks {
-        if {$net in $joins} { error "lsl::tgate: net $net is both switched and a gate" }
+        if {$net in $joins} { error "lsl::tgate: net $net is both switched and a clock" }
     }
     return $joins
 }

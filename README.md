@@ -40,7 +40,7 @@ are equal copies of the locked files (`signoff lock` compares them).
                           and the library's default unit, GDS layers
     layout/lsl.tcl        the package: kit loading, drawing helpers and the list of files it sources
     layout/prim/*.tcl     the primitives, one a file
-    layout/blocks/        the modulator's blocks, drawn from the primitives (none yet; see its README.md)
+    layout/blocks/        the modulator's blocks, drawn from the primitives (the CMFB so far; see its README.md)
     layout/cells/*.tcl    kit-neutral test-cell scripts, the one cell list; each names on its '# structure:'
                           line what the structure check expects; sizes from design/<kit>/sizes.tcl
     design/<kit>/*.spice  hand-written schematics, the other side of LVS

@@ -52,6 +52,11 @@ group furthest behind its share. Every group's centroid stays within half a pitc
 (`lsl::check_common_centroid`), and each row holds a single boundary between P and N. The halves turn about
 correctly only for 2, 6, 10, ... inner rows, and `lsl::capcc` refuses other counts.
 
+A group of one unit cannot meet that rule: a grid of even rows and columns has no centre cell, and the
+nearest a single unit comes is half a pitch off on each axis. `lsl::capcc` refuses such a group unless you
+pass `lone 1`, which lets a group of one unit sit on a cell next to the centre and holds every larger group
+to the rule. The CMFB's array (`layout/blocks/README.md`) is the one that does, with a unit a group.
+
 **Routing.** Rows are mirrored in pairs, so two rows share each top-plate channel and each bottom-plate
 channel. Every unit, dummy or not, has the same two stubs across the whole width of its two channels, and
 only the via onto its group's track moves. Because the two rows that share a top-plate channel also share
@@ -281,7 +286,9 @@ primitives configurations.
 
 `lsl::tgate` and `lsl::gate` share `lsl::cmos_blocks`, an nfet row in a p-tap ring under a pfet row in an
 n-tap ring in n-well. The nets that both blocks carry (the switch's A and B, a gate's inputs and output) are
-joined right of the rings on the spine metal. A NAND2's series node X (a NOR2's, in its pfets) is a track of
+joined right of the rings on the spine metal. `lsl::tgate` also draws a bank of switches: give `switches` a
+list of `{A B CLK CLKB}` nets, and every switch's fingers share the one nfet row and the one pfet row, each
+switched net joined once. Without `switches` it draws the one switch on A, B, CLK and CLKB as before. A NAND2's series node X (a NOR2's, in its pfets) is a track of
 its block and no port. Bench `benches/gate_logic.sp` drives all three gates with A toggling every 10 ns and
 B every 20 ns and reads each output in the four states. `logic_errors` counts outputs more than 10 % of the
 supply from their rail, and its bound is **0**. `inv_tpd_ns`, the inverter's mean delay into 20 fF, has the

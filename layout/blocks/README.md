@@ -1,8 +1,43 @@
 # Blocks
 
 This folder holds the modulator's blocks, each drawn from the primitives in `layout/prim/`: the OTA, the
-CMFB, the latch, the clock generator, the integrators and the modulator top. It is empty until the first
-block is built.
+CMFB, the latch, the clock generator, the integrators and the modulator top. The CMFB (`cmfb_sc.tcl`) is
+the first one built.
+
+## The CMFB, `lsl::cmfb_sc`
+
+`lsl::cmfb_sc name sizes` draws the OTA's switched-capacitor common-mode feedback. Its sensing units CCP and
+CCN sit between the outputs and VCMFB. Its sampling units CSP and CSN take VCM on their bottom plates and
+VBIAS on their top plates in phase 1, and join the outputs and VCMFB in phase 2. The schematic it matches is
+`design/<kit>/cmfb_sc.spice`, and its ports are OUTP OUTN VCMFB VCM VBIAS P1 P1B P2 P2B VDD VSS.
+
+The four capacitors are one `lsl::capcc` array inside its own p-tap ring, top plates on VCMFB and on the
+sampling nodes SPT and SNT. A unit a group has no common-centroid placement on an even grid, so the block
+passes `lone 1` and takes the smallest grid that deals the units: 2 x 2 inner units for the sizes of both
+kits, inside a ring of 12 dummy units. The eight switches are one `lsl::tgate` bank, an nfet row in a
+p-tap ring under a pfet row in an n-tap ring, right of the array with the bottoms aligned.
+
+Each net between the array and the bank runs on its own level, a track on the fet rows' track metal in a
+band above the array inside the array's ring. Every plate's spine rises to its net's level, and the level
+runs right, over the bank, to the column where the bank joins that net between its rows. A grounded track
+below the levels and one above them, tied to the ring at both ends, make the band a shielded channel that
+the structure check judges like the array's own. The clock nets leave the bank on its right edge, and a
+first-metal strap joins the array's ring to the nfet ring, so that VSS is one net.
+
+The sizes come from `design/<kit>/sizes.tcl` as `{w l sense sample switch {...}}`, where `sense` and
+`sample` are unit counts and `switch` holds `lsl::tgate`'s arguments. The test cell `layout/cells/cmfb_sc.tcl`
+declares `--arrays 1 --rings p:2,n:1 --fet-rows 2 --lone-fets 0` to the structure check.
+
+| kit | cell (um) | area (um^2) | array with its ring | switch bank |
+|---|---|---|---|---|
+| SKY130 | 70.7 x 52.6 | 3 716 | 42.6 x 52.6 | 26.4 x 28.9 |
+| SG13G2 | 65.3 x 55.4 | 3 616 | 37.0 x 55.4 | 26.3 x 30.1 |
+
+Both kits' cells are nearly twice the 2 000 um^2 that the area plan allows a CMFB. The array alone takes
+about 1 600 to 1 700 um^2: four active units need a 4 x 4 array with its dummy ring, and each unit carries
+the channels and gaps of `lsl::capcc`. Beside the array, the bank leaves about 400 um^2 empty above it. A
+bank with its two rings side by side, under the array, would cut the cell by about a seventh by estimate
+(not drawn).
 
 ## What a block script is
 
