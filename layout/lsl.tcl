@@ -21,6 +21,7 @@ namespace eval lsl {
         prim tgate       "transmission gate"
         prim gate        "static CMOS gates"
         blocks ota_fc    "folded-cascode OTA"
+        blocks cmfb_sc   "switched-capacitor CMFB"
     }
 }
 

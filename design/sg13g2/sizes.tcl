@@ -38,13 +38,18 @@ dict set sizes gate_nor2 {type nor2 wn 1.0 wp 4.0}
 
 # The integrators' folded-cascode OTA, provisional: SKY130's row plan, widths and lengths on the lv devices
 # (every length is above the kit's 0.13 um), until the OTA is sized for this kit. One row per size, fingers
-# per device (the names of design/sg13g2/ota_fc.spice); a dummy finger ends each row. Rows stack in SKY130's order.
+# per device (the names of xschem/ota_fc.sch); a dummy finger ends each row. Rows stack in SKY130's order.
 dict set sizes ota_fc {rows {
-    nsource  {kind nfet w 4.0 l 2.0 devices {T 4 QP 2 QN 2 B0 1 B1 1 B2 1}}
+    nsource  {kind nfet w 6.0 l 3.0 devices {QP 5 QN 5 B0 1 B1 1 B2 1}}
     ndiode   {kind nfet w 0.42 l 2.0 devices {B3 1}}
-    ncascode {kind nfet w 2.0 l 0.5 devices {KP 4 KN 4}}
-    pair     {kind nfet w 2.5 l 0.5 devices {IP 8 IN 8}}
-    psource  {kind pfet w 4.0 l 2.0 devices {SP 4 SN 4 BP0 1 BP2 1}}
-    pcascode {kind pfet w 4.0 l 0.5 devices {CP 4 CN 4}}
-    pdiode   {kind pfet w 0.84 l 1.0 devices {BP1 1}}
+    ncascode {kind nfet w 2.0 l 0.5 devices {KP 2 KN 2}}
+    psource  {kind pfet w 4.0 l 2.0 devices {T 8 SP 1 SN 1 BP0 1 BP2 1}}
+    pcascode {kind pfet w 8.0 l 0.5 devices {CP 1 CN 1}}
+    pdiode   {kind pfet w 0.42 l 1.3 devices {BP1 1}}
+    pair     {kind pfet w 2.5 l 0.5 devices {IP 8 IN 8}}
 }}
+
+# The OTA's switched-capacitor common-mode feedback, provisional: a sensing and a sampling unit a side, the
+# first array's unit, inside a dummy ring; eight switches in one pair of rings, standard devices (the kit has
+# no low-threshold kind) at a quarter of the integrators' switch width, as on SKY130. No bench measures them yet.
+dict set sizes cmfb_sc {w 5.0 l 5.0 sense 1 sample 1 switch {nkind nfet pkind pfet wn 1.5 wp 3.0 fingers 1}}
