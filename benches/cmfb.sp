@@ -1,10 +1,10 @@
 cmfb: the output common mode of ota_fc settling to VCM under its clocked cmfb_sc, from either rail
-* Plain ngspice deck standing in for an xschem schematic. Kit values (pair_common_mode, ota_bias_current,
+* Plain ngspice deck standing in for an xschem schematic. Kit values (ota_input_common_mode, ota_bias_current,
 * ota_output_common_mode, ota_load_ff, clock_frequency, nonoverlap, cs1_units, ci1_units) come from the
 * kit's design/<kit>/bench.param, which signoff includes in every run.
 * The loop is the first integrator's, as in ota_settle, with no step: every Cs1 bottom stays at the common
 * mode, and the ideal switches (S elements, 10 ohm on, 1 Tohm off) move only the Cs1 tops between
-* pair_common_mode and the summing nodes. The CMFB's switches are its own transistors.
+* ota_input_common_mode and the summing nodes. The CMFB's switches are its own transistors.
 * The first run starts both outputs at vdd, the second at 0 V; in each, VCMFB starts at the sinks' bias, so
 * the CMFB's sensing capacitors start with the whole error and its sampling capacitors must remove it.
 
@@ -35,7 +35,7 @@ Cloadn outn 0 {ota_load_ff * 1e-15}
 Vsup vdd 0 {vdd}
 Ibias vdd ibias {ota_bias_current}
 Vcm vcm 0 {ota_output_common_mode}
-Vtop top_cm 0 {pair_common_mode}
+Vtop top_cm 0 {ota_input_common_mode}
 
 * Clock the phases
 * P1 rises first; the gap between one phase's fall and the other's rise is nonoverlap, edge middle to middle

@@ -9,7 +9,7 @@ cells), runs them with one thread and compares:
   a. T at 10 Hz and near its unity-gain frequency (ota_loop, Tian's method) against the open-loop OTA's
      gain times beta_ota: an .ac of the OTA alone, its bias held by a slow servo, each output loaded as in
      ota_loop (ota_load_ff and the first array, the summing nodes carrying the OTA input that beta_ota shows);
-  b. the white density (ota_noise) against the channel noise of the pair, the folding sources and the sinks
+  b. the white density (ota_noise) against the channel noise of the pair, the output sources and the folding sinks
      referred to the input, with gm and current from the op; and the folded in-band noise against
      white^2 x pi/2 x beta_ota x f_u / OSR, f_u = gm1 / (2 pi C_eff);
   c. the supply current (ota_op) against IBIAS times the branches' unit counts.
@@ -50,10 +50,11 @@ CURRENT_TOLERANCE = 0.06
 # A pair at gm/Id above this is taken as in weak inversion
 WEAK_INVERSION_GM_ID = 20.0
 
-# Unit counts of the supply branches: the IBIAS diode, the bias branches and the folding sources; the tail's
-# 4 units come out of the sources' 8 and draw nothing more from VDD
-SUPPLY_BRANCHES = {"XB0": 1, "XB1": 1, "XB2": 1, "XBP2": 1, "XSP": 4, "XSN": 4}
-INFORMATION_BRANCHES = {"XT": 4, "XQP": 2, "XQN": 2}
+# Unit counts of the supply branches: IBIAS (through its diode XB0), the three pfet bias branches (counted at
+# the nfets XB1 and XB2 that feed two of them, and at XBP2), the tail and the output sources; the folding
+# sinks' 5 units a side come out of the tail and the output sources and draw nothing more from VDD
+SUPPLY_BRANCHES = {"XB0": 1, "XB1": 1, "XB2": 1, "XBP2": 1, "XT": 8, "XSP": 1, "XSN": 1}
+INFORMATION_BRANCHES = {"XQP": 5, "XQN": 5}
 
 
 class CheckError(Exception):
@@ -127,7 +128,7 @@ def header_values(header, where):
         found = PARAM_LINE.match(line)
         if found and found.group(1).lower() == "vdd" and spice_number(found.group(2)) is not None:
             values["vdd"] = spice_number(found.group(2))
-    return need(values, ["temperature", "vdd", "pair_common_mode", "ota_bias_current", "ota_load_ff",
+    return need(values, ["temperature", "vdd", "ota_input_common_mode", "ota_bias_current", "ota_load_ff",
                          "int1_unit_ff", "cs1_units", "ci1_units", "oversampling_ratio"], where)
 
 
@@ -160,8 +161,8 @@ def op_deck(header, paths):
     lines = ["ota_checks op: operating point of the OTA, its output common mode held by a CMFB loop", *header,
              "Xdut inp inn outp outn vcmfb ibias vdd 0 ota_fc",
              "Vdd vdd 0 {vdd}",
-             "Vinp inp 0 {pair_common_mode}",
-             "Vinn inn 0 {pair_common_mode}",
+             "Vinp inp 0 {ota_input_common_mode}",
+             "Vinn inn 0 {ota_input_common_mode}",
              "Ibias vdd ibias {ota_bias_current}",
              "Bcmfb vcmfb 0 V = 0.7 + 0.7 * tanh(1000 * ((v(outp) + v(outn)) / 2 - ota_output_common_mode) / 0.7)",
              ".control", "set num_threads=1", "op", "let idd = -i(vdd)", "print idd"]
@@ -191,8 +192,8 @@ def open_loop_deck(header, input_ff, frequency_ugf):
              "Bservo servo_raw 0 V = 0.3 * tanh(10 * (v(out_n) - v(out_p)) / 0.3)",
              "Rservo servo_raw servo 1e6",
              "Cservo servo 0 1",
-             "Bg_p g_p 0 V = pair_common_mode + (v(vid) + v(servo)) / 2",
-             "Bg_n g_n 0 V = pair_common_mode - (v(vid) + v(servo)) / 2",
+             "Bg_p g_p 0 V = ota_input_common_mode + (v(vid) + v(servo)) / 2",
+             "Bg_n g_n 0 V = ota_input_common_mode - (v(vid) + v(servo)) / 2",
              ".control", "set num_threads=1",
              "ac lin 1 10 10",
              "let a10_re = real(v(out_p) - v(out_n))", "let a10_im = imag(v(out_p) - v(out_n))",
@@ -345,7 +346,7 @@ def main(argv=None):
     print("c. supply: " + ", ".join(f"{name} {op[f'id_{name.lower()}'] * 1e6:.3f} uA ({count} units)"
                                     for name, count in {**SUPPLY_BRANCHES, **INFORMATION_BRANCHES}.items()))
     expected = supply_by_hand(values) * 1e6
-    compare(results, "supply current, bench against IBIAS x 12 units", supply["idd_ua"], expected,
+    compare(results, f"supply current, bench against IBIAS x {sum(SUPPLY_BRANCHES.values())} units", supply["idd_ua"], expected,
             within(supply["idd_ua"], expected, CURRENT_TOLERANCE), f"within {CURRENT_TOLERANCE:.0%}", " uA")
 
     # Give the verdict

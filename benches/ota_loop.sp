@@ -29,6 +29,7 @@ ota_loop: loop gain of ota_fc in the first integrator's integrating phase, by Ti
 * Read values for the control block
 .csparam supply = {vdd}
 .csparam dc_path = {dc_path_ohm}
+.csparam unit_ff = {int1_unit_ff}
 
 Xdut sum_p sum_n oa_p oa_n vcmfb ibias vdd 0 ota_fc
 
@@ -54,15 +55,15 @@ Ibias vdd ibias {ota_bias_current}
 Bcmfb vcmfb 0 V = cmfb_centre + cmfb_swing * tanh(cmfb_gain * ((v(oa_p) + v(oa_n)) / 2 - ota_output_common_mode) / cmfb_swing)
 
 * Hold the differential output at the target
-* the servo moves the summing nodes' DC about pair_common_mode through their DC paths; it senses the
+* the servo moves the summing nodes' DC about ota_input_common_mode through their DC paths; it senses the
 * network side of the break, so that its own path is part of the T measured (sensed on the OTA side, it
 * would close a loop the probe does not break and take about 3 % off T at 10 Hz)
 Vtarget target 0 dc 0
 Bservo servo_raw 0 V = servo_swing * tanh(servo_gain * (v(target) - v(ob_p) + v(ob_n)) / servo_swing)
 Rservo servo_raw servo 1e6 noisy=0
 Cservo servo 0 {servo_tau / 1e6}
-Bbias_p bias_p 0 V = pair_common_mode + v(servo) / 2
-Bbias_n bias_n 0 V = pair_common_mode - v(servo) / 2
+Bbias_p bias_p 0 V = ota_input_common_mode + v(servo) / 2
+Bbias_n bias_n 0 V = ota_input_common_mode - v(servo) / 2
 Rdc_p sum_p bias_p {dc_path_ohm} noisy=0
 Rdc_n sum_n bias_n {dc_path_ohm} noisy=0
 
@@ -180,6 +181,19 @@ let ib_low = i(vzn) - i(vzp)
 let ti_low = (1 - ib_low) / ib_low
 let t_low = (ac10.tv_low * ti_low - 1) / (ac10.tv_low + ti_low + 2)
 
+* Measure both feedback factors at the loop's unity-gain frequency
+* where the settling happens; at 100 kHz the OTA's gain multiplies its gate-drain capacitance, so the
+* input there reads larger than what the loop's speed sees
+alter vtarget dc = 0
+alter vzp acmag = 0.5
+alter vzn acmag = 0.5
+alter izp acmag = 0
+alter izn acmag = 0
+let f_ugf = ac2.ugf
+ac lin 1 $&f_ugf $&f_ugf
+let beta_ota_fast = real(v(sum_p) - v(sum_n)) / real(v(ob_n) - v(ob_p))
+let beta_array_fast = real(v(ref_p) - v(ref_n)) / real(v(ref_on) - v(ref_op))
+
 * Gather the figures in this plot
 * figures of an earlier plot print with its name and are not judged; every ac run also leaves an op plot,
 * so the two DC outputs come through variables
@@ -195,13 +209,20 @@ let dc_path_cost_pct = 100 * mag(ac5.t_strong - ac7.t_weak) / mag(ac7.t_weak)
 let vod_high_v = $vod_high
 let vod_low_v = $vod_low
 let gain_high_db = 20 * log10(mag(ac9.t_high) / beta_ota)
-let gain_low_db = 20 * log10(mag(t_low) / beta_ota)
+let gain_low_db = 20 * log10(mag(ac11.t_low) / beta_ota)
 let gain_06_db = gain_high_db
 if gain_low_db < gain_high_db
   let gain_06_db = gain_low_db
 end
 
+* Derive the OTA's input on each summing node at both frequencies
+* 1/beta is the node's total over the feedback capacitance Ci1, so the OTA adds Ci1 (1/beta_ota - 1/beta_array)
+let ci_ff = ci1_units * unit_ff
+let ota_input_ff = ci_ff * (1 / beta_ota_fast - 1 / beta_array_fast)
+let ota_input_lf_ff = ci_ff * (1 / beta_ota - 1 / beta_array)
+
 print loop_gain_db ugf_mhz pm_deg beta_ota beta_array beta_ota_ratio dc_gain_db dc_path_cost_pct
+print ota_input_ff ota_input_lf_ff
 print vod_high_v vod_low_v gain_high_db gain_low_db gain_06_db
 .endc
 .end

@@ -55,8 +55,8 @@ Bcmfb vcmfb 0 V = cmfb_centre + cmfb_swing * tanh(cmfb_gain * ((v(out_p) + v(out
 Bservo servo_raw 0 V = servo_swing * tanh(servo_gain * (v(out_n) - v(out_p)) / servo_swing)
 Rservo servo_raw servo 1e6 noisy=0
 Cservo servo 0 {servo_tau / 1e6}
-Bbias_p bias_p 0 V = pair_common_mode + v(servo) / 2
-Bbias_n bias_n 0 V = pair_common_mode - v(servo) / 2
+Bbias_p bias_p 0 V = ota_input_common_mode + v(servo) / 2
+Bbias_n bias_n 0 V = ota_input_common_mode - v(servo) / 2
 Rdc_p sum_p bias_p {dc_path_ohm} noisy=0
 Rdc_n sum_n bias_n {dc_path_ohm} noisy=0
 

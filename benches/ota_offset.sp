@@ -1,5 +1,5 @@
 ota_offset: input-referred offset of the extracted ota_fc, balanced by a servo from the outputs to the inputs
-* Plain ngspice deck standing in for an xschem schematic. The bias (pair_common_mode, ota_bias_current,
+* Plain ngspice deck standing in for an xschem schematic. The bias (ota_input_common_mode, ota_bias_current,
 * ota_output_common_mode) comes from the kit's design/<kit>/bench.param, which signoff includes in every run.
 * A behavioural DC loop drives VCMFB in place of the switched-capacitor CMFB, so the figure is the OTA's
 * own offset.
@@ -25,8 +25,8 @@ Ibias vdd ibias {ota_bias_current}
 
 * Balance the outputs
 * vid = -K vod about the pair's common mode: INP up drives OUTP up, so the higher output lowers its input
-Binp inp 0 V = pair_common_mode - 0.5 * servo_swing * tanh(servo_gain * (v(outp) - v(outn)) / servo_swing)
-Binn inn 0 V = pair_common_mode + 0.5 * servo_swing * tanh(servo_gain * (v(outp) - v(outn)) / servo_swing)
+Binp inp 0 V = ota_input_common_mode - 0.5 * servo_swing * tanh(servo_gain * (v(outp) - v(outn)) / servo_swing)
+Binn inn 0 V = ota_input_common_mode + 0.5 * servo_swing * tanh(servo_gain * (v(outp) - v(outn)) / servo_swing)
 
 * Hold the output common mode
 * the sinks pull harder as the outputs rise above it

@@ -1,7 +1,7 @@
 ota_op: DC operating point of ota_fc, its output common mode held by a behavioural CMFB loop
-* Plain ngspice deck standing in for an xschem schematic. The bias (pair_common_mode, ota_bias_current,
+* Plain ngspice deck standing in for an xschem schematic. The bias (ota_input_common_mode, ota_bias_current,
 * ota_output_common_mode) comes from the kit's design/<kit>/bench.param, which signoff includes in every run.
-* Without a loop on VCMFB the sinks' gate floats and no node of the OTA is defined, so a behavioural
+* Without a loop on VCMFB the folding sinks' gate floats and no node of the OTA is defined, so a behavioural
 * source compares the outputs' mean with ota_output_common_mode and drives VCMFB. The device table
 * (show) goes to the log, where benches/ota_op_margin.py reads each device's VDS - VDSAT.
 
@@ -22,8 +22,8 @@ Xdut inp inn outp outn vcmfb ibias vdd 0 ota_fc
 Vdd vdd 0 {vdd}
 
 * Bias the inputs and IBIAS
-Vinp inp 0 {pair_common_mode}
-Vinn inn 0 {pair_common_mode}
+Vinp inp 0 {ota_input_common_mode}
+Vinn inn 0 {ota_input_common_mode}
 Ibias vdd ibias {ota_bias_current}
 
 * Hold the output common mode
@@ -42,8 +42,8 @@ let vcmfb_v = v(vcmfb)
 let tail_v = v(xdut.tail)
 let fp_v = v(xdut.fp)
 let fn_v = v(xdut.fn)
-let kp_v = v(xdut.kp)
-let kn_v = v(xdut.kn)
+let xp_v = v(xdut.xp)
+let xn_v = v(xdut.xn)
 let vbp_v = v(xdut.vbp)
 let vbpc_v = v(xdut.vbpc)
 let vbnc_v = v(xdut.vbnc)
@@ -53,15 +53,17 @@ let outn_v = v(outn)
 let cm_error_mv = ((v(outp) + v(outn)) / 2 - output_cm) * 1000
 
 * Derive the headroom of each level
-* the folding sources' VSD, the pfet cascodes' VSD, the nfet cascodes' VDS, the sinks' VDS, the pair's VDS
-let source_vsd_v = supply - max(v(xdut.fp), v(xdut.fn))
-let pcascode_vsd_v = min(v(xdut.fp) - v(outp), v(xdut.fn) - v(outn))
-let ncascode_vds_v = min(v(outp) - v(xdut.kp), v(outn) - v(xdut.kn))
-let sink_vds_v = min(v(xdut.kp), v(xdut.kn))
-let pair_vds_v = min(v(xdut.fp), v(xdut.fn)) - v(xdut.tail)
+* the tail's VSD, the pair's VSD, the folding sinks' VDS, the nfet cascodes' VDS, the pfet cascodes' VSD, the
+* output sources' VSD
+let tail_vsd_v = supply - v(xdut.tail)
+let pair_vsd_v = v(xdut.tail) - max(v(xdut.fp), v(xdut.fn))
+let sink_vds_v = min(v(xdut.fp), v(xdut.fn))
+let ncascode_vds_v = min(v(outp) - v(xdut.fp), v(outn) - v(xdut.fn))
+let pcascode_vsd_v = min(v(xdut.xp) - v(outp), v(xdut.xn) - v(outn))
+let source_vsd_v = supply - max(v(xdut.xp), v(xdut.xn))
 
-print idd_ua vcmfb_v tail_v fp_v fn_v kp_v kn_v vbp_v vbpc_v vbnc_v ibias_v outp_v outn_v cm_error_mv
-print source_vsd_v pcascode_vsd_v ncascode_vds_v sink_vds_v pair_vds_v
+print idd_ua vcmfb_v tail_v fp_v fn_v xp_v xn_v vbp_v vbpc_v vbnc_v ibias_v outp_v outn_v cm_error_mv
+print tail_vsd_v pair_vsd_v sink_vds_v ncascode_vds_v pcascode_vsd_v source_vsd_v
 
 * Write the device table
 * one wide block a model, so that each device is one column; ota_op_margin.py reads it

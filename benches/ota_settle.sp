@@ -1,11 +1,11 @@
 ota_settle: the first integrator's largest step, ota_fc with its clocked cmfb_sc and the extracted capcc_int1
-* Plain ngspice deck standing in for an xschem schematic. Kit values (pair_common_mode, ota_bias_current,
+* Plain ngspice deck standing in for an xschem schematic. Kit values (ota_input_common_mode, ota_bias_current,
 * ota_output_common_mode, ota_load_ff, clock_frequency, nonoverlap, peak_input_dbfs, cs1_units, ci1_units)
 * come from the kit's design/<kit>/bench.param, which signoff includes in every run.
 * The integrator's own switches are ideal (S elements, 10 ohm on, 1 Tohm off), so the figures are the OTA's,
 * its CMFB's and the array's; the CMFB's switches are its own transistors.
 * sum_p joins the tops of the P side's Cs1 and Ci1 and drives INN: INP up drives OUTP up, so OUTP's feedback
-* returns to INN. Each Cs1 top is held at pair_common_mode in phase 1 and joins its summing node in phase 2.
+* returns to INN. Each Cs1 top is held at ota_input_common_mode in phase 1 and joins its summing node in phase 2.
 * Each Cs1 bottom takes the input in phase 1 and the DAC reference in phase 2.
 * The bottoms sit at the common mode for warmup_cycles cycles while the CMFB settles. Cycle warmup_cycles
 * then samples the peak-SNDR input at its crest and integrates it against the opposite DAC level, the
@@ -49,7 +49,7 @@ Cloadn outn 0 {ota_load_ff * 1e-15}
 Vsup vdd 0 {vdd}
 Ibias vdd ibias {ota_bias_current}
 Vcm vcm 0 {ota_output_common_mode}
-Vtop top_cm 0 {pair_common_mode}
+Vtop top_cm 0 {ota_input_common_mode}
 
 * Clock the phases
 * P1 rises first; the gap between one phase's fall and the other's rise is nonoverlap, edge middle to middle

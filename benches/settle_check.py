@@ -135,7 +135,7 @@ HELD_PHASE = """
 Vsup vdd 0 {vdd}
 Ibias vdd ibias {ota_bias_current}
 Vcm vcm 0 {ota_output_common_mode}
-Vtop top_cm 0 {pair_common_mode}
+Vtop top_cm 0 {ota_input_common_mode}
 Vp1 p1 0 0
 Vp1b p1b 0 {vdd}
 Vp2 p2 0 {vdd}

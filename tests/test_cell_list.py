@@ -32,14 +32,7 @@ def configuration_cells(name):
         return tomllib.load(f)["library"]["cells"]
 
 
-def waits_for_cmfb(kit):
-    """SKY130's modulator configuration lists cmfb_sc, whose script is drawn on another branch."""
-    missing = kit == "sky130" and not (ROOT / "layout" / "cells" / "cmfb_sc.tcl").exists()
-    return pytest.param(kit, marks=pytest.mark.xfail(missing, strict=True,
-                                                     reason="cmfb_sc is listed in signoff/dsm2-sky130.toml but has no cell script yet"))
-
-
-@pytest.mark.parametrize("kit", [waits_for_cmfb(kit) for kit in KITS])
+@pytest.mark.parametrize("kit", KITS)
 def test_signoff_configurations_list_every_cell_script(kit):
     primitives = configuration_cells(f"primitives-{kit}")
     modulator = configuration_cells(f"dsm2-{kit}")

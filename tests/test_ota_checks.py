@@ -76,8 +76,8 @@ def test_folded_noise_by_hand():
     assert folded == pytest.approx(white * math.sqrt(math.pi / 2 * 0.8 * unity / 128))
 
 
-def test_supply_is_twelve_units():
-    assert checks.supply_by_hand({"ota_bias_current": 2e-6}) == pytest.approx(24e-6)
+def test_supply_is_fourteen_units():
+    assert checks.supply_by_hand({"ota_bias_current": 2e-6}) == pytest.approx(28e-6)
 
 
 def test_input_capacitance_from_two_feedback_factors():
