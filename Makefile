@@ -24,7 +24,7 @@ LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) $(wildcard layout/
 	design/$(KIT)/sizes.tcl
 
 .PHONY: all layout check-drc check-structure signoff test pytest venv clean pictures lvs-klayout study study-check \
-	schematics schematics-check benches benches-check settle-check
+	schematics schematics-check benches benches-check settle-check ota-plots
 all: study layout check-drc check-structure
 
 venv: $(VENV)/.done
@@ -106,6 +106,13 @@ benches-check:
 # prediction from its loop gain, at the typical corner on the schematics; decks and logs in build/settle_check/.
 settle-check: venv
 	$(PYTHON) benches/settle_check.py --kit $(KIT) --out build/settle_check/$(KIT)
+
+# The OTA datasheet's plots from the extracted cell at tt (doc/img/ota_*-<kit>.png, generated, committed):
+# the two benches run by signoff sim, then doc/ota_plots.py exports their waveforms.
+ota-plots: venv layout
+	-signoff sim signoff/dsm2-$(KIT).toml ota_loop --corner tt
+	-signoff sim signoff/dsm2-$(KIT).toml ota_settle --corner tt
+	$(PYTHON) doc/ota_plots.py --kit $(KIT) --corner tt
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -29,8 +29,12 @@ means a text or a check claims more than it measures.
      - high
      - OTA core with a VCMFB port, ``cmfb_sc`` a cell of its own, benches bias VCMFB by a DC loop of
        their own, the SC CMFB checked in transient.
-     - Not built yet (steps 4, 5): the ``ota_op`` report of every node and the probe gain against the
-       settling transient.
+     - SKY130, ``signoff run signoff/dsm2-sky130.toml`` (``doc/ota.md``): ``ota_op``, ``ota_loop`` and
+       ``ota_noise`` hold VCMFB by a behavioural loop of their own, ``ota_op`` prints every inner node and
+       each device's VDS - VDSAT (least 67 mV, ff_cold), and the ``cmfb`` bench runs the drawn ``cmfb_sc``
+       in transient from both rails. ``make settle-check``: the probe's f_u and β predict the small step's
+       time constant within 15 %; the largest step's tail misses (pending ``bench:settle-check-large``).
+       SG13G2 waits for step 5.
    * - O2
      - At 0.18 V per rail a 1.2 V folded cascode's output resistance falls about 20 dB below its value
        at 0.40 V, and at 0.6·VREF (0.24 V) it is already about 3 times lower.
@@ -54,8 +58,10 @@ means a text or a check claims more than it measures.
      - medium
      - OTA noise in the loop model from its white density times the closed-loop noise bandwidth, plus
        flicker.
-     - Not built yet (steps 4, 9): ``ota_noise`` ``enbw_mhz`` and the hand calculation of the folded
-       noise against ``fft-full``.
+     - SKY130: ``ota_noise`` folds the white density over ``enbw_mhz`` (18.3 MHz at tt) and adds the
+       band's flicker, and ``make ota-checks`` finds the folded figure within 2 % of white times
+       sqrt(π/2·β·fu/OSR) (``doc/ota.md``). Putting it into the loop model and the comparison with
+       ``fft-full`` are not built yet (steps 7, 9; pending ``study:ota-noise``).
    * - O5
      - The clock generator, the SR latch and the DAC drivers had no generator to draw them.
      - high
@@ -92,8 +98,10 @@ means a text or a check claims more than it measures.
      - high
      - ss_cold, ff_hot, sf and fs in the locked corners, and the input pair's type and common mode
        chosen per kit.
-     - The pair's tail headroom at ss_cold set its bench's input common mode (``doc/matching.md``).
-       The OTA's operating point at ss_cold is not built yet (steps 4, 5).
+     - SKY130, ``signoff run signoff/dsm2-sky130.toml``: the OTA takes a pfet pair at 0.2 V input
+       common mode, and at ss_cold its tail keeps 0.25 V of VSD and every conducting device 80 mV over
+       VDSAT (``ota_op``, ``doc/ota.md``). An nfet pair at 1.0 V biased too (tail 0.29 V) but missed the
+       noise row. SG13G2 waits for step 5.
    * - L5
      - HD3 from a 4096-point run with −72 dBFS noise reads −75.8 dBc on average and −71.3 dBc at worst,
        and trnoise does not repeat.
@@ -237,7 +245,11 @@ means a text or a check claims more than it measures.
        again in the integrator.
      - Declared: ``design/<kit>/bench.param`` allows the OTA's input and switches 80 and 110 fF a node on
        SKY130 and 70 and 80 fF on SG13G2, and the capbeta benches print β with it (0.908 to 0.922 of ideal).
-       The check against the OTA waits for steps 4 and 7 (pending row ``bench:ota-allowance``).
+       SKY130, ``signoff run signoff/dsm2-sky130.toml``: the OTA adds 59.5 to 87.2 fF a node at the loop's
+       unity-gain frequency against its 60 fF share (row ``ota_input``), and one closed and one open
+       ``tgate_sw`` add 48 to 52 fF against 20 (row ``tgate_summing_cap``). Both are pending misses; the
+       OTA's gain keeps 16 dB over the loop's need at the lower β (``doc/ota.md``). SG13G2 and β in the
+       integrator wait for steps 5 and 7.
    * - A5
      - A bound of −75 dB on the charge-fit residual against the first integrator's own swing is −61 dB
        at the modulator input (divided by b1 = 0.21), 14 dB above the HD3 row.

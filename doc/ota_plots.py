@@ -1,0 +1,145 @@
+"""OTA datasheet plots: the loop gain and the largest step's settling of the extracted ota_fc.
+
+Reads the decks that `signoff sim signoff/dsm2-<kit>.toml BENCH --corner CORNER` wrote for ota_loop and
+ota_settle (each with its kit header and extracted cells), adds one line that writes the waveform to a text
+file, runs each copy with ngspice in build/ota_plots/<kit>, and draws doc/img/ota_loop-<kit>.png and
+doc/img/ota_settle-<kit>.png. Run it through `make ota-plots KIT=<kit>`, which runs the two benches first.
+"""
+import argparse
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+# Export the loop gain of the current-injection run and the differential output of the step run
+EXPORTS = {
+    "ota_loop": ("setplot ac2\nwrdata loop_gain.txt tmag tphase\n", "loop_gain.txt", 3),
+    "ota_settle": ("wrdata settle.txt vod\n", "settle.txt", 2),
+}
+
+
+class PlotError(Exception):
+    """A deck, run or data file the plots cannot use."""
+
+
+def say(text):
+    print(f"ota_plots: {text}", flush=True)
+
+
+def bench_deck(kit, bench, corner):
+    """The run folder and deck that signoff sim left for one bench at one corner."""
+    folder = ROOT / "build" / "signoff" / f"dsm2-{kit}.sim.{bench}" / "spec" / bench / corner
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise PlotError(f"{deck} is missing: run signoff sim signoff/dsm2-{kit}.toml {bench} --corner {corner}")
+    return folder, deck.read_text()
+
+
+def with_export(text, export):
+    """The deck with the export lines just before its control block ends."""
+    if text.count("\n.endc") != 1:
+        raise PlotError("the deck has no single .endc line to add the export before")
+    return text.replace("\n.endc", "\n" + export.rstrip("\n") + "\n.endc", 1)
+
+
+def run_copy(kit, bench, corner, out):
+    """Run the bench's deck with its export; the exported columns as an array."""
+    folder, text = bench_deck(kit, bench, corner)
+    export, data_name, columns = EXPORTS[bench]
+    work = out / bench
+    work.mkdir(parents=True, exist_ok=True)
+    for extra in folder.iterdir():
+        if extra.is_file() and extra.suffix == ".spice":
+            shutil.copyfile(extra, work / extra.name)
+    (work / "run.sp").write_text(with_export(text, export))
+    say(f"running {work / 'run.sp'}")
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise PlotError(f"ngspice is not on PATH: {error}") from error
+    (work / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise PlotError(f"ngspice failed on {work / 'run.sp'} (see run.log)")
+    return read_columns(work / data_name, columns)
+
+
+def read_columns(path, columns):
+    """wrdata writes x, y pairs for each vector; the x column and every y column."""
+    if not path.is_file():
+        raise PlotError(f"{path} was not written")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from error
+    if data.shape[0] < 10 or data.shape[1] < 2 * (columns - 1):
+        raise PlotError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, too few")
+    return numpy.column_stack([data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns - 1)])
+
+
+def plot_loop(data, kit, corner, path):
+    """Magnitude in dB and phase of the loop gain against frequency."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    frequency, magnitude, phase = data[:, 0], data[:, 1], data[:, 2]
+    figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
+    top.semilogx(frequency, 20 * numpy.log10(magnitude))
+    top.axhline(0, color="grey", linewidth=0.8)
+    top.set_ylabel("|T| (dB)")
+    top.set_title(f"ota_fc loop gain in the first integrator, {kit} {corner}, extracted")
+    top.grid(True, which="both", linewidth=0.3)
+    bottom.semilogx(frequency, phase)
+    bottom.set_ylabel("phase of T (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    bottom.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def plot_settle(data, kit, corner, path):
+    """The differential output through the two largest steps."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    time, output = data[:, 0], data[:, 1]
+    keep = time >= time[-1] - 2.2e-6
+    figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
+    axis.plot((time[keep] - time[keep][0]) * 1e6, output[keep])
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VOUTP - VOUTN (V)")
+    axis.set_title(f"ota_fc largest step, first integrator, {kit} {corner}, extracted")
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--images", default=str(ROOT / "doc" / "img"))
+    args = parser.parse_args(argv)
+    out = ROOT / "build" / "ota_plots" / args.kit
+    images = pathlib.Path(args.images)
+    images.mkdir(parents=True, exist_ok=True)
+    try:
+        loop = run_copy(args.kit, "ota_loop", args.corner, out)
+        plot_loop(loop, args.kit, args.corner, images / f"ota_loop-{args.kit}.png")
+        say(f"wrote {images / f'ota_loop-{args.kit}.png'}")
+        settle = run_copy(args.kit, "ota_settle", args.corner, out)
+        plot_settle(settle, args.kit, args.corner, images / f"ota_settle-{args.kit}.png")
+        say(f"wrote {images / f'ota_settle-{args.kit}.png'}")
+    except PlotError as error:
+        say(f"FAIL: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
