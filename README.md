@@ -8,7 +8,9 @@ clip, and switched-capacitor cells are redrawn by hand for every block and kit. 
   rings, an interdigitated differential pair, cascoded mirrors, a transmission gate and static CMOS gates,
   each with test cells signed off on both kits (`doc/primitives.md`, `doc/matching.md`);
 - a fully differential second-order CIFB single-bit switched-capacitor delta-sigma modulator built from it
-  on both kits (not built yet; see `signoff/pending`);
+  on both kits: its folded-cascode OTA and switched-capacitor CMFB are built and characterised on SKY130
+  (`doc/ota.md`) and drawn on SG13G2 with provisional sizes; the rest is not built yet (see
+  `signoff/pending`);
 - the Python study that scales its coefficients (`model/`, `study/`; its report is `doc/study.md`).
 
 ## Use
@@ -27,7 +29,10 @@ Each target does its own set-up (a Python venv under `build/` from `requirements
 `make signoff KIT=sg13g2`, `make study` (writes `design/<kit>/coefficients.toml` and `doc/study.md`),
 `make study-check`, `make lvs-klayout KIT=sg13g2`, `make pictures`, `make schematics KIT=sg13g2` (netlists
 `xschem/<cell>.sch` into `design/<kit>/<cell>.spice`), `make benches` (netlists `xschem/tb_<bench>.sch` into
-`benches/<bench>.sp`), `make schematics-check` and `make benches-check` (`xschem/README.md`). A target given a kit that has no
+`benches/<bench>.sp`), `make schematics-check` and `make benches-check` (`xschem/README.md`), and the OTA's
+second simulations and plots: `make ota-checks KIT=sky130` (probe against open loop, noise and supply current
+by hand), `make settle-check KIT=sky130` (settling against the single-pole prediction) and
+`make ota-plots KIT=sky130` (writes doc/img/ota_*-<kit>.png). A target given a kit that has no
 `kits/<kit>.tcl` stops before any work and names the kits there are.
 
 ## Sign-off
@@ -53,6 +58,8 @@ are equal copies of the locked files (`signoff lock` compares them).
     benches/*.sp          one ngspice deck a bench for both kits, run by signoff on the extracted cells;
                           netlisted from xschem/tb_<bench>.sch where one exists
     benches/beta_by_hand.py  the arrays' feedback factor solved from an extracted netlist, a second calculation
+    benches/ota_op_margin.py  reads the OTA's device table from ota_op's log: VDS - VDSAT of every device
+    benches/ota_checks.py, benches/settle_check.py  the OTA's second simulations and hand checks
     design/<kit>/bench.param  the kit's bench values (unit counts, bias, common mode, the OTA's allowance on
                           the summing nodes), included by signoff
     model/                the loop model, spectrum, scaling, capacitor ratios, Kochan's criterion, the CRFF check
@@ -64,4 +71,5 @@ are equal copies of the locked files (`signoff lock` compares them).
     checks/magic_drc.sh   Magic's DRC report of each built cell, where the kit's KLayout deck misses a rule
     signoff/              configurations, locked limits, the pending list
     tests/                pytest cases; tests/faults/ planted faults (patches)
-    doc/                  primitives, matching and study reports, design review table, budget
+    doc/                  primitives, matching and study reports, the OTA datasheet, design review table,
+                          budget; doc/ota_plots.py draws the OTA's plots
