@@ -60,7 +60,18 @@ if {[catch {
         if {![string match "$name: *" [lindex $lines 0]]} {
             fail "first line is not the title '$name: ...' of a TITLE code block with place=header"
         }
-        if {[llength [lsearch -all -regexp $lines {^[Xx]dut }]] != 1} { fail "no single Xdut instance" }
+        if {[llength [lsearch -all -regexp $lines {^[Xx]dut }]] > 1} { fail "more than one Xdut instance" }
+
+        # Find the cells under test
+        # an X line whose last word has a cell symbol beside the schematics; signoff supplies the cell
+        set placed {}
+        foreach line $lines {
+            if {[regexp {^[Xx]\S*\s.*\s(\S+)\s*$} $line -> cell]
+                && [file exists [file join $lsl_root xschem $cell.sym]]} {
+                lappend placed $cell
+            }
+        }
+        if {![llength $placed]} { fail "the bench places no cell of the project (no X line of a cell symbol)" }
         if {[lsearch -exact $lines .control] < 0 || [lsearch -exact $lines .endc] < 0} {
             fail "no .control block"
         }

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist gate_nand2"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 90 60 90 {}
+L 4 -60 -10 -60 90 {}
+L 4 60 -10 60 90 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=A dir=inout}
+B 5 -82.5 27.5 -77.5 32.5 {name=B dir=inout}
+B 5 77.5 7.5 82.5 12.5 {name=Y dir=inout}
+B 5 -82.5 47.5 -77.5 52.5 {name=VDD dir=inout}
+B 5 -82.5 67.5 -77.5 72.5 {name=VSS dir=inout}
+L 4 -80 10 -60 10 {}
+T {A} -55 4 0 0 0.15 0.15 {}
+L 4 -80 30 -60 30 {}
+T {B} -55 24 0 0 0.15 0.15 {}
+L 4 60 10 80 10 {}
+T {Y} 55 4 0 1 0.15 0.15 {}
+L 4 -80 50 -60 50 {}
+T {VDD} -55 44 0 0 0.15 0.15 {}
+L 4 -80 70 -60 70 {}
+T {VSS} -55 64 0 0 0.15 0.15 {}
+T {@name} -60 -30 0 0 0.2 0.2 {}
+T {gate_nand2} -60 95 0 0 0.2 0.2 {}

@@ -1,0 +1,291 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {code_shown.sym} -1500 -900 0 0 {name=TITLE only_toplevel=false place=header value="ota_loop: loop gain of ota_fc in the first integrator's integrating phase, by Tian's method, differential
+* The bias, the unit counts and the load come from the kit's design/<kit>/bench.param, which signoff
+* includes in every run.
+* The first array capcc_int1 closes the loop: the tops of Cs1 and Ci1 of a side are its summing node on
+* one OTA input, the Ci1 bottoms hang on the opposite OTA output (INP up drives OUTP up, so OUTN comes back
+* to INP), the Cs1 bottoms sit at AC ground (the DAC's reference) and each output drives ota_load_ff.
+* The loop is broken at the outputs: a voltage probe in series between each OTA output (oa) and its network
+* (ob), and a current probe into each OTA output, both sides antisymmetric. One run injects voltage, one
+* current; Tv = -v(oa)/v(ob) and Ti = i(into oa)/i(into ob), both differential, give
+* T = (Tv Ti - 1) / (Tv + Ti + 2), which holds whatever the impedances on either side of the break.
+* The voltage run alone gives the feedback factor with the OTA's own input on the summing nodes, since
+* the network sees v(ob) whatever drives it. A second copy of the array, driven as in capcc_beta.sp, gives
+* the array's own feedback factor beside it."}
+C {code_shown.sym} -1500 -563 0 0 {name=PARAMETERS only_toplevel=false place=header value="* Set the CMFB loop
+* gain 1000 leaves under 1 mV of common-mode error; tanh keeps VCMFB within 0 to 1.4 V while Newton searches
+.param cmfb_gain = 1000
+.param cmfb_centre = 0.7
+.param cmfb_swing = 0.7
+
+* Set the differential DC servo
+* 10 V/V through a 10 s filter and the 10 Tohm summing-node paths: its own loop crosses unity near 1 Hz
+* and adds about 2e-5 of T at 10 Hz; the bench measures what both paths cost
+.param servo_gain = 10
+.param servo_swing = 0.3
+.param servo_tau = 10
+.param dc_path_ohm = 1e13
+
+* Read values for the control block
+.csparam supply = \{vdd\}
+.csparam dc_path = \{dc_path_ohm\}
+.csparam unit_ff = \{int1_unit_ff\}"}
+C {ota_fc.sym} 240 0 0 0 {name=Xdut}
+C {lab_pin.sym} 160 10 0 0 {name=l1 sig_type=std_logic lab=sum_p}
+C {lab_pin.sym} 160 30 0 0 {name=l2 sig_type=std_logic lab=sum_n}
+C {lab_pin.sym} 320 10 0 1 {name=l3 sig_type=std_logic lab=oa_p}
+C {lab_pin.sym} 320 30 0 1 {name=l4 sig_type=std_logic lab=oa_n}
+C {lab_pin.sym} 160 50 0 0 {name=l5 sig_type=std_logic lab=vcmfb}
+C {lab_pin.sym} 160 70 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 160 90 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {gnd.sym} 160 110 0 0 {name=l8 lab=0}
+T {Close the integrating phase
+side P's summing node is INP, fed back from OUTN} 500 -140 0 0 0.3 0.3 {}
+C {capcc_int1.sym} 700 0 0 0 {name=Xarr}
+C {lab_pin.sym} 780 10 0 1 {name=l9 sig_type=std_logic lab=sum_p}
+C {gnd.sym} 620 10 0 0 {name=l10 lab=0}
+C {lab_pin.sym} 780 30 0 1 {name=l11 sig_type=std_logic lab=sum_p}
+C {lab_pin.sym} 620 30 0 0 {name=l12 sig_type=std_logic lab=ob_n}
+C {lab_pin.sym} 780 50 0 1 {name=l13 sig_type=std_logic lab=sum_n}
+C {gnd.sym} 620 50 0 0 {name=l14 lab=0}
+C {lab_pin.sym} 780 70 0 1 {name=l15 sig_type=std_logic lab=sum_n}
+C {lab_pin.sym} 620 70 0 0 {name=l16 sig_type=std_logic lab=ob_p}
+C {gnd.sym} 620 90 0 0 {name=l17 lab=0}
+T {Load each output} 1200 -115 0 0 0.3 0.3 {}
+C {capa.sym} 1360 0 0 0 {name=Clp value="\{ota_load_ff * 1e-15\}"}
+C {lab_pin.sym} 1360 -30 0 1 {name=l18 sig_type=std_logic lab=ob_p}
+C {gnd.sym} 1360 30 0 0 {name=l19 lab=0}
+C {capa.sym} 1520 0 0 0 {name=Cln value="\{ota_load_ff * 1e-15\}"}
+C {lab_pin.sym} 1520 -30 0 1 {name=l20 sig_type=std_logic lab=ob_n}
+C {gnd.sym} 1520 30 0 0 {name=l21 lab=0}
+T {Break the loop at the outputs} 40 305 0 0 0.3 0.3 {}
+C {vsource.sym} 200 420 0 0 {name=Vzp value="dc 0 ac 0.5"}
+C {lab_pin.sym} 200 390 0 1 {name=l22 sig_type=std_logic lab=ob_p}
+C {lab_pin.sym} 200 450 0 1 {name=l23 sig_type=std_logic lab=oa_p}
+C {vsource.sym} 360 420 0 0 {name=Vzn value="dc 0 ac 0.5 180"}
+C {lab_pin.sym} 360 390 0 1 {name=l24 sig_type=std_logic lab=ob_n}
+C {lab_pin.sym} 360 450 0 1 {name=l25 sig_type=std_logic lab=oa_n}
+C {isource.sym} 520 420 0 0 {name=Izp value="dc 0 ac 0"}
+C {gnd.sym} 520 390 2 0 {name=l26 lab=0}
+C {lab_pin.sym} 520 450 0 1 {name=l27 sig_type=std_logic lab=oa_p}
+C {isource.sym} 680 420 0 0 {name=Izn value="dc 0 ac 0 180"}
+C {gnd.sym} 680 390 2 0 {name=l28 lab=0}
+C {lab_pin.sym} 680 450 0 1 {name=l29 sig_type=std_logic lab=oa_n}
+T {Feed the supply and bias} 840 305 0 0 0.3 0.3 {}
+C {vsource.sym} 1000 420 0 0 {name=Vdd value="\{vdd\}"}
+C {lab_pin.sym} 1000 390 0 1 {name=l30 sig_type=std_logic lab=vdd}
+C {gnd.sym} 1000 450 0 0 {name=l31 lab=0}
+C {isource.sym} 1160 420 0 0 {name=Ibias value="\{ota_bias_current\}"}
+C {lab_pin.sym} 1160 390 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 450 0 1 {name=l33 sig_type=std_logic lab=ibias}
+T {Hold the output common mode} 1320 305 0 0 0.3 0.3 {}
+C {devices/behavioural.sym} 1480 420 0 0 {name=Bcmfb value="V = cmfb_centre + cmfb_swing * tanh(cmfb_gain * ((v(oa_p) + v(oa_n)) / 2 - ota_output_common_mode) / cmfb_swing)"}
+C {lab_pin.sym} 1480 390 0 1 {name=l34 sig_type=std_logic lab=vcmfb}
+C {gnd.sym} 1480 450 0 0 {name=l35 lab=0}
+T {Hold the differential output at the target
+the servo moves the summing nodes' DC about ota_input_common_mode through their DC paths; it senses the
+network side of the break, so that its own path is part of the T measured (sensed on the OTA side, it
+would close a loop the probe does not break and take about 3 % off T at 10 Hz)} 40 580 0 0 0.3 0.3 {}
+C {vsource.sym} 200 770 0 0 {name=Vtarget value="dc 0"}
+C {lab_pin.sym} 200 740 0 1 {name=l36 sig_type=std_logic lab=target}
+C {gnd.sym} 200 800 0 0 {name=l37 lab=0}
+C {devices/behavioural.sym} 360 770 0 0 {name=Bservo value="V = servo_swing * tanh(servo_gain * (v(target) - v(ob_p) + v(ob_n)) / servo_swing)"}
+C {lab_pin.sym} 360 740 0 1 {name=l38 sig_type=std_logic lab=servo_raw}
+C {gnd.sym} 360 800 0 0 {name=l39 lab=0}
+C {res.sym} 520 770 0 0 {name=Rservo value="1e6 noisy=0"}
+C {lab_pin.sym} 520 740 0 1 {name=l40 sig_type=std_logic lab=servo_raw}
+C {lab_pin.sym} 520 800 0 1 {name=l41 sig_type=std_logic lab=servo}
+C {capa.sym} 680 770 0 0 {name=Cservo value="\{servo_tau / 1e6\}"}
+C {lab_pin.sym} 680 740 0 1 {name=l42 sig_type=std_logic lab=servo}
+C {gnd.sym} 680 800 0 0 {name=l43 lab=0}
+C {devices/behavioural.sym} 840 770 0 0 {name=Bbias_p value="V = ota_input_common_mode + v(servo) / 2"}
+C {lab_pin.sym} 840 740 0 1 {name=l44 sig_type=std_logic lab=bias_p}
+C {gnd.sym} 840 800 0 0 {name=l45 lab=0}
+C {devices/behavioural.sym} 1000 770 0 0 {name=Bbias_n value="V = ota_input_common_mode - v(servo) / 2"}
+C {lab_pin.sym} 1000 740 0 1 {name=l46 sig_type=std_logic lab=bias_n}
+C {gnd.sym} 1000 800 0 0 {name=l47 lab=0}
+C {res.sym} 1160 770 0 0 {name=Rdc_p value="\{dc_path_ohm\} noisy=0"}
+C {lab_pin.sym} 1160 740 0 1 {name=l48 sig_type=std_logic lab=sum_p}
+C {lab_pin.sym} 1160 800 0 1 {name=l49 sig_type=std_logic lab=bias_p}
+C {res.sym} 1320 770 0 0 {name=Rdc_n value="\{dc_path_ohm\} noisy=0"}
+C {lab_pin.sym} 1320 740 0 1 {name=l50 sig_type=std_logic lab=sum_n}
+C {lab_pin.sym} 1320 800 0 1 {name=l51 sig_type=std_logic lab=bias_n}
+T {Drive a second array as capcc_beta.sp does} 40 1005 0 0 0.3 0.3 {}
+C {capcc_int1.sym} 240 1120 0 0 {name=Xref}
+C {lab_pin.sym} 320 1130 0 1 {name=l52 sig_type=std_logic lab=ref_p}
+C {gnd.sym} 160 1130 0 0 {name=l53 lab=0}
+C {lab_pin.sym} 320 1150 0 1 {name=l54 sig_type=std_logic lab=ref_p}
+C {lab_pin.sym} 160 1150 0 0 {name=l55 sig_type=std_logic lab=ref_on}
+C {lab_pin.sym} 320 1170 0 1 {name=l56 sig_type=std_logic lab=ref_n}
+C {gnd.sym} 160 1170 0 0 {name=l57 lab=0}
+C {lab_pin.sym} 320 1190 0 1 {name=l58 sig_type=std_logic lab=ref_n}
+C {lab_pin.sym} 160 1190 0 0 {name=l59 sig_type=std_logic lab=ref_op}
+C {gnd.sym} 160 1210 0 0 {name=l60 lab=0}
+C {vsource.sym} 500 1120 0 0 {name=Vref_op value="dc 0 ac 0.5"}
+C {lab_pin.sym} 500 1090 0 1 {name=l61 sig_type=std_logic lab=ref_op}
+C {gnd.sym} 500 1150 0 0 {name=l62 lab=0}
+C {vsource.sym} 660 1120 0 0 {name=Vref_on value="dc 0 ac 0.5 180"}
+C {lab_pin.sym} 660 1090 0 1 {name=l63 sig_type=std_logic lab=ref_on}
+C {gnd.sym} 660 1150 0 0 {name=l64 lab=0}
+C {res.sym} 820 1120 0 0 {name=Rref_p value="1e12"}
+C {lab_pin.sym} 820 1090 0 1 {name=l65 sig_type=std_logic lab=ref_p}
+C {gnd.sym} 820 1150 0 0 {name=l66 lab=0}
+C {res.sym} 980 1120 0 0 {name=Rref_n value="1e12"}
+C {lab_pin.sym} 980 1090 0 1 {name=l67 sig_type=std_logic lab=ref_n}
+C {gnd.sym} 980 1150 0 0 {name=l68 lab=0}
+C {code_shown.sym} 2700 -900 0 0 {name=CONTROL only_toplevel=false value=".control
+set num_threads=1
+
+* Inject voltage at the centre
+ac dec 40 1 1e9
+let tv = -(v(oa_p) - v(oa_n)) / (v(ob_p) - v(ob_n))
+
+* Inject current at the centre
+alter vzp acmag = 0
+alter vzn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
+ac dec 40 1 1e9
+let ib = i(vzn) - i(vzp)
+let ti = (1 - ib) / ib
+
+* Combine the two runs
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tmag = mag(t)
+let tphase = cph(t) * 180 / pi
+meas ac t10 find tmag at = 10
+meas ac ugf when tmag = 1 cross = 1
+meas ac phase_ugf find tphase when tmag = 1 cross = 1
+
+* Measure both feedback factors at 100 kHz
+alter vzp acmag = 0.5
+alter vzn acmag = 0.5
+alter izp acmag = 0
+alter izn acmag = 0
+ac lin 1 1e5 1e5
+let beta_ota_run = real(v(sum_p) - v(sum_n)) / real(v(ob_n) - v(ob_p))
+let beta_array_run = real(v(ref_p) - v(ref_n)) / real(v(ref_on) - v(ref_op))
+
+* Measure T at 10 Hz, then with the DC paths 100 times weaker
+ac lin 1 10 10
+let tv_strong = -(v(oa_p) - v(oa_n)) / (v(ob_p) - v(ob_n))
+alter vzp acmag = 0
+alter vzn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
+ac lin 1 10 10
+let ib_strong = i(vzn) - i(vzp)
+let ti_strong = (1 - ib_strong) / ib_strong
+let t_strong = (ac4.tv_strong * ti_strong - 1) / (ac4.tv_strong + ti_strong + 2)
+let weak_ohm = dc_path * 100
+alter rdc_p = $&weak_ohm
+alter rdc_n = $&weak_ohm
+alter vzp acmag = 0.5
+alter vzn acmag = 0.5
+alter izp acmag = 0
+alter izn acmag = 0
+ac lin 1 10 10
+let tv_weak = -(v(oa_p) - v(oa_n)) / (v(ob_p) - v(ob_n))
+alter vzp acmag = 0
+alter vzn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
+ac lin 1 10 10
+let ib_weak = i(vzn) - i(vzp)
+let ti_weak = (1 - ib_weak) / ib_weak
+let t_weak = (ac6.tv_weak * ti_weak - 1) / (ac6.tv_weak + ti_weak + 2)
+let strong_ohm = dc_path
+alter rdc_p = $&strong_ohm
+alter rdc_n = $&strong_ohm
+
+* Move the output to +0.6 vdd
+let target_high = 0.6 * supply
+alter vtarget dc = $&target_high
+op
+let vod_high = v(ob_p) - v(ob_n)
+set vod_high = \\"$&vod_high\\"
+alter vzp acmag = 0.5
+alter vzn acmag = 0.5
+alter izp acmag = 0
+alter izn acmag = 0
+ac lin 1 10 10
+let tv_high = -(v(oa_p) - v(oa_n)) / (v(ob_p) - v(ob_n))
+alter vzp acmag = 0
+alter vzn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
+ac lin 1 10 10
+let ib_high = i(vzn) - i(vzp)
+let ti_high = (1 - ib_high) / ib_high
+let t_high = (ac8.tv_high * ti_high - 1) / (ac8.tv_high + ti_high + 2)
+
+* Move the output to -0.6 vdd
+let target_low = -0.6 * supply
+alter vtarget dc = $&target_low
+op
+let vod_low = v(ob_p) - v(ob_n)
+set vod_low = \\"$&vod_low\\"
+alter vzp acmag = 0.5
+alter vzn acmag = 0.5
+alter izp acmag = 0
+alter izn acmag = 0
+ac lin 1 10 10
+let tv_low = -(v(oa_p) - v(oa_n)) / (v(ob_p) - v(ob_n))
+alter vzp acmag = 0
+alter vzn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
+ac lin 1 10 10
+let ib_low = i(vzn) - i(vzp)
+let ti_low = (1 - ib_low) / ib_low
+let t_low = (ac10.tv_low * ti_low - 1) / (ac10.tv_low + ti_low + 2)
+
+* Measure both feedback factors at the loop's unity-gain frequency
+* where the settling happens; at 100 kHz the OTA's gain multiplies its gate-drain capacitance, so the
+* input there reads larger than what the loop's speed sees
+alter vtarget dc = 0
+alter vzp acmag = 0.5
+alter vzn acmag = 0.5
+alter izp acmag = 0
+alter izn acmag = 0
+let f_ugf = ac2.ugf
+ac lin 1 $&f_ugf $&f_ugf
+let beta_ota_fast = real(v(sum_p) - v(sum_n)) / real(v(ob_n) - v(ob_p))
+let beta_array_fast = real(v(ref_p) - v(ref_n)) / real(v(ref_on) - v(ref_op))
+
+* Gather the figures in this plot
+* figures of an earlier plot print with its name and are not judged; every ac run also leaves an op plot,
+* so the two DC outputs come through variables
+let beta_ota = ac3.beta_ota_run
+let beta_array = ac3.beta_array_run
+let beta_ideal = ci1_units / (ci1_units + cs1_units)
+let beta_ota_ratio = beta_ota / beta_ideal
+let loop_gain_db = 20 * log10(ac2.t10)
+let ugf_mhz = ac2.ugf / 1e6
+let pm_deg = 180 + ac2.phase_ugf
+let dc_gain_db = 20 * log10(ac2.t10 / beta_ota)
+let dc_path_cost_pct = 100 * mag(ac5.t_strong - ac7.t_weak) / mag(ac7.t_weak)
+let vod_high_v = $vod_high
+let vod_low_v = $vod_low
+let gain_high_db = 20 * log10(mag(ac9.t_high) / beta_ota)
+let gain_low_db = 20 * log10(mag(ac11.t_low) / beta_ota)
+let gain_06_db = gain_high_db
+if gain_low_db < gain_high_db
+  let gain_06_db = gain_low_db
+end
+
+* Derive the OTA's input on each summing node at both frequencies
+* 1/beta is the node's total over the feedback capacitance Ci1, so the OTA adds Ci1 (1/beta_ota - 1/beta_array)
+let ci_ff = ci1_units * unit_ff
+let ota_input_ff = ci_ff * (1 / beta_ota_fast - 1 / beta_array_fast)
+let ota_input_lf_ff = ci_ff * (1 / beta_ota - 1 / beta_array)
+
+print loop_gain_db ugf_mhz pm_deg beta_ota beta_array beta_ota_ratio dc_gain_db dc_path_cost_pct
+print ota_input_ff ota_input_lf_ff
+print vod_high_v vod_low_v gain_high_db gain_low_db gain_06_db
+.endc"}
