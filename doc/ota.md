@@ -145,6 +145,10 @@ temperature.
 The offset row takes 40 mismatch samples at tt, ss_hot, ss_cold and ff_cold, the four corners of the pair's
 own row. Its worst is -9.97 mV (mean - 3 sigma at ss_hot) and +8.99 mV, within ±16.2 mV.
 
+The OTA draws 26.6 to 28.3 uA, and `ota_checks` finds 27.7 uA against the 28 uA of its 14 units at tt. The
+CMFB draws no static current. Two OTAs take 53 to 57 uA of the specification's 150 uA, which leaves the latch
+and the clock almost nothing of the 60 uA aim for the whole modulator.
+
 At ss_cold the pair biases with 0.25 V of VSD on its tail, and the folding sinks keep 0.17 V of VDS. The
 least margin of any conducting device is 67 mV, at ff_cold. These answer the review's finding L4 for
 SKY130.
