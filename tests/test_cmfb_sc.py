@@ -60,15 +60,16 @@ def test_one_switch_call_asks_for_the_rows_it_always_did(tmp_path):
     code, out = tcl(SHOW_BLOCKS + "lsl::tgate probe nkind nfet_lvt pkind pfet_lvt wn 2.0 wp 4.0 fingers 2", tmp_path,
                     "sky130")
     assert code == 0, out
-    assert out == ("probe {nfet_lvt 2.0 0.35 {{A B CLK} {A B CLK}}} {pfet_lvt 4.0 0.35 {{A B CLKB} {A B CLKB}}} {A B}")
+    # lsl::cmos_blocks takes a list of rows for each ring: this call's one row each
+    assert out == ("probe {{nfet_lvt 2.0 0.35 {{A B CLK} {A B CLK}}}} {{pfet_lvt 4.0 0.35 {{A B CLKB} {A B CLKB}}}} {A B}")
 
 
 def test_bank_call_puts_every_switch_in_one_row_of_each_kind(tmp_path):
     code, out = tcl(SHOW_BLOCKS + f"lsl::tgate probe fingers 1 switches {{{BANK}}}", tmp_path, "sky130")
     assert code == 0, out
-    assert out.startswith("probe {nfet 1.0 0.15 {{SPB VCM P1} {SPT VBIAS P1} {SNB VCM P1} {SNT VBIAS P1} "
-                          "{SPB OUTP P2} {SPT VCMFB P2} {SNB OUTN P2} {SNT VCMFB P2}}} "
-                          "{pfet 2.0 0.15 {{SPB VCM P1B} "), out
+    assert out.startswith("probe {{nfet 1.0 0.15 {{SPB VCM P1} {SPT VBIAS P1} {SNB VCM P1} {SNT VBIAS P1} "
+                          "{SPB OUTP P2} {SPT VCMFB P2} {SNB OUTN P2} {SNT VCMFB P2}}}} "
+                          "{{pfet 2.0 0.15 {{SPB VCM P1B} "), out
     assert out.endswith("} {SPB VCM SPT VBIAS SNB SNT OUTP VCMFB OUTN}"), out
 
 
