@@ -288,8 +288,8 @@ primitives configurations.
 n-tap ring in n-well. The nets that both blocks carry (the switch's A and B, a gate's inputs and output) are
 joined right of the rings on the spine metal. `lsl::tgate` also draws a bank of switches: give `switches` a
 list of `{A B CLK CLKB}` nets, and every switch's fingers share the one nfet row and the one pfet row, each
-switched net joined once. Without `switches` it draws the one switch on A, B, CLK and CLKB as before. A NAND2's series node X (a NOR2's, in its pfets) is a track of
-its block and no port. Bench `benches/gate_logic.sp` drives all three gates with A toggling every 10 ns and
+switched net joined once. Without `switches` it draws the one switch on A, B, CLK and CLKB as before. A
+NAND2's series node X (a NOR2's, in its pfets) is a track of its block and no port. Bench `benches/gate_logic.sp` drives all three gates with A toggling every 10 ns and
 B every 20 ns and reads each output in the four states. `logic_errors` counts outputs more than 10 % of the
 supply from their rail, and its bound is **0**. `inv_tpd_ns`, the inverter's mean delay into 20 fF, has the
 bound **5 ns**. The clock generator's non-overlapping phases pass through about 8 gates, which should take
