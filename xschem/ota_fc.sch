@@ -88,14 +88,14 @@ C {lab_pin.sym} 920 80 0 1 {name=l61 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 880 110 0 0 {name=l62 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 920 140 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 110 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {Bias: IBIAS diode and the nfet references} 40 200 0 0 0.3 0.3 {}
+T {Bias: IBIAS diode and the nfet references, the diode and the VBP feed cascoded so that their VDS is the sinks'} 40 200 0 0 0.3 0.3 {}
 C {devices/nfet.sym} 120 280 0 0 {name=XB0 cell=ota_fc device=B0}
-C {lab_pin.sym} 140 250 0 1 {name=l65 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 140 250 0 1 {name=l65 sig_type=std_logic lab=DB0}
 C {lab_pin.sym} 100 280 0 0 {name=l66 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 140 310 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 280 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {devices/nfet.sym} 380 280 0 0 {name=XB1 cell=ota_fc device=B1}
-C {lab_pin.sym} 400 250 0 1 {name=l69 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 400 250 0 1 {name=l69 sig_type=std_logic lab=DB1}
 C {lab_pin.sym} 360 280 0 0 {name=l70 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 400 310 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 280 0 1 {name=l72 sig_type=std_logic lab=VSS}
@@ -109,6 +109,16 @@ C {lab_pin.sym} 920 250 0 1 {name=l77 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 880 280 0 0 {name=l78 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 920 310 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 280 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/nfet.sym} 1160 280 0 0 {name=XKB0 cell=ota_fc device=KB0}
+C {lab_pin.sym} 1180 250 0 1 {name=l109 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 1140 280 0 0 {name=l110 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1180 310 0 1 {name=l111 sig_type=std_logic lab=DB0}
+C {lab_pin.sym} 1200 280 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/nfet.sym} 1420 280 0 0 {name=XKB1 cell=ota_fc device=KB1}
+C {lab_pin.sym} 1440 250 0 1 {name=l113 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1400 280 0 0 {name=l114 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1440 310 0 1 {name=l115 sig_type=std_logic lab=DB1}
+C {lab_pin.sym} 1460 280 0 1 {name=l116 sig_type=std_logic lab=VSS}
 T {Row-end dummies, one finger at each end of a row, every terminal on the ring's net} 40 370 0 0 0.3 0.3 {}
 C {devices/nfet.sym} 120 450 0 0 {name=XDNS cell=ota_fc device=dummy row=nsource}
 C {lab_pin.sym} 140 420 0 1 {name=l81 sig_type=std_logic lab=VSS}

@@ -42,7 +42,7 @@ dict set sizes gate_nor2 {type nor2 wn 1.0 wp 4.0}
 dict set sizes ota_fc {rows {
     nsource  {kind nfet w 6.0 l 3.0 devices {QP 5 QN 5 B0 1 B1 1 B2 1}}
     ndiode   {kind nfet w 0.42 l 2.0 devices {B3 1}}
-    ncascode {kind nfet w 2.0 l 0.5 devices {KP 2 KN 2}}
+    ncascode {kind nfet w 2.0 l 0.5 devices {KP 2 KN 2 KB0 3 KB1 3}}
     psource  {kind pfet w 4.0 l 2.0 devices {T 8 SP 1 SN 1 BP0 1 BP2 1}}
     pcascode {kind pfet w 8.0 l 0.5 devices {CP 1 CN 1}}
     pdiode   {kind pfet w 0.42 l 1.3 devices {BP1 1}}

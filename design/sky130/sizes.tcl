@@ -36,14 +36,17 @@ dict set sizes gate_nor2 {type nor2 wn 1.0 wp 4.0}
 # nfet pair's flicker noise filled the band), a cascoded pfet tail and output sources, nfet folding sinks on
 # VCMFB under nfet cascodes, 2 uA into IBIAS setting every branch. Every nfet current finger is the IBIAS
 # diode's own (W 6, L 3), so that the sinks carry what the bias says and the CMFB has little to correct; the
-# pfet current fingers are the VBP diode's (W 4, L 2). One row per size, fingers per device (the names of
+# pfet current fingers are the VBP diode's (W 4, L 2). The IBIAS diode B0 and the VBP feed B1 sit under
+# cascodes KB0 and KB1 of the sinks' cascode size, 3 fingers each so that B0 keeps a few mV more VDS than the
+# sinks: B0 and B1 then run at the sinks' VDS, and the output common mode no longer carries the 3 mV their
+# VDS gave at 1.98 V. One row per size, fingers per device (the names of
 # xschem/ota_fc.sch), stacked in this order from the bottom of each ring; a dummy finger ends each row. Only
 # narrow rows sit mid-ring: a wider one would lie more than 15 um from every tap (Magic's full rules, LU.2
 # and LU.3), which is why the pfet cascodes are one wide finger each.
 dict set sizes ota_fc {rows {
     nsource  {kind nfet w 6.0 l 3.0 devices {QP 5 QN 5 B0 1 B1 1 B2 1}}
     ndiode   {kind nfet w 0.42 l 2.0 devices {B3 1}}
-    ncascode {kind nfet w 2.0 l 0.5 devices {KP 2 KN 2}}
+    ncascode {kind nfet w 2.0 l 0.5 devices {KP 2 KN 2 KB0 3 KB1 3}}
     psource  {kind pfet w 4.0 l 2.0 devices {T 8 SP 1 SN 1 BP0 1 BP2 1}}
     pcascode {kind pfet w 8.0 l 0.5 devices {CP 1 CN 1}}
     pdiode   {kind pfet w 0.42 l 1.3 devices {BP1 1}}

@@ -7,6 +7,8 @@ namespace eval lsl {}
 
 # Each device's channel type and its nets {S D G}: pfet input pair on the tail folding into nfet sinks on
 # VCMFB, nfet cascodes up to the outputs, cascoded pfet output sources, and the bias network from IBIAS.
+# Cascode the IBIAS diode and the VBP feed (KB0, KB1) so that B0 and B1 run at the sinks' VDS: the sinks
+# then carry what IBIAS says, and the CMFB's VBIAS is the sinks' own gate voltage.
 proc lsl::ota_fc_devices {} {
     return {
         T   {p VDD TAIL VBP}
@@ -20,8 +22,10 @@ proc lsl::ota_fc_devices {} {
         KN  {n FN OUTN VBNC}
         QP  {n VSS FP VCMFB}
         QN  {n VSS FN VCMFB}
-        B0  {n VSS IBIAS IBIAS}
-        B1  {n VSS VBP IBIAS}
+        B0  {n VSS DB0 IBIAS}
+        B1  {n VSS DB1 IBIAS}
+        KB0 {n DB0 IBIAS VBNC}
+        KB1 {n DB1 VBP VBNC}
         B2  {n VSS VBPC IBIAS}
         B3  {n VSS VBNC VBNC}
         BP0 {p VDD VBP VBP}
@@ -32,7 +36,7 @@ proc lsl::ota_fc_devices {} {
 
 # The ports in the schematic's order, and the inner nets that get a label.
 proc lsl::ota_fc_ports {} { return {INP INN OUTP OUTN VCMFB IBIAS VDD VSS} }
-proc lsl::ota_fc_inner {} { return {TAIL FP FN XP XN VBP VBPC VBNC} }
+proc lsl::ota_fc_inner {} { return {TAIL FP FN XP XN VBP VBPC VBNC DB0 DB1} }
 
 # The device of every finger along a row of {device fingers}: two devices of equal count (a matched pair)
 # in lsl::diffpair's ABBA order, any other mix dealt by lsl::common_centroid_grid.
