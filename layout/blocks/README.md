@@ -6,7 +6,7 @@ so far.
 
 | block | what it draws | test cell |
 |---|---|---|
-| `ota_fc.tcl` | `lsl::ota_fc name sizes`, the folded-cascode OTA: three nfet rows in a p-tap ring under four pfet rows in an n-tap ring (`lsl::cmos_blocks`), each row common-centroid in x with a dummy finger at each end. Its ports are INP INN OUTP OUTN VCMFB IBIAS VDD VSS. The inner nets TAIL FP FN XP XN VBP VBPC VBNC carry labels but are no ports | `ota_fc` |
+| `ota_fc.tcl` | `lsl::ota_fc name sizes`, the folded-cascode OTA: three nfet rows in a p-tap ring under four pfet rows in an n-tap ring (`lsl::cmos_blocks`), each row common-centroid in x with a dummy finger at each end. Its ports are INP INN OUTP OUTN VCMFB IBIAS VDD VSS. The inner nets TAIL FP FN XP XN VBP VBPC VBNC DB0 DB1 carry labels but are no ports | `ota_fc` |
 | `cmfb_sc.tcl` | `lsl::cmfb_sc name sizes`, the switched-capacitor CMFB: one `lsl::capcc` array and one `lsl::tgate` bank, described below | `cmfb_sc` |
 
 In `lsl::ota_fc` the topology (each device's nets) is fixed, and the rows come from `design/<kit>/sizes.tcl`.
