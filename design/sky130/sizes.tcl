@@ -33,16 +33,16 @@ dict set sizes gate_nand2 {type nand2 wn 2.0 wp 2.0}
 dict set sizes gate_nor2 {type nor2 wn 1.0 wp 4.0}
 
 # The integrators' folded-cascode OTA: a pfet input pair at 0.2 V input common mode (doc/ota.md says why: the
-# nfet pair's flicker noise filled the band), a cascoded pfet tail and output sources, nfet folding sinks on
-# VCMFB under nfet cascodes, 2 uA into IBIAS setting every branch. Every nfet current finger is the IBIAS
+# nfet pair's flicker noise filled the band), a pfet tail, nfet folding sinks on VCMFB under nfet cascodes,
+# cascoded pfet output sources, 2 uA into IBIAS setting every branch. Every nfet current finger is the IBIAS
 # diode's own (W 6, L 3), so that the sinks carry what the bias says and the CMFB has little to correct; the
 # pfet current fingers are the VBP diode's (W 4, L 2). The IBIAS diode B0 and the VBP feed B1 sit under
-# cascodes KB0 and KB1 of the sinks' cascode size, 3 fingers each so that B0 keeps a few mV more VDS than the
-# sinks: B0 and B1 then run at the sinks' VDS, and the output common mode no longer carries the 3 mV their
-# VDS gave at 1.98 V. One row per size, fingers per device (the names of
-# xschem/ota_fc.sch), stacked in this order from the bottom of each ring; a dummy finger ends each row. Only
-# narrow rows sit mid-ring: a wider one would lie more than 15 um from every tap (Magic's full rules, LU.2
-# and LU.3), which is why the pfet cascodes are one wide finger each.
+# cascodes KB0 and KB1 of the sinks' cascode width, so that they run at about the sinks' VDS (3 fingers each
+# keep B0 a few mV above it); without them the output common mode carried the 3 mV that their larger VDS gave
+# at 1.98 V. One row per size, fingers per device (the names of xschem/ota_fc.sch), stacked in this order
+# from the bottom of each ring; a dummy finger ends each row. Only narrow rows sit mid-ring: a wider one would
+# lie more than 15 um from every tap (Magic's full rules, LU.2 and LU.3), which is why the pfet cascodes are
+# one wide finger each.
 dict set sizes ota_fc {rows {
     nsource  {kind nfet w 6.0 l 3.0 devices {QP 5 QN 5 B0 1 B1 1 B2 1}}
     ndiode   {kind nfet w 0.42 l 2.0 devices {B3 1}}
