@@ -25,8 +25,9 @@ and both cascode gates, VBPC and VBNC.
 | VDD, VSS | the supply |
 
 Every branch is a whole number of IBIAS units of 2 uA. An nfet unit is one finger of W 6 um and L 3 um, the
-IBIAS diode's own, so the sinks carry what the bias says and the CMFB has little to correct. A pfet unit is
-one finger of W 4 um and L 2 um, the VBP diode's own.
+IBIAS diode's own, so the sinks carry what the bias says and the CMFB has little to correct. The IBIAS diode
+and the VBP feed sit under cascodes, so they run at about the sinks' VDS as well. A pfet unit is one finger
+of W 4 um and L 2 um, the VBP diode's own.
 
 | device | kind | W / L (um) | fingers | current (uA) | role |
 |---|---|---|---|---|---|
@@ -38,6 +39,7 @@ one finger of W 4 um and L 2 um, the VBP diode's own.
 | CP, CN | pfet | 8 / 0.5 | 1 each | 2 each | pfet cascodes |
 | B0 | nfet | 6 / 3 | 1 | 2 | IBIAS diode |
 | B1, B2 | nfet | 6 / 3 | 1 each | 2 each | feed the VBP and VBPC diodes |
+| KB0, KB1 | nfet | 2 / 0.5 | 3 each | 2 each | cascodes on B0 and B1, gates on VBNC |
 | BP0 | pfet | 4 / 2 | 1 | 2 | VBP diode |
 | BP1 | pfet | 0.42 / 1.3 | 1 | 2 | VBPC diode |
 | BP2 | pfet | 4 / 2 | 1 | 2 | feeds the VBNC diode |
