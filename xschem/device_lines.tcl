@@ -101,6 +101,18 @@ proc lsl::size_cmfb_sc {device polarity} {
     error "cmfb_sc has no device '$device' (sense, sample, ring, switch or dummy)"
 }
 
+# Size of a switch_top device: the switch's fingers, or the row's dummy, one finger at each end of the row.
+proc lsl::size_switch_top {device polarity} {
+    set switch [sized switch_top]
+    switch -- $device {
+        switch - dummy {
+            set fingers [expr {$device eq "dummy" ? 2 : [dict get $switch fingers]}]
+            return [dict create kind [dict get $switch kind] w [dict get $switch w] l [dict get $switch l] m $fingers]
+        }
+    }
+    error "switch_top has no device '$device' (switch or dummy)"
+}
+
 # Look up a device's size and record it as placed
 proc lsl::size {cell device {row {}} {polarity {}}} {
     variable placed
@@ -166,6 +178,11 @@ proc lsl::unplaced {cell} {
         cmfb_sc {
             foreach device {sense sample ring switch dummy} {
                 if {[lsearch -glob $placed [list cmfb_sc $device *]] < 0} { lappend missing $device }
+            }
+        }
+        switch_top {
+            foreach device {switch dummy} {
+                if {[lsearch -glob $placed [list switch_top $device *]] < 0} { lappend missing $device }
             }
         }
     }

@@ -26,6 +26,11 @@ dict set sizes mirror_p112 {kind pfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w
 # each side at the pfet_lvt's minimum length; on-resistance row in doc/primitives.md.
 dict set sizes tgate_sw {nkind nfet_lvt pkind pfet_lvt wn 2.0 wp 4.0 fingers 2}
 
+# The integrators' top-plate switch: a lone low-threshold nfet, since the summing nodes sit at the OTA's
+# 0.2 V input common mode, at the smallest size the kit models (W 0.42, L 0.15) to add the least to the node;
+# on-resistance row switch_top_ron in signoff/primitives-sky130.toml.
+dict set sizes switch_top {kind nfet_lvt w 0.42 l 0.15 fingers 1}
+
 # Logic for the clock generator, the SR latch and the DAC drivers: pfets twice the nfets' width, series
 # devices twice the width of a single one.
 dict set sizes gate_inv {type inv wn 1.0 wp 2.0}

@@ -54,7 +54,7 @@ are equal copies of the locked files (`signoff lock` compares them).
     xschem/               xschem schematics of the cells (one for both kits, sized from design/<kit>/sizes.tcl)
                           and of the benches, their symbols, the rc and the netlister (xschem/README.md)
     design/<kit>/*.spice  schematics, the other side of LVS: netlisted from xschem/ where a schematic
-                          exists (ota_fc, cmfb_sc), hand-written for the test cells
+                          exists (ota_fc, cmfb_sc, switch_top), hand-written for the other test cells
     benches/*.sp          one ngspice deck a bench for both kits, run by signoff on the extracted cells;
                           netlisted from xschem/tb_<bench>.sch where one exists
     benches/beta_by_hand.py  the arrays' feedback factor solved from an extracted netlist, a second calculation

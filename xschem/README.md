@@ -30,7 +30,8 @@ sizes are read as the layout reads them. For `ota_fc` each device's w, l and fin
 `rows`, and a row's dummy has two fingers, one at each end of the row. For `cmfb_sc` the sensing and
 sampling units take `w`, `l`, `sense` and `sample`, the dummy ring holds 2 (2 + sense + sample) + 4 units
 (two rows of units inside it), and the switches take `switch` with the channel length of `lsl::tgate`: the
-longer of the two kinds' minimum lengths.
+longer of the two kinds' minimum lengths. For `switch_top` the switch takes `kind`, `w`, `l` and
+`fingers`, and the dummy two fingers of the same size.
 
 `xschemrc` sets this up. It finds the project from its own place, takes the kit from `LSL_KIT`, puts this
 folder and xschem's own `devices` library on `XSCHEM_LIBRARY_PATH`, and loads the kit's facts and sizes.
@@ -42,7 +43,7 @@ from any folder of any clone.
 
 ## Netlisting
 
-    make schematics KIT=sky130     # design/sky130/ota_fc.spice and cmfb_sc.spice
+    make schematics KIT=sky130     # design/sky130/ota_fc.spice, cmfb_sc.spice and switch_top.spice
     make benches                   # benches/<bench>.sp from every tb_<bench>.sch
     make schematics-check          # every kit that sizes a cell, netlisted into build/ and compared
     make benches-check             # every bench on every kit, netlisted into build/ and compared
@@ -73,6 +74,7 @@ Every deck under `benches/` is now netlisted from its bench schematic:
 | `tb_diffpair_offset.sch` | `diffpair_in` | `primitives-<kit>` |
 | `tb_mirror_ratio.sch` | `mirror_n112` | `primitives-<kit>` |
 | `tb_tgate_ron.sch` | `tgate_sw` | `primitives-<kit>` |
+| `tb_switch_top_ron.sch` | `switch_top` | `primitives-<kit>` |
 | `tb_gate_logic.sch` | `gate_inv`, `gate_nand2`, `gate_nor2` | `primitives-<kit>` |
 | `tb_ota_op.sch` | `ota_fc` | `dsm2-<kit>` |
 | `tb_ota_loop.sch` | `ota_fc`, two `capcc_int1` | `dsm2-<kit>` |
@@ -80,7 +82,7 @@ Every deck under `benches/` is now netlisted from its bench schematic:
 | `tb_ota_offset.sch` | `ota_fc` | `dsm2-<kit>` |
 | `tb_ota_settle.sch` | `ota_fc`, `cmfb_sc`, `capcc_int1` | `dsm2-<kit>` |
 | `tb_cmfb.sch` | `ota_fc`, `cmfb_sc`, `capcc_int1` | `dsm2-<kit>` |
-| `tb_tgate_cap.sch` | two `tgate_sw` | `dsm2-<kit>` |
+| `tb_switch_cap.sch` | two `switch_top` | `dsm2-<kit>` |
 
 `tb_diffpair_offset.sch` and `tb_capcc_beta.sch` show the pattern in its simplest form. To add a bench,
 start from its deck and draw `tb_<bench>.sch` as follows.
@@ -92,7 +94,7 @@ start from its deck and draw `tb_<bench>.sch` as follows.
    code blocks.
 3. Place the cell under test by its symbol and name it `Xdut`. The cell symbols are `ota_fc.sym`,
    `cmfb_sc.sym`, `capcc_int1.sym`, `capcc_int2.sym`, `diffpair_in.sym`, `mirror_n112.sym`, `tgate_sw.sym`,
-   `gate_inv.sym`, `gate_nand2.sym` and `gate_nor2.sym`. A bench of several cells keeps the deck's own
+   `switch_top.sym`, `gate_inv.sym`, `gate_nand2.sym` and `gate_nor2.sym`. A bench of several cells keeps the deck's own
    names (`Xota`, `Xcmfb` and `Xarray` in `tb_ota_settle.sch`), since its probes and notes use them, and
    no more than one instance may be called `Xdut`. A cell symbol is `type=primitive`: the deck instantiates
    the cell and never holds a copy of it, since signoff supplies the cells. A cell without a symbol gets
