@@ -312,3 +312,42 @@ def test_bench_of_one_cell_named_otherwise_passes(copy):
     result, output = netlist(copy, "bench", "sky130", "tgate_ron")
     assert result.returncode == 0
     assert "Xswitch a b clk clkb vdd 0 tgate_sw" in output.read_text().splitlines()
+
+
+# ---- the top-plate switch -----------------------------------------------------------------------------
+
+def test_switch_top_takes_its_kind_and_two_dummy_fingers(copy):
+    result, output = netlist(copy, "cell", "sky130", "switch_top")
+    assert result.returncode == 0
+    lines = output.read_text().splitlines()
+    assert lines[1] == ".subckt switch_top A B CLK VSS"
+    assert "XN A CLK B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1" in lines
+    assert "XD VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=2" in lines
+
+
+def test_switch_top_without_its_dummy_fails(copy):
+    edit(copy / "xschem/switch_top.sch", "{name=XD cell=switch_top device=dummy}", "{name=XD cell=switch_top device=switch}")
+    result, _ = netlist(copy, "cell", "sky130", "switch_top")
+    assert result.returncode == 1
+    assert "the sizes hold devices that the schematic lacks: dummy" in result.stderr
+
+
+def test_switch_top_device_it_lacks_fails(copy):
+    edit(copy / "xschem/switch_top.sch", "{name=XN cell=switch_top device=switch}", "{name=XN cell=switch_top device=pass}")
+    result, _ = netlist(copy, "cell", "sky130", "switch_top")
+    assert result.returncode == 1
+    assert "lsl: switch_top pass: switch_top has no device 'pass'" in result.stderr
+
+
+def test_switch_top_on_a_pfet_symbol_fails(copy):
+    edit(copy / "xschem/switch_top.sch", "{devices/nfet.sym} 120 -200", "{devices/pfet.sym} 120 -200")
+    result, _ = netlist(copy, "cell", "sky130", "switch_top")
+    assert result.returncode == 1
+    assert "a pfet symbol holds a nfet_lvt" in result.stderr
+
+
+def test_switch_top_sizes_without_a_kind_fail(copy):
+    edit(copy / "design/sky130/sizes.tcl", "switch_top {kind nfet_lvt w", "switch_top {w")
+    result, _ = netlist(copy, "cell", "sky130", "switch_top")
+    assert result.returncode == 1
+    assert "lsl: switch_top switch: " in result.stderr
