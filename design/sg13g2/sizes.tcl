@@ -31,8 +31,8 @@ dict set sizes mirror_p112 {kind pfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w
 dict set sizes tgate_sw {wn 3.0 wp 6.0 fingers 2}
 
 # The integrators' top-plate switch: a lone nfet (the kit has no low-threshold kind) at the 0.2 V the OTA's
-# inputs are provisionally held at, at the kit's smallest size; on-resistance row switch_top_ron in
-# signoff/primitives-sg13g2.toml.
+# inputs are provisionally held at, at minimum length and the narrowest width whose diffusion holds a contact
+# (W 0.3); on-resistance row switch_top_ron in signoff/primitives-sg13g2.toml.
 dict set sizes switch_top {kind nfet w 0.3 l 0.13 fingers 1}
 
 # Logic for the clock generator, the SR latch and the DAC drivers: pfets twice the nfets' width, series

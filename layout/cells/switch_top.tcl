@@ -3,6 +3,7 @@
 set s [dict get $sizes switch_top]
 
 # Draw the fingers in parallel, gates on CLK
+# the nfet block of lsl::tgate without its pfet block and join columns, which carried most of its capacitance
 set fingers [lrepeat [dict get $s fingers] {A B CLK}]
 set ports [lsl::fetrows switch_top_row [list [list [dict get $s kind] [dict get $s w] [dict get $s l] $fingers]] VSS]
 
