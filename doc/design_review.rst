@@ -246,9 +246,10 @@ means a text or a check claims more than it measures.
      - Declared: ``design/<kit>/bench.param`` allows the OTA's input and switches 80 and 110 fF a node on
        SKY130 and 70 and 80 fF on SG13G2, and the capbeta benches print β with it (0.908 to 0.922 of ideal).
        SKY130, ``signoff run signoff/dsm2-sky130.toml``: the OTA adds 59.5 to 87.2 fF a node at the loop's
-       unity-gain frequency against its 60 fF share (row ``ota_input``), and one closed and one open
-       ``tgate_sw`` add 48 to 52 fF against 20 (row ``tgate_summing_cap``). Both are pending misses; the
-       OTA's gain keeps 16 dB over the loop's need at the lower β (``doc/ota.md``). SG13G2 and β in the
+       unity-gain frequency against its 60 fF share (row ``ota_input``, a pending miss), and one closed
+       and one open top-plate switch ``switch_top`` add 4.8 to 5.1 fF against 20 (row
+       ``switch_summing_cap``). Together they are within the 80 fF at five corners and reach 92 fF at
+       ff_cold, and the OTA's gain keeps 16 dB over the loop's need (``doc/ota.md``). SG13G2 and β in the
        integrator wait for steps 5 and 7.
    * - A5
      - A bound of −75 dB on the charge-fit residual against the first integrator's own swing is −61 dB

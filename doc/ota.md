@@ -5,8 +5,8 @@ and what the extracted cells give at the seven locked corners. The SG13G2 cells 
 sizes and signed off for DRC, LVS and extraction only; their sizing and rows are the next step.
 
 Unless a table says otherwise, every figure comes from `signoff run signoff/dsm2-sky130.toml` on the
-extracted cells at commit c80f20d, which ended `SIGNOFF OPEN`. The rows that it missed are listed in
-`signoff/pending` with their reasons, and they are repeated below.
+extracted cells at commit 5c4a703, which ended `SIGNOFF OPEN`. The one OTA row it missed, `ota_input`, is
+listed in `signoff/pending` with its reason, and it is discussed below.
 
 ## The circuit
 
@@ -55,6 +55,10 @@ VBIAS in phase 1 and joins the sensing units in phase 2, which refreshes their c
 units are the first array's (5 x 5 um, 53.8 fF) inside a ring of 12 dummy units, and the eight switches are
 low-threshold transmission gates, one finger of each kind (`xschem/cmfb_sc.sch`).
 
+The summing nodes' switches are not part of the OTA, but their capacitance is part of its budget. At the
+0.2 V input common mode an nfet alone conducts, so the integrator's top-plate switch is `switch_top`, one
+low-threshold nfet finger of W 0.42 um and L 0.15 um in a p-tap ring (doc/primitives.md).
+
 ## Layout
 
 Both cells are drawn by the library's primitives (`layout/blocks/README.md`). `lsl::ota_fc` stacks three
@@ -64,7 +68,7 @@ finger at each end. The pair and both cascode rows are in ABBA order. `lsl::cmfb
 
 | cell | SKY130 (um^2) | SG13G2 (um^2) | plan's share | plan's aim |
 |---|---|---|---|---|
-| `ota_fc` | 5 265 | 5 289 | 4 000 | 1 500 |
+| `ota_fc` | 5 517 | 5 511 | 4 000 | 1 500 |
 | `cmfb_sc` | 3 716 | 3 616 | 2 000 | 400 |
 
 Both cells are over their shares (`signoff/pending` rows `area:ota_fc` and `area:cmfb_sc`). The OTA is
@@ -100,7 +104,7 @@ arrays' parasitics and the 80 fF allowance (`capcc_beta_int2` in doc/primitives.
 | `ota_gain_06` | `ota_loop.gain_06_db` | at least 37.5 dB | A = T / β with the output held at +0.6 VREF and at -0.6 VREF, the smaller; the loop must keep its gain over the whole swing the scaling allows, so the row is at the swing's edge |
 | `ota_pm` | `ota_loop.pm_deg` | at least 60 deg | a settling step without ringing |
 | `ota_input` | `ota_loop.ota_input_ff` | at most 60 fF | the OTA's share of the 80 fF allowance on each summing node, measured at the loop's unity-gain frequency, where settling happens |
-| `tgate_summing_cap` | `tgate_cap.switch_ff` | at most 20 fF | the switches' share: one closed and one open `tgate_sw` on the node |
+| `switch_summing_cap` | `switch_cap.switch_ff` | at most 20 fF | the switches' share: one closed and one open `switch_top` on the node |
 | `ota_settle` | `ota_settle.settle_err_pct` | at most 2.4 % | the study's T = 40 gives an integrator gain of T / (1 + T), an error of 2.4 %; an incompletely settled step must err no more |
 | `ota_noise` | `ota_noise.noise_ratio` | at most 1 | the OTA's in-band noise no larger than the first array's kT/C, both referred to the modulator's input |
 | `ota_current` | `ota_op.idd_ua` | at most 60 uA | two OTAs with their CMFBs within the specification's 150 uA, with 30 uA left for the latch and the clock; the aim for the whole modulator is 60 uA |
@@ -119,36 +123,36 @@ temperature.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | row |
 |---|---|---|---|---|---|---|---|---|
-| `gain_06_db` | 67.6 | 53.9 | 68.8 | 67.3 | 71.4 | 66.8 | 68.1 | met |
-| `dc_gain_db` | 75.1 | 74.7 | 75.5 | 74.5 | 74.4 | 74.4 | 75.7 | |
-| `loop_gain_db` (T at 10 Hz) | 72.5 | 72.2 | 72.9 | 71.7 | 71.7 | 71.8 | 73.0 | |
-| `ugf_mhz` | 11.7 | 9.9 | 13.1 | 10.7 | 14.4 | 11.6 | 11.8 | |
-| `pm_deg` | 75.4 | 76.8 | 74.9 | 75.1 | 72.8 | 75.4 | 75.4 | met |
-| `beta_ota` (array's `beta_array`) | 0.739 (0.800) | 0.749 (0.803) | 0.748 (0.803) | 0.727 (0.796) | 0.727 (0.796) | 0.741 (0.800) | 0.737 (0.800) | |
-| `ota_input_ff` | 70.9 | 59.5 | 64.9 | 79.5 | 87.2 | 70.9 | 71.0 | missed but ss_hot |
-| `switch_ff` | 50.0 | 51.8 | 51.1 | 50.2 | 48.1 | 49.3 | 50.9 | missed |
-| `settle_err_pct` | 0.135 | 0.115 | 0.118 | 0.157 | 0.151 | 0.153 | 0.127 | met |
-| `settle_a_ns` (to 0.1 %) | 425 | 436 | 431 | 420 | 404 | 421 | 430 | |
-| `slew_vus` | 7.05 | 6.81 | 6.52 | 7.35 | 7.16 | 6.98 | 7.07 | |
-| `vn_white_nv` | 32.0 | 38.7 | 25.6 | 37.4 | 24.2 | 32.1 | 32.0 | |
-| `f_corner_khz` | 84 | 66 | 116 | 68 | 120 | 83 | 84 | |
-| `enbw_mhz` | 18.3 | 15.5 | 20.5 | 16.7 | 22.7 | 18.1 | 18.5 | |
-| `inband_uv` | 19.3 | 21.1 | 17.1 | 21.0 | 16.8 | 19.2 | 19.3 | |
+| `gain_06_db` | 67.3 | 53.8 | 68.6 | 67.1 | 71.5 | 66.4 | 67.8 | met |
+| `dc_gain_db` | 75.1 | 74.7 | 75.6 | 74.4 | 74.5 | 74.4 | 75.7 | |
+| `loop_gain_db` (T at 10 Hz) | 72.5 | 72.2 | 73.1 | 71.6 | 71.7 | 71.8 | 73.1 | |
+| `ugf_mhz` | 11.7 | 10.0 | 13.4 | 10.4 | 14.3 | 11.5 | 11.8 | |
+| `pm_deg` | 75.1 | 76.6 | 74.7 | 74.7 | 72.5 | 75.1 | 75.1 | met |
+| `beta_ota` (array's `beta_array`) | 0.739 (0.800) | 0.749 (0.803) | 0.748 (0.803) | 0.728 (0.796) | 0.727 (0.796) | 0.741 (0.800) | 0.737 (0.800) | |
+| `ota_input_ff` | 70.9 | 59.5 | 65.0 | 79.4 | 87.2 | 70.9 | 71.0 | missed but at ss_hot |
+| `switch_ff` | 4.98 | 5.08 | 5.04 | 4.88 | 4.87 | 4.82 | 5.12 | met |
+| `settle_err_pct` | 0.127 | 0.119 | 0.110 | 0.158 | 0.150 | 0.148 | 0.129 | met |
+| `settle_a_ns` (to 0.1 %) | 427 | 436 | 420 | 430 | 408 | 423 | 433 | |
+| `slew_vus` | 6.90 | 6.74 | 6.66 | 7.05 | 7.11 | 6.89 | 6.92 | |
+| `vn_white_nv` | 32.1 | 38.6 | 25.4 | 37.7 | 24.3 | 32.1 | 32.0 | |
+| `f_corner_khz` | 84 | 67 | 119 | 67 | 120 | 83 | 84 | |
+| `enbw_mhz` | 18.2 | 15.5 | 20.9 | 16.3 | 22.5 | 18.0 | 18.4 | |
+| `inband_uv` | 19.2 | 21.1 | 17.1 | 21.0 | 16.8 | 19.2 | 19.3 | |
 | `ktc_uv` | 21.9 | 24.0 | 19.3 | 24.0 | 19.3 | 21.9 | 21.9 | |
 | `noise_ratio` | 0.877 | 0.881 | 0.884 | 0.874 | 0.866 | 0.877 | 0.877 | met |
-| `idd_ua` | 27.7 | 27.5 | 26.6 | 28.3 | 27.8 | 27.6 | 27.7 | met |
-| `sat_margin_mv` | 93 | 123 | 80 | 84 | 67 | 84 | 101 | met |
+| `idd_ua` | 27.7 | 27.7 | 27.4 | 27.9 | 27.8 | 27.7 | 27.8 | met |
+| `sat_margin_mv` | 93 | 124 | 85 | 83 | 67 | 84 | 102 | met |
 | `tail_vsd_v` | 0.50 | 0.43 | 0.25 | 0.75 | 0.57 | 0.46 | 0.55 | |
-| `sink_vds_v` | 0.19 | 0.23 | 0.17 | 0.20 | 0.14 | 0.18 | 0.20 | |
-| `cm_err_high_mv` | 4.0 | 1.5 | 0.1 | 7.2 | 7.1 | 4.5 | 3.3 | missed at ff |
-| `cm_err_low_mv` | 3.8 | 1.5 | 0.4 | 7.2 | 7.0 | 4.3 | 3.2 | missed at ff |
-| `cm_settle_cycles` | 11 | 9 | 15 | 25 | 25 | 11 | 10 | missed at ff |
+| `sink_vds_v` | 0.19 | 0.24 | 0.17 | 0.19 | 0.14 | 0.18 | 0.20 | |
+| `cm_err_high_mv` | 0.44 | 0.73 | 1.59 | 1.79 | 2.15 | 1.07 | 0.36 | met |
+| `cm_err_low_mv` | 0.25 | 0.71 | 1.31 | 1.74 | 2.05 | 0.87 | 0.46 | met |
+| `cm_settle_cycles` | 8 | 8 | 15 | 9 | 9 | 9 | 9 | met |
 
 The offset row takes 40 mismatch samples at tt, ss_hot, ss_cold and ff_cold, the four corners of the pair's
-own row. Its worst is -9.97 mV (mean - 3 sigma at ss_hot) and +8.99 mV, within ±16.2 mV.
+own row. Its worst is -7.02 mV (mean - 3 sigma at ss_hot) and +7.11 mV, within ±16.2 mV.
 
-The OTA draws 26.6 to 28.3 uA, and `ota_checks` finds 27.7 uA against the 28 uA of its 14 units at tt. The
-CMFB draws no static current. Two OTAs take 53 to 57 uA of the specification's 150 uA, which leaves the latch
+The OTA draws 27.4 to 27.9 uA, and `ota_checks` finds 27.7 uA against the 28 uA of its 14 units at tt. The
+CMFB draws no static current. Two OTAs take 55 to 56 uA of the specification's 150 uA, which leaves the latch
 and the clock almost nothing of the 60 uA aim for the whole modulator.
 
 At ss_cold the pair biases with 0.25 V of VSD on its tail, and the folding sinks keep 0.17 V of VDS. The
@@ -161,38 +165,45 @@ SKY130.
 
 The step bench's ideal switches move the sampling plates at once, so the outputs first jump the other way
 by about 0.55 V and then slew. The output branch carries 2 uA, so the step slews for most of its first
-300 ns and reaches 0.1 % at 404 to 436 ns of the 478 ns phase. What is left at the phase's end, 0.12 to
+300 ns and reaches 0.1 % at 408 to 436 ns of the 478 ns phase. What is left at the phase's end, 0.11 to
 0.16 %, is mostly the array's ratio error and the finite gain, far inside the 2.4 % the loop allows.
 
 ## The summing node's allowance
 
 The capacitor arrays' issue declared 80 fF on each of the first integrator's summing nodes for the OTA's
-input and the switches. Neither share holds as drawn.
+input and the switches. This guide splits it as 60 fF for the OTA and 20 fF for the switches.
 
-- **The OTA.** At the loop's unity-gain frequency the OTA adds 59.5 to 87.2 fF. On the schematic it adds
-  55 fF at tt and 70 fF at ff_cold, so the layout's input wiring adds about 17 fF. At 100 kHz, where the
-  OTA's gain multiplies its gate-drain capacitance, it reads 116 to 153 fF (`ota_input_lf_ff`). The pair is
-  sized for the noise row, which keeps only 12 % of margin, so a smaller pair would trade one row for the
-  other.
-- **The switches.** The `tgate_sw` test cell adds 48 to 52 fF, of which the schematic holds 20 fF. The rest is
-  its A and B tracks and the columns that join them between its two rings. At the 0.2 V input common mode
-  the integrator's top-plate switches can be single nfets, which the integrator's issue draws.
+- **The switches.** One closed and one open `switch_top` add 4.8 to 5.1 fF, of which the schematic holds
+  0.9 fF. The first measurement used the bottom-plate switch `tgate_sw`, which added 48 to 52 fF, mostly its
+  A and B tracks and the columns that join them between its two rings. An nfet alone at 0.2 V needs none
+  of that.
+- **The OTA.** At the loop's unity-gain frequency the OTA adds 59.5 to 87.2 fF, over its 60 fF at six
+  corners (`signoff/pending` row `dsm2-sky130:spec:ota_input`). On the schematic it adds 55 fF at tt and
+  70 fF at ff_cold, so the layout's input wiring adds about 17 fF. At 100 kHz, where the OTA's gain
+  multiplies its gate-drain capacitance, it reads 116 to 154 fF (`ota_input_lf_ff`). The pair is sized for
+  the noise row, which keeps only 12 % of margin, so a smaller pair would trade one row for the other.
 
-At tt the array's node holds 1 681 fF with a feedback capacitance of 1 343 fF (`capcc_beta_int1`). With the
-80 fF allowance β is 0.763, and with the 121 fF measured it is 0.745 by the same sum. The OTA still has at
-least 53.9 dB of gain at ±0.6 VREF against the 37.5 dB that T = 40 asks, so no other row suffers. The
+Together they stay within the 80 fF at five corners and reach 84 fF at ff_hot and 92 fF at ff_cold. At tt
+the array's node holds 1 681 fF with a feedback capacitance of 1 343 fF (`capcc_beta_int1`). With the 80 fF
+allowance β is 0.763, and with the 76 fF measured it is 0.764 by the same sum. The OTA has at least 53.8 dB
+of gain at ±0.6 VREF against the 37.5 dB that T = 40 asks, so even at ff_cold no other row suffers. The
 feedback factor is measured again in the integrator.
 
 ## The common-mode feedback
 
-At five corners the output common mode comes within 5 mV of VCM from either rail in 9 to 15 cycles and ends
-within 4.5 mV. At ff_hot and ff_cold it ends 7.2 mV off, where the row asks for 5 mV, so it never counts as
-settled there. At 1.98 V, 3.2 mV of it is the
-bias's own mismatch: the tail and the output sources run at a smaller VSD than their diode, so with an ideal
-CMFB the sinks' gate sits 3.2 mV above VBIAS (`ota_op`'s `vcmfb_v` less `ibias_v`). The drawn CMFB adds the
-rest, most likely through its switches' charge and the clocks' coupling: on the schematic
-(`signoff sim signoff/dsm2-sky130.toml cmfb --schematic --corner ff_hot`) the errors are 3.9 and 4.3 mV. A longer pfet
-unit, or a VBP diode held at the tail's VSD, could cut the first part; neither was tried.
+From either rail the output common mode comes within 5 mV of VCM in 8 to 15 cycles and ends within 2.2 mV of
+it at every corner. Two things set that error, both found on the extracted cells at ff_hot.
+
+- **The bias.** With an ideal CMFB the sinks' gate must sit a little off VBIAS to carry what the tail and
+  output sources deliver. In the first drawing the IBIAS diode and the VBP feed ran at 0.57 and 0.90 V of
+  VDS against the sinks' 0.20 V, so the sinks' gate sat 3.2 mV above VBIAS at 1.98 V. The sampling units'
+  top plates carry about 30 fF of wiring, and that made the output's error 4.8 mV of the 7.2 mV measured
+  (the extracted `cmfb` deck run again with VBIAS raised by the 3.2 mV left 2.4 mV).
+  The cascodes KB0 and KB1 put both at about the sinks' VDS, and the gate now sits 0.3 to 1.4 mV below VBIAS.
+- **The switches.** Their charge and the clocks' coupling give the rest, about 2.4 mV at ff_hot.
+
+The fix cost the OTA 0.15 dB of `gain_06` at ss_hot, 0.3 deg of phase margin at ff_cold and 0.35 mV of
+saturation margin there, and 252 um^2 of area; every row keeps its margin.
 
 ## Second simulations and hand checks
 

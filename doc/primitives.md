@@ -15,6 +15,7 @@ the mirror have a guide of their own, doc/matching.md.
 | `mirror_n112` | a 1:1:2 cascoded nfet mirror with a mirror row of W 2 um, L 1 um and a cascode row of W 2 um, L 0.5 um on SKY130 (W 4 um, L 4 and 2 um on SG13G2, for the output resistance row), 2 fingers per unit of ratio (reference 2, outputs 2 and 4) in common-centroid order in x, the cascode row in the same order above, and dummies at both ends of both rows | `lsl::mirror` (on `lsl::fetrows`), `lsl::guardring` |
 | `mirror_p112` | the same mirror in pfets (`sky130_fd_pr__pfet_01v8`, `sg13_lv_pmos`) with sources, body and dummies on VDD, inside an n-tap ring in n-well | `lsl::mirror`, `lsl::guardring` (type n) |
 | `tgate_sw` | the integrators' switch, an nfet row in a p-tap ring and a pfet row in an n-tap ring in n-well, 2 fingers each in parallel between A and B with gates on CLK and CLKB. SKY130 uses low-threshold devices (`nfet_01v8_lvt` W 2 um, `pfet_01v8_lvt` W 4 um, L 0.35 um), SG13G2 W 3 and 6 um at L 0.13 um | `lsl::tgate` (on `lsl::fetrows`), `lsl::guardring` |
+| `switch_top` | the integrators' top-plate switch, one nfet row in a p-tap ring with a dummy finger at each end, between A and B with its gate on CLK: at the OTA's 0.2 V input common mode an nfet alone conducts. SKY130 `nfet_01v8_lvt` W 0.42 um, L 0.15 um, SG13G2 `sg13_lv_nmos` W 0.3 um, L 0.13 um, one finger | `lsl::fetrows`, `lsl::wrap_in_ring` |
 | `gate_inv`, `gate_nand2`, `gate_nor2` | static CMOS logic for the clock generator, SR latch and DAC drivers, nfets in a p-tap ring under pfets in an n-tap ring, with inputs A (and B) and output Y. The nfet and pfet widths are 1 and 2 um for the inverter, 2 and 2 um for the NAND2 and 1 and 4 um for the NOR2, all at minimum length | `lsl::gate` (on `lsl::cmos_blocks`) |
 
 Each array has its own unit, chosen below. The first array's unit is 5 x 5 um on both kits: a
@@ -281,6 +282,25 @@ ss_cold corner, before ss_cold joined the configurations). The input's common mo
 integrator's input switches would open there. SKY130 now uses its low-threshold devices. SG13G2 has no
 low-threshold lv device, so its switch is three times wider. This is why ss_cold is a corner of both
 primitives configurations.
+
+### The top-plate switch: `switch_top_ron`
+
+The OTA's inputs sit at 0.2 V, so the switches on the summing nodes need no pfet. `switch_top` is one nfet
+finger in a p-tap ring, as small as the kit draws it, because each switch on a summing node lowers the
+integrator's feedback factor (doc/ota.md). Bench `benches/switch_top_ron.sp` holds A at
+`ota_input_common_mode` with 10 mV across the closed switch in each direction and takes the larger
+resistance. Settling to 1e-4 takes 9.2 time constants of the loop's 12 ns plus the switch's R Cs1, within the
+478 ns phase, so R Cs1 <= 40 ns: R <= 148 kohm on SKY130 and 161 kohm on SG13G2. The bound is half of that,
+**at most 70 kohm**, for the same reasons as the bottom-plate switch's.
+
+| kit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| sky130 | 2.39 | 4.16 | 2.82 | 1.50 |
+| sg13g2 | 3.80 | 6.88 | 7.10 | 2.51 |
+
+The table gives kohm from `signoff run signoff/primitives-<kit>.toml`. On SG13G2 the standard nfet conducts
+at 0.2 V even at ss_cold on its 1.08 V supply. What one closed and one open `switch_top` add to a summing node
+is the OTA's row `switch_summing_cap` (doc/ota.md).
 
 ### The gates: `gate_logic_errors` and `inv_tpd`
 
