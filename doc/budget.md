@@ -7,20 +7,20 @@ whenever you change a bench, a cell or the study.
 
 | run | kit | corners x samples | faults | wall s | core s | ngspice starts | extractions |
 |---|---|---|---|---|---|---|---|
-| `make pytest` (all Python tests, 864 passing and 31 expected failures; the structure cases build both kits' cells once in Magic) | both | — | — | 134.0 | 134.2 | 0 | 0 |
+| `make pytest` (all Python tests, 882 passing and 31 expected failures; the structure cases build both kits' cells once in Magic) | both | — | — | 151.2 | 151.8 | 0 | 0 |
 | `make study-check` (the whole study, both kits, with its ten trial loop gains, compared with the committed files) | both | tt x 4 noise records | — | 58.7 | 58.6 | 0 | 0 |
-| `make schematics-check` (both cells' netlists on both kits against their xschem schematics) | both | — | — | 0.5 | 0.5 | 0 | 0 |
-| `make benches-check` (the 15 decks against their xschem bench schematics, both kits) | both | — | — | 2.7 | 2.7 | 0 | 0 |
-| `make layout KIT=sky130` (Magic, 12 cells) | sky130 | — | — | 8.5 | 8.5 | 0 | 0 |
-| `make layout KIT=sg13g2` (Magic, 12 cells) | sg13g2 | — | — | 8.1 | 8.0 | 0 | 0 |
-| `make check-drc KIT=<kit>` (Magic's DRC reports, 12 cells) | each | — | — | 0.02 | 0.01 | 0 | 0 |
-| `make check-structure KIT=sky130` (12 cells) | sky130 | — | — | 3.5 | 3.5 | 0 | 0 |
-| `make check-structure KIT=sg13g2` (12 cells) | sg13g2 | — | — | 3.5 | 3.5 | 0 | 0 |
-| `make lvs-klayout KIT=sg13g2` (the kit's deck, 12 cells) | sg13g2 | — | — | 46.4 | 46.4 | 0 | 0 |
-| `signoff run signoff/primitives-sky130.toml` (drc, lvs and pex on 10 cells, capratio, capratio2, capbeta, capbeta2, mirror_ratio, tgate_ron and gate_logic at 4 corners, diffpair_offset at 4 corners x 40 samples, and 4 faults, one of them re-running the gate bench) | sky130 | 4 (4 x 40) | 4 | 27.1 | 110.4 | 192 | 10 |
-| `signoff run signoff/primitives-sg13g2.toml` (the same) | sg13g2 | 4 (4 x 40) | 4 | 28.4 | 121.6 | 192 | 10 |
-| `signoff run signoff/dsm2-sky130.toml` (drc, lvs and pex on ota_fc, cmfb_sc, capcc_int1 and tgate_sw; ota_op, ota_loop, ota_noise, ota_settle, cmfb and tgate_cap at the 7 locked corners, ota_offset at 4 corners x 40 samples) | sky130 | 7 (4 x 40) | 0 | 41.8 | 317.1 | 202 | 4 |
-| `signoff run signoff/dsm2-sg13g2.toml` (drc, lvs and pex on the provisional ota_fc and cmfb_sc; the locked rows pending) | sg13g2 | — | 0 | 6.4 | 17.1 | 0 | 2 |
+| `make schematics-check` (the OTA's, the CMFB's and the top-plate switch's netlists on both kits against their xschem schematics) | both | — | — | 0.7 | 0.8 | 0 | 0 |
+| `make benches-check` (the 16 decks against their xschem bench schematics, both kits) | both | — | — | 2.8 | 2.8 | 0 | 0 |
+| `make layout KIT=sky130` (Magic, 13 cells) | sky130 | — | — | 10.7 | 10.7 | 0 | 0 |
+| `make layout KIT=sg13g2` (Magic, 13 cells) | sg13g2 | — | — | 8.5 | 8.4 | 0 | 0 |
+| `make check-drc KIT=<kit>` (Magic's DRC reports, 13 cells) | each | — | — | 0.02 | 0.01 | 0 | 0 |
+| `make check-structure KIT=sky130` (13 cells) | sky130 | — | — | 4.3 | 4.2 | 0 | 0 |
+| `make check-structure KIT=sg13g2` (13 cells) | sg13g2 | — | — | 4.0 | 4.0 | 0 | 0 |
+| `make lvs-klayout KIT=sg13g2` (the kit's deck, 13 cells) | sg13g2 | — | — | 54.3 | 54.3 | 0 | 0 |
+| `signoff run signoff/primitives-sky130.toml` (drc, lvs and pex on 11 cells, capratio, capratio2, capbeta, capbeta2, mirror_ratio, tgate_ron, switch_top_ron and gate_logic at 4 corners, diffpair_offset at 4 corners x 40 samples, and 4 faults, one of them re-running the gate bench) | sky130 | 4 (4 x 40) | 4 | 27.2 | 110.3 | 196 | 11 |
+| `signoff run signoff/primitives-sg13g2.toml` (the same) | sg13g2 | 4 (4 x 40) | 4 | 26.9 | 118.4 | 196 | 11 |
+| `signoff run signoff/dsm2-sky130.toml` (drc, lvs and pex on ota_fc, cmfb_sc, capcc_int1 and switch_top; ota_op, ota_loop, ota_noise, ota_settle, cmfb and switch_cap at the 7 locked corners, ota_offset at 4 corners x 40 samples) | sky130 | 7 (4 x 40) | 0 | 46.8 | 303.1 | 202 | 4 |
+| `signoff run signoff/dsm2-sg13g2.toml` (drc, lvs and pex on the provisional ota_fc and cmfb_sc; the locked rows pending) | sg13g2 | — | 0 | 5.9 | 14.2 | 0 | 2 |
 
 Not in CI, run by hand while designing:
 
@@ -33,11 +33,11 @@ Not in CI, run by hand while designing:
 The ngspice starts count one session per corner and per mismatch sample. signoff runs them side by side on
 the machine's cores, so on 2 cores the core seconds, not the wall, are what counts. Each array bench is one
 ngspice session per corner with its single-point AC analyses inside it. The pair's offset row runs 40
-samples at each of the 4 corners, 160 of the 192 starts of each primitives run, and the OTA's offset row
+samples at each of the 4 corners, 160 of the 196 starts of each primitives run, and the OTA's offset row
 160 of the 202 starts of the SKY130 modulator run. The OTA's benches run once per corner; ota_settle and
 cmfb are transients of 10 and 24 clock cycles with the drawn CMFB.
 
-The sum is about 14.6 core-minutes. A whole `.ci/run` on a clean clone of commit 0d663a6 with an empty HOME
+The sum is about 14 core-minutes. A whole `.ci/run` on a clean clone of commit 0d663a6 with an empty HOME
 took 390 s wall and 887 core seconds on this machine; it adds the venv install (numpy, scipy, klayout,
 matplotlib and pytest from PyPI). The runs in the table were measured one at a time after it.
 
@@ -54,7 +54,7 @@ shares are plans. A cell that outgrows its share is redrawn before the top cell 
 | `capcc_int1`, measured | 9 772 | 10 629 | 9 772 | 10 629 |
 | `capcc_int2`, measured | 13 389 | 13 073 | 13 389 | 13 073 |
 | both arrays (at most 24 000) | 23 161 | 23 702 | 23 161 | 23 702 |
-| two `ota_fc`, measured 5 265 and 5 289 a cell | 8 000 | 8 000 | 3 000 | 2 800 |
+| two `ota_fc`, measured 5 517 and 5 511 a cell | 8 000 | 8 000 | 3 000 | 2 800 |
 | two `cmfb_sc`, measured 3 716 and 3 616 a cell | 4 000 | 4 000 | 800 | 700 |
 | the integrators' switches, about 26 | 8 000 | 8 000 | 1 500 | 1 400 |
 | `latch_sa`, `sr_latch` and the DAC drivers | 2 000 | 2 000 | 500 | 450 |
@@ -68,9 +68,9 @@ cells of the library's transistor primitives take 165 to 1 310 um^2 each with th
 aim holds only if the OTAs, switches and logic share rings and the wiring runs over the cells. The OTA issues
 measure their cells against the aim's shares, and the share columns stay the limit.
 
-The OTA and the CMFB are now drawn, and both are over their shares. Two OTAs and two CMFBs take 17 962 um^2
-on SKY130 and 17 810 um^2 on SG13G2 against the 12 000 their shares allow. With the arrays that is 41 123 and
-41 512 um^2, which leaves 18 877 and 18 488 um^2 of the specification's 60 000 for the switches, the latch,
+The OTA and the CMFB are now drawn, and both are over their shares. Two OTAs and two CMFBs take 18 466 um^2
+on SKY130 and 18 254 um^2 on SG13G2 against the 12 000 their shares allow. With the arrays that is 41 627 and
+41 956 um^2, which leaves 18 373 and 18 044 um^2 of the specification's 60 000 for the switches, the latch,
 the clock and the wiring, whose shares add up to 24 000. The plan holds only if those blocks come in about a
 quarter under their shares, or if the OTA and the CMFB are redrawn smaller (`signoff/pending` rows
 `area:ota_fc` and `area:cmfb_sc`, `doc/ota.md`).

@@ -208,18 +208,18 @@ saturation margin there, and 252 um^2 of area; every row keeps its margin.
 ## Second simulations and hand checks
 
 Each figure that signoff does not re-simulate is compared once with a second simulation or a hand
-calculation, on the schematic at tt.
+calculation, on the schematic at tt, at commit 5c4a703.
 
 `make ota-checks KIT=sky130` (benches/ota_checks.py):
 
 | check | bench | second figure | bound | verdict |
 |---|---|---|---|---|
-| T at 10 Hz, probe against open-loop A times `beta_ota` from a separate `.ac` | 4433 | 4401 | 5 % | pass |
+| T at 10 Hz, probe against open-loop A times `beta_ota` from a separate `.ac` | 4458 | 4425 | 5 % | pass |
 | A times `beta_ota` at the probe's unity-gain frequency | 0.936 | 1 | 10 % | pass |
 | phase margin, probe against 180 + phase of A | 81.83 deg | 81.79 deg | 5 deg | pass |
-| white density against 16kT/(3 gm1) with the sources' and sinks' share | 31.5 nV/sqrt(Hz) | 20.8 nV/sqrt(Hz) | factor 2 in power | **fail** |
+| white density against 16kT/(3 gm1) with the sources' and sinks' share | 31.6 nV/sqrt(Hz) | 20.9 nV/sqrt(Hz) | factor 2 in power | **fail** |
 | folded white noise in band against white x sqrt(π/2 β f_u / OSR) | 13.63 uV | 13.82 uV | 15 % | pass |
-| supply current against IBIAS times 14 units | 27.66 uA | 28 uA | 6 % | pass |
+| supply current against IBIAS times 14 units | 27.73 uA | 28 uA | 6 % | pass |
 
 The white density fails by 1.51 in amplitude (2.3 in power). The pair is in moderate inversion (gm/Id
 16.2 /V), so the check uses 4kT(2/3)gm for every device. The kit's BSIM4 models use holistic thermal noise,
@@ -228,7 +228,7 @@ a listed miss (`bench:ota-white-hand`). The folded figure, which the row uses, a
 
 `make settle-check KIT=sky130` (benches/settle_check.py) compares the settling with the single-pole
 prediction τ = 1/(2π f_u β) from its own `.ac`: β 0.802 and f_u 17.1 MHz give 11.6 ns. A 20 mV step fits
-9.9 ns, 0.85 of it, within the 0.8 to 1.25 the check allows. The largest step's tail fits 7.9 ns, 0.68 of it,
+9.9 ns, 0.85 of it, within the 0.8 to 1.25 the check allows. The largest step's tail fits 7.7 ns, 0.67 of it,
 which fails (`bench:settle-check-large`). That step slews for most of its first 290 ns, and the tail after the
 slewing is faster than the small-signal loop. The cause was not traced.
 
