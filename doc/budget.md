@@ -37,9 +37,9 @@ samples at each of the 4 corners, 160 of the 196 starts of each primitives run, 
 160 of the 202 starts of the SKY130 modulator run. The OTA's benches run once per corner; ota_settle and
 cmfb are transients of 10 and 24 clock cycles with the drawn CMFB.
 
-The sum is about 14 core-minutes. A whole `.ci/run` on a clean clone of commit 0d663a6 with an empty HOME
-took 390 s wall and 887 core seconds on this machine; it adds the venv install (numpy, scipy, klayout,
-matplotlib and pytest from PyPI). The runs in the table were measured one at a time after it.
+The sum is about 14 core-minutes. A whole `.ci/run` on a clean clone of commit b86831c with an empty HOME
+took 438 s wall and 942 core seconds on this machine; it adds the venv install (numpy, scipy, klayout,
+matplotlib and pytest from PyPI). The runs in the table were measured one at a time before it.
 
 ## Area plan
 
