@@ -16,18 +16,17 @@ c<group letter><integrator>_units as the benches read them (cs2_units for CSP of
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-KITFACTS = ROOT / "checks" / "kitfacts.tcl"
 
-# ngspice scale suffixes, longest first so that "meg" is not read as "m"
-SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
-            ("p", 1e-12), ("f", 1e-15)]
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?")
+# Take the shared readers from the model package
+sys.path.insert(0, str(ROOT))
+from model import ngspice_files  # noqa: E402
+from model.ngspice_files import spice_number  # noqa: E402
+
 PORT = re.compile(r"(C[A-Z])([PN])_(TOP|BOT)")
 PARAM_LINE = re.compile(r"\.(param|csparam)\s+(\w+)\s*=\s*(\S+)", re.IGNORECASE)
 SIDES = ("P", "N")
@@ -48,24 +47,12 @@ def say(text):
 
 # ---- numbers and kit facts --------------------------------------------------------------------------
 
-def spice_number(text):
-    """Value of a plain ngspice number with an optional scale suffix; None when it is not one."""
-    text = text.lower()
-    for suffix, scale in SUFFIXES:
-        if text.endswith(suffix) and NUMBER.fullmatch(text[: -len(suffix)]):
-            return float(text[: -len(suffix)]) * scale
-    return float(text) if NUMBER.fullmatch(text) else None
-
-
 def kit_fact(kit, *keys):
-    """One kit fact as text, read through checks/kitfacts.tcl so that kits/ stays the one source."""
+    """One kit fact as text (model/ngspice_files.py), its failure this program's."""
     try:
-        run = subprocess.run(["tclsh", str(KITFACTS), kit, *keys], capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise HandError("tclsh not found; it is needed to read the kit") from error
-    if run.returncode != 0:
-        raise HandError(run.stderr.strip() or f"kit fact {' '.join(keys)} of {kit} not read")
-    return run.stdout.strip()
+        return ngspice_files.kit_fact(kit, *keys)
+    except ngspice_files.SpiceFileError as error:
+        raise HandError(str(error)) from error
 
 
 def mim_facts(kit):

@@ -31,7 +31,11 @@ import sys
 import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-KITFACTS = ROOT / "checks" / "kitfacts.tcl"
+
+# Take the shared readers from the model package
+sys.path.insert(0, str(ROOT))
+from model import ngspice_files  # noqa: E402
+
 SETTLE_DECK = ROOT / "benches" / "ota_settle.sp"
 CELLS = ("ota_fc", "cmfb_sc", "capcc_int1")
 
@@ -71,14 +75,11 @@ def say(text):
 # ---- kit and design files -------------------------------------------------------------------------
 
 def kit_fact(kit, key):
-    """One kit fact as text, read through checks/kitfacts.tcl."""
+    """One kit fact as text (model/ngspice_files.py), its failure this check's."""
     try:
-        run = subprocess.run(["tclsh", str(KITFACTS), kit, key], capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise CheckError("tclsh not found; it is needed to read the kit") from error
-    if run.returncode != 0:
-        raise CheckError(run.stderr.strip() or f"kit fact {key} of {kit} not read")
-    return run.stdout.strip()
+        return ngspice_files.kit_fact(kit, key)
+    except ngspice_files.SpiceFileError as error:
+        raise CheckError(str(error)) from error
 
 
 def model_lines(kit, pdk_root):
@@ -292,30 +293,12 @@ def read_figures(text, names):
 
 
 def read_columns(path, vectors):
-    """The scale and each vector of an ngspice wrdata file (one scale-value pair per vector a row)."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path.name} not written")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError as error:
-            raise CheckError(f"{path.name}: line {number} is not numbers: {line.strip()!r}") from error
-        if len(row) != 2 * vectors:
-            raise CheckError(f"{path.name}: line {number} has {len(row)} columns, not {2 * vectors}")
-        rows.append(row)
-    if len(rows) < FIT_POINTS:
-        raise CheckError(f"{path.name}: {len(rows)} rows, too few")
-    table = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(table)):
-        raise CheckError(f"{path.name}: holds a value that is not finite")
-    scale = table[:, 0]
-    if numpy.any(numpy.diff(scale) <= 0):
-        raise CheckError(f"{path.name}: the scale does not rise")
-    return scale, [table[:, 2 * k + 1] for k in range(vectors)]
+    """The scale and each vector of an ngspice wrdata file (model/ngspice_files.py), its failure this
+    check's."""
+    try:
+        return ngspice_files.read_wrdata(path, vectors, FIT_POINTS)
+    except ngspice_files.SpiceFileError as error:
+        raise CheckError(str(error)) from error
 
 
 # ---- the calculation ---------------------------------------------------------------------------------

@@ -15,6 +15,13 @@ import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
+# Take the wrdata reader from the model package
+sys.path.insert(0, str(ROOT))
+from model import ngspice_files  # noqa: E402
+
+# Need this many points to draw a curve
+LEAST_ROWS = 10
+
 # Export the loop gain of the current-injection run and the differential output of the step run
 EXPORTS = {
     "ota_loop": ("setplot ac2\nwrdata loop_gain.txt tmag tphase\n", "loop_gain.txt", 3),
@@ -64,20 +71,11 @@ def run_copy(kit, bench, corner, out):
     (work / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise PlotError(f"ngspice failed on {work / 'run.sp'} (see run.log)")
-    return read_columns(work / data_name, columns)
-
-
-def read_columns(path, columns):
-    """wrdata writes x, y pairs for each vector; the x column and every y column."""
-    if not path.is_file():
-        raise PlotError(f"{path} was not written")
     try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise PlotError(f"{path}: {error}") from error
-    if data.shape[0] < 10 or data.shape[1] < 2 * (columns - 1):
-        raise PlotError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, too few")
-    return numpy.column_stack([data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns - 1)])
+        scale, vectors = ngspice_files.read_wrdata(work / data_name, columns - 1, LEAST_ROWS)
+    except ngspice_files.SpiceFileError as error:
+        raise PlotError(str(error)) from error
+    return numpy.column_stack([scale] + vectors)
 
 
 def plot_loop(data, kit, corner, path):

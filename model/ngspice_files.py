@@ -1,0 +1,66 @@
+"""ngspice files for the project's scripts: kit facts, ngspice numbers and wrdata tables."""
+import pathlib
+import re
+import subprocess
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KITFACTS = ROOT / "checks" / "kitfacts.tcl"
+
+# Scale suffixes, longest first so that "meg" is not read as "m"
+SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+            ("p", 1e-12), ("f", 1e-15)]
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?")
+
+
+class SpiceFileError(Exception):
+    """A kit fact or file that a script cannot use; the script then fails."""
+
+
+def spice_number(text):
+    """Value of a plain ngspice number with an optional scale suffix; None when it is not one."""
+    text = text.lower()
+    for suffix, scale in SUFFIXES:
+        if text.endswith(suffix) and NUMBER.fullmatch(text[: -len(suffix)]):
+            return float(text[: -len(suffix)]) * scale
+    return float(text) if NUMBER.fullmatch(text) else None
+
+
+def kit_fact(kit, *keys):
+    """One kit fact as text, read through checks/kitfacts.tcl so that kits/ stays the one source."""
+    try:
+        run = subprocess.run(["tclsh", str(KITFACTS), kit, *keys], capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SpiceFileError("tclsh not found; it is needed to read the kit") from error
+    if run.returncode != 0:
+        raise SpiceFileError(run.stderr.strip() or f"kit fact {' '.join(keys)} of {kit} not read")
+    return run.stdout.strip()
+
+
+def read_wrdata(path, vectors, least_rows):
+    """The scale and each vector of an ngspice wrdata file (one scale-value pair per vector a row): every
+    line numbers, every value finite, the scale rising, at least least_rows rows."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SpiceFileError(f"{path.name} not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError as error:
+            raise SpiceFileError(f"{path.name}: line {number} is not numbers: {line.strip()!r}") from error
+        if len(row) != 2 * vectors:
+            raise SpiceFileError(f"{path.name}: line {number} has {len(row)} columns, not {2 * vectors}")
+        rows.append(row)
+    if len(rows) < least_rows:
+        raise SpiceFileError(f"{path.name}: {len(rows)} rows, too few")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise SpiceFileError(f"{path.name}: holds a value that is not finite")
+    scale = table[:, 0]
+    if numpy.any(numpy.diff(scale) <= 0):
+        raise SpiceFileError(f"{path.name}: the scale does not rise")
+    return scale, [table[:, 2 * k + 1] for k in range(vectors)]

@@ -1,0 +1,81 @@
+"""Shared ngspice readers (model/ngspice_files.py) and the OTA plots' deck edit (doc/ota_plots.py)."""
+import importlib.util
+import pathlib
+import sys
+
+import pytest
+
+from model import ngspice_files as nf
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def load_plots():
+    spec = importlib.util.spec_from_file_location("ota_plots", ROOT / "doc" / "ota_plots.py")
+    module = importlib.util.module_from_spec(spec)
+    writes = sys.dont_write_bytecode
+    sys.dont_write_bytecode = True
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        sys.dont_write_bytecode = writes
+    return module
+
+
+def wrdata(path, rows):
+    path.write_text("".join(" ".join(f"{v:.6e}" for v in row) + "\n" for row in rows))
+    return path
+
+
+def test_numbers_with_suffixes():
+    assert nf.spice_number("2meg") == 2e6 and nf.spice_number("1.5m") == pytest.approx(1.5e-3)
+    assert nf.spice_number("5x") is None and nf.spice_number("") is None
+
+
+def test_reads_two_vectors(tmp_path):
+    rows = [(k, 10.0 * k, k, -k) for k in range(1, 6)]
+    scale, (first, second) = nf.read_wrdata(wrdata(tmp_path / "w.txt", rows), 2, 5)
+    assert list(scale) == [1, 2, 3, 4, 5] and first[2] == 30.0 and second[4] == -5.0
+
+
+def test_one_row_short_fails(tmp_path):
+    rows = [(k, 1.0) for k in range(1, 5)]
+    with pytest.raises(nf.SpiceFileError, match="4 rows, too few"):
+        nf.read_wrdata(wrdata(tmp_path / "w.txt", rows), 1, 5)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("1 2\n2 x\n", "line 2 is not numbers"),
+    ("1 2 3\n", "has 3 columns, not 2"),
+    ("1 2\n1 3\n", "does not rise"),
+    ("1 2\n2 nan\n", "not finite"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
+    path = tmp_path / "w.txt"
+    path.write_text(text)
+    with pytest.raises(nf.SpiceFileError, match=message):
+        nf.read_wrdata(path, 1, 2)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(nf.SpiceFileError, match="not written"):
+        nf.read_wrdata(tmp_path / "none.txt", 1, 1)
+
+
+def test_kit_fact_reads_and_refuses():
+    assert nf.kit_fact("sky130", "vdd") == "1.8"
+    with pytest.raises(nf.SpiceFileError):
+        nf.kit_fact("nokit", "vdd")
+
+
+def test_export_goes_before_the_one_endc():
+    plots = load_plots()
+    deck = plots.with_export("t\n.control\nop\n.endc\n.end\n", "wrdata a.txt v(x)\n")
+    assert deck == "t\n.control\nop\nwrdata a.txt v(x)\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("text", ["t\n.control\nop\n.end\n", "t\n.control\n.endc\n.control\n.endc\n.end\n"])
+def test_deck_without_one_endc_fails(text):
+    plots = load_plots()
+    with pytest.raises(plots.PlotError, match="no single .endc"):
+        plots.with_export(text, "wrdata a.txt v(x)\n")
