@@ -195,10 +195,11 @@ From either rail the output common mode comes within 5 mV of VCM in 8 to 15 cycl
 it at every corner. Two things set that error, both found on the extracted cells at ff_hot.
 
 - **The bias.** With an ideal CMFB the sinks' gate must sit a little off VBIAS to carry what the tail and
-  output sources deliver. In the first drawing the IBIAS diode and the VBP feed ran at 0.57 and 0.90 V of
-  VDS against the sinks' 0.20 V, so the sinks' gate sat 3.2 mV above VBIAS at 1.98 V. The sampling units'
-  top plates carry about 30 fF of wiring, and that made the output's error 4.8 mV of the 7.2 mV measured
-  (the extracted `cmfb` deck run again with VBIAS raised by the 3.2 mV left 2.4 mV).
+  output sources deliver. In the first drawing (`signoff run signoff/dsm2-sky130.toml` at commit c80f20d,
+  ff_hot) the IBIAS diode and the VBP feed ran at 0.57 and 0.90 V of VDS against the sinks' 0.20 V, so the
+  sinks' gate sat 3.2 mV above VBIAS at 1.98 V. The sampling units' top plates carry about 30 fF of wiring
+  in that run's extracted `cmfb_sc`, and that made the output's error 4.8 mV of the 7.2 mV measured: the
+  extracted `cmfb` deck run again with VBIAS raised by the 3.2 mV left 2.4 mV.
   The cascodes KB0 and KB1 put both at about the sinks' VDS, and the gate now sits 0.3 to 1.4 mV below VBIAS.
 - **The switches.** Their charge and the clocks' coupling give the rest, about 2.4 mV at ff_hot.
 
