@@ -23,15 +23,15 @@ import math
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-# Read ngspice numbers with the project's one reader, beta_by_hand's, without a cache folder under benches/
-sys.dont_write_bytecode = True
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from beta_by_hand import spice_number  # noqa: E402
+# Take the shared readers and runner from the model package
+sys.path.insert(0, str(ROOT))
+from model import ngspice_files  # noqa: E402
+from model.ngspice_files import spice_number  # noqa: E402
+
 BENCHES = ("ota_op", "ota_loop", "ota_noise")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 PARAM_LINE = re.compile(r"^\s*\.(?:param|csparam)\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
@@ -206,21 +206,14 @@ def open_loop_deck(header, input_ff, frequency_ugf):
 
 
 def run_deck(folder, name, text, cells):
-    """Run one deck with ngspice in its folder; its printed figures."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
+    """Run one deck with ngspice in its folder (model/ngspice_files.py); its printed figures."""
     shutil.copyfile(cells, folder / "cells.spice")
-    say(f"running {deck}")
+    say(f"running {folder / name}.sp")
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise CheckError("ngspice not found") from error
-    log = folder / f"{name}.log"
-    log.write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"^\s*error", line, re.I)]
-    if done.returncode != 0 or errors:
-        raise CheckError(f"{deck}: ngspice failed ({errors[0] if errors else f'exit {done.returncode}'}); see {log}")
-    return read_figures(done.stdout, log)
+        output = ngspice_files.run_deck(folder, f"{name}.sp", text)
+    except ngspice_files.SpiceFileError as error:
+        raise CheckError(str(error)) from error
+    return read_figures(output, folder / f"{name}.log")
 
 
 # ---- the hand estimates -----------------------------------------------------------------------------

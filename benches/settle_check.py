@@ -25,7 +25,6 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 import numpy
@@ -253,21 +252,13 @@ def bench_circuit(text):
 # ---- running and reading ngspice ----------------------------------------------------------------
 
 def run_ngspice(folder, name, text):
-    """Write a deck, run it in batch mode and return its output; a failed run raises."""
-    deck = folder / name
-    deck.write_text(text)
-    say(f"running {deck.relative_to(ROOT) if deck.is_relative_to(ROOT) else deck}")
+    """Write a deck, run it in batch mode and return its output (model/ngspice_files.py); a failed run
+    raises."""
+    say(f"running {(folder / name).relative_to(ROOT) if (folder / name).is_relative_to(ROOT) else folder / name}")
     try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise CheckError("ngspice not found") from error
-    output = run.stdout + run.stderr
-    (folder / f"{deck.stem}.log").write_text(output)
-    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
-    if run.returncode != 0 or errors:
-        shown = "; ".join(errors[:3]) or f"exit code {run.returncode}"
-        raise CheckError(f"{name}: ngspice failed: {shown}")
-    return output
+        return ngspice_files.run_deck(folder, name, text)
+    except ngspice_files.SpiceFileError as error:
+        raise CheckError(str(error)) from error
 
 
 def read_figures(text, names):

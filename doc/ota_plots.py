@@ -8,7 +8,6 @@ doc/img/ota_settle-<kit>.png. Run it through `make ota-plots KIT=<kit>`, which r
 import argparse
 import pathlib
 import shutil
-import subprocess
 import sys
 
 import numpy
@@ -62,16 +61,9 @@ def run_copy(kit, bench, corner, out):
     for extra in folder.iterdir():
         if extra.is_file() and extra.suffix == ".spice":
             shutil.copyfile(extra, work / extra.name)
-    (work / "run.sp").write_text(with_export(text, export))
     say(f"running {work / 'run.sp'}")
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise PlotError(f"ngspice is not on PATH: {error}") from error
-    (work / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise PlotError(f"ngspice failed on {work / 'run.sp'} (see run.log)")
-    try:
+        ngspice_files.run_deck(work, "run.sp", with_export(text, export))
         scale, vectors = ngspice_files.read_wrdata(work / data_name, columns - 1, LEAST_ROWS)
     except ngspice_files.SpiceFileError as error:
         raise PlotError(str(error)) from error

@@ -1,4 +1,4 @@
-"""ngspice files for the project's scripts: kit facts, ngspice numbers and wrdata tables."""
+"""ngspice files for the project's scripts: kit facts, ngspice numbers, batch runs and wrdata tables."""
 import pathlib
 import re
 import subprocess
@@ -64,3 +64,23 @@ def read_wrdata(path, vectors, least_rows):
     if numpy.any(numpy.diff(scale) <= 0):
         raise SpiceFileError(f"{path.name}: the scale does not rise")
     return scale, [table[:, 2 * k + 1] for k in range(vectors)]
+
+
+def run_deck(folder, name, text):
+    """Write deck name into folder, run it with ngspice in batch mode there, keep its output beside it as
+    <stem>.log and return that output; a non-zero exit or any line that starts with 'error' fails."""
+    folder = pathlib.Path(folder)
+    deck = folder / name
+    deck.write_text(text)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SpiceFileError("ngspice not found") from error
+    output = run.stdout + run.stderr
+    log = folder / f"{deck.stem}.log"
+    log.write_text(output)
+    errors = [line.strip() for line in output.splitlines() if re.match(r"^\s*error", line, re.IGNORECASE)]
+    if run.returncode != 0 or errors:
+        shown = "; ".join(errors[:3]) or f"exit code {run.returncode}"
+        raise SpiceFileError(f"{name}: ngspice failed: {shown}; see {log}")
+    return output

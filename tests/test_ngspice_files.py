@@ -79,3 +79,15 @@ def test_deck_without_one_endc_fails(text):
     plots = load_plots()
     with pytest.raises(plots.PlotError, match="no single .endc"):
         plots.with_export(text, "wrdata a.txt v(x)\n")
+
+
+def test_run_deck_returns_output_and_keeps_log(tmp_path):
+    deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    output = nf.run_deck(tmp_path, "divider.sp", deck)
+    assert "v(b) = 5.000000e-01" in output and (tmp_path / "divider.log").read_text() == output
+
+
+def test_run_deck_with_an_error_fails(tmp_path):
+    deck = "broken\nV1 a 0 1\n.control\nop\nlet x = nosuchvector\n.endc\n.end\n"
+    with pytest.raises(nf.SpiceFileError, match="broken.sp: ngspice failed"):
+        nf.run_deck(tmp_path, "broken.sp", deck)
