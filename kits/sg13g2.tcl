@@ -52,6 +52,9 @@ dict set kit tap_metal {conductor m1 first_metal m1}
 dict set kit cap generator  sg13g2::cap_cmim
 dict set kit cap device     cap_cmim
 dict set kit cap unit       {w 5.0 l 5.0}
+# Plate sizes the generator draws as given, from sg13g2::cap_cmim_defaults. sg13g2::cap_check moves a size
+# outside them to the nearest limit.
+dict set kit cap limits     {wmin 2.0 wmax 30.0 lmin 2.0 lmax 30.0}
 dict set kit cap density    {area_ff_um2 1.50 perimeter_ff_um 0.19}
 dict set kit cap plate_layer m5
 dict set kit cap top_contact mimcc
@@ -68,9 +71,16 @@ dict set kit cap unit_gap 0.6
 # the summing node's coupling to ground stays within its share of the feedback factor.
 dict set kit cap shield_space 1.0
 
-# Transistors from Magic's generators.
-dict set kit nfet {generator sg13g2::sg13_lv_nmos device sg13_lv_nmos lmin 0.13 params {guard 0 viagate 0 botc 0}}
-dict set kit pfet {generator sg13g2::sg13_lv_pmos device sg13_lv_pmos lmin 0.13 params {guard 0 viagate 0 botc 0}}
+# Transistors from Magic's generators, with the finger sizes each draws as given. lmin and wmin come from
+# the device's defaults proc (sg13g2::sg13_lv_nmos_defaults and sg13g2::sg13_lv_pmos_defaults);
+# the generator's check draws the minimum in place of a smaller size. wmax and lmax are the 29 um to which
+# sg13g2::mos_check's tap-spacing estimate sets an oversize device.
+dict set kit nfet {generator sg13g2::sg13_lv_nmos device sg13_lv_nmos lmin 0.13 wmin 0.15 lmax 29.0 wmax 29.0 params {guard 0 viagate 0 botc 0}}
+dict set kit pfet {generator sg13g2::sg13_lv_pmos device sg13_lv_pmos lmin 0.13 wmin 0.15 lmax 29.0 wmax 29.0 params {guard 0 viagate 0 botc 0}}
+# Tap-spacing estimate of sg13g2::mos_check: a one-finger device spans its width plus twice the clearance
+# by its length plus twice the clearance (um). Past the extent both ways the check sets the width to 29 um,
+# which is still past it, and loops without end.
+dict set kit fet_tap_estimate {clearance 1.0 extent 30.0}
 
 # How the kit's SPICE models take a size, for the xschem device symbols: a format of w and l in um for
 # transistors (one finger each; m counts the fingers) and for the MIM capacitor.

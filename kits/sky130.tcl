@@ -45,6 +45,9 @@ dict set kit tap_metal {conductor li first_metal m1}
 dict set kit cap generator  sky130::sky130_fd_pr__cap_mim_m3_1
 dict set kit cap device     sky130_fd_pr__cap_mim_m3_1
 dict set kit cap unit       {w 5.0 l 5.0}
+# Plate sizes the generator draws as given, from sky130::sky130_fd_pr__cap_mim_m3_1_defaults. sky130::cap_check
+# moves a size outside them to the nearest limit.
+dict set kit cap limits     {wmin 2.0 wmax 30.0 lmin 2.0 lmax 30.0}
 dict set kit cap density    {area_ff_um2 2.00 perimeter_ff_um 0.19}
 dict set kit cap plate_layer m3
 dict set kit cap top_contact mimcc
@@ -60,12 +63,19 @@ dict set kit cap unit_gap 1.2
 # the summing node's coupling to ground stays within its share of the feedback factor.
 dict set kit cap shield_space 0.3
 
-# Transistors from Magic's generators.
-dict set kit nfet {generator sky130::sky130_fd_pr__nfet_01v8 device sky130_fd_pr__nfet_01v8 lmin 0.15 params {guard 0 botc 0}}
-dict set kit pfet {generator sky130::sky130_fd_pr__pfet_01v8 device sky130_fd_pr__pfet_01v8 lmin 0.15 params {guard 0 botc 0}}
+# Transistors from Magic's generators, with the finger sizes each draws as given. lmin and wmin come from
+# the device's defaults proc (sky130::sky130_fd_pr__nfet_01v8_defaults and the others);
+# the generator's check draws the minimum in place of a smaller size. wmax and lmax are the 29 um to which
+# sky130::mos_check's tap-spacing estimate sets an oversize device.
+dict set kit nfet {generator sky130::sky130_fd_pr__nfet_01v8 device sky130_fd_pr__nfet_01v8 lmin 0.15 wmin 0.42 lmax 29.0 wmax 29.0 params {guard 0 botc 0}}
+dict set kit pfet {generator sky130::sky130_fd_pr__pfet_01v8 device sky130_fd_pr__pfet_01v8 lmin 0.15 wmin 0.42 lmax 29.0 wmax 29.0 params {guard 0 botc 0}}
 # Low-threshold devices, for switches that must conduct at mid-rail down to the slow cold corner.
-dict set kit nfet_lvt {generator sky130::sky130_fd_pr__nfet_01v8_lvt device sky130_fd_pr__nfet_01v8_lvt lmin 0.15 params {guard 0 botc 0}}
-dict set kit pfet_lvt {generator sky130::sky130_fd_pr__pfet_01v8_lvt device sky130_fd_pr__pfet_01v8_lvt lmin 0.35 params {guard 0 botc 0}}
+dict set kit nfet_lvt {generator sky130::sky130_fd_pr__nfet_01v8_lvt device sky130_fd_pr__nfet_01v8_lvt lmin 0.15 wmin 0.42 lmax 29.0 wmax 29.0 params {guard 0 botc 0}}
+dict set kit pfet_lvt {generator sky130::sky130_fd_pr__pfet_01v8_lvt device sky130_fd_pr__pfet_01v8_lvt lmin 0.35 wmin 0.42 lmax 29.0 wmax 29.0 params {guard 0 botc 0}}
+# Tap-spacing estimate of sky130::mos_check: a one-finger device spans its width plus twice the clearance
+# by its length plus twice the clearance (um). Past the extent both ways the check sets the width to 29 um,
+# which is still past it, and loops without end.
+dict set kit fet_tap_estimate {clearance 1.0 extent 30.0}
 
 # How the kit's SPICE models take a size, for the xschem device symbols: a format of w and l in um for
 # transistors (one finger each; m counts the fingers) and for the MIM capacitor.

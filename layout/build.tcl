@@ -7,7 +7,8 @@
 if {[catch {
     source [file join [file dirname [info script]] lsl.tcl]
     lsl::load_kit $env(LSL_KIT)
-    source [file join $lsl::root design $env(LSL_KIT) sizes.tcl]
+    # Refuse every size the kit's generators would not draw as given, before any cell is drawn
+    set sizes [lsl::read_sizes $env(LSL_KIT)]
     source [file join $lsl::root layout cells $env(LSL_CELL).tcl]
 
     # Check DRC and write the GDS

@@ -22,6 +22,7 @@ namespace eval lsl {
         prim gate        "static CMOS gates"
         blocks ota_fc    "folded-cascode OTA"
         blocks cmfb_sc   "switched-capacitor CMFB"
+        prim size_check  "size check"
     }
 }
 

@@ -49,11 +49,13 @@ FIXED_SHAPES = [
     ("cap",),
     ("cap", "unit"),
     ("cap", "density"),
+    ("cap", "limits"),
     ("cap", "bottom_route"),
     ("cap", "top_route"),
     ("tap_rules",),
     ("tap_metal",),
     ("fet_route",),
+    ("fet_tap_estimate",),
     ("spice",),
     ("gds",),
 ]
@@ -251,7 +253,10 @@ def test_optional_key_the_kit_does_not_carry_fails(tmp_path):
     ("tap_metal {conductor li first_metal m1}", "tap_metal {conductor li}",
      "nokit: tap_metal has no field 'first_metal'"),
     ("fet_route {stub m1 track m2 spine m3}", "fet_route {stub m1 track m2}", "nokit: fet_route has no field 'spine'"),
-    ("lmin 0.35 params", "params", "nokit: pfet_lvt has no field 'lmin'"),
+    ("lmin 0.35 wmin", "wmin", "nokit: pfet_lvt has no field 'lmin'"),
+    ("lmin 0.35 wmin 0.42 lmax 29.0 wmax 29.0", "lmin 0.35 wmin 0.42 lmax 29.0", "nokit: pfet_lvt has no field 'wmax'"),
+    ("cap limits     {wmin 2.0 wmax 30.0 lmin 2.0 lmax 30.0}", "cap limits     {wmin 2.0 wmax 30.0 lmin 2.0}",
+     "nokit: cap limits has no field 'lmax'"),
     ("spice {fet {W=%g L=%g nf=1} cap {W=%g L=%g}}", "spice {fet {W=%g L=%g nf=1}}", "nokit: spice has no field 'cap'"),
 ])
 def test_missing_field_names_the_entry_and_the_kit(tmp_path, old, new, message):

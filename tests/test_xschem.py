@@ -1,5 +1,6 @@
 """xschem schematics: the committed netlists and decks are what the schematics give, and a broken schematic,
-symbol, size or kit fails the netlisting. Each case works in a copy of kits/, design/, xschem/ and benches/.
+symbol, size or kit fails the netlisting. Each case works in a copy of kits/, design/, layout/ (the size check),
+xschem/ and benches/.
 Without xschem on PATH every case fails.
 """
 import os
@@ -11,7 +12,7 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-FOLDERS = ("kits", "design", "xschem", "benches")
+FOLDERS = ("kits", "design", "layout", "xschem", "benches")
 BENCHES = ("diffpair_offset", "capcc_beta", "capcc_ratio", "capcc_int2_ratio", "capcc_int2_beta", "mirror_ratio",
            "tgate_ron", "switch_top_ron", "gate_logic", "ota_op", "ota_loop", "ota_noise", "ota_settle", "cmfb", "ota_offset",
            "switch_cap")
@@ -350,4 +351,4 @@ def test_switch_top_sizes_without_a_kind_fail(copy):
     edit(copy / "design/sky130/sizes.tcl", "switch_top {kind nfet_lvt w", "switch_top {w")
     result, _ = netlist(copy, "cell", "sky130", "switch_top")
     assert result.returncode == 1
-    assert "lsl: switch_top switch: " in result.stderr
+    assert "design/sky130/sizes.tcl: switch_top kind is missing" in result.stderr

@@ -1,7 +1,8 @@
 # Device lines
 # The project's device symbols (xschem/devices/*.sym) end their SPICE line with [lsl::fet ...] or
 # [lsl::mim ...], so that one schematic serves every kit: model names and the way a kit spells a size come
-# from kits/<kit>.tcl, sizes from design/<kit>/sizes.tcl. xschemrc sources this file and calls lsl::load.
+# from kits/<kit>.tcl, sizes from design/<kit>/sizes.tcl, checked by layout/prim/size_check.tcl as the layout
+# checks them. xschemrc sources this file and calls lsl::load.
 #
 # A lookup that fails prints an 'lsl:' line on stderr and puts LSL_ERROR in the netlist: xschem turns an
 # error inside tcleval() into a bare '?' and carries on, so xschem/netlist.sh fails on either.
@@ -26,13 +27,17 @@ proc lsl::load {name} {
         }]
         error "lsl: unknown kit '$name' (no kits/$name.tcl); the kits are: $names"
     }
-    # Source both files inside this proc: their 'kit' and 'sizes' stay local.
+    # Source the kit inside this proc: its 'kit' stays local.
     source $kit_file
-    source [file join $root design $name sizes.tcl]
     set lsl::kit $kit
-    set lsl::sizes $sizes
     set lsl::kit_name $name
     set lsl::placed {}
+
+    # Refuse every size the layout would refuse, with the layout's own check
+    set check [file join $root layout prim size_check.tcl]
+    if {![file exists $check]} { error "lsl: size check is missing: no layout/prim/size_check.tcl" }
+    uplevel #0 [list source $check]
+    set lsl::sizes [read_sizes $name]
 }
 
 # One kit fact by its keys, or an error that names them

@@ -24,6 +24,22 @@ generator's densities. The second array's unit is 4 x 6 um (51.8 fF) on SKY130 a
 The schematics are hand-written in `design/<kit>/*.spice`. The sizes are in `design/<kit>/sizes.tcl`, which
 `tests/test_sizes.py` holds equal to the study's counts.
 
+The build reads `design/<kit>/sizes.tcl` through `lsl::read_sizes` (`layout/prim/size_check.tcl`) before it
+draws any cell, and the xschem netlister reads it through the same check. A size that the kit's generator
+would not draw as given stops both with a message that names the file and the key, such as
+`design/sky130/sizes.tcl: capcc_int1 w 'abc' is not a decimal number`. Every length must be a decimal number
+above zero inside its device's range, and every count (fingers, unit counts, rows, columns, ratio steps) a
+whole number above zero. The ranges are the generators' own, kept in `kits/<kit>.tcl`:
+
+| device | SKY130 width (um) | SKY130 length (um) | SG13G2 width (um) | SG13G2 length (um) |
+|---|---|---|---|---|
+| nfet, pfet, SKY130's nfet_lvt | 0.42 to 29 | 0.15 to 29 | 0.15 to 29 | 0.13 to 29 |
+| SKY130's pfet_lvt | 0.42 to 29 | 0.35 to 29 | | |
+| MIM plate | 2 to 30 | 2 to 30 | 2 to 30 | 2 to 30 |
+
+The check also refuses a finger whose width and length are both above 28 um, because the generator's own
+check never returns on such a device.
+
 Side by side (`make pictures`, doc/pictures.py), SKY130 on the left and SG13G2 on the right:
 
 | cell | SKY130 | SG13G2 |

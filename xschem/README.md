@@ -26,7 +26,9 @@ is a `tcleval()` string, so at netlisting xschem calls `device_lines.tcl`, which
 | SG13G2 | `sg13_lv_nmos w=2.5u l=0.5u ng=1 m=8` | `cap_cmim w=5u l=5u m=1` |
 
 The model names are the `device` fields of `kits/<kit>.tcl`, and the spelling is its `spice` key. The
-sizes are read as the layout reads them. For `ota_fc` each device's w, l and finger count is in its row of
+sizes are read as the layout reads them, through the layout's own check (`layout/prim/size_check.tcl`): a size
+that the layout would refuse stops the netlisting while xschem loads its rc, before it reads a schematic, with
+a message that names `design/<kit>/sizes.tcl` and the key. For `ota_fc` each device's w, l and finger count is in its row of
 `rows`, and a row's dummy has two fingers, one at each end of the row. For `cmfb_sc` the sensing and
 sampling units take `w`, `l`, `sense` and `sample`, the dummy ring holds 2 (2 + sense + sample) + 4 units
 (two rows of units inside it), and the switches take `switch` with the channel length of `lsl::tgate`: the
