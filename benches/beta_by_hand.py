@@ -14,6 +14,7 @@ CI/(sum of the side's groups) from the unit counts in FILE (design/KIT/bench.par
 c<group letter><integrator>_units as the benches read them (cs2_units for CSP of capcc_int2).
 """
 import argparse
+import math
 import pathlib
 import re
 import sys
@@ -25,6 +26,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # Take the shared readers from the model package
 sys.path.insert(0, str(ROOT))
 from model import ngspice_files  # noqa: E402
+from model.kit import kit_file  # noqa: E402
 from model.ngspice_files import spice_number  # noqa: E402
 
 PORT = re.compile(r"(C[A-Z])([PN])_(TOP|BOT)")
@@ -57,19 +59,22 @@ def kit_fact(kit, *keys):
 
 def mim_facts(kit):
     """The kit's MIM device name and its densities in fF/um^2 and fF/um."""
+    where = kit_file(kit)
     device = kit_fact(kit, "cap", "device")
     density = {}
     for line in kit_fact(kit, "cap", "density").splitlines():
         words = line.split()
-        value = spice_number(words[1]) if len(words) == 2 else None
+        if len(words) != 2:
+            raise HandError(f"{where}: key 'cap density' holds {line!r}, not 'name value'")
+        value = spice_number(words[1])
         if value is None or value < 0:
-            raise HandError(f"kit {kit}: cap density line {line!r} is not 'name value'")
+            raise HandError(f"{where}: key 'cap density {words[0]}' is {words[1]!r}, not a finite number of 0 or more")
         density[words[0]] = value
     for key in ("area_ff_um2", "perimeter_ff_um"):
         if key not in density:
-            raise HandError(f"kit {kit}: cap density has no {key}")
+            raise HandError(f"{where}: key 'cap density' has no {key}")
     if not device or len(device.split()) != 1:
-        raise HandError(f"kit {kit}: cap device {device!r} is not one name")
+        raise HandError(f"{where}: key 'cap device' is {device!r}, not one name")
     return device, density["area_ff_um2"], density["perimeter_ff_um"]
 
 
@@ -102,7 +107,7 @@ def instance_params(words, where):
         name, equals, text = word.partition("=")
         value = spice_number(text) if equals else None
         if value is None:
-            raise HandError(f"{where}: parameter {word!r} is not NAME=NUMBER")
+            raise HandError(f"{where}: parameter {word!r} is not NAME=NUMBER with a finite number")
         params[name.lower()] = value
     return params
 
@@ -155,7 +160,7 @@ def read_cell(path, cell, device, area_density, perimeter_density):
         if keyword.startswith("c"):
             value = spice_number(words[3]) if len(words) == 4 else None
             if value is None or value < 0:
-                raise HandError(f"{where}: {text!r} is not 'Cname node node farads'")
+                raise HandError(f"{where}: {text!r} is not 'Cname node node farads' with finite farads")
             capacitors.append((words[1], words[2], value))
             continue
 
@@ -298,7 +303,11 @@ def main(argv=None):
         say(f"{args.cell} in {args.netlist}: {units} MIM units, {len(capacitors)} capacitors in all")
 
         # Solve the integrating phase
+        # capacitances that are each finite can still sum past a double's range
         beta, groups = solve_beta(ports, capacitors)
+        for side in SIDES:
+            if not (math.isfinite(beta[side]) and beta[side] > 0):
+                raise HandError(f"{args.netlist}: side {side} solves to beta {beta[side]}, not a number above 0")
         ideal = ideal_beta(read_units(params, args.cell, groups))
     except HandError as error:
         say(f"FAIL: {error}")

@@ -112,24 +112,44 @@ def read_run(folder):
     return header, files["cells.spice"], figures
 
 
+# Values the checks take from a run's header
+HEADER_VALUES = ("temperature", "vdd", "ota_input_common_mode", "ota_bias_current", "ota_load_ff", "int1_unit_ff",
+                 "cs1_units", "ci1_units", "oversampling_ratio")
+
+
 def header_values(header, where):
-    """Temperature, supply and the numeric bench values that the header's includes hold."""
-    values = {}
+    """Temperature, supply and the bench values that the header's includes hold; a value the checks take
+    that is missing or not a finite number fails, naming its file."""
+    texts = {}
     for line in header:
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".temp":
-            values["temperature"] = spice_number(words[1])
+            texts["temperature"] = (words[1], where)
+
+        # Read the bench values the header includes
         match = re.match(r'^\s*\.include\s+"?([^"\s]+bench\.param)"?\s*$', line)
         if match:
-            for text in pathlib.Path(match.group(1)).read_text().splitlines():
+            path = pathlib.Path(match.group(1))
+            if not path.is_file():
+                raise CheckError(f"{where}: includes {path}, which is missing")
+            for text in path.read_text().splitlines():
                 found = PARAM_LINE.match(text)
-                if found and spice_number(found.group(2)) is not None:
-                    values[found.group(1)] = spice_number(found.group(2))
+                if found:
+                    texts[found.group(1)] = (found.group(2), path)
         found = PARAM_LINE.match(line)
-        if found and found.group(1).lower() == "vdd" and spice_number(found.group(2)) is not None:
-            values["vdd"] = spice_number(found.group(2))
-    return need(values, ["temperature", "vdd", "ota_input_common_mode", "ota_bias_current", "ota_load_ff",
-                         "int1_unit_ff", "cs1_units", "ci1_units", "oversampling_ratio"], where)
+        if found and found.group(1).lower() == "vdd":
+            texts["vdd"] = (found.group(2), where)
+
+    # Take each value the checks need as a number
+    values = {}
+    for name in HEADER_VALUES:
+        if name not in texts:
+            raise CheckError(f"{where}: no {name}")
+        text, source = texts[name]
+        values[name] = spice_number(text)
+        if values[name] is None:
+            raise CheckError(f"{source}: {name} is {text!r}, not a finite number")
+    return values
 
 
 def device_paths(cells, cell="ota_fc"):

@@ -5,13 +5,13 @@ import subprocess
 
 import numpy
 
+from model import kit as kitfacts
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-KITFACTS = ROOT / "checks" / "kitfacts.tcl"
 
 # Scale suffixes, longest first so that "meg" is not read as "m"
 SUFFIXES = [("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
             ("p", 1e-12), ("f", 1e-15)]
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?")
 
 
 class SpiceFileError(Exception):
@@ -19,23 +19,22 @@ class SpiceFileError(Exception):
 
 
 def spice_number(text):
-    """Value of a plain ngspice number with an optional scale suffix; None when it is not one."""
+    """Value of a plain ngspice number with an optional scale suffix; None when it is not one, and when
+    its value overflows or underflows a double (model/kit.py, plain_number)."""
     text = text.lower()
     for suffix, scale in SUFFIXES:
-        if text.endswith(suffix) and NUMBER.fullmatch(text[: -len(suffix)]):
-            return float(text[: -len(suffix)]) * scale
-    return float(text) if NUMBER.fullmatch(text) else None
+        if text.endswith(suffix) and kitfacts.PLAIN_NUMBER.fullmatch(text[: -len(suffix)]):
+            return kitfacts.plain_number(text[: -len(suffix)], scale)
+    return kitfacts.plain_number(text)
 
 
 def kit_fact(kit, *keys):
-    """One kit fact as text, read through checks/kitfacts.tcl so that kits/ stays the one source."""
+    """One kit fact as text, read through checks/kitfacts.tcl (model/kit.py) so that kits/ stays the one
+    source; a missing kit or key fails, naming the kit file."""
     try:
-        run = subprocess.run(["tclsh", str(KITFACTS), kit, *keys], capture_output=True, text=True)
-    except FileNotFoundError as error:
-        raise SpiceFileError("tclsh not found; it is needed to read the kit") from error
-    if run.returncode != 0:
-        raise SpiceFileError(run.stderr.strip() or f"kit fact {' '.join(keys)} of {kit} not read")
-    return run.stdout.strip()
+        return kitfacts.fact(kit, *keys)
+    except kitfacts.KitError as error:
+        raise SpiceFileError(str(error)) from error
 
 
 def read_wrdata(path, vectors, least_rows):

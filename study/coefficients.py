@@ -137,20 +137,28 @@ def read_array_units(kit, root=None):
             if (array, key) not in found or found[(array, key)] is None:
                 raise StudyInputError(f"{path}: missing key '{array} {key}' (unit {key} in um)")
             text = found[(array, key)]
-            try:
-                value = float(text)
-            except ValueError:
-                value = None
-            if value is None or not np.isfinite(value) or value <= 0:
+            value = kitfacts.plain_number(text)
+            if value is None or value <= 0:
                 raise StudyInputError(f"{path}: key '{array} {key}' is {text!r}, not a length in um above 0")
             size.append(value)
         units[array] = tuple(size)
     return units
 
 
+def read_kit(kit, root=None):
+    """VREF and the capacitor's densities from kits/<kit>.tcl, each a finite number; a bad one fails as a
+    StudyInputError that names the kit file and the key."""
+    try:
+        return kitfacts.vref(kit, root or kitfacts.ROOT), kitfacts.cap_density(kit, root or kitfacts.ROOT)
+    except kitfacts.KitError as error:
+        raise StudyInputError(str(error)) from None
+
+
 def read_inputs(kit, root=None):
-    """Every input file of one kit's study, checked before any work."""
-    return read_integrators(kit, root), read_array_units(kit, root)
+    """Every input file of one kit's study, checked before any work: the kit's integrators, its arrays'
+    units and VREF."""
+    vref, _ = read_kit(kit, root)
+    return read_integrators(kit, root), read_array_units(kit, root), vref
 
 
 def integrator(a, noise_rms, limited=True):
@@ -211,8 +219,7 @@ def figures(loop, seed=SEED):
 
 
 def study(kit):
-    a, units = read_inputs(kit)
-    vref = kitfacts.vref(kit)
+    a, units, vref = read_inputs(kit)
 
     # Take each array's unit from sizes.tcl: the first sets Cs1's count, the second the Cs2 and Cd2 noise
     units_ff = tuple(kitfacts.unit_cap_ff(kit, *units[array]) for array in ARRAYS)

@@ -186,5 +186,5 @@ def main(out, kits=KITS):
 if __name__ == "__main__":
     try:
         main(pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else kitfacts.ROOT)
-    except coefficients.StudyInputError as error:
+    except (coefficients.StudyInputError, kitfacts.KitError) as error:
         sys.exit(f"study: FAIL: {error}")

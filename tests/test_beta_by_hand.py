@@ -165,15 +165,41 @@ def test_subcircuit_without_ends_fails(tmp_path):
 @pytest.mark.parametrize("line", ["C5 CSP_TOP VSS 1.2x", "C5 CSP_TOP VSS", "C5 CSP_TOP VSS -1f", "R5 CSP_TOP VSS 10",
                                   "X5 CSP_TOP VSS nodevice w=5 l=5", "X5 CSP_TOP VSS sky130_fd_pr__cap_mim_m3_1 w=5",
                                   "X5 CSP_TOP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 nf=2",
-                                  "X5 CSP_TOP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1.5", ".param x = 1"])
+                                  "X5 CSP_TOP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1.5", ".param x = 1",
+                                  "C5 CSP_TOP VSS 1e400", "C5 CSP_TOP VSS 1e-400", "C5 CSP_TOP VSS nan",
+                                  "C5 CSP_TOP VSS inf", "X5 CSP_TOP VSS sky130_fd_pr__cap_mim_m3_1 w=1e400 l=5",
+                                  "X5 CSP_TOP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1e400"])
 def test_garbled_line_fails_and_names_it(tmp_path, line):
     code, output = run(tmp_path, two_capacitors(extra=line + "\n"))
     assert code != 0 and "FAIL" in output and "line 7" in output, output
 
 
+def test_capacitances_that_sum_past_a_double_fail(tmp_path):
+    # each value is finite, their sum on the summing node is not
+    code, output = run(tmp_path, two_capacitors(extra="C5 CSP_TOP VSS 1.7e308\nC6 CSP_TOP VSS 1.7e308\n"))
+    assert code != 0 and "FAIL" in output and "cells.spice: side P solves to beta" in output
+    assert "beta_p =" not in output
+
+
+@pytest.mark.parametrize("density, message", [
+    ("area_ff_um2 1e400\nperimeter_ff_um 0.19", "key 'cap density area_ff_um2' is '1e400', not a finite number"),
+    ("area_ff_um2 2.00\nperimeter_ff_um nan", "key 'cap density perimeter_ff_um' is 'nan', not a finite number"),
+    ("area_ff_um2 2.00\nperimeter_ff_um 1e-400", "key 'cap density perimeter_ff_um' is '1e-400'"),
+    ("area_ff_um2 2.00", "key 'cap density' has no perimeter_ff_um"),
+    ("area_ff_um2", "key 'cap density' holds 'area_ff_um2', not 'name value'"),
+])
+def test_kit_densities_that_are_not_finite_numbers_fail(monkeypatch, density, message):
+    facts = {("cap", "device"): "sky130_fd_pr__cap_mim_m3_1", ("cap", "density"): density}
+    monkeypatch.setattr(hand, "kit_fact", lambda kit, *keys: facts[keys])
+    with pytest.raises(hand.HandError) as error:
+        hand.mim_facts("sky130")
+    print(error.value)
+    assert str(error.value).startswith("kits/sky130.tcl: ") and message in str(error.value)
+
+
 def test_unknown_kit_fails(tmp_path):
     code, output = run(tmp_path, two_capacitors(), kit="nokit")
-    assert code != 0 and "unknown kit 'nokit'" in output
+    assert code != 0 and "kits/nokit.tcl: unknown kit 'nokit'" in output
 
 
 @pytest.mark.parametrize("ports, says", [(PORTS.replace(" CIN_BOT", ""), "group CIN lacks its BOT port"),

@@ -32,6 +32,23 @@ def test_numbers_with_suffixes():
     assert nf.spice_number("5x") is None and nf.spice_number("") is None
 
 
+@pytest.mark.parametrize("text, value", [
+    ("1.7e308", 1.7e308), ("-1.7e308", -1.7e308), ("2.3e-308", 2.3e-308), ("1e293meg", 1e299),
+    ("0", 0.0), ("0.0e-400", 0.0), ("-0f", 0.0),
+])
+def test_numbers_just_inside_a_double(text, value):
+    assert nf.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text", [
+    "1e400", "-1e400", "1.8e308", "1e303meg", "1e-400", "-1e-400", "2.2e-308", "1e-300f",
+    "nan", "NaN", "inf", "-inf", "infinity", "1_000",
+])
+def test_numbers_past_a_double_or_not_numbers_are_refused(text):
+    print(f"{text!r}: {nf.spice_number(text)}")
+    assert nf.spice_number(text) is None
+
+
 def test_reads_two_vectors(tmp_path):
     rows = [(k, 10.0 * k, k, -k) for k in range(1, 6)]
     scale, (first, second) = nf.read_wrdata(wrdata(tmp_path / "w.txt", rows), 2, 5)
@@ -64,8 +81,10 @@ def test_missing_table_fails(tmp_path):
 
 def test_kit_fact_reads_and_refuses():
     assert nf.kit_fact("sky130", "vdd") == "1.8"
-    with pytest.raises(nf.SpiceFileError):
+    with pytest.raises(nf.SpiceFileError, match="kits/nokit.tcl: unknown kit 'nokit'"):
         nf.kit_fact("nokit", "vdd")
+    with pytest.raises(nf.SpiceFileError, match="kits/sky130.tcl: kit 'sky130' has no key 'nokey'"):
+        nf.kit_fact("sky130", "nokey")
 
 
 def test_export_goes_before_the_one_endc():

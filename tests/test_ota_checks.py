@@ -160,3 +160,54 @@ def test_a_deck_with_an_error_fails(tmp_path):
     deck = "broken\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet half = v(nowhere)\nprint half\n.endc\n.end\n"
     with pytest.raises(checks.CheckError, match="ngspice failed"):
         checks.run_deck(tmp_path, "broken", deck, cells)
+
+
+# The run's header values
+
+BENCH_VALUES = """* nokit bench values
+.param ota_input_common_mode = 0.2
+.param ota_bias_current = 2u
+.param ota_load_ff = 730
+.param ota_output_common_mode = {vdd / 2}
+.csparam int1_unit_ff = 53.8
+.csparam cs1_units = 5
+.csparam ci1_units = 24
+.csparam oversampling_ratio = 128
+"""
+
+
+def header(tmp_path, temperature="27", values=BENCH_VALUES):
+    param = tmp_path / "bench.param"
+    param.write_text(values)
+    return [".temp " + temperature, ".param vdd = 1.8", f'.include "{param}"', ".include cells.spice"], param
+
+
+def test_header_values_are_read(tmp_path):
+    lines, _ = header(tmp_path)
+    values = checks.header_values(lines, tmp_path / "run.sp")
+    assert values["temperature"] == 27 and values["vdd"] == 1.8 and values["ota_bias_current"] == 2e-6
+
+
+@pytest.mark.parametrize("temperature", ["nan", "1e400", "hot"])
+def test_a_temperature_that_is_not_a_number_names_the_deck(tmp_path, temperature):
+    lines, _ = header(tmp_path, temperature=temperature)
+    with pytest.raises(checks.CheckError, match=f"run.sp: temperature is '{temperature}', not a finite number"):
+        checks.header_values(lines, tmp_path / "run.sp")
+
+
+@pytest.mark.parametrize("old, new", [("730", "1e400"), ("730", "inf"), ("730", "{2*365}")])
+def test_a_bench_value_that_is_not_a_number_names_bench_param(tmp_path, old, new):
+    lines, param = header(tmp_path, values=BENCH_VALUES.replace(old, new))
+    with pytest.raises(checks.CheckError) as error:
+        checks.header_values(lines, tmp_path / "run.sp")
+    print(error.value)
+    assert str(error.value) == f"{param}: ota_load_ff is '{new}', not a finite number"
+
+
+def test_a_missing_bench_value_or_file_fails(tmp_path):
+    lines, param = header(tmp_path, values=BENCH_VALUES.replace(".csparam cs1_units = 5\n", ""))
+    with pytest.raises(checks.CheckError, match="run.sp: no cs1_units"):
+        checks.header_values(lines, tmp_path / "run.sp")
+    param.unlink()
+    with pytest.raises(checks.CheckError, match="bench.param, which is missing"):
+        checks.header_values(lines, tmp_path / "run.sp")

@@ -110,6 +110,9 @@ def test_good_sizes_are_read(tmp_path):
     (SIZES.replace("l 5.0}\n", "l -5.0}\n", 1), "key 'capcc_int1 l' is '-5.0', not a length in um above 0"),
     (SIZES.replace("w 4.0", "w nan"), "key 'capcc_int2 w' is 'nan', not a length in um above 0"),
     (SIZES.replace("w 4.0", "w Inf"), "key 'capcc_int2 w' is 'Inf', not a length in um above 0"),
+    (SIZES.replace("w 4.0", "w 1e400"), "key 'capcc_int2 w' is '1e400', not a length in um above 0"),
+    (SIZES.replace("w 4.0", "w 1e-400"), "key 'capcc_int2 w' is '1e-400', not a length in um above 0"),
+    (SIZES.replace("w 4.0", "w 4_0"), "key 'capcc_int2 w' is '4_0', not a length in um above 0"),
     (SIZES.replace("dict set sizes capcc_int2 {", "dict set sizes capcc_int2 {{"), "does not load"),
     ("set other 1\n", "defines no sizes dict"),
     ("", "defines no sizes dict"),
@@ -167,3 +170,87 @@ def test_unit_capacitance_by_hand():
         kitfacts.unit_cap_ff("sky130", 0.0, 5.0)
     with pytest.raises(ValueError, match="nokit"):
         kitfacts.unit_cap_ff("nokit", 5.0, 5.0)
+
+
+# Kit values: kits/<kit>.tcl read through checks/kitfacts.tcl, each a finite number
+
+VDD_LINE = "dict set kit vdd         1.8"
+DENSITY_LINE = "dict set kit cap density    {area_ff_um2 2.00 perimeter_ff_um 0.19}"
+
+
+def kit_copy(tmp_path, old=None, new=None):
+    """A tree of kitfacts.tcl and SKY130's kit file, one line of the kit replaced."""
+    (tmp_path / "checks").mkdir()
+    (tmp_path / "kits").mkdir()
+    shutil.copyfile(ROOT / "checks" / "kitfacts.tcl", tmp_path / "checks" / "kitfacts.tcl")
+    text = (ROOT / "kits" / "sky130.tcl").read_text()
+    if old is not None:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    (tmp_path / "kits" / "sky130.tcl").write_text(text)
+    return tmp_path
+
+
+def test_kit_values_are_read_from_a_copy(tmp_path):
+    root = kit_copy(tmp_path)
+    assert coefficients.read_kit("sky130", root) == (1.8, (2.0, 0.19))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (VDD_LINE, "dict set kit vdd 1,8", "key 'vdd' is '1,8', not a finite number"),
+    (VDD_LINE, "dict set kit vdd {1.8 V}", "key 'vdd' is '1.8 V', not a finite number"),
+    (VDD_LINE, "dict set kit vdd nan", "key 'vdd' is 'nan', not a finite number"),
+    (VDD_LINE, "dict set kit vdd inf", "key 'vdd' is 'inf', not a finite number"),
+    (VDD_LINE, "dict set kit vdd 1e400", "key 'vdd' is '1e400', not a finite number"),
+    (VDD_LINE, "dict set kit vdd {}", "key 'vdd' is '', not a finite number"),
+    (VDD_LINE, "dict set kit vdd 0.0", "key 'vdd' is '0.0', not above 0"),
+    (VDD_LINE, "", "kit 'sky130' has no key 'vdd'"),
+    (DENSITY_LINE, "dict set kit cap density {area_ff_um2 two perimeter_ff_um 0.19}",
+     "key 'cap density area_ff_um2' is 'two', not a finite number"),
+    (DENSITY_LINE, "dict set kit cap density {area_ff_um2 2.00 perimeter_ff_um NaN}",
+     "key 'cap density perimeter_ff_um' is 'NaN', not a finite number"),
+    (DENSITY_LINE, "dict set kit cap density {area_ff_um2 -inf perimeter_ff_um 0.19}",
+     "key 'cap density area_ff_um2' is '-inf', not a finite number"),
+    (DENSITY_LINE, "dict set kit cap density {area_ff_um2 2.00 perimeter_ff_um -0.01}",
+     "key 'cap density perimeter_ff_um' is '-0.01', below 0"),
+    (DENSITY_LINE, "dict set kit cap density {area_ff_um2 2.00}", "has no key 'cap density perimeter_ff_um'"),
+    (VDD_LINE, "dict set kit vdd {1.8", "does not load"),
+])
+def test_bad_kit_value_names_the_kit_file_and_the_key(tmp_path, old, new, message):
+    root = kit_copy(tmp_path, old, new)
+    with pytest.raises(coefficients.StudyInputError) as error:
+        coefficients.read_kit("sky130", root)
+    print(error.value)
+    assert str(error.value).startswith("kits/sky130.tcl: ") and message in str(error.value)
+
+
+def test_unknown_kit_names_its_file(tmp_path):
+    with pytest.raises(coefficients.StudyInputError, match=r"kits/nokit.tcl: unknown kit 'nokit'"):
+        coefficients.read_kit("nokit", kit_copy(tmp_path))
+
+
+def test_kit_values_without_tclsh_fail(tmp_path, monkeypatch):
+    root = kit_copy(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(kitfacts.KitError, match="kits/sky130.tcl: not read: no tclsh"):
+        kitfacts.vref("sky130", root)
+
+
+def test_make_study_stops_on_a_bad_kit_value(tmp_path):
+    """make study in a copy of the tree with SG13G2's supply made nan: it stops before any work."""
+    copy_tree(tmp_path)
+    shutil.copy2(ROOT / "Makefile", tmp_path / "Makefile")
+    path = tmp_path / "kits" / "sg13g2.tcl"
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("dict set kit vdd"))
+    path.write_text(text.replace(line, "dict set kit vdd nan"))
+    before = {path: path.stat().st_mtime_ns for path in (tmp_path / "design").rglob("coefficients.toml")}
+    print("study: running make study on a kit file whose vdd is nan")
+    run = subprocess.run(["make", "--no-print-directory", "-o", "venv", "study", "KIT=sky130", f"PYTHON={sys.executable}"],
+                         cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    print(run.stdout, run.stderr)
+    assert run.returncode != 0
+    assert "Traceback" not in run.stderr, run.stderr
+    assert "study: FAIL: kits/sg13g2.tcl: key 'vdd' is 'nan', not a finite number" in run.stderr, run.stderr
+    assert "study: sky130" not in run.stdout, "no kit's study starts before every kit's inputs are read"
+    assert before and all(path.stat().st_mtime_ns == mtime for path, mtime in before.items())
