@@ -18,6 +18,8 @@ RATIO_LOW and RATIO_HIGH: with the phase margin above about 70 degrees the domin
 within 20 % of f_u beta, and a wrong load, a missing array or a factor of 2 in the OTA's current falls outside.
 
 Usage: python3 benches/settle_check.py --kit KIT [--out FOLDER]
+
+Every input is read before the run folder is touched; in the folder the check replaces only its own files.
 """
 import argparse
 import math
@@ -33,10 +35,15 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # Take the shared readers from the model package
 sys.path.insert(0, str(ROOT))
+from model import kit as kitfacts  # noqa: E402
 from model import ngspice_files  # noqa: E402
 
 SETTLE_DECK = ROOT / "benches" / "ota_settle.sp"
 CELLS = ("ota_fc", "cmfb_sc", "capcc_int1")
+
+# Files the check writes in its run folder; it removes only these before a run
+OUTPUTS = (".spiceinit", "ac.sp", "ac.log", "loop.txt", "step.sp", "step.log", "step.txt", "settle.sp",
+           "settle.log", "settle.txt")
 
 # Judge the fitted time constant over the prediction
 RATIO_LOW = 0.8
@@ -87,25 +94,22 @@ def model_lines(kit, pdk_root):
     for entry in kit_fact(kit, "spice_typical").splitlines():
         words = entry.split()
         if len(words) != 2:
-            raise CheckError(f"kit {kit}: spice_typical entry {entry!r} is not 'library section'")
+            raise CheckError(f"{kitfacts.kit_file(kit)}: key 'spice_typical' entry {entry!r} is not 'library section'")
         library = pdk_root / words[0]
         if not library.is_file():
-            raise CheckError(f"kit {kit}: model library {library} not found")
+            raise CheckError(f"{kitfacts.kit_file(kit)}: key 'spice_typical' names {library}, which is missing")
         lines.append(f'.lib "{library}" {words[1]}')
     if not lines:
-        raise CheckError(f"kit {kit}: spice_typical names no library")
+        raise CheckError(f"{kitfacts.kit_file(kit)}: key 'spice_typical' names no library")
     return lines
 
 
 def kit_vdd(kit):
-    text = kit_fact(kit, "vdd")
+    """The kit's supply, a finite number above 0 (model/kit.py)."""
     try:
-        value = float(text)
-    except ValueError as error:
-        raise CheckError(f"kit {kit}: vdd {text!r} is not a number") from error
-    if value <= 0:
-        raise CheckError(f"kit {kit}: vdd {value} is not positive")
-    return value
+        return kitfacts.number(kit, "vdd", above=0)
+    except kitfacts.KitError as error:
+        raise CheckError(str(error)) from error
 
 
 def design_files(kit):
@@ -393,28 +397,51 @@ def large_step_tau(folder, output):
     return fit_time_constant(times, errors, *LARGE_WINDOW)
 
 
+def out_folder(text):
+    """The run folder that --out names, resolved; a path that is a file fails."""
+    folder = pathlib.Path(text).resolve()
+    if folder.exists() and not folder.is_dir():
+        raise CheckError(f"--out {text}: is a file, not a folder")
+    return folder
+
+
+def prepare(folder, init):
+    """Make the run folder, remove this check's files from an earlier run and copy the kit's init file."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in OUTPUTS:
+            (folder / name).unlink(missing_ok=True)
+        shutil.copyfile(init, folder / ".spiceinit")
+    except OSError as error:
+        raise CheckError(f"run folder {folder}: cannot be made or written ({error.strerror or error}); "
+                         "name another with --out") from error
+
+
 def check(kit, folder):
-    """Run the three decks and compare; True when every time constant agrees with the prediction."""
+    """Check every input, then run the three decks and compare; True when every time constant agrees
+    with the prediction."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CheckError("PDK_ROOT is not set")
     pdk_root = pathlib.Path(pdk_root)
     init = pdk_root / kit_fact(kit, "spice_init")
     if not init.is_file():
-        raise CheckError(f"kit {kit}: ngspice init file {init} not found")
+        raise CheckError(f"{kitfacts.kit_file(kit)}: key 'spice_init' names {init}, which is missing")
     if not SETTLE_DECK.is_file():
         raise CheckError(f"{SETTLE_DECK.relative_to(ROOT)} not found")
 
+    # Compose every deck before the run folder is touched
+    decks = {"ac.sp": ac_deck(header("settle_check ac", kit, pdk_root)),
+             "step.sp": step_deck(header("settle_check step", kit, pdk_root)),
+             "settle.sp": settle_deck(header("settle_check settle", kit, pdk_root), SETTLE_DECK.read_text())}
+
     # Prepare the run folder
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copyfile(init, folder / ".spiceinit")
+    prepare(folder, init)
     os.environ.setdefault("PDK", pathlib.Path(kit_fact(kit, "spice_init")).parts[0])
 
     # Run the loop gain and beta
     say(f"kit {kit}, typical models, {TEMPERATURE} C, schematics of {', '.join(CELLS)}")
-    loop = loop_figures(folder, run_ngspice(folder, "ac.sp", ac_deck(header("settle_check ac", kit, pdk_root))))
+    loop = loop_figures(folder, run_ngspice(folder, "ac.sp", decks["ac.sp"]))
     tau_pred = single_pole_tau(loop["f_u"], loop["beta"])
     say(f"beta = {loop['beta']:.4f}, f_u = {loop['f_u'] / 1e6:.3f} MHz, f_u beta = "
         f"{loop['f_u'] * loop['beta'] / 1e6:.3f} MHz, |T| = 1 at {loop['f_t'] / 1e6:.3f} MHz, "
@@ -422,10 +449,9 @@ def check(kit, folder):
     say(f"single-pole prediction: tau = 1/(2 pi f_u beta) = {tau_pred * 1e9:.2f} ns")
 
     # Run the small step and the bench's large step
-    run_ngspice(folder, "step.sp", step_deck(header("settle_check step", kit, pdk_root)))
+    run_ngspice(folder, "step.sp", decks["step.sp"])
     tau_small = small_step_tau(folder)
-    output = run_ngspice(folder, "settle.sp", settle_deck(header("settle_check settle", kit, pdk_root),
-                                                           SETTLE_DECK.read_text()))
+    output = run_ngspice(folder, "settle.sp", decks["settle.sp"])
     tau_large = large_step_tau(folder, output)
 
     # Compare
@@ -444,9 +470,9 @@ def main(argv=None):
     parser.add_argument("--kit", required=True)
     parser.add_argument("--out", help="run folder (default build/settle_check/KIT)")
     args = parser.parse_args(argv)
-    folder = pathlib.Path(args.out) if args.out else ROOT / "build" / "settle_check" / args.kit
     try:
-        passed = check(args.kit, folder.resolve())
+        folder = out_folder(args.out) if args.out else ROOT / "build" / "settle_check" / args.kit
+        passed = check(args.kit, folder)
     except CheckError as error:
         say(f"error: {error}")
         say("FAIL")

@@ -234,3 +234,66 @@ def test_whole_check_passes_on_the_default_kit(tmp_path):
     code, output = run("--kit", "sky130", "--out", str(tmp_path / "out"))
     assert code == 0 and output.rstrip().endswith("PASS"), output
     assert "small step: tau" in output and "largest step's tail: tau" in output
+
+
+# The run folder
+
+def test_out_that_is_a_file_fails(tmp_path):
+    path = write(tmp_path / "taken", "a file of its own\n")
+    code, output = run("--kit", "sky130", "--out", str(path))
+    assert code != 0 and f"--out {path}: is a file, not a folder" in output and "Traceback" not in output
+    assert path.read_text() == "a file of its own\n"
+
+
+def test_out_that_cannot_be_made_fails(tmp_path):
+    path = write(tmp_path / "taken", "a file of its own\n")
+    code, output = run("--kit", "sky130", "--out", str(path / "under"))
+    assert code != 0 and "cannot be made or written" in output and "--out" in output and "Traceback" not in output
+
+
+def stale_folder(tmp_path):
+    """A run folder with a file of the user's and one of an earlier run."""
+    folder = tmp_path / "out"
+    folder.mkdir()
+    write(folder / "notes.txt", "kept\n")
+    write(folder / "ac.log", "an earlier run\n")
+    return folder
+
+
+def test_bad_input_leaves_the_folder_untouched(tmp_path, monkeypatch):
+    folder = stale_folder(tmp_path)
+    # design/ of an empty tree: the schematics are missing
+    monkeypatch.setattr(settle, "ROOT", tmp_path)
+    with pytest.raises(settle.CheckError, match="bench.param not found"):
+        settle.check("sky130", folder)
+    assert sorted(path.name for path in folder.iterdir()) == ["ac.log", "notes.txt"]
+
+
+def test_unknown_kit_leaves_the_folder_untouched(tmp_path):
+    folder = stale_folder(tmp_path)
+    code, output = run("--kit", "nokit", "--out", str(folder))
+    assert code != 0 and "kits/nokit.tcl" in output
+    assert sorted(path.name for path in folder.iterdir()) == ["ac.log", "notes.txt"]
+
+
+def test_a_run_replaces_only_its_own_files(tmp_path):
+    folder = stale_folder(tmp_path)
+    init = write(tmp_path / "spinit", "* made-up init\n")
+    settle.prepare(folder, init)
+    assert sorted(path.name for path in folder.iterdir()) == [".spiceinit", "notes.txt"]
+    assert (folder / ".spiceinit").read_text() == "* made-up init\n"
+
+
+@pytest.mark.parametrize("text, message", [("1.8", None), ("nan", "is 'nan', not a finite number"),
+                                           ("inf", "is 'inf', not a finite number"),
+                                           ("1e400", "is '1e400', not a finite number"),
+                                           ("1.8V", "is '1.8V', not a finite number"), ("0", "not above 0")])
+def test_kit_supply_must_be_a_finite_number(text, message, monkeypatch):
+    monkeypatch.setattr(settle.kitfacts, "fact", lambda kit, *keys, root=None: text)
+    if message is None:
+        assert settle.kit_vdd("sky130") == 1.8
+        return
+    with pytest.raises(settle.CheckError) as error:
+        settle.kit_vdd("sky130")
+    print(error.value)
+    assert "kits/sky130.tcl: key 'vdd'" in str(error.value) and message in str(error.value)
