@@ -74,13 +74,12 @@ study-check: venv
 	$(foreach k,$(KITS),cmp build/study/design/$(k)/coefficients.toml design/$(k)/coefficients.toml &&) true
 
 # Second simulations and hand checks of the OTA benches at tt on the schematic: the three benches run by
-# signoff sim, then benches/ota_checks.py's own decks against their figures. A bench whose row is missed
-# exits 1 and still prints its figures, so its status is ignored here; the checks fail on any figure missing.
+# signoff sim through benches/signoff_sim.py, then benches/ota_checks.py's own decks against their figures.
+# signoff_sim.py removes the benches' earlier runs first, and takes a run whose row is missed (signoff's
+# exit 1) only when the bench printed every figure; a missing signoff, a crash or no figures fail.
 .PHONY: ota-checks
 ota-checks: venv
-	-signoff sim signoff/dsm2-$(KIT).toml ota_op --schematic --corner tt
-	-signoff sim signoff/dsm2-$(KIT).toml ota_loop --schematic --corner tt
-	-signoff sim signoff/dsm2-$(KIT).toml ota_noise --schematic --corner tt
+	$(PYTHON) benches/signoff_sim.py signoff/dsm2-$(KIT).toml --corner tt --schematic ota_op ota_loop ota_noise
 	$(PYTHON) benches/ota_checks.py --config dsm2-$(KIT) --corner tt
 
 # Cell schematics: xschem/<cell>.sch netlisted into design/<kit>/<cell>.spice (generated, committed), the
@@ -108,10 +107,10 @@ settle-check: venv
 	$(PYTHON) benches/settle_check.py --kit $(KIT) --out build/settle_check/$(KIT)
 
 # The OTA datasheet's plots from the extracted cell at tt (doc/img/ota_*-<kit>.png, generated, committed):
-# the two benches run by signoff sim, then doc/ota_plots.py exports their waveforms.
+# the two benches run by signoff sim through benches/signoff_sim.py, as for ota-checks, then
+# doc/ota_plots.py exports their waveforms.
 ota-plots: venv layout
-	-signoff sim signoff/dsm2-$(KIT).toml ota_loop --corner tt
-	-signoff sim signoff/dsm2-$(KIT).toml ota_settle --corner tt
+	$(PYTHON) benches/signoff_sim.py signoff/dsm2-$(KIT).toml --corner tt ota_loop ota_settle
 	$(PYTHON) doc/ota_plots.py --kit $(KIT) --corner tt
 
 pytest: venv
