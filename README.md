@@ -16,7 +16,7 @@ clip, and switched-capacitor cells are redrawn by hand for every block and kit. 
 ## Use
 
 From a fresh clone, on a machine with the open-PDK tools (Magic, netgen, ngspice, KLayout, xschem, tclsh,
-`$PDK_ROOT`):
+`$PDK_ROOT`) and the machine's `signoff` command:
 
     make                 # the study, then the default kit's (KIT=sky130) layouts, their Magic DRC
                          # and their structure check
@@ -29,11 +29,25 @@ Each target does its own set-up (a Python venv under `build/` from `requirements
 `make signoff KIT=sg13g2`, `make study` (writes `design/<kit>/coefficients.toml` and `doc/study.md`),
 `make study-check`, `make lvs-klayout KIT=sg13g2`, `make pictures`, `make schematics KIT=sg13g2` (netlists
 `xschem/<cell>.sch` into `design/<kit>/<cell>.spice`), `make benches` (netlists `xschem/tb_<bench>.sch` into
-`benches/<bench>.sp`), `make schematics-check` and `make benches-check` (`xschem/README.md`), and the OTA's
-second simulations and plots: `make ota-checks KIT=sky130` (probe against open loop, noise and supply current
-by hand), `make settle-check KIT=sky130` (settling against the single-pole prediction) and
-`make ota-plots KIT=sky130` (writes doc/img/ota_*-<kit>.png). A target given a kit that has no
-`kits/<kit>.tcl` stops before any work and names the kits there are.
+`benches/<bench>.sp`), `make schematics-check` and `make benches-check` (`xschem/README.md`). A target given
+a kit that has no `kits/<kit>.tcl` stops before any work and names the kits there are.
+
+The OTA's second simulations and plots are three more targets. `make ota-checks KIT=sky130` compares the probe
+with the open loop, and the noise and the supply current with hand estimates. `make settle-check KIT=sky130`
+compares the settling with the single-pole prediction. `make ota-plots KIT=sky130` writes
+doc/img/ota_*-<kit>.png. You need ngspice and `$PDK_ROOT` for all three, and the `signoff` command for
+`make ota-checks` and `make ota-plots`, which run their benches with `signoff sim` through
+`benches/signoff_sim.py`. That script removes the benches' earlier runs under `build/signoff/` first, so the
+checks and the plots read only the runs it made. A bench whose row is missed makes `signoff sim` exit 1 after
+it printed every figure, and the target goes on. A missing `signoff` command, a run that crashed and a run
+that printed no figures stop the target.
+
+Two of these targets exit non-zero today. A row of `signoff/pending` says why for each:
+
+| target                         | what fails                                           | pending row                |
+|--------------------------------|------------------------------------------------------|----------------------------|
+| `make ota-checks KIT=sky130`   | the white noise density against the hand estimate    | `bench:ota-white-hand`     |
+| `make settle-check KIT=sky130` | the largest step's tail against the single pole      | `bench:settle-check-large` |
 
 ## Sign-off
 
@@ -60,6 +74,8 @@ are equal copies of the locked files (`signoff lock` compares them).
     benches/beta_by_hand.py  the arrays' feedback factor solved from an extracted netlist, a second calculation
     benches/ota_op_margin.py  reads the OTA's device table from ota_op's log: VDS - VDSAT of every device
     benches/ota_checks.py, benches/settle_check.py  the OTA's second simulations and hand checks
+    benches/signoff_sim.py  runs signoff sim on the benches those checks and the OTA plots read, and fails a
+                          run that crashed or printed no figures
     design/<kit>/bench.param  the kit's bench values (unit counts, bias, common mode, the OTA's allowance on
                           the summing nodes), included by signoff
     model/                the loop model, spectrum, scaling, capacitor ratios, Kochan's criterion, the CRFF check
