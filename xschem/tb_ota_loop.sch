@@ -14,9 +14,10 @@ C {code_shown.sym} -1500 -900 0 0 {name=TITLE only_toplevel=false place=header v
 * (ob), and a current probe into each OTA output, both sides antisymmetric. One run injects voltage, one
 * current; Tv = -v(oa)/v(ob) and Ti = i(into oa)/i(into ob), both differential, give
 * T = (Tv Ti - 1) / (Tv + Ti + 2), which holds whatever the impedances on either side of the break.
-* The voltage run alone gives the feedback factor with the OTA's own input on the summing nodes, since
-* the network sees v(ob) whatever drives it. A second copy of the array, driven as in capcc_beta.sp, gives
-* the array's own feedback factor beside it."}
+* Either run alone gives the feedback factor with the OTA's own input on the summing nodes, since the
+* network sees v(ob) whatever drives it; it is read where that run's own gain (Tv or Ti) is T, so that the
+* OTA swings as in the closed loop. A second copy of the array, driven as in capcc_beta.sp, gives the
+* array's own feedback factor beside it, and a third, its tops held at ground, its feedback capacitance Ci."}
 C {code_shown.sym} -1500 -563 0 0 {name=PARAMETERS only_toplevel=false place=header value="* Set the CMFB loop
 * gain 1000 leaves under 1 mV of common-mode error; tanh keeps VCMFB within 0 to 1.4 V while Newton searches
 .param cmfb_gain = 1000
@@ -33,8 +34,7 @@ C {code_shown.sym} -1500 -563 0 0 {name=PARAMETERS only_toplevel=false place=hea
 
 * Read values for the control block
 .csparam supply = \{vdd\}
-.csparam dc_path = \{dc_path_ohm\}
-.csparam unit_ff = \{int1_unit_ff\}"}
+.csparam dc_path = \{dc_path_ohm\}"}
 C {ota_fc.sym} 240 0 0 0 {name=Xdut}
 C {lab_pin.sym} 160 10 0 0 {name=l1 sig_type=std_logic lab=sum_p}
 C {lab_pin.sym} 160 30 0 0 {name=l2 sig_type=std_logic lab=sum_n}
@@ -138,6 +138,24 @@ C {gnd.sym} 820 1150 0 0 {name=l66 lab=0}
 C {res.sym} 980 1120 0 0 {name=Rref_n value="1e12"}
 C {lab_pin.sym} 980 1090 0 1 {name=l67 sig_type=std_logic lab=ref_n}
 C {gnd.sym} 980 1150 0 0 {name=l68 lab=0}
+T {Hold a third array's tops at ground
+the currents of Vcal_p and Vcal_n over the drive give Ci, with every coupling between top and bottom} 40 1305 0 0 0.3 0.3 {}
+C {capcc_int1.sym} 240 1420 0 0 {name=Xcal}
+C {lab_pin.sym} 320 1430 0 1 {name=l69 sig_type=std_logic lab=cal_p}
+C {gnd.sym} 160 1430 0 0 {name=l70 lab=0}
+C {lab_pin.sym} 320 1450 0 1 {name=l71 sig_type=std_logic lab=cal_p}
+C {lab_pin.sym} 160 1450 0 0 {name=l72 sig_type=std_logic lab=ref_on}
+C {lab_pin.sym} 320 1470 0 1 {name=l73 sig_type=std_logic lab=cal_n}
+C {gnd.sym} 160 1470 0 0 {name=l74 lab=0}
+C {lab_pin.sym} 320 1490 0 1 {name=l75 sig_type=std_logic lab=cal_n}
+C {lab_pin.sym} 160 1490 0 0 {name=l76 sig_type=std_logic lab=ref_op}
+C {gnd.sym} 160 1510 0 0 {name=l77 lab=0}
+C {vsource.sym} 500 1420 0 0 {name=Vcal_p value="dc 0"}
+C {lab_pin.sym} 500 1390 0 1 {name=l78 sig_type=std_logic lab=cal_p}
+C {gnd.sym} 500 1450 0 0 {name=l79 lab=0}
+C {vsource.sym} 660 1420 0 0 {name=Vcal_n value="dc 0"}
+C {lab_pin.sym} 660 1390 0 1 {name=l80 sig_type=std_logic lab=cal_n}
+C {gnd.sym} 660 1450 0 0 {name=l81 lab=0}
 C {code_shown.sym} 2700 -900 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
 
@@ -162,18 +180,19 @@ meas ac t10 find tmag at = 10
 meas ac ugf when tmag = 1 cross = 1
 meas ac phase_ugf find tphase when tmag = 1 cross = 1
 
-* Measure both feedback factors at 100 kHz
+* Measure T at 10 Hz with both feedback factors and Ci, then with the DC paths 100 times weaker
+* at 10 Hz Tv is T, so the voltage run holds the loop's own state; each feedback factor stays complex,
+* since v(ob) turns towards 90 degrees above the OTA's pole and a ratio of real parts then reads the
+* quadrature part as beta
 alter vzp acmag = 0.5
 alter vzn acmag = 0.5
 alter izp acmag = 0
 alter izn acmag = 0
-ac lin 1 1e5 1e5
-let beta_ota_run = real(v(sum_p) - v(sum_n)) / real(v(ob_n) - v(ob_p))
-let beta_array_run = real(v(ref_p) - v(ref_n)) / real(v(ref_on) - v(ref_op))
-
-* Measure T at 10 Hz, then with the DC paths 100 times weaker
 ac lin 1 10 10
 let tv_strong = -(v(oa_p) - v(oa_n)) / (v(ob_p) - v(ob_n))
+let beta_ota_c = (v(sum_p) - v(sum_n)) / (v(ob_n) - v(ob_p))
+let beta_array_c = (v(ref_p) - v(ref_n)) / (v(ref_on) - v(ref_op))
+let ci_run = imag((i(vcal_p) - i(vcal_n)) / (v(ref_on) - v(ref_op))) / (2 * pi * real(frequency))
 alter vzp acmag = 0
 alter vzn acmag = 0
 alter izp acmag = 0.5
@@ -181,7 +200,7 @@ alter izn acmag = 0.5
 ac lin 1 10 10
 let ib_strong = i(vzn) - i(vzp)
 let ti_strong = (1 - ib_strong) / ib_strong
-let t_strong = (ac4.tv_strong * ti_strong - 1) / (ac4.tv_strong + ti_strong + 2)
+let t_strong = (ac3.tv_strong * ti_strong - 1) / (ac3.tv_strong + ti_strong + 2)
 let weak_ohm = dc_path * 100
 alter rdc_p = $&weak_ohm
 alter rdc_n = $&weak_ohm
@@ -198,7 +217,7 @@ alter izn acmag = 0.5
 ac lin 1 10 10
 let ib_weak = i(vzn) - i(vzp)
 let ti_weak = (1 - ib_weak) / ib_weak
-let t_weak = (ac6.tv_weak * ti_weak - 1) / (ac6.tv_weak + ti_weak + 2)
+let t_weak = (ac5.tv_weak * ti_weak - 1) / (ac5.tv_weak + ti_weak + 2)
 let strong_ohm = dc_path
 alter rdc_p = $&strong_ohm
 alter rdc_n = $&strong_ohm
@@ -215,6 +234,7 @@ alter izp acmag = 0
 alter izn acmag = 0
 ac lin 1 10 10
 let tv_high = -(v(oa_p) - v(oa_n)) / (v(ob_p) - v(ob_n))
+let beta_high_c = (v(sum_p) - v(sum_n)) / (v(ob_n) - v(ob_p))
 alter vzp acmag = 0
 alter vzn acmag = 0
 alter izp acmag = 0.5
@@ -222,7 +242,7 @@ alter izn acmag = 0.5
 ac lin 1 10 10
 let ib_high = i(vzn) - i(vzp)
 let ti_high = (1 - ib_high) / ib_high
-let t_high = (ac8.tv_high * ti_high - 1) / (ac8.tv_high + ti_high + 2)
+let t_high = (ac7.tv_high * ti_high - 1) / (ac7.tv_high + ti_high + 2)
 
 * Move the output to -0.6 vdd
 let target_low = -0.6 * supply
@@ -236,6 +256,7 @@ alter izp acmag = 0
 alter izn acmag = 0
 ac lin 1 10 10
 let tv_low = -(v(oa_p) - v(oa_n)) / (v(ob_p) - v(ob_n))
+let beta_low_c = (v(sum_p) - v(sum_n)) / (v(ob_n) - v(ob_p))
 alter vzp acmag = 0
 alter vzn acmag = 0
 alter izp acmag = 0.5
@@ -243,49 +264,53 @@ alter izn acmag = 0.5
 ac lin 1 10 10
 let ib_low = i(vzn) - i(vzp)
 let ti_low = (1 - ib_low) / ib_low
-let t_low = (ac10.tv_low * ti_low - 1) / (ac10.tv_low + ti_low + 2)
+let t_low = (ac9.tv_low * ti_low - 1) / (ac9.tv_low + ti_low + 2)
 
-* Measure both feedback factors at the loop's unity-gain frequency
-* where the settling happens; at 100 kHz the OTA's gain multiplies its gate-drain capacitance, so the
-* input there reads larger than what the loop's speed sees
+* Measure both feedback factors at the loop's unity-gain frequency, in the current run
+* the settling happens there; Ti is near T but Tv far above it, since the voltage run leaves the OTA's output
+* swinging as if unloaded, which keeps its folding node and the pair's gate-drain capacitance as at 10 Hz
 alter vtarget dc = 0
-alter vzp acmag = 0.5
-alter vzn acmag = 0.5
-alter izp acmag = 0
-alter izn acmag = 0
+alter vzp acmag = 0
+alter vzn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
 let f_ugf = ac2.ugf
 ac lin 1 $&f_ugf $&f_ugf
-let beta_ota_fast = real(v(sum_p) - v(sum_n)) / real(v(ob_n) - v(ob_p))
-let beta_array_fast = real(v(ref_p) - v(ref_n)) / real(v(ref_on) - v(ref_op))
+let beta_ota_c = (v(sum_p) - v(sum_n)) / (v(ob_n) - v(ob_p))
+let beta_array_c = (v(ref_p) - v(ref_n)) / (v(ref_on) - v(ref_op))
 
 * Gather the figures in this plot
 * figures of an earlier plot print with its name and are not judged; every ac run also leaves an op plot,
-* so the two DC outputs come through variables
-let beta_ota = ac3.beta_ota_run
-let beta_array = ac3.beta_array_run
+* so the two DC outputs come through variables; each feedback factor is that of the capacitances alone,
+* 1 / real(1/beta), since the DC paths' conductance goes to the imaginary part of 1/beta
+let beta_ota = 1 / real(1 / ac3.beta_ota_c)
+let beta_array = 1 / real(1 / ac3.beta_array_c)
+let beta_ota_ugf = 1 / real(1 / ac11.beta_ota_c)
 let beta_ideal = ci1_units / (ci1_units + cs1_units)
 let beta_ota_ratio = beta_ota / beta_ideal
 let loop_gain_db = 20 * log10(ac2.t10)
 let ugf_mhz = ac2.ugf / 1e6
 let pm_deg = 180 + ac2.phase_ugf
 let dc_gain_db = 20 * log10(ac2.t10 / beta_ota)
-let dc_path_cost_pct = 100 * mag(ac5.t_strong - ac7.t_weak) / mag(ac7.t_weak)
+let dc_path_cost_pct = 100 * mag(ac4.t_strong - ac6.t_weak) / mag(ac6.t_weak)
 let vod_high_v = $vod_high
 let vod_low_v = $vod_low
-let gain_high_db = 20 * log10(mag(ac9.t_high) / beta_ota)
-let gain_low_db = 20 * log10(mag(ac11.t_low) / beta_ota)
+let beta_high = 1 / real(1 / ac7.beta_high_c)
+let beta_low = 1 / real(1 / ac9.beta_low_c)
+let gain_high_db = 20 * log10(mag(ac8.t_high) / beta_high)
+let gain_low_db = 20 * log10(mag(ac10.t_low) / beta_low)
 let gain_06_db = gain_high_db
 if gain_low_db < gain_high_db
   let gain_06_db = gain_low_db
 end
 
 * Derive the OTA's input on each summing node at both frequencies
-* 1/beta is the node's total over the feedback capacitance Ci1, so the OTA adds Ci1 (1/beta_ota - 1/beta_array)
-let ci_ff = ci1_units * unit_ff
-let ota_input_ff = ci_ff * (1 / beta_ota_fast - 1 / beta_array_fast)
-let ota_input_lf_ff = ci_ff * (1 / beta_ota - 1 / beta_array)
+* 1/beta is the node's total over the feedback capacitance Ci, so the OTA adds Ci real(1/beta_ota - 1/beta_array)
+let ci_ff = 1e15 * ac3.ci_run
+let ota_input_lf_ff = ci_ff * real(1 / ac3.beta_ota_c - 1 / ac3.beta_array_c)
+let ota_input_ff = ci_ff * real(1 / ac11.beta_ota_c - 1 / ac11.beta_array_c)
 
-print loop_gain_db ugf_mhz pm_deg beta_ota beta_array beta_ota_ratio dc_gain_db dc_path_cost_pct
-print ota_input_ff ota_input_lf_ff
-print vod_high_v vod_low_v gain_high_db gain_low_db gain_06_db
+print loop_gain_db ugf_mhz pm_deg beta_ota beta_array beta_ota_ratio beta_ota_ugf dc_gain_db dc_path_cost_pct
+print ci_ff ota_input_ff ota_input_lf_ff
+print vod_high_v vod_low_v beta_high beta_low gain_high_db gain_low_db gain_06_db
 .endc"}
