@@ -7,12 +7,18 @@ decks to build/ota_checks/CONFIG/CORNER/ on the header of those runs (the same m
 cells), runs them with one thread and compares:
 
   a. T at 10 Hz and near its unity-gain frequency (ota_loop, Tian's method) against the open-loop OTA's
-     gain times beta_ota: an .ac of the OTA alone, its bias held by a slow servo, each output loaded as in
-     ota_loop (ota_load_ff and the first array, the summing nodes carrying the OTA input that beta_ota shows);
+     gain times beta_ota and beta_ota_ugf: an .ac of the OTA alone, its bias held by a slow servo, each output
+     loaded as in ota_loop (ota_load_ff and the first array, the summing nodes carrying the OTA input that
+     ota_input_ff shows);
   b. the white density (ota_noise) against the channel noise of the pair, the output sources and the folding sinks
      referred to the input, with gm and current from the op; and the folded in-band noise against
      white^2 x pi/2 x beta_ota x f_u / OSR, f_u = gm1 / (2 pi C_eff);
-  c. the supply current (ota_op) against IBIAS times the branches' unit counts.
+  c. the supply current (ota_op) against IBIAS times the branches' unit counts;
+  d. the OTA's input (ota_input_lf_ff at 10 Hz, ota_input_ff at the loop's unity-gain frequency) against
+     Im(Y)/omega of the input admittance in the integrating phase, a current driven into each summing node;
+     beta_ota against Ci / (Ci + Cs + Cp + C_in) from the array's own capacitances and that C_in; and the
+     gain T/beta at 10 Hz (dc_gain_db, and gain_06_db with the output held at +-0.6 vdd) against the OTA's
+     v_out/v_in in the same deck, its output held where the bench holds it.
 
 Usage: python3 benches/ota_checks.py --config dsm2-KIT [--corner tt]
 Exits 1 when a comparison misses its bound or anything it needs is missing or unread.
@@ -46,6 +52,22 @@ PM_TOLERANCE_DEG = 5.0
 WHITE_RATIO = (1 / math.sqrt(2), math.sqrt(2))
 FOLDED_TOLERANCE = 0.15
 CURRENT_TOLERANCE = 0.06
+
+# Bounds of the input checks
+# the input's catch a factor of 2, a ratio of real parts (15 % at the UGF), the voltage run at the UGF (4 %)
+# and Ci at its drawn value (1.4 %); beta's a factor of 2 in the input (3 %); the gain's the UGF's beta in
+# place of the 10 Hz one (0.3 dB) and, at the swing's edges, the zero output's (0.06 dB)
+INPUT_TOLERANCE = 0.01
+BETA_TOLERANCE = 0.005
+GAIN_TOLERANCE_DB = 0.03
+
+# Frequencies of the input checks: the gain rows' 10 Hz, and any one for the array, which holds only capacitors
+LOW_FREQUENCY = 10.0
+ARRAY_FREQUENCY = 1e6
+
+# Figures of ota_loop that the checks read
+LOOP_FIGURES = ["loop_gain_db", "ugf_mhz", "pm_deg", "beta_ota", "beta_array", "beta_ota_ugf", "dc_gain_db",
+                "ci_ff", "ota_input_ff", "ota_input_lf_ff", "vod_high_v", "vod_low_v", "gain_06_db"]
 
 # A pair at gm/Id above this is taken as in weak inversion
 WEAK_INVERSION_GM_ID = 20.0
@@ -205,6 +227,67 @@ def open_loop_deck(header, input_ff, frequency_ugf):
     return "\n".join(lines)
 
 
+def admittance_deck(header, frequency_ugf, output_v=0.0):
+    """The OTA in the integrating phase, loaded as in ota_loop, its differential output held at output_v by a
+    slow servo and a differential current driven into its summing nodes: the OTA's input admittance through
+    zero-volt sources at its inputs, and its gain v_out/v_in, at 10 Hz and at the loop's unity-gain frequency."""
+    lines = ["ota_checks admittance: input admittance of the OTA in the first integrator's integrating phase", *header,
+             "Xdut in_p in_n out_p out_n vcmfb ibias vdd 0 ota_fc",
+             "Vsense_p sum_p in_p dc 0",
+             "Vsense_n sum_n in_n dc 0",
+             "Xarr sum_p 0 sum_p out_n sum_n 0 sum_n out_p 0 capcc_int1",
+             "Clp out_p 0 {ota_load_ff * 1e-15}",
+             "Cln out_n 0 {ota_load_ff * 1e-15}",
+             "Vdd vdd 0 {vdd}",
+             "Ibias vdd ibias {ota_bias_current}",
+             "Bcmfb vcmfb 0 V = 0.7 + 0.7 * tanh(1000 * ((v(out_p) + v(out_n)) / 2 - ota_output_common_mode) / 0.7)",
+             f"Bservo servo_raw 0 V = 0.3 * tanh(10 * ({output_v:.6g} - v(out_p) + v(out_n)) / 0.3)",
+             "Rservo servo_raw servo 1e6",
+             "Cservo servo 0 10u",
+             "Bbias_p bias_p 0 V = ota_input_common_mode + v(servo) / 2",
+             "Bbias_n bias_n 0 V = ota_input_common_mode - v(servo) / 2",
+             "Rdc_p sum_p bias_p 1e13",
+             "Rdc_n sum_n bias_n 1e13",
+             "Idrive_p 0 sum_p dc 0 ac 0.5",
+             "Idrive_n 0 sum_n dc 0 ac 0.5 180",
+             ".control", "set num_threads=1"]
+    for name, frequency in (("10", LOW_FREQUENCY), ("ugf", frequency_ugf)):
+        lines += [f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+                  "let y = (i(vsense_p) - i(vsense_n)) / (v(in_p) - v(in_n))",
+                  "let a = (v(out_p) - v(out_n)) / (v(in_p) - v(in_n))",
+                  f"let y{name}_re = real(y)", f"let y{name}_im = imag(y)",
+                  f"let a{name}_re = real(a)", f"let a{name}_im = imag(a)",
+                  f"print y{name}_re y{name}_im a{name}_re a{name}_im"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def array_deck(header):
+    """The first array alone, wired as in ota_loop: its feedback capacitance Ci (tops held, the Ci bottoms
+    driven) and each summing node's total Ci + Cs + Cp (tops driven, every bottom held), both differential."""
+    lines = ["ota_checks array: feedback and total capacitance of the first array's summing nodes", *header,
+             "Xarr top_p 0 top_p bot_n top_n 0 top_n bot_p 0 capcc_int1",
+             "* Hold the tops in the first run; their phases serve the second, which drives them",
+             "Vtop_p top_p 0 dc 0 ac 0",
+             "Vtop_n top_n 0 dc 0 ac 0 180",
+             "Vbot_p bot_p 0 dc 0 ac 0.5 180",
+             "Vbot_n bot_n 0 dc 0 ac 0.5",
+             ".control", "set num_threads=1",
+             f"ac lin 1 {ARRAY_FREQUENCY:.6g} {ARRAY_FREQUENCY:.6g}",
+             "let y = (i(vtop_p) - i(vtop_n)) / (v(bot_n) - v(bot_p))",
+             "let yci_re = real(y)", "let yci_im = imag(y)",
+             "print yci_re yci_im",
+             "alter vtop_p acmag = 0.5", "alter vtop_n acmag = 0.5",
+             "alter vbot_p acmag = 0", "alter vbot_n acmag = 0",
+             f"ac lin 1 {ARRAY_FREQUENCY:.6g} {ARRAY_FREQUENCY:.6g}",
+             "* Turn the sources' currents into the nodes' own: ngspice counts a source's current into its + pin",
+             "let y = -(i(vtop_p) - i(vtop_n)) / (v(top_p) - v(top_n))",
+             "let ytotal_re = real(y)", "let ytotal_im = imag(y)",
+             "print ytotal_re ytotal_im",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def run_deck(folder, name, text, cells):
     """Run one deck with ngspice in its folder (model/ngspice_files.py); its printed figures."""
     shutil.copyfile(cells, folder / "cells.spice")
@@ -217,12 +300,6 @@ def run_deck(folder, name, text, cells):
 
 
 # ---- the hand estimates -----------------------------------------------------------------------------
-
-def input_capacitance_ff(values, beta_ota, beta_array):
-    """The OTA's input on each summing node from the two feedback factors, with Ci1 at its drawn value."""
-    ci = values["ci1_units"] * values["int1_unit_ff"]
-    return ci * (1 / beta_ota - 1 / beta_array)
-
 
 def white_by_hand(op, kelvin):
     """Input-referred differential white density (V/sqrt(Hz)) and the pair's form: each side's drain noise
@@ -257,6 +334,43 @@ def supply_by_hand(values):
     return values["ota_bias_current"] * sum(SUPPLY_BRANCHES.values())
 
 
+# ---- the second simulation of the OTA's input -------------------------------------------------------
+
+def capacitance_ff(imaginary_siemens, frequency):
+    """Im(Y)/omega of an admittance, in fF."""
+    if not frequency > 0:
+        raise CheckError(f"frequency {frequency:.4g} Hz: no capacitance from it")
+    return imaginary_siemens / (2 * math.pi * frequency) * 1e15
+
+
+def gain_db(admittance, where):
+    """|v_out/v_in| at 10 Hz of one admittance deck, in dB."""
+    gain = abs(complex(admittance["a10_re"], admittance["a10_im"]))
+    if not gain > 0:
+        raise CheckError(f"{where}: gain {gain:.4g} at 10 Hz")
+    return 20 * math.log10(gain)
+
+
+def second_input(admittance, array, frequency_ugf, edges):
+    """The second simulation's figures: C_in at 10 Hz and at the UGF, the array's Ci and node total, beta from
+    the capacitor sum Ci / (Ci + Cs + Cp + C_in) at 10 Hz, the OTA's gain |v_out/v_in| at 10 Hz in dB, and the
+    smaller gain of the decks in edges, the output held at +0.6 and -0.6 vdd."""
+    second = {"cin_10_ff": capacitance_ff(admittance["y10_im"], LOW_FREQUENCY),
+              "cin_ugf_ff": capacitance_ff(admittance["yugf_im"], frequency_ugf),
+              "ci_ff": capacitance_ff(array["yci_im"], ARRAY_FREQUENCY),
+              "total_ff": capacitance_ff(array["ytotal_im"], ARRAY_FREQUENCY)}
+    bad = [f"{name} {value:.4g} fF" for name, value in second.items() if not value > 0]
+    if bad:
+        raise CheckError(f"admittance and array decks: {', '.join(bad)}, not a capacitance")
+    if not edges:
+        raise CheckError("admittance decks: no deck at the swing's edges")
+    second["beta"] = second["ci_ff"] / (second["total_ff"] + second["cin_10_ff"])
+    second["beta_array"] = second["ci_ff"] / second["total_ff"]
+    second["gain_10_db"] = gain_db(admittance, "admittance deck")
+    second["gain_06_db"] = min(gain_db(edge, "admittance deck at the swing's edge") for edge in edges)
+    return second
+
+
 # ---- comparisons ------------------------------------------------------------------------------------
 
 def within(measured, expected, tolerance):
@@ -270,6 +384,24 @@ def compare(results, name, measured, expected, ok, bound, unit=""):
     verdict = "PASS" if ok else "FAIL"
     print(f"{verdict}  {name}: {measured:.5g}{unit} against {expected:.5g}{unit} ({bound})", flush=True)
     results.append((name, ok))
+
+
+def input_comparisons(loop, second):
+    """(name, bench figure, second figure, verdict, bound, unit) for the OTA's input, beta_ota and the gain."""
+    input_bound = f"within {INPUT_TOLERANCE:.0%}"
+    return [
+        ("OTA input at 10 Hz, bench against Im(Y)/omega", loop["ota_input_lf_ff"], second["cin_10_ff"],
+         within(loop["ota_input_lf_ff"], second["cin_10_ff"], INPUT_TOLERANCE), input_bound, " fF"),
+        (f"OTA input at the UGF, {loop['ugf_mhz']:.4g} MHz, bench against Im(Y)/omega", loop["ota_input_ff"],
+         second["cin_ugf_ff"], within(loop["ota_input_ff"], second["cin_ugf_ff"], INPUT_TOLERANCE), input_bound, " fF"),
+        ("beta_ota, bench against Ci / (Ci + Cs + Cp + C_in)", loop["beta_ota"], second["beta"],
+         within(loop["beta_ota"], second["beta"], BETA_TOLERANCE), f"within {BETA_TOLERANCE:.1%}", ""),
+        ("gain at 10 Hz, bench T/beta_ota against |v_out/v_in|", loop["dc_gain_db"], second["gain_10_db"],
+         abs(loop["dc_gain_db"] - second["gain_10_db"]) <= GAIN_TOLERANCE_DB, f"within {GAIN_TOLERANCE_DB:g} dB", " dB"),
+        ("gain at +-0.6 vdd, bench gain_06_db against |v_out/v_in| there, the smaller", loop["gain_06_db"],
+         second["gain_06_db"], abs(loop["gain_06_db"] - second["gain_06_db"]) <= GAIN_TOLERANCE_DB,
+         f"within {GAIN_TOLERANCE_DB:g} dB", " dB"),
+    ]
 
 
 def main(argv=None):
@@ -286,7 +418,7 @@ def main(argv=None):
         runs = {bench: read_run(run_folder(args.config, bench, args.corner, root)) for bench in BENCHES}
         header, cells, _ = runs["ota_loop"]
         values = header_values(header, run_folder(args.config, "ota_loop", args.corner, root) / "run.sp")
-        loop = need(runs["ota_loop"][2], ["loop_gain_db", "ugf_mhz", "pm_deg", "beta_ota", "beta_array"], "ota_loop")
+        loop = need(runs["ota_loop"][2], LOOP_FIGURES, "ota_loop")
         noise = need(runs["ota_noise"][2], ["vn_white_nv", "enbw_mhz", "folded_uv"], "ota_noise")
         supply = need(runs["ota_op"][2], ["idd_ua"], "ota_op")
         kelvin = values["temperature"] + 273.15
@@ -299,23 +431,31 @@ def main(argv=None):
         op = need(run_deck(folder, "op", op_deck(header, paths), cells),
                   [f"{kind}_{name.lower()}" for name in sorted(set(SUPPLY_BRANCHES) | set(INFORMATION_BRANCHES) | {"XIP"})
                    for kind in ("id", "gm")] + ["idd"], "op deck")
-        input_ff = input_capacitance_ff(values, loop["beta_ota"], loop["beta_array"])
         ugf = loop["ugf_mhz"] * 1e6
-        gain = need(run_deck(folder, "open_loop", open_loop_deck(header, input_ff, ugf), cells),
+        gain = need(run_deck(folder, "open_loop", open_loop_deck(header, loop["ota_input_ff"], ugf), cells),
                     ["a10_re", "a10_im", "augf_re", "augf_im"], "open-loop deck")
+        admittance_names = [f"{kind}{name}_{part}" for kind in ("y", "a") for name in ("10", "ugf") for part in ("re", "im")]
+        admittance = need(run_deck(folder, "admittance", admittance_deck(header, ugf), cells),
+                          admittance_names, "admittance deck")
+        edges = [need(run_deck(folder, f"admittance_{name}", admittance_deck(header, ugf, loop[f"vod_{name}_v"]), cells),
+                      admittance_names, f"admittance deck at vod_{name}_v")
+                 for name in ("high", "low")]
+        array = need(run_deck(folder, "array", array_deck(header), cells),
+                     ["yci_re", "yci_im", "ytotal_re", "ytotal_im"], "array deck")
+        second = second_input(admittance, array, ugf, edges)
     except CheckError as error:
         say(f"FAIL: {error}")
         return 1
 
     # a. Loop gain against A times beta
-    print(f"a. loop gain: OTA input {input_ff:.1f} fF a summing node (Ci1 x (1/beta_ota - 1/beta_array))")
+    print(f"a. loop gain: OTA input {loop['ota_input_ff']:.1f} fF a summing node (ota_input_ff, at the UGF)")
     a10 = complex(gain["a10_re"], gain["a10_im"])
     augf = complex(gain["augf_re"], gain["augf_im"])
     t10 = 10 ** (loop["loop_gain_db"] / 20)
     compare(results, "T at 10 Hz, probe against |A| beta_ota", t10, abs(a10) * loop["beta_ota"],
             within(t10, abs(a10) * loop["beta_ota"], T_10HZ_TOLERANCE), f"within {T_10HZ_TOLERANCE:.0%}")
-    compare(results, f"|A| beta_ota at the probe's UGF, {loop['ugf_mhz']:.4g} MHz", abs(augf) * loop["beta_ota"], 1.0,
-            within(abs(augf) * loop["beta_ota"], 1.0, T_UGF_TOLERANCE), f"within {T_UGF_TOLERANCE:.0%}")
+    compare(results, f"|A| beta_ota_ugf at the probe's UGF, {loop['ugf_mhz']:.4g} MHz", abs(augf) * loop["beta_ota_ugf"], 1.0,
+            within(abs(augf) * loop["beta_ota_ugf"], 1.0, T_UGF_TOLERANCE), f"within {T_UGF_TOLERANCE:.0%}")
     margin = 180 + math.degrees(cmath.phase(augf))
     compare(results, "phase margin, probe against 180 + phase(A)", loop["pm_deg"], margin,
             abs(loop["pm_deg"] - margin) <= PM_TOLERANCE_DEG, f"within {PM_TOLERANCE_DEG:g} deg", " deg")
@@ -328,7 +468,7 @@ def main(argv=None):
     measured_white = noise["vn_white_nv"] * 1e-9
     compare(results, "white density, bench against hand", noise["vn_white_nv"], white * 1e9,
             white_agrees(measured_white, white), "within a factor of 2 in power", " nV/sqrt(Hz)")
-    folded, unity, effective = folded_by_hand(measured_white, values, op, loop["beta_ota"], input_ff)
+    folded, unity, effective = folded_by_hand(measured_white, values, op, loop["beta_ota"], loop["ota_input_lf_ff"])
     print(f"   folded by hand: bench white x sqrt(pi/2 x beta_ota x f_u / OSR), f_u = gm1 / (2 pi C_eff) = "
           f"{unity / 1e6:.3g} MHz with C_eff = C_load + Ci1 (Cs1 + Cin) / (Ci1 + Cs1 + Cin) = {effective * 1e15:.0f} fF; "
           f"bench enbw {noise['enbw_mhz']:.4g} MHz against pi/2 beta f_u {math.pi / 2 * loop['beta_ota'] * unity / 1e6:.4g} MHz")
@@ -341,6 +481,13 @@ def main(argv=None):
     expected = supply_by_hand(values) * 1e6
     compare(results, f"supply current, bench against IBIAS x {sum(SUPPLY_BRANCHES.values())} units", supply["idd_ua"], expected,
             within(supply["idd_ua"], expected, CURRENT_TOLERANCE), f"within {CURRENT_TOLERANCE:.0%}", " uA")
+
+    # d. The OTA's input, beta and gain against the integrating phase driven at its summing nodes
+    print(f"d. input: Im(Y)/omega {second['cin_10_ff']:.2f} fF at 10 Hz and {second['cin_ugf_ff']:.2f} fF at "
+          f"{loop['ugf_mhz']:.4g} MHz; array Ci {second['ci_ff']:.1f} fF (bench {loop['ci_ff']:.1f}), "
+          f"node {second['total_ff']:.1f} fF, Ci/node {second['beta_array']:.5f} (bench beta_array {loop['beta_array']:.5f})")
+    for name, measured, expected, ok, bound, unit in input_comparisons(loop, second):
+        compare(results, name, measured, expected, ok, bound, unit)
 
     # Give the verdict
     failed = [name for name, ok in results if not ok]
