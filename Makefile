@@ -106,12 +106,15 @@ benches-check:
 settle-check: venv
 	$(PYTHON) benches/settle_check.py --kit $(KIT) --out build/settle_check/$(KIT)
 
-# The OTA datasheet's plots from the extracted cell at tt (doc/img/ota_*-<kit>.png, generated, committed):
-# the two benches run by signoff sim through benches/signoff_sim.py, as for ota-checks, then
-# doc/ota_plots.py exports their waveforms.
+# The OTA datasheet's plots from the extracted cells (doc/img/ota_*-<kit>.png, generated, committed): the
+# loop gain at tt and the first integrator's steps at SETTLE_PLOT_CORNER, the corner of the worst
+# step-dependent error; the two benches run by signoff sim through benches/signoff_sim.py, as for ota-checks,
+# then doc/ota_plots.py exports their waveforms.
+SETTLE_PLOT_CORNER ?= ff_hot
 ota-plots: venv layout
-	$(PYTHON) benches/signoff_sim.py signoff/dsm2-$(KIT).toml --corner tt ota_loop ota_settle
-	$(PYTHON) doc/ota_plots.py --kit $(KIT) --corner tt
+	$(PYTHON) benches/signoff_sim.py signoff/dsm2-$(KIT).toml --corner tt ota_loop
+	$(PYTHON) benches/signoff_sim.py signoff/dsm2-$(KIT).toml --corner $(SETTLE_PLOT_CORNER) ota_settle
+	$(PYTHON) doc/ota_plots.py --kit $(KIT) --corner tt --settle-corner $(SETTLE_PLOT_CORNER)
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -39,7 +39,7 @@ from model import kit as kitfacts  # noqa: E402
 from model import ngspice_files  # noqa: E402
 
 SETTLE_DECK = ROOT / "benches" / "ota_settle.sp"
-CELLS = ("ota_fc", "cmfb_sc", "capcc_int1")
+CELLS = ("ota_fc", "cmfb_sc", "capcc_int1", "switch_top", "tgate_sw")
 
 # Files the check writes in its run folder; it removes only these before a run
 OUTPUTS = (".spiceinit", "ac.sp", "ac.log", "loop.txt", "step.sp", "step.log", "step.txt", "settle.sp",
@@ -223,8 +223,8 @@ set num_threads=1
 let stop_time = step_start_s + clock_period_s
 tran 0.2n $&stop_time 0 0.5n
 let vod = v(outp) - v(outn)
-let phase_start = step_start_s + clock_period_s / 2 + gap_s / 2 + edge_s / 2
-let phase_end = phase_start + phase_length_s - edge_s / 2
+let phase_start = step_start_s + clock_period_s / 2 + lead_s
+let phase_end = step_start_s + clock_period_s / 2 + phase_length_s - edge_s
 print phase_start phase_end
 wrdata settle.txt vod
 .endc
@@ -247,7 +247,7 @@ def bench_circuit(text):
     if inside:
         raise CheckError("the bench deck's .control block has no .endc")
     circuit = "\n".join(kept)
-    for name in ("step_start_s", "clock_period_s", "gap_s", "edge_s", "phase_length_s"):
+    for name in ("step_start_s", "clock_period_s", "lead_s", "edge_s", "phase_length_s"):
         if name not in circuit:
             raise CheckError(f"the bench deck does not set {name}")
     return circuit + "\n"

@@ -1,9 +1,11 @@
-"""OTA datasheet plots: the loop gain and the largest step's settling of the extracted ota_fc.
+"""OTA datasheet plots: the loop gain and the first integrator's steps of the extracted ota_fc.
 
 Reads the decks that `signoff sim signoff/dsm2-<kit>.toml BENCH --corner CORNER` wrote for ota_loop and
 ota_settle (each with its kit header and extracted cells), adds one line that writes the waveform to a text
 file, runs each copy with ngspice in build/ota_plots/<kit>, and draws doc/img/ota_loop-<kit>.png and
-doc/img/ota_settle-<kit>.png. Run it through `make ota-plots KIT=<kit>`, which runs the two benches first.
+doc/img/ota_settle-<kit>.png: the differential output and the sampling top plates and summing nodes through the
+five steps, at the corner that --settle-corner names. Run it through `make ota-plots KIT=<kit>`, which runs the
+two benches first.
 """
 import argparse
 import pathlib
@@ -24,7 +26,7 @@ LEAST_ROWS = 10
 # Export the loop gain of the current-injection run and the differential output of the step run
 EXPORTS = {
     "ota_loop": ("setplot ac2\nwrdata loop_gain.txt tmag tphase\n", "loop_gain.txt", 3),
-    "ota_settle": ("wrdata settle.txt vod\n", "settle.txt", 2),
+    "ota_settle": ("wrdata settle.txt vod v(csp_t) v(csn_t) v(sum_p) v(sum_n)\n", "settle.txt", 6),
 }
 
 
@@ -92,18 +94,25 @@ def plot_loop(data, kit, corner, path):
 
 
 def plot_settle(data, kit, corner, path):
-    """The differential output through the two largest steps."""
+    """The differential output, and the top plates beside their summing nodes, through the five steps."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
-    time, output = data[:, 0], data[:, 1]
-    keep = time >= time[-1] - 2.2e-6
-    figure, axis = pyplot.subplots(figsize=(6.4, 3.6))
-    axis.plot((time[keep] - time[keep][0]) * 1e6, output[keep])
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("VOUTP - VOUTN (V)")
-    axis.set_title(f"ota_fc largest step, first integrator, {kit} {corner}, extracted")
-    axis.grid(True, linewidth=0.3)
+    time = data[:, 0]
+    keep = time >= time[-1] - 5.2e-6
+    micro = (time[keep] - time[keep][0]) * 1e6
+    figure, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 5.6))
+    top.plot(micro, data[keep, 1])
+    top.set_ylabel("VOUTP - VOUTN (V)")
+    top.set_title(f"first integrator, steps A to E, {kit} {corner}, extracted")
+    top.grid(True, linewidth=0.3)
+    for column, name in ((2, "top plate P"), (3, "top plate N"), (4, "summing node P"), (5, "summing node N")):
+        bottom.plot(micro, data[keep, column], label=name, linewidth=0.8)
+    bottom.axhline(0, color="grey", linewidth=0.8)
+    bottom.set_ylabel("voltage (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=7, loc="upper right")
+    bottom.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
@@ -112,7 +121,8 @@ def plot_settle(data, kit, corner, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--kit", required=True)
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="corner of the loop-gain plot")
+    parser.add_argument("--settle-corner", default="tt", help="corner of the steps' plot")
     parser.add_argument("--images", default=str(ROOT / "doc" / "img"))
     args = parser.parse_args(argv)
     out = ROOT / "build" / "ota_plots" / args.kit
@@ -122,8 +132,8 @@ def main(argv=None):
         loop = run_copy(args.kit, "ota_loop", args.corner, out)
         plot_loop(loop, args.kit, args.corner, images / f"ota_loop-{args.kit}.png")
         say(f"wrote {images / f'ota_loop-{args.kit}.png'}")
-        settle = run_copy(args.kit, "ota_settle", args.corner, out)
-        plot_settle(settle, args.kit, args.corner, images / f"ota_settle-{args.kit}.png")
+        settle = run_copy(args.kit, "ota_settle", args.settle_corner, out)
+        plot_settle(settle, args.kit, args.settle_corner, images / f"ota_settle-{args.kit}.png")
         say(f"wrote {images / f'ota_settle-{args.kit}.png'}")
     except PlotError as error:
         say(f"FAIL: {error}")

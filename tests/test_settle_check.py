@@ -181,7 +181,7 @@ def test_columns_falling_scale_fails(tmp_path):
 # The bench deck it reuses
 
 def test_bench_circuit_drops_title_and_control():
-    text = ("title\nR1 a 0 1\n.csparam step_start_s = 1\n.csparam clock_period_s = 1\n.csparam gap_s = 1\n"
+    text = ("title\nR1 a 0 1\n.csparam step_start_s = 1\n.csparam clock_period_s = 1\n.csparam lead_s = 1\n"
             ".csparam edge_s = 1\n.csparam phase_length_s = 1\n.control\ntran 1n 2n\n.endc\n.end\n")
     circuit = settle.bench_circuit(text)
     assert "title" not in circuit and "tran" not in circuit and ".end" not in circuit and "R1 a 0 1" in circuit

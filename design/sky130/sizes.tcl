@@ -22,14 +22,19 @@ dict set sizes mirror_n112 {kind nfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w
 # The same mirror in pfets, sources and body on VDD: the OTA's current sources on the supply side.
 dict set sizes mirror_p112 {kind pfet w 2.0 l 1.0 ratio {1 1 2} unit 2 cascode_w 2.0 cascode_l 0.5 tie VDD}
 
-# The integrators' switch: low-threshold devices (at ss_cold the standard ones leave mid-rail open), 2 fingers
-# each side at the pfet_lvt's minimum length; on-resistance row in doc/primitives.md.
-dict set sizes tgate_sw {nkind nfet_lvt pkind pfet_lvt wn 2.0 wp 4.0 fingers 2}
+# The integrators' bottom-plate switch: low-threshold devices (at ss_cold the standard ones leave mid-rail open),
+# one narrow finger each side at the pfet_lvt's minimum length. Its on-resistance, a few kohm at the rails,
+# stays above the top-plate switch's, so that a bottom plate moving by up to 1.47 V drags the sampling top
+# plate no lower than the summing node (doc/ota.md); on-resistance row tgate_ron in doc/primitives.md.
+dict set sizes tgate_sw {nkind nfet_lvt pkind pfet_lvt wn 0.42 wp 0.84 fingers 1}
 
-# The integrators' top-plate switch: a lone low-threshold nfet, since the summing nodes sit at the OTA's
-# 0.2 V input common mode, at the smallest size the kit models (W 0.42, L 0.15) to add the least to the node;
-# on-resistance row switch_top_ron in signoff/primitives-sky130.toml.
-dict set sizes switch_top {kind nfet_lvt w 0.42 l 0.15 fingers 1}
+# The integrators' top-plate switch: a lone standard-threshold nfet, since the summing nodes sit at the OTA's
+# 0.2 V input common mode, at the smallest size the kit models (W 0.42, L 0.15) to add the least to the node.
+# Standard threshold because the summing node falls to about -0.2 V while the OTA slews a large step: the open
+# switch then has its gate 0.2 V over its source, 0.4 V under its threshold at ff_hot, where a low-threshold
+# device would pass six times the current (doc/ota.md); on-resistance row switch_top_ron in
+# signoff/primitives-sky130.toml.
+dict set sizes switch_top {kind nfet w 0.42 l 0.15 fingers 1}
 
 # Logic for the clock generator, the SR latch and the DAC drivers: pfets twice the nfets' width, series
 # devices twice the width of a single one.
