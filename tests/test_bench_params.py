@@ -1,6 +1,7 @@
 """Bench values: each kit's design/<kit>/bench.param holds the unit counts that sizes.tcl draws and the
-study chose, for both integrator arrays, and the OTA's allowance on each summing node; every deck a
-configuration names exists, and no deck under benches/ names a kit."""
+study chose, for both integrator arrays, the OTA's allowance on each summing node and the cycles before the
+modulator's records start, which the cmfb_start row takes as its bound; every deck a configuration names
+exists, and no deck under benches/ names a kit."""
 import pathlib
 import re
 import subprocess
@@ -26,6 +27,9 @@ ARRAYS = {
 }
 # The OTA's allowance on each integrator's summing nodes, in fF, whole tens
 ALLOWANCES = ("ota_allowance_int1_ff", "ota_allowance_int2_ff")
+# The settling the modulator's benches allow before their records start, in clock cycles, and the row held to it
+RECORD_START = "record_start_cycles"
+RECORD_START_ROW = "cmfb_start"
 
 
 class BenchValueError(Exception):
@@ -94,6 +98,33 @@ def allowances(path):
         if value <= 0 or value % 10:
             raise BenchValueError(f"{path}: {key}: {value} is not a positive whole number of tens of fF")
         found[key] = value
+    return found
+
+
+def record_start(path):
+    """The cycles before the modulator's records start: present, whole and positive."""
+    params = read_bench_params(path)
+    if RECORD_START not in params:
+        raise BenchValueError(f"{path}: {RECORD_START}: missing")
+    value = params[RECORD_START]
+    if isinstance(value, str):
+        raise BenchValueError(f"{path}: {RECORD_START}: value {value!r} is not a number")
+    if value != int(value) or value < 1:
+        raise BenchValueError(f"{path}: {RECORD_START}: {value} is not a whole number of cycles")
+    return int(value)
+
+
+def record_start_rows(config_path, root):
+    """(row, its max, the kit's record_start_cycles) for every cmfb_start row of a configuration."""
+    config = load_config(config_path)
+    found = []
+    for spec in config.get("spec", []):
+        if spec.get("name") != RECORD_START_ROW:
+            continue
+        includes = config.get("spice", {}).get("include", [])
+        if len(includes) != 1:
+            raise BenchValueError(f"{config_path}: row {RECORD_START_ROW} needs one bench value file, not {includes}")
+        found.append((spec["name"], spec.get("max"), record_start(root / includes[0])))
     return found
 
 
@@ -203,6 +234,20 @@ def test_bench_values_declare_the_otas_allowance(kit):
     found = allowances(ROOT / "design" / kit / "bench.param")
     print(f"{kit}: {found}")
     assert sorted(found) == sorted(ALLOWANCES)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_bench_values_declare_the_records_start(kit):
+    cycles = record_start(ROOT / "design" / kit / "bench.param")
+    print(f"{kit}: {RECORD_START} = {cycles}")
+
+
+def test_the_cmfb_start_rows_take_the_records_start_as_their_bound():
+    rows = [(config.name, *row) for config in CONFIGS for row in record_start_rows(config, ROOT)]
+    print(rows)
+    assert rows, f"no configuration has a {RECORD_START_ROW} row"
+    for config, name, bound, cycles in rows:
+        assert bound == cycles, f"{config}: row {name} max {bound} against {RECORD_START} {cycles}"
 
 
 @pytest.mark.parametrize("config", CONFIGS, ids=lambda p: p.name)
@@ -451,6 +496,48 @@ def test_allowance_that_is_no_whole_ten_fails(tmp_path, value):
     path = write(tmp_path / "bench.param", ALLOWED.replace("int1_ff = 80", f"int1_ff = {value}"))
     with pytest.raises(BenchValueError, match=r": ota_allowance_int1_ff: .* is not a positive whole number"):
         allowances(path)
+
+
+# Made-up records' starts
+
+def test_records_start_read(tmp_path):
+    assert record_start(write(tmp_path / "bench.param", GOOD_PARAMS + ".param record_start_cycles = 20\n")) == 20
+
+
+def test_missing_records_start_fails(tmp_path):
+    with pytest.raises(BenchValueError, match=r": record_start_cycles: missing"):
+        record_start(write(tmp_path / "bench.param", GOOD_PARAMS))
+
+
+@pytest.mark.parametrize("value, message", [("20.5", "is not a whole number"), ("0", "is not a whole number"),
+                                            ("-20", "is not a whole number"), ("{2 * 10}", "is not a number")])
+def test_records_start_that_is_no_whole_count_fails(tmp_path, value, message):
+    path = write(tmp_path / "bench.param", GOOD_PARAMS + f".param record_start_cycles = {value}\n")
+    with pytest.raises(BenchValueError, match=rf": record_start_cycles: .*{message}"):
+        record_start(path)
+
+
+def start_config(tmp_path, bound):
+    write(tmp_path / "design" / "nokit" / "bench.param", GOOD_PARAMS + ".param record_start_cycles = 20\n")
+    return write(tmp_path / "signoff" / "nokit.toml",
+                 '[spice]\ninclude = ["design/nokit/bench.param"]\n'
+                 f'[[spec]]\nname = "cmfb_start"\nfigure = "cmfb_start.cmfb_start_cycles"\nmax = {bound}\n'
+                 '[[spec]]\nname = "other"\nfigure = "other.x"\nmax = 5\n')
+
+
+@pytest.mark.parametrize("bound", [19, 21])
+def test_a_row_one_cycle_off_the_records_start_is_found(tmp_path, bound):
+    assert record_start_rows(start_config(tmp_path, bound), tmp_path) == [("cmfb_start", bound, 20)]
+
+
+def test_a_row_at_the_records_start_matches(tmp_path):
+    assert record_start_rows(start_config(tmp_path, 20), tmp_path) == [("cmfb_start", 20, 20)]
+
+
+def test_a_row_without_a_bench_value_file_fails(tmp_path):
+    config = write(tmp_path / "signoff" / "nokit.toml", '[[spec]]\nname = "cmfb_start"\nmax = 20\n')
+    with pytest.raises(BenchValueError, match="needs one bench value file"):
+        record_start_rows(config, tmp_path)
 
 
 # Made-up configurations and decks

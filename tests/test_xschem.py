@@ -13,8 +13,8 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FOLDERS = ("kits", "design", "xschem", "benches")
 BENCHES = ("diffpair_offset", "capcc_beta", "capcc_ratio", "capcc_int2_ratio", "capcc_int2_beta", "mirror_ratio",
-           "tgate_ron", "switch_top_ron", "gate_logic", "ota_op", "ota_loop", "ota_noise", "ota_settle", "cmfb", "ota_offset",
-           "switch_cap")
+           "tgate_ron", "switch_top_ron", "gate_logic", "ota_op", "ota_loop", "ota_noise", "ota_settle", "cmfb", "cmfb_start",
+           "ota_offset", "switch_cap")
 CELL_SYMBOLS = sorted(path.stem for path in (ROOT / "xschem").glob("*.sym"))
 
 

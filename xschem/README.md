@@ -82,6 +82,7 @@ Every deck under `benches/` is now netlisted from its bench schematic:
 | `tb_ota_offset.sch` | `ota_fc` | `dsm2-<kit>` |
 | `tb_ota_settle.sch` | `ota_fc`, `cmfb_sc`, `capcc_int1` | `dsm2-<kit>` |
 | `tb_cmfb.sch` | `ota_fc`, `cmfb_sc`, `capcc_int1` | `dsm2-<kit>` |
+| `tb_cmfb_start.sch` | `ota_fc`, `cmfb_sc`, `capcc_int1` | `dsm2-<kit>` |
 | `tb_switch_cap.sch` | two `switch_top` | `dsm2-<kit>` |
 
 `tb_diffpair_offset.sch` and `tb_capcc_beta.sch` show the pattern in its simplest form. To add a bench,
