@@ -24,7 +24,7 @@ LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) $(wildcard layout/
 	design/$(KIT)/sizes.tcl
 
 .PHONY: all layout check-drc check-structure signoff test pytest venv clean pictures lvs-klayout study study-check \
-	schematics schematics-check benches benches-check settle-check ota-plots
+	schematics schematics-check benches benches-check settle-check ota-plots cmfb-start-check
 all: study layout check-drc check-structure
 
 venv: $(VENV)/.done
@@ -106,6 +106,13 @@ benches-check:
 # prediction from its loop gain, at the typical corner on the schematics; decks and logs in build/settle_check/.
 settle-check: venv
 	$(PYTHON) benches/settle_check.py --kit $(KIT) --out build/settle_check/$(KIT)
+
+# The CMFB start bench's hand check at the typical corner on the extracted cells: the bench run by signoff sim,
+# then benches/cmfb_start_check.py against a charge-sharing estimate of its count from VCMFB at VDD. A missed row
+# exits 1 and still leaves its run, so its status is ignored here; the check fails on any figure missing.
+cmfb-start-check: venv layout
+	-signoff sim signoff/dsm2-$(KIT).toml cmfb_start --corner tt
+	$(PYTHON) benches/cmfb_start_check.py --config dsm2-$(KIT) --corner tt
 
 # The OTA datasheet's plots from the extracted cell at tt (doc/img/ota_*-<kit>.png, generated, committed):
 # the two benches run by signoff sim, then doc/ota_plots.py exports their waveforms.
