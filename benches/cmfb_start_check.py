@@ -42,7 +42,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 WINDOW_V = 5e-3
 
 # Judge the bench's count against the estimate
-# at tt a share twice as large gives 12 cycles, half as large 27, against the bench's 17
+# at tt a share twice as large gives 8 cycles, half as large 20, against the bench's 13
 TOLERANCE = 0.2
 
 # Name the sampling units' plates as cmfb_sc's schematic does

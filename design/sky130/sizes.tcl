@@ -58,6 +58,8 @@ dict set sizes ota_fc {rows {
     pair     {kind pfet w 2.5 l 0.5 devices {IP 8 IN 8}}
 }}
 
-# The OTA's switched-capacitor common-mode feedback: a sensing and a sampling unit a side, the first array's
-# unit, inside a dummy ring; eight low-threshold switches in one pair of rings.
-dict set sizes cmfb_sc {w 5.0 l 5.0 sense 1 sample 1 switch {nkind nfet_lvt pkind pfet_lvt wn 1.0 wp 2.0 fingers 1}}
+# The OTA's switched-capacitor common-mode feedback: a sensing and two sampling units a side inside a dummy ring,
+# eight low-threshold switches in one pair of rings. Units of 4 x 4 um (35.0 fF), so that the three a side load
+# the output no more than two of the first array's 53.8 fF did: with one sampling unit a side the common mode
+# took 22 cycles from VCMFB at VDD at ss_cold, and two bring it to 19 (cmfb_start, at most 20).
+dict set sizes cmfb_sc {w 4.0 l 4.0 sense 1 sample 2 switch {nkind nfet_lvt pkind pfet_lvt wn 1.0 wp 2.0 fingers 1}}
