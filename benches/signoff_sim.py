@@ -35,6 +35,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 ROW = re.compile(r"^row (\S+), ([^:]+):")
 PAIR = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+MORE = re.compile(r" and [1-9][0-9]* more$")
 FOLDER = re.compile(r"runs in (\S+)/spec$")
 CLOSING = "Not a sign-off."
 
@@ -52,21 +53,38 @@ def run_folder(root, config, bench):
     return root / "build" / "signoff" / f"{config}.sim.{bench}"
 
 
-def figures_line(line, bench, corner):
-    """name -> value of the bench's 'BENCH CORNER: name=value, ...' line; None when the line is not one."""
-    head = f"{bench} {corner}: "
-    if not line.startswith(head):
+def figure_value(text):
+    """One printed figure: a finite number, or the range 'LOW..HIGH' of a name printed several times, as a
+    pair of finite numbers; None when the text is neither."""
+    parts = text.split("..") if ".." in text else [text]
+    if len(parts) > 2:
         return None
-    figures = {}
-    for pair in line[len(head):].split(", "):
-        match = PAIR.match(pair.strip())
-        if not match:
-            return None
+    values = []
+    for part in parts:
         try:
-            value = float(match.group(2))
+            value = float(part)
         except ValueError:
             return None
         if not math.isfinite(value):
+            return None
+        values.append(value)
+    return values[0] if len(values) == 1 else tuple(values)
+
+
+def figures_line(line, bench, corner):
+    """name -> value of the bench's 'BENCH CORNER: name=value, ...' line; None when the line is not one.
+    signoff ends a long line with ' and N more', which is dropped."""
+    head = f"{bench} {corner}: "
+    if not line.startswith(head):
+        return None
+    body = MORE.sub("", line[len(head):])
+    figures = {}
+    for pair in body.split(", "):
+        match = PAIR.match(pair.strip())
+        if not match:
+            return None
+        value = figure_value(match.group(2))
+        if value is None:
             return None
         figures[match.group(1)] = value
     return figures

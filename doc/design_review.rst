@@ -6,7 +6,7 @@ L limits and mode changes, B budgets), its second review (case 1), the first rev
 primitives and study (R) and the review of the revised array and model sections (A). For each you find
 the case that fails without the fix, how much it costs, the fix, and the test or run that shows the fix
 holds. Where the fix belongs to a later step of the order of work, the row says *not built yet* and names
-the step (1 to 3 primitives and study, 3a repairs, 3b capacitor arrays, 4 and 5 OTA, 6 latch and clock,
+the step (1 to 3 primitives and study, 3a repairs, 3b capacitor arrays, 4, 4a and 5 OTA, 6 latch and clock,
 7 and 8 modulator on SKY130 and SG13G2, 9 datasheets and second simulations).
 
 Severity: *high* means a signed-off block could miss the specification or a figure reads wrong without a
@@ -34,7 +34,7 @@ means a text or a check claims more than it measures.
        each device's VDS - VDSAT (least 67 mV, ff_cold), and the ``cmfb`` bench runs the drawn ``cmfb_sc``
        in transient from both rails. ``make settle-check``: the probe's f_u and β predict the small step's
        time constant within 15 %; the largest step's tail misses (pending ``bench:settle-check-large``).
-       SG13G2 waits for step 5.
+       ``cmfb_start`` runs the drawn CMFB from VCMFB at either rail (row C4). SG13G2 waits for step 5.
    * - O2
      - At 0.18 V per rail a 1.2 V folded cascode's output resistance falls about 20 dB below its value
        at 0.40 V, and at 0.6·VREF (0.24 V) it is already about 3 times lower.
@@ -245,11 +245,11 @@ means a text or a check claims more than it measures.
        again in the integrator.
      - Declared: ``design/<kit>/bench.param`` allows the OTA's input and switches 80 and 110 fF a node on
        SKY130 and 70 and 80 fF on SG13G2, and the capbeta benches print β with it (0.908 to 0.922 of ideal).
-       SKY130, ``signoff run signoff/dsm2-sky130.toml``: the OTA adds 59.5 to 87.2 fF a node at the loop's
-       unity-gain frequency against its 60 fF share (row ``ota_input``, a pending miss), and one closed
-       and one open top-plate switch ``switch_top`` add 4.8 to 5.1 fF against 20 (row
-       ``switch_summing_cap``). Together they are within the 80 fF at five corners and reach 92 fF at
-       ff_cold, and the OTA's gain keeps 16 dB over the loop's need (``doc/ota.md``). SG13G2 and β in the
+       SKY130, ``signoff run signoff/dsm2-sky130.toml`` at 4e0a253: the OTA adds 68.7 to 75.3 fF a node at
+       the loop's unity-gain frequency against its 60 fF share (row ``ota_input``, a pending miss), and one
+       closed and one open top-plate switch ``switch_top`` add 5.1 to 5.4 fF against 20 (row
+       ``switch_summing_cap``). Together they are within the 80 fF at five corners and reach 80.5 fF at
+       ss_cold, and the OTA's gain keeps 16 dB over the loop's need (``doc/ota.md``). SG13G2 and β in the
        integrator wait for steps 5 and 7.
    * - A5
      - A bound of −75 dB on the charge-fit residual against the first integrator's own swing is −61 dB
@@ -258,3 +258,68 @@ means a text or a check claims more than it measures.
      - The residual referred to the modulator input, at most −85 dB against the −6 dBFS input on
        cycles held out of the fit, with a run at a tenth of the reltol showing the simulator's floor.
      - Not built yet (step 7).
+   * - C1
+     - With the kit's switches the sampling array's top plate falls to -0.59 V at ss_cold and -0.80 V at
+       ff_hot when the bottom plate moves at the start of the integrating phase. The open phase-1
+       ``switch_top`` conducts, the junctions forward-bias, and the largest step loses 1 to 3.5 % of its
+       charge.
+     - high
+     - ``ota_settle`` places the extracted ``switch_top`` and ``tgate_sw`` on four phases with the clock
+       generator's timing (``design/sky130/bench.param``). ``tgate_sw`` takes one narrow finger a side, so
+       the bottom plate moves slower than the top plate's path lets the charge through, and ``switch_top``
+       a standard-threshold nfet, which leaks a quarter to a sixth as much while the summing node dips.
+       Row ``ota_top_min`` at -0.25 V, derived from the open switch's current at ff_hot.
+     - ``signoff run signoff/dsm2-sky130.toml`` at 4e0a253: ``ota_top_min`` -0.178 to -0.224 V at the
+       seven corners, the open switches pass 0.07 to 0.14 fC, ``ota_settle`` 0.136 to 0.252 % against 2.4.
+       The trials of the switches' sizes, the load, a slow DAC and a low-threshold pair are in
+       ``doc/ota.md``, with the step's waveforms at ff_hot (``make ota-plots``).
+   * - C2
+     - The 2.4 % settling row is T/(1+T) at T = 40, a gain error the loop absorbs. A step-dependent error
+       of 2.4 % at the largest step gives HD3 of -58.8 dBc and SNDR 58.8 dB at -6 dBFS in a behavioural
+       loop with the realised coefficients.
+     - high
+     - Row ``ota_step_nonlin``: the error at the largest step less the error at half of it, each the mean
+       of its two signs, at most 0.15 %.
+     - ``signoff run signoff/dsm2-sky130.toml`` at 4e0a253: 0.061 to 0.105 % at five corners, missed at
+       ff_hot (0.179 %) and fs (0.1505 %), pending ``dsm2-sky130:spec:ota_step_nonlin`` with what was
+       tried. The charge-against-input fit takes over in step 7.
+   * - C3
+     - The study assumes a linear integrator up to 0.8·VREF; the OTA's gain at ss_hot is 51.3 dB at
+       0.6·VREF, 38.5 dB at 0.7 and about 27 dB at 0.8.
+     - medium
+     - The measured gain against output level enters the loop model; the swing target stays 0.6·VREF.
+     - Not built yet (step 7, pending ``study:measured-integrators``).
+   * - C4
+     - The ``cmfb`` bench presets VCMFB to the sinks' bias, so a start from VCMFB at a rail, with the
+       outputs at a rail, was never run.
+     - medium
+     - Bench ``cmfb_start`` from VCMFB at VSS and at VDD with the outputs at either rail, row
+       ``cmfb_start`` bound by the 20 cycles (``record_start_cycles``) the modulator's benches allow before
+       their records start. Two 4 x 4 um sampling units a side in ``cmfb_sc``.
+     - ``signoff run signoff/dsm2-sky130.toml`` at 4e0a253: 13 to 19 cycles (22 with the first drawing's
+       one unit a side). ``make cmfb-start-check``: a charge-sharing count of 12.1 cycles against 13 at tt.
+       ``tests/test_cmfb_start_bench.py`` and ``tests/test_cmfb_start_check.py``.
+   * - C5
+     - ``ota_input_lf_ff`` read about 133 fF at tt where a second simulation's Im(Y)/ω gives 71.5 fF at
+       100 kHz, and ``beta_ota`` (0.739 at 100 kHz) sat 3.5 % under the 0.767 found at the unity-gain
+       frequency. ``ota_sat_margin``'s text named a 1.0 V input that the bench does not use.
+     - medium
+     - Each feedback factor as 1/real(1/β) of the complex ratio, from the run whose own gain is the loop
+       gain (voltage injection at 10 Hz, current injection at the unity-gain frequency), Ci1 measured, and
+       the gain rows' β from their own runs. The input at 10 Hz is indeed about twice its unity-gain value:
+       the folding nodes follow the outputs there. The text names the 0.2 V input.
+     - ``make ota-checks KIT=sky130``: the input at 10 Hz and at the unity-gain frequency within 1 % of
+       Im(Y)/ω, ``beta_ota`` within 0.5 % of the capacitor sum, both gain rows within 0.03 dB of the
+       integrator's own gain (``doc/ota.md``, ``tests/test_ota_checks.py``).
+   * - C6
+     - A MIM width of ``abc``, ``nan``, 0 or -5 in ``design/<kit>/sizes.tcl`` drew a 2 x 5 um plate, 500
+       drew 30 um, a transistor width of 0.01 drew 0.42 um. ``settle_check.py --out DIR`` emptied DIR
+       first, ``make ota-checks`` judged an earlier run's logs, ``spice_number`` turned 1e400 into inf,
+       and the study's kit values gave bare tracebacks.
+     - medium
+     - Each input checked before any work, with the file and the key named.
+     - ``tests/test_size_check.py`` (every bad kind on both kits, each limit just inside and just past,
+       the limits read back from the kits' generators), ``tests/test_settle_check.py``,
+       ``tests/test_signoff_sim.py`` (``make ota-checks`` and ``make ota-plots`` with a made-up
+       ``signoff``: missing, crashed, no figures, stale logs), ``tests/test_ngspice_files.py`` and
+       ``tests/test_study_inputs.py``.

@@ -60,6 +60,23 @@ def test_a_run_that_did_not_run_fails(lines, code, message):
         judged(lines, code)
 
 
+@pytest.mark.parametrize("line, expected", [
+    ("ota_op tt: idd_ua=27.7, q=-3.1e-17..4.5e-17", {"idd_ua": 27.7, "q": (-3.1e-17, 4.5e-17)}),
+    ("ota_op tt: idd_ua=27.7, pm_deg=70 and 8 more", {"idd_ua": 27.7, "pm_deg": 70.0}),
+    ("ota_op tt: q=1..2, idd_ua=27.7 and 12 more", {"q": (1.0, 2.0), "idd_ua": 27.7}),
+])
+def test_ranges_and_a_cut_line_are_read(line, expected):
+    assert sim.figures_line(line, "ota_op", "tt") == expected
+
+
+@pytest.mark.parametrize("line", [
+    "ota_op tt: q=1..nan", "ota_op tt: q=1..2..3", "ota_op tt: q=..2", "ota_op tt: q=1..",
+    "ota_op tt: idd_ua=27.7 and 0 more", "ota_op tt: idd_ua=27.7 and more", "ota_op tt: q=1e400..2",
+])
+def test_a_garbled_range_or_cut_fails(line):
+    assert sim.figures_line(line, "ota_op", "tt") is None
+
+
 # Whole runs with a made-up signoff
 
 STUB = """#!/bin/sh

@@ -49,7 +49,7 @@ DELETIONS = [
     ("sky130", "mirror_n112", delete_finger_poly(0, "right"), ["fet row y=4.33", "right end finger", "not a dummy"]),
     ("sky130", "gate_nor2", delete_finger_poly(0, "right"), ["(nfet, 3 fingers)", "right end finger", "not a dummy"]),
     ("sky130", "mirror_p112", delete_finger_poly(0, "right"), ["fet row y=4.51", "right end finger", "not a dummy"]),
-    ("sky130", "tgate_sw", delete_finger_poly(-1, "left"), ["(pfet, 3 fingers)", "left end finger", "not a dummy"]),
+    ("sky130", "tgate_sw", delete_finger_poly(-1, "left"), ["(pfet, 2 fingers)", "left end finger", "not a dummy"]),
     ("sky130", "guardring_nfet", delete_ring_cuts(0, "right", "mcon"), ["mcon gap", "on the right side exceeds 1 um"]),
     ("sky130", "gate_inv", delete_ring_cuts(-1, "right", "mcon"), ["ring n", "mcon gap", "on the right side"]),
     ("sky130", "capcc_int1", delete_ring_cuts(0, "top", "mcon"), ["mcon gap", "on the top side exceeds 1 um"]),
@@ -104,21 +104,23 @@ def metal(number, kit, cell, layer, box, reason):
 # Deletions of the seed 20261223 draw, 20 a kit, that neither this check, Magic's DRC nor signoff's drc and
 # lvs caught: (kit, cell, edit, what the failure would name); numbered as in the draw's report. The draw ran
 # on the first capcc_int1; its deletions there stand at the same unit and cut of the redrawn array, and its
-# ring cut at the same place along the ring's bottom side
+# ring cut at the same place along the ring's bottom side. SKY130's tgate_sw has since been redrawn with one
+# finger a side: its deletions stand at the same ring side and height, the same kind of contact (now of two
+# cuts) and the same gate pad of the redrawn cell
 DRAWN_DELETIONS = [
-    ring_cut(1, "sky130", "tgate_sw", "mcon", (-0.315, 9.65, -0.145, 9.82), "ring n (-3.13,9.53;5.91,21.36)", 0.55),
+    ring_cut(1, "sky130", "tgate_sw", "mcon", (-0.13, 8.07, 0.04, 8.24), "ring n (-2.77,7.95;4.48,16.62)", 0.55),
     ring_cut(3, "sky130", "diffpair_in", "licon", (-1.39, 3.44, -1.22, 3.61), "ring p (-1.51,-1.87;16.17,9.26)", 0.51),
     contact_cut(4, "sky130", "diffpair_in", "licon", (0.06, 4.495, 0.23, 4.665), 7, "diffusion to li"),
-    contact_cut(5, "sky130", "tgate_sw", "mcon", (2.2, 18.105, 2.37, 18.275), 11, "li to m1"),
+    contact_cut(5, "sky130", "tgate_sw", "mcon", (1.41, 13.325, 1.58, 13.495), 2, "li to m1"),
     contact_cut(6, "sky130", "gate_nor2", "mcon", (3.83, 14.23, 4.0, 14.4), 11, "li to m1"),
     contact_cut(7, "sky130", "capcc_int1", "via3", (35.24, 59.24, 35.44, 59.44), 121, "a MIM top plate to m4"),
     contact_cut(8, "sky130", "capcc_int1", "via3", (33.24, 48.67, 33.44, 48.87), 121, "a MIM top plate to m4"),
-    ring_cut(9, "sky130", "tgate_sw", "licon", (4.075, -1.75, 4.245, -1.58), "ring p (-1.51,-1.87;6.09,7.72)", 0.51),
+    ring_cut(9, "sky130", "tgate_sw", "licon", (3.53, -1.75, 3.7, -1.58), "ring p (-1.51,-1.87;4.66,6.14)", 0.51),
     contact_cut(10, "sky130", "diffpair_in", "mcon", (4.01, 4.855, 4.18, 5.025), 7, "li to m1"),
-    metal(11, "sky130", "tgate_sw", "m1", (2.45, 18.595, 2.76, 18.865),
+    metal(11, "sky130", "tgate_sw", "m1", (1.02, 13.855, 1.33, 14.125),
           "trims 0.04 um off a gate pad whose mcon the transistor generator's own m1 still encloses; the nets and "
           "every shape the check judges stay as they were"),
-    ring_cut(12, "sky130", "tgate_sw", "mcon", (-3.01, 11.94, -2.84, 12.11), "ring n (-3.13,9.53;5.91,21.36)", 0.55),
+    ring_cut(12, "sky130", "tgate_sw", "mcon", (-2.65, 10.4, -2.48, 10.57), "ring n (-2.77,7.95;4.48,16.62)", 0.55),
     contact_cut(13, "sky130", "capcc_int1", "via3", (18.32, 47.87, 18.52, 48.07), 121, "a MIM top plate to m4"),
     metal(15, "sky130", "diffpair_in", "m1", (13.505, 0.49, 13.645, 1.42),
           "the part of a stub that runs on past its via1 over two lower m2 tracks: no cut touches it, so no net "

@@ -157,9 +157,9 @@ def test_switches_take_the_model_of_their_code_block(copy):
     assert result.returncode == 0
     lines = output.read_text().splitlines()
     models = [line for line in lines if line.lower().startswith(".model")]
-    assert models == [".model phase_switch SW(vt={vdd / 2} vh=0 ron=10 roff=1e12)"]
-    assert "S1p csp_t top_cm p1 0 phase_switch" in lines
-    assert lines.index(models[0]) < lines.index("S1p csp_t top_cm p1 0 phase_switch")
+    assert models == [".model reset_switch SW(vt={vdd / 2} vh=0 ron=10 roff=1e12)"]
+    assert "Srsump sum_p top_cm reset 0 reset_switch" in lines
+    assert lines.index(models[0]) < lines.index("Srsump sum_p top_cm reset 0 reset_switch")
 
 
 def test_continued_source_keeps_its_whole_value(copy):
@@ -173,12 +173,17 @@ def test_continued_source_keeps_its_whole_value(copy):
         else:
             statements.append(line)
     source = [" ".join(line.split()) for line in statements if line.startswith("Vinp ")]
-    assert source == ["Vinp in_p 0 PWL(0 {input_common_mode} {step_time} {input_common_mode} "
-                      "{step_time + clock_edge} {input_common_mode + input_crest / 2} "
-                      "{step_time + clock_period} {input_common_mode + input_crest / 2} "
-                      "{step_time + clock_period + clock_edge} {input_common_mode - input_crest / 2} "
-                      "{step_time + 2 * clock_period} {input_common_mode - input_crest / 2} "
-                      "{step_time + 2 * clock_period + clock_edge} {input_common_mode})"]
+    assert source == ["Vinp in_p 0 PWL(0 {input_common_mode} "
+                      "{input_change} {input_common_mode} "
+                      "{input_change + clock_edge_time} {input_common_mode + input_crest / 2} "
+                      "{input_change + 1 * clock_period} {input_common_mode + input_crest / 2} "
+                      "{input_change + 1 * clock_period + clock_edge_time} {input_common_mode - input_crest / 2} "
+                      "{input_change + 2 * clock_period} {input_common_mode - input_crest / 2} "
+                      "{input_change + 2 * clock_period + clock_edge_time} {input_common_mode + half_step_input / 2} "
+                      "{input_change + 3 * clock_period} {input_common_mode + half_step_input / 2} "
+                      "{input_change + 3 * clock_period + clock_edge_time} {input_common_mode - half_step_input / 2} "
+                      "{input_change + 4 * clock_period} {input_common_mode - half_step_input / 2} "
+                      "{input_change + 4 * clock_period + clock_edge_time} {input_common_mode - input_crest / 2})"]
 
 
 def test_initial_conditions_come_after_the_devices_and_before_the_control_block(copy):
@@ -186,7 +191,7 @@ def test_initial_conditions_come_after_the_devices_and_before_the_control_block(
     assert result.returncode == 0
     lines = output.read_text().splitlines()
     initial = lines.index(".ic v(outp)={ota_output_common_mode} v(outn)={ota_output_common_mode}")
-    assert lines.index("Srcmfb vcmfb ibias reset 0 phase_switch") < initial < lines.index(".control")
+    assert lines.index("Srcmfb vcmfb ibias reset 0 reset_switch") < initial < lines.index(".control")
 
 
 def test_controlled_source_and_quoted_control_line(copy):
@@ -322,8 +327,8 @@ def test_switch_top_takes_its_kind_and_two_dummy_fingers(copy):
     assert result.returncode == 0
     lines = output.read_text().splitlines()
     assert lines[1] == ".subckt switch_top A B CLK VSS"
-    assert "XN A CLK B VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=1" in lines
-    assert "XD VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 m=2" in lines
+    assert "XN A CLK B VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1" in lines
+    assert "XD VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=2" in lines
 
 
 def test_switch_top_without_its_dummy_fails(copy):
@@ -344,11 +349,11 @@ def test_switch_top_on_a_pfet_symbol_fails(copy):
     edit(copy / "xschem/switch_top.sch", "{devices/nfet.sym} 120 -200", "{devices/pfet.sym} 120 -200")
     result, _ = netlist(copy, "cell", "sky130", "switch_top")
     assert result.returncode == 1
-    assert "a pfet symbol holds a nfet_lvt" in result.stderr
+    assert "a pfet symbol holds a nfet" in result.stderr
 
 
 def test_switch_top_sizes_without_a_kind_fail(copy):
-    edit(copy / "design/sky130/sizes.tcl", "switch_top {kind nfet_lvt w", "switch_top {w")
+    edit(copy / "design/sky130/sizes.tcl", "switch_top {kind nfet w", "switch_top {w")
     result, _ = netlist(copy, "cell", "sky130", "switch_top")
     assert result.returncode == 1
     assert "design/sky130/sizes.tcl: switch_top kind is missing" in result.stderr

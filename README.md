@@ -8,9 +8,9 @@ clip, and switched-capacitor cells are redrawn by hand for every block and kit. 
   rings, an interdigitated differential pair, cascoded mirrors, a transmission gate and static CMOS gates,
   each with test cells signed off on both kits (`doc/primitives.md`, `doc/matching.md`);
 - a fully differential second-order CIFB single-bit switched-capacitor delta-sigma modulator built from it
-  on both kits: its folded-cascode OTA and switched-capacitor CMFB are built and characterised on SKY130
-  (`doc/ota.md`) and drawn on SG13G2 with provisional sizes; the rest is not built yet (see
-  `signoff/pending`);
+  on both kits: its folded-cascode OTA and switched-capacitor CMFB are built and characterised on SKY130,
+  alone and in the first integrator with its own switches (`doc/ota.md`), and drawn on SG13G2 with
+  provisional sizes; the rest is not built yet (see `signoff/pending`);
 - the Python study that scales its coefficients (`model/`, `study/`; its report is `doc/study.md`).
 
 ## Use
@@ -32,11 +32,14 @@ Each target does its own set-up (a Python venv under `build/` from `requirements
 `benches/<bench>.sp`), `make schematics-check` and `make benches-check` (`xschem/README.md`). A target given
 a kit that has no `kits/<kit>.tcl` stops before any work and names the kits there are.
 
-The OTA's second simulations and plots are three more targets. `make ota-checks KIT=sky130` compares the probe
-with the open loop, and the noise and the supply current with hand estimates. `make settle-check KIT=sky130`
-compares the settling with the single-pole prediction. `make ota-plots KIT=sky130` writes
-doc/img/ota_*-<kit>.png. You need ngspice and `$PDK_ROOT` for all three, and the `signoff` command for
-`make ota-checks` and `make ota-plots`, which run their benches with `signoff sim` through
+The OTA's second simulations and plots are four more targets. `make ota-checks KIT=sky130` compares the probe
+with the open loop, the OTA's input and gain with its input admittance, and the noise and the supply current
+with hand estimates. `make settle-check KIT=sky130` compares the first integrator's settling with the
+single-pole prediction. `make cmfb-start-check KIT=sky130` compares the CMFB's start from a rail with a
+charge-sharing count. `make ota-plots KIT=sky130` writes doc/img/ota_*-<kit>.png, the loop gain at tt and the
+first integrator's steps at `SETTLE_PLOT_CORNER` (ff_hot). You need ngspice and `$PDK_ROOT` for all four, and
+the `signoff` command for `make ota-checks`, `make cmfb-start-check` and `make ota-plots`, which run their
+benches with `signoff sim` through
 `benches/signoff_sim.py`. That script removes the benches' earlier runs under `build/signoff/` first, so the
 checks and the plots read only the runs it made. A bench whose row is missed makes `signoff sim` exit 1 after
 it printed every figure, and the target goes on. A missing `signoff` command, a run that crashed and a run
@@ -73,11 +76,12 @@ are equal copies of the locked files (`signoff lock` compares them).
                           netlisted from xschem/tb_<bench>.sch where one exists
     benches/beta_by_hand.py  the arrays' feedback factor solved from an extracted netlist, a second calculation
     benches/ota_op_margin.py  reads the OTA's device table from ota_op's log: VDS - VDSAT of every device
-    benches/ota_checks.py, benches/settle_check.py  the OTA's second simulations and hand checks
+    benches/ota_checks.py, benches/settle_check.py, benches/cmfb_start_check.py  the OTA's and the CMFB's second
+                          simulations and hand checks
     benches/signoff_sim.py  runs signoff sim on the benches those checks and the OTA plots read, and fails a
                           run that crashed or printed no figures
-    design/<kit>/bench.param  the kit's bench values (unit counts, bias, common mode, the OTA's allowance on
-                          the summing nodes), included by signoff
+    design/<kit>/bench.param  the kit's bench values (unit counts, bias, common mode, the clock's timing,
+                          the OTA's allowance on the summing nodes), included by signoff
     model/                the loop model, spectrum, scaling, capacitor ratios, Kochan's criterion, the CRFF check
     study/                scripts that run the study and reproduce the papers' tables; the study takes each
                           integrator array's unit from design/<kit>/sizes.tcl

@@ -14,8 +14,8 @@ the mirror have a guide of their own, doc/matching.md.
 | `diffpair_in` | the OTA's input-pair size class, an nfet pair in ABBA order with 4 fingers a side of W 2.5 um, L 0.5 um on SKY130 (6 fingers of L 0.7 um on SG13G2, for the offset row), a dummy finger with every terminal on VSS at each row end, inside a p-tap ring | `lsl::diffpair` (on `lsl::fetrows`), `lsl::guardring` |
 | `mirror_n112` | a 1:1:2 cascoded nfet mirror with a mirror row of W 2 um, L 1 um and a cascode row of W 2 um, L 0.5 um on SKY130 (W 4 um, L 4 and 2 um on SG13G2, for the output resistance row), 2 fingers per unit of ratio (reference 2, outputs 2 and 4) in common-centroid order in x, the cascode row in the same order above, and dummies at both ends of both rows | `lsl::mirror` (on `lsl::fetrows`), `lsl::guardring` |
 | `mirror_p112` | the same mirror in pfets (`sky130_fd_pr__pfet_01v8`, `sg13_lv_pmos`) with sources, body and dummies on VDD, inside an n-tap ring in n-well | `lsl::mirror`, `lsl::guardring` (type n) |
-| `tgate_sw` | the integrators' switch, an nfet row in a p-tap ring and a pfet row in an n-tap ring in n-well, 2 fingers each in parallel between A and B with gates on CLK and CLKB. SKY130 uses low-threshold devices (`nfet_01v8_lvt` W 2 um, `pfet_01v8_lvt` W 4 um, L 0.35 um), SG13G2 W 3 and 6 um at L 0.13 um | `lsl::tgate` (on `lsl::fetrows`), `lsl::guardring` |
-| `switch_top` | the integrators' top-plate switch, one nfet row in a p-tap ring with a dummy finger at each end, between A and B with its gate on CLK: at the OTA's 0.2 V input common mode an nfet alone conducts. SKY130 `nfet_01v8_lvt` W 0.42 um, L 0.15 um, SG13G2 `sg13_lv_nmos` W 0.3 um, L 0.13 um, one finger | `lsl::fetrows`, `lsl::wrap_in_ring` |
+| `tgate_sw` | the integrators' switch, an nfet row in a p-tap ring and a pfet row in an n-tap ring in n-well, fingers in parallel between A and B with gates on CLK and CLKB. SKY130 uses one low-threshold finger of each kind (`nfet_01v8_lvt` W 0.42 um, `pfet_01v8_lvt` W 0.84 um, L 0.35 um), narrow so that its resistance stays above the top-plate switch's (doc/ota.md), SG13G2 2 fingers of W 3 and 6 um at L 0.13 um | `lsl::tgate` (on `lsl::fetrows`), `lsl::guardring` |
+| `switch_top` | the integrators' top-plate switch, one nfet row in a p-tap ring with a dummy finger at each end, between A and B with its gate on CLK: at the OTA's 0.2 V input common mode an nfet alone conducts. SKY130 `nfet_01v8` (standard threshold, which leaks less while the summing node dips below ground, doc/ota.md) W 0.42 um, L 0.15 um, SG13G2 `sg13_lv_nmos` W 0.3 um, L 0.13 um, one finger | `lsl::fetrows`, `lsl::wrap_in_ring` |
 | `gate_inv`, `gate_nand2`, `gate_nor2` | static CMOS logic for the clock generator, SR latch and DAC drivers, nfets in a p-tap ring under pfets in an n-tap ring, with inputs A (and B) and output Y. The nfet and pfet widths are 1 and 2 um for the inverter, 2 and 2 um for the NAND2 and 1 and 4 um for the NOR2, all at minimum length | `lsl::gate` (on `lsl::cmos_blocks`) |
 
 Each array has its own unit, chosen below. The first array's unit is 5 x 5 um on both kits: a
@@ -288,14 +288,16 @@ top-plate paths' own resistance and for what extraction adds.
 
 | kit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| sky130 | 1.03 | 1.73 | 2.86 | 0.63 |
+| sky130 | 10.13 | 17.73 | 28.43 | 6.14 |
 | sg13g2 | 0.75 | 2.28 | 14.17 | 0.35 |
 
 The table gives kohm from `signoff run signoff/primitives-<kit>.toml`. The first drawing, standard-threshold
 devices of W 1 and 2 um at minimum length, met the bound at tt, ss_hot and ff_cold but read 519 kohm on
 SKY130 and 60 kohm on SG13G2 at ss_cold, where neither device is on at mid-rail (run `signoff sim` with an
 ss_cold corner, before ss_cold joined the configurations). The input's common mode sits at mid-rail, so the
-integrator's input switches would open there. SKY130 now uses its low-threshold devices. SG13G2 has no
+integrator's input switches would open there. SKY130 now uses its low-threshold devices, one narrow finger
+each: with two fingers of W 2 and 4 um (1.03 kohm at tt, 2.86 kohm at ss_cold) the bottom plate moved faster
+than the top-plate switch could follow, and the sampling top plate fell below ground (doc/ota.md). SG13G2 has no
 low-threshold lv device, so its switch is three times wider. This is why ss_cold is a corner of both
 primitives configurations.
 
@@ -311,10 +313,11 @@ resistance. Settling to 1e-4 takes 9.2 time constants of the loop's 12 ns plus t
 
 | kit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| sky130 | 2.39 | 4.16 | 2.82 | 1.50 |
+| sky130 | 2.72 | 4.80 | 3.46 | 1.71 |
 | sg13g2 | 3.80 | 6.88 | 7.10 | 2.51 |
 
-The table gives kohm from `signoff run signoff/primitives-<kit>.toml`. On SG13G2 the standard nfet conducts
+The table gives kohm from `signoff run signoff/primitives-<kit>.toml`. SKY130's switch is now a
+standard-threshold nfet; the low-threshold one of the first drawing read 2.39 kohm at tt. On SG13G2 the standard nfet conducts
 at 0.2 V even at ss_cold on its 1.08 V supply. What one closed and one open `switch_top` add to a summing node
 is the OTA's row `switch_summing_cap` (doc/ota.md).
 
@@ -434,7 +437,7 @@ everywhere, every unit's top and bottom plates short and every unit reads as a d
 | sky130 | diffpair_in | p: 0.305, 0.365 um | 10 at 1.58 um | |
 | sky130 | mirror_n112 | p: 0.255, 0.285 um | 10 at 2.08 um, 10 at 1.58 um | |
 | sky130 | mirror_p112 | n: 0.315, 0.305 um | 10 at 2.44 um, 10 at 1.94 um | |
-| sky130 | tgate_sw | p: 0.195, 0.365 um; n: 0.27, 0.365 um | 4 at 1.43 um, 4 at 1.79 um | |
+| sky130 | tgate_sw | p: 0.33, 0.21 um; n: 0.22, 0.36 um | 3 at 1.43 um, 3 at 1.79 um | |
 | sky130 | gate_inv | p: 0.265, 0.25 um; n: 0.23, 0.32 um | 3 at 1.23 um, 3 at 1.59 um | |
 | sky130 | gate_nand2 | p: 0.305, 0.365 um; n: 0.29, 0.325 um | 4 at 1.23 um, 4 at 1.59 um | |
 | sky130 | gate_nor2 | p: 0.305, 0.325 um; n: 0.19, 0.325 um | 4 at 1.23 um, 4 at 1.59 um | |
@@ -505,7 +508,9 @@ about 11 minutes for two kits. The draw of seed 20261223 caught these deletions:
 On SG13G2 signoff's lvs did not finish within its time-out on two deletions of a Metal1 pad under a Via1,
 which its drc caught. The 30 deletions that no check caught are 14 single cuts of a guard ring, which
 leave a run without cuts of 0.51 to 0.55 um, 13 single cuts of contacts that hold 6 to 121, and 3 pieces
-of metal that change no net. They stand in `tests/test_structure_built.py` as expected failures.
+of metal that change no net. They stand in `tests/test_structure_built.py` as expected failures. SKY130's
+`tgate_sw` has since been redrawn with one finger a side, and its five cases stand at the same places of the
+redrawn cell: its contact case now cuts one of two cuts.
 
 ### What it does not see
 
