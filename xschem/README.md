@@ -82,7 +82,7 @@ Every deck under `benches/` is now netlisted from its bench schematic:
 | `tb_ota_loop.sch` | `ota_fc`, two `capcc_int1` | `dsm2-<kit>` |
 | `tb_ota_noise.sch` | `ota_fc`, `capcc_int1` | `dsm2-<kit>` |
 | `tb_ota_offset.sch` | `ota_fc` | `dsm2-<kit>` |
-| `tb_ota_settle.sch` | `ota_fc`, `cmfb_sc`, `capcc_int1` | `dsm2-<kit>` |
+| `tb_ota_settle.sch` | `ota_fc`, `cmfb_sc`, `capcc_int1`, four `switch_top`, eight `tgate_sw` | `dsm2-<kit>` |
 | `tb_cmfb.sch` | `ota_fc`, `cmfb_sc`, `capcc_int1` | `dsm2-<kit>` |
 | `tb_cmfb_start.sch` | `ota_fc`, `cmfb_sc`, `capcc_int1` | `dsm2-<kit>` |
 | `tb_switch_cap.sch` | two `switch_top` | `dsm2-<kit>` |
