@@ -312,8 +312,8 @@ let ideal[4] = ratio * back_step_v
 
 * Read each step from the end of its sampling to the end of its integrating phase
 * from the end of P1's fall, every sampling switch open, to the start of P2E's fall: the DAC level changes
-* in between and kicks the floating plates through the open switches, which is part of the step; the error
-* is signed, positive where the output moved further than the ideal
+* in between and kicks the floating plates through the open switches, which is part of the step; each
+* step's figure below is signed, positive where the output moved further than the ideal
 let errors = vector(5)
 let step = 0
 while step < 5
