@@ -40,9 +40,10 @@ and cmfb_start are transients of 13, 24 and 4 x 40 clock cycles with the drawn C
 about 0.7 s a cycle for one OTA, its CMFB and the first array, extracted, so the planning figure of 0.2 to
 0.4 s a cycle for the whole modulator is likely low; step 7 measures it.
 
-The sum is about 14 core-minutes. A whole `.ci/run` on a clean clone of commit b86831c with an empty HOME
-took 438 s wall and 942 core seconds on this machine; it adds the venv install (numpy, scipy, klayout,
-matplotlib and pytest from PyPI). The runs in the table were measured one at a time before it.
+A whole `.ci/run` on a clean clone of commit 6ceee53 with an empty HOME took 948 s wall and 2 960 core
+seconds on this machine, about 49 core-minutes of the 150; it adds the venv install (numpy, scipy, klayout,
+matplotlib and pytest from PyPI). The runs in the table were measured one at a time before it, except
+`make pytest`, which shared the machine with other runs.
 
 ## Area plan
 
