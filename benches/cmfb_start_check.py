@@ -25,7 +25,6 @@ Exits 1 when the comparison misses its bound or anything it needs is missing or 
 import argparse
 import math
 import pathlib
-import re
 import shutil
 import subprocess
 import sys
@@ -34,11 +33,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # Take the shared runner from the model package
 sys.path.insert(0, str(ROOT))
+from model import kit as kitfacts  # noqa: E402
 from model import ngspice_files  # noqa: E402
 
 BENCH = "cmfb_start"
 START = "vcmfb_vdd_out_vss_cycles"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 WINDOW_V = 5e-3
 
 # Judge the bench's count against the estimate
@@ -65,48 +64,30 @@ def say(text):
 # ---- the bench's run --------------------------------------------------------------------------------
 
 def run_folder(config, corner, root=ROOT):
-    return root / "build" / "signoff" / f"{config}.sim.{BENCH}" / "spec" / BENCH / corner
+    return ngspice_files.signoff_run_folder(config, BENCH, corner, root)
+
+
+def shared(reader, *args):
+    """One of the model package's run readers, its error as this program's."""
+    try:
+        return reader(*args)
+    except ngspice_files.SpiceFileError as error:
+        raise CheckError(str(error)) from error
 
 
 def read_figures(text, where):
     """name -> value of every 'name = number' line; the last one of a name counts."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    if not figures:
-        raise CheckError(f"{where}: no 'name = number' line")
-    return figures
+    return shared(ngspice_files.read_figures, text, where)
 
 
 def need(figures, names, where):
     """The named figures, each present and finite."""
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise CheckError(f"{where}: no {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(figures[name])]
-    if bad:
-        raise CheckError(f"{where}: {', '.join(bad)} not finite")
-    return {name: figures[name] for name in names}
+    return shared(ngspice_files.need_figures, figures, names, where)
 
 
 def read_run(folder):
     """The header lines (models to cells), the cells file and the figures of the bench's run."""
-    files = {name: folder / name for name in ("run.sp", "cells.spice", "run.log")}
-    for path in files.values():
-        if not path.is_file():
-            raise CheckError(f"{path}: no such file (run the bench with signoff sim first)")
-    lines = files["run.sp"].read_text().splitlines()
-    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
-    if len(ends) != 1:
-        raise CheckError(f"{files['run.sp']}: {len(ends)} '.include cells.spice' lines, one expected")
-    figures = read_figures(files["run.log"].read_text(), files["run.log"])
-    return lines[: ends[0] + 1], files["cells.spice"], figures
+    return shared(ngspice_files.read_bench_run, folder)
 
 
 def cmfb_units(sizes):
@@ -128,19 +109,11 @@ def cmfb_units(sizes):
 
 
 def unit_ff(kit, width, length):
-    """One MIM unit's capacitance (fF) from the kit's area and perimeter densities."""
+    """One MIM unit's capacitance (fF) from the kit's area and perimeter densities (model/kit.py)."""
     try:
-        lines = ngspice_files.kit_fact(kit, "cap", "density").splitlines()
-    except ngspice_files.SpiceFileError as error:
+        return kitfacts.unit_cap_ff(kit, width, length)
+    except ValueError as error:
         raise CheckError(str(error)) from error
-    density = {}
-    for line in lines:
-        words = line.split()
-        if len(words) == 2 and ngspice_files.spice_number(words[1]) is not None:
-            density[words[0]] = ngspice_files.spice_number(words[1])
-    if sorted(density) != ["area_ff_um2", "perimeter_ff_um"]:
-        raise CheckError(f"kit {kit}: cap density {lines} is not an area and a perimeter density")
-    return density["area_ff_um2"] * width * length + density["perimeter_ff_um"] * 2 * (width + length)
 
 
 def sampling_parasitics(cells, cell="cmfb_sc"):

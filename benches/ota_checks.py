@@ -39,7 +39,6 @@ from model import ngspice_files  # noqa: E402
 from model.ngspice_files import spice_number  # noqa: E402
 
 BENCHES = ("ota_op", "ota_loop", "ota_noise")
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 PARAM_LINE = re.compile(r"^\s*\.(?:param|csparam)\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -90,48 +89,29 @@ def say(text):
 # ---- the benches' runs ----------------------------------------------------------------------------
 
 def run_folder(config, bench, corner, root=ROOT):
-    return root / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / corner
+    return ngspice_files.signoff_run_folder(config, bench, corner, root)
+
+
+def shared(reader, *args):
+    """One of the model package's run readers, its error as this program's."""
+    try:
+        return reader(*args)
+    except ngspice_files.SpiceFileError as error:
+        raise CheckError(str(error)) from error
 
 
 def read_figures(text, where):
     """name -> value of every 'name = number' line; the last one of a name counts."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    if not figures:
-        raise CheckError(f"{where}: no 'name = number' line")
-    return figures
+    return shared(ngspice_files.read_figures, text, where)
 
 
 def need(figures, names, where):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise CheckError(f"{where}: no {', '.join(missing)}")
-    bad = [name for name in names if not math.isfinite(figures[name])]
-    if bad:
-        raise CheckError(f"{where}: {', '.join(bad)} not finite")
-    return {name: figures[name] for name in names}
+    return shared(ngspice_files.need_figures, figures, names, where)
 
 
 def read_run(folder):
     """The header lines (models to cells), the cells file and the figures of one bench run."""
-    files = {name: folder / name for name in ("run.sp", "cells.spice", "run.log")}
-    for name, path in files.items():
-        if not path.is_file():
-            raise CheckError(f"{path}: no such file (run the bench with signoff sim first)")
-    lines = files["run.sp"].read_text().splitlines()
-    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
-    if len(ends) != 1:
-        raise CheckError(f"{files['run.sp']}: {len(ends)} '.include cells.spice' lines, one expected")
-    header = lines[: ends[0] + 1]
-    figures = read_figures(files["run.log"].read_text(), files["run.log"])
-    return header, files["cells.spice"], figures
+    return shared(ngspice_files.read_bench_run, folder)
 
 
 # Values the checks take from a run's header

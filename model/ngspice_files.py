@@ -1,4 +1,5 @@
 """ngspice files for the project's scripts: kit facts, ngspice numbers, batch runs and wrdata tables."""
+import math
 import pathlib
 import re
 import subprocess
@@ -83,3 +84,54 @@ def run_deck(folder, name, text):
         shown = "; ".join(errors[:3]) or f"exit code {run.returncode}"
         raise SpiceFileError(f"{name}: ngspice failed: {shown}; see {log}")
     return output
+
+
+# Figure lines that ngspice prints: 'name = number'
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def signoff_run_folder(config, bench, corner, root):
+    """The folder that `signoff sim CONFIG BENCH --corner CORNER` leaves for one run."""
+    return pathlib.Path(root) / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / corner
+
+
+def read_figures(text, where):
+    """name -> value of every 'name = number' line; the last one of a name counts; none at all fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    if not figures:
+        raise SpiceFileError(f"{where}: no 'name = number' line")
+    return figures
+
+
+def need_figures(figures, names, where):
+    """The named figures, each present and finite."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SpiceFileError(f"{where}: no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(figures[name])]
+    if bad:
+        raise SpiceFileError(f"{where}: {', '.join(bad)} not finite")
+    return {name: figures[name] for name in names}
+
+
+def read_bench_run(folder):
+    """The header lines (models to cells), the cells file and the figures of one signoff sim run."""
+    folder = pathlib.Path(folder)
+    files = {name: folder / name for name in ("run.sp", "cells.spice", "run.log")}
+    for path in files.values():
+        if not path.is_file():
+            raise SpiceFileError(f"{path}: no such file (run the bench with signoff sim first)")
+    lines = files["run.sp"].read_text().splitlines()
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if len(ends) != 1:
+        raise SpiceFileError(f"{files['run.sp']}: {len(ends)} '.include cells.spice' lines, one expected")
+    figures = read_figures(files["run.log"].read_text(), files["run.log"])
+    return lines[: ends[0] + 1], files["cells.spice"], figures

@@ -67,16 +67,21 @@ def read_bench_params(path):
     return values
 
 
-def unit_count(params, key, path):
-    """A unit count from a bench value file: present, whole and positive."""
+def whole_number(params, key, path, unit):
+    """A count from a bench value file: present, whole and positive."""
     if key not in params:
         raise BenchValueError(f"{path}: {key}: missing")
     value = params[key]
     if isinstance(value, str):
         raise BenchValueError(f"{path}: {key}: value {value!r} is not a number")
     if value != int(value) or value < 1:
-        raise BenchValueError(f"{path}: {key}: {value} is not a whole number of units")
+        raise BenchValueError(f"{path}: {key}: {value} is not a whole number of {unit}")
     return int(value)
+
+
+def unit_count(params, key, path):
+    """A unit count from a bench value file."""
+    return whole_number(params, key, path, "units")
 
 
 def bench_counts(path, cell="capcc_int1"):
@@ -103,15 +108,7 @@ def allowances(path):
 
 def record_start(path):
     """The cycles before the modulator's records start: present, whole and positive."""
-    params = read_bench_params(path)
-    if RECORD_START not in params:
-        raise BenchValueError(f"{path}: {RECORD_START}: missing")
-    value = params[RECORD_START]
-    if isinstance(value, str):
-        raise BenchValueError(f"{path}: {RECORD_START}: value {value!r} is not a number")
-    if value != int(value) or value < 1:
-        raise BenchValueError(f"{path}: {RECORD_START}: {value} is not a whole number of cycles")
-    return int(value)
+    return whole_number(read_bench_params(path), RECORD_START, path, "cycles")
 
 
 def record_start_rows(config_path, root):

@@ -1,9 +1,9 @@
 """Shared ngspice readers (model/ngspice_files.py) and the OTA plots' deck edit (doc/ota_plots.py)."""
-import importlib.util
 import pathlib
-import sys
 
 import pytest
+
+import benchscripts
 
 from model import ngspice_files as nf
 
@@ -11,15 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def load_plots():
-    spec = importlib.util.spec_from_file_location("ota_plots", ROOT / "doc" / "ota_plots.py")
-    module = importlib.util.module_from_spec(spec)
-    writes = sys.dont_write_bytecode
-    sys.dont_write_bytecode = True
-    try:
-        spec.loader.exec_module(module)
-    finally:
-        sys.dont_write_bytecode = writes
-    return module
+    return benchscripts.load("ota_plots", ROOT / "doc")
 
 
 def wrdata(path, rows):
@@ -110,3 +102,48 @@ def test_run_deck_with_an_error_fails(tmp_path):
     deck = "broken\nV1 a 0 1\n.control\nop\nlet x = nosuchvector\n.endc\n.end\n"
     with pytest.raises(nf.SpiceFileError, match="broken.sp: ngspice failed"):
         nf.run_deck(tmp_path, "broken.sp", deck)
+
+
+# The readers of a signoff sim run
+
+def write_bench_run(folder, run_sp="* run\n.include cells.spice\n.control\n.endc\n", log="gain_db = 60.5\n"):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(run_sp)
+    (folder / "cells.spice").write_text("* cells\n")
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+def test_bench_run_gives_header_cells_and_figures(tmp_path):
+    folder = write_bench_run(nf.signoff_run_folder("dsm2-nokit", "ota_op", "tt", tmp_path))
+    assert folder == tmp_path / "build/signoff/dsm2-nokit.sim.ota_op/spec/ota_op/tt"
+    header, cells, figures = nf.read_bench_run(folder)
+    assert header == ["* run", ".include cells.spice"] and cells.name == "cells.spice"
+    assert figures == {"gain_db": 60.5}
+
+
+@pytest.mark.parametrize("run_sp, log, message", [
+    ("* run\n", "gain_db = 60.5\n", "0 '.include cells.spice' lines"),
+    ("* run\n.include cells.spice\n.include cells.spice\n", "gain_db = 60.5\n", "2 '.include cells.spice' lines"),
+    ("* run\n.include cells.spice\n", "Error: garbled\ngain_db = high\n", "no 'name = number' line"),
+])
+def test_a_garbled_bench_run_fails(tmp_path, run_sp, log, message):
+    folder = write_bench_run(tmp_path / "run", run_sp=run_sp, log=log)
+    with pytest.raises(nf.SpiceFileError, match=message):
+        nf.read_bench_run(folder)
+
+
+def test_a_missing_run_file_fails(tmp_path):
+    folder = write_bench_run(tmp_path / "run")
+    (folder / "cells.spice").unlink()
+    with pytest.raises(nf.SpiceFileError, match="cells.spice: no such file"):
+        nf.read_bench_run(folder)
+
+
+def test_needed_figures_present_and_finite():
+    figures = {"a": 1.0, "b": float("inf")}
+    assert nf.need_figures(figures, ["a"], "log") == {"a": 1.0}
+    with pytest.raises(nf.SpiceFileError, match="log: no c"):
+        nf.need_figures(figures, ["a", "c"], "log")
+    with pytest.raises(nf.SpiceFileError, match="log: b not finite"):
+        nf.need_figures(figures, ["b"], "log")
