@@ -273,8 +273,9 @@ The summing node dips to about -0.2 V in every corner, and the top plate follows
 holds it at -0.25 V or above. At -0.25 V the open Φ1e switch, a standard nfet with its gate on VSS, has its
 gate 0.25 V over its source and 0.37 V under its threshold of 0.62 V at ff_hot, its leakiest corner. A
 one-device deck with the kit's ff models at 85 C gives it 2.9 nA with 0.45 V across it. Its junctions are
-forward-biased by 0.25 V and pass 5.5 pA. The summing node recovers at the slew rate, about 1 mV/ns at tt and at ff_hot, so
-the plate stays within one e-fold of the current (33 mV) for about 33 ns. That loses about 0.1 fC, 0.024 % of
+forward-biased by 0.25 V and pass 5.5 pA. That deck ran outside the project and is not kept in it, so the
+bench's own `open_charge_fc` below is the figure that stands. The summing node recovers at the slew rate,
+about 1 mV/ns at tt and at ff_hot, so the plate stays within one e-fold of the current (33 mV) for about 33 ns. That loses about 0.1 fC, 0.024 % of
 the 390 fC a side that the largest step moves, and a sixth of the 0.15 % budget of `ota_step_nonlin`. A low-threshold switch would pass 12.8 nA at the same voltage.
 
 The bench reads the charge each open top-plate switch passes as `open_charge_fc`, through a 0 V source on
