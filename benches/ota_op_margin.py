@@ -3,7 +3,8 @@
 
 The post script of bench ota_op. The deck prints ngspice's device table (show) between the lines
 "device table begins" and "device table ends"; each block of it has a header line, a "device" row of names,
-a "model" row and one row a parameter, each with one column a device. This script reads id, vds and vdsat
+a "model" row and one row a parameter, each with one column a device. PSP's rows ids and vdss are read as
+id and vdsat, and a show that found no device of its kind ("No matching instances or models") is passed. This script reads id, vds and vdsat
 (and vgs and vth where they are there) of every device, leaves out the ones that carry no current (the
 row-end dummies, whose terminals all sit on one net), and prints each device's region and margin, then
 sat_margin_mv and the least device's row. Any line of the table it cannot read fails the run.
@@ -18,6 +19,10 @@ import sys
 BEGIN = "device table begins"
 END = "device table ends"
 NEEDED = ("id", "vds", "vdsat")
+# PSP's names of the same parameters, as its OSDI devices print them
+ALIASES = {"ids": "id", "vdss": "vdsat"}
+# What show prints for a kind of device the netlist does not hold
+NO_DEVICES = "No matching instances or models"
 
 # A device below 1 nA carries no current: the dummies read 0 or about 1e-31 A
 CONDUCTING_A = 1e-9
@@ -76,10 +81,13 @@ def read_devices(text):
             names = []
             continue
         if names is None:
+            # Pass a show that found no device of its kind
+            if line.strip() == NO_DEVICES:
+                continue
             raise TableError(f"{where}: {line.strip()!r} lies outside any block")
 
         # Take the names, then the models, then one parameter a row
-        key, cells = words[0], words[1:]
+        key, cells = ALIASES.get(words[0], words[0]), words[1:]
         if key == "device":
             if names or not cells:
                 raise TableError(f"{where}: a device row must open its block and name devices")

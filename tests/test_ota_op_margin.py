@@ -152,3 +152,41 @@ def test_region_names():
     assert margin.region(device(0, 0, 0.04)) == "off"
     assert margin.region(device(1e-6, 0.2, 0.1, vgs=0.4, vth=0.5)) == "weak saturation"
     assert margin.region(device(1e-6, 0.05, 0.1)) == "triode"
+
+
+# PSP's OSDI devices beside BSIM4's
+
+def psp_device(ids, vds, vdss, vgs=0.27, vth=0.31):
+    return {"ids": ids, "vds": vds, "vdss": vdss, "vgs": vgs, "vth": vth}
+
+
+PSP_HEADER = " PSP103VA: A simulator independent device loaded with OSDI"
+
+
+def test_psp_rows_are_read_as_id_and_vdsat(tmp_path):
+    text = log("No matching instances or models\n",
+               block([("n.xdut.xkb1.nsg13_lv_", psp_device(2.0e-6, 0.51, 0.11)),
+                      ("n.xdut.xsp.nsg13_lv_", psp_device(2.0e-6, 0.30, 0.12))],
+                     rows=("ids", "vds", "vdss", "vgs", "vth"), header=PSP_HEADER))
+    code, output = run(tmp_path, text)
+    assert code == 0
+    assert sat_margin(output) == pytest.approx(180.0)
+    assert "least margin: n.xdut.xsp.nsg13_lv_" in output
+
+
+def test_a_table_of_no_device_of_either_kind_fails(tmp_path):
+    code, output = run(tmp_path, log("No matching instances or models\n", "No matching instances or models\n"))
+    assert code == 1 and "holds no device" in output
+
+
+def test_another_line_outside_a_block_still_fails(tmp_path):
+    code, output = run(tmp_path, log("No matching instances\n"))
+    assert code == 1 and "lies outside any block" in output
+
+
+def test_a_block_with_both_names_of_the_current_fails(tmp_path):
+    values = psp_device(2.0e-6, 0.51, 0.11)
+    values["id"] = 2.0e-6
+    text = log(block([("n.xdut.xa.nsg13_lv_", values)], rows=("ids", "id", "vds", "vdss"), header=PSP_HEADER))
+    code, output = run(tmp_path, text)
+    assert code == 1 and "appears twice" in output

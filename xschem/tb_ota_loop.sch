@@ -25,16 +25,18 @@ C {code_shown.sym} -1500 -563 0 0 {name=PARAMETERS only_toplevel=false place=hea
 .param cmfb_swing = 0.7
 
 * Set the differential DC servo
-* 10 V/V through a 10 s filter and the 10 Tohm summing-node paths: its own loop crosses unity near 1 Hz
-* and adds about 2e-5 of T at 10 Hz; the bench measures what both paths cost
+* 10 V/V through a 10 s filter and 1e14 H summing-node paths: inductors, which hold each summing node at
+* its bias at DC whatever current the OTA's gates draw (SG13G2's PSP devices draw tens of pA, which a
+* 10 Tohm path turned into volts), and resonate with the node near 0.013 Hz; at 10 Hz each path's admittance
+* is 2e-6 of the node's and the servo adds under 2e-4 of T; the bench measures what both paths cost
 .param servo_gain = 10
 .param servo_swing = 0.3
 .param servo_tau = 10
-.param dc_path_ohm = 1e13
+.param dc_path_henry = 1e14
 
 * Read values for the control block
 .csparam supply = \{vdd\}
-.csparam dc_path = \{dc_path_ohm\}"}
+.csparam dc_path = \{dc_path_henry\}"}
 C {ota_fc.sym} 240 0 0 0 {name=Xdut}
 C {lab_pin.sym} 160 10 0 0 {name=l1 sig_type=std_logic lab=sum_p}
 C {lab_pin.sym} 160 30 0 0 {name=l2 sig_type=std_logic lab=sum_n}
@@ -109,10 +111,10 @@ C {gnd.sym} 840 800 0 0 {name=l45 lab=0}
 C {devices/behavioural.sym} 1000 770 0 0 {name=Bbias_n value="V = ota_input_common_mode - v(servo) / 2"}
 C {lab_pin.sym} 1000 740 0 1 {name=l46 sig_type=std_logic lab=bias_n}
 C {gnd.sym} 1000 800 0 0 {name=l47 lab=0}
-C {res.sym} 1160 770 0 0 {name=Rdc_p value="\{dc_path_ohm\} noisy=0"}
+C {ind.sym} 1160 770 0 0 {name=Ldc_p value="\{dc_path_henry\}"}
 C {lab_pin.sym} 1160 740 0 1 {name=l48 sig_type=std_logic lab=sum_p}
 C {lab_pin.sym} 1160 800 0 1 {name=l49 sig_type=std_logic lab=bias_p}
-C {res.sym} 1320 770 0 0 {name=Rdc_n value="\{dc_path_ohm\} noisy=0"}
+C {ind.sym} 1320 770 0 0 {name=Ldc_n value="\{dc_path_henry\}"}
 C {lab_pin.sym} 1320 740 0 1 {name=l50 sig_type=std_logic lab=sum_n}
 C {lab_pin.sym} 1320 800 0 1 {name=l51 sig_type=std_logic lab=bias_n}
 T {Drive a second array as capcc_beta.sp does} 40 1005 0 0 0.3 0.3 {}
@@ -201,9 +203,9 @@ ac lin 1 10 10
 let ib_strong = i(vzn) - i(vzp)
 let ti_strong = (1 - ib_strong) / ib_strong
 let t_strong = (ac3.tv_strong * ti_strong - 1) / (ac3.tv_strong + ti_strong + 2)
-let weak_ohm = dc_path * 100
-alter rdc_p = $&weak_ohm
-alter rdc_n = $&weak_ohm
+let weak_henry = dc_path * 100
+alter ldc_p = $&weak_henry
+alter ldc_n = $&weak_henry
 alter vzp acmag = 0.5
 alter vzn acmag = 0.5
 alter izp acmag = 0
@@ -218,9 +220,9 @@ ac lin 1 10 10
 let ib_weak = i(vzn) - i(vzp)
 let ti_weak = (1 - ib_weak) / ib_weak
 let t_weak = (ac5.tv_weak * ti_weak - 1) / (ac5.tv_weak + ti_weak + 2)
-let strong_ohm = dc_path
-alter rdc_p = $&strong_ohm
-alter rdc_n = $&strong_ohm
+let strong_henry = dc_path
+alter ldc_p = $&strong_henry
+alter ldc_n = $&strong_henry
 
 * Move the output to +0.6 vdd
 let target_high = 0.6 * supply
@@ -282,7 +284,7 @@ let beta_array_c = (v(ref_p) - v(ref_n)) / (v(ref_on) - v(ref_op))
 * Gather the figures in this plot
 * figures of an earlier plot print with its name and are not judged; every ac run also leaves an op plot,
 * so the two DC outputs come through variables; each feedback factor is that of the capacitances alone,
-* 1 / real(1/beta), since the DC paths' conductance goes to the imaginary part of 1/beta
+* 1 / real(1/beta), which leaves out any loss; the DC paths' inductance adds 2e-6 to real(1/beta) at 10 Hz
 let beta_ota = 1 / real(1 / ac3.beta_ota_c)
 let beta_array = 1 / real(1 / ac3.beta_array_c)
 let beta_ota_ugf = 1 / real(1 / ac11.beta_ota_c)

@@ -41,17 +41,21 @@ dict set sizes gate_inv {type inv wn 1.0 wp 2.0}
 dict set sizes gate_nand2 {type nand2 wn 2.0 wp 2.0}
 dict set sizes gate_nor2 {type nor2 wn 1.0 wp 4.0}
 
-# The integrators' folded-cascode OTA, provisional: SKY130's row plan, widths and lengths on the lv devices
-# (every length is above the kit's 0.13 um), until the OTA is sized for this kit. One row per size, fingers
-# per device (the names of xschem/ota_fc.sch); a dummy finger ends each row. Rows stack in SKY130's order.
+# The integrators' folded-cascode OTA at 1.2 V: SKY130's rows and branch currents, sized for this kit's lv
+# devices (doc/ota.md). The pfet pair is short and wide (W 6, L 0.25): at 8 uA a side it sits in weak
+# inversion, where its gate capacitance per area is far below the L 0.5 pair's, and its area keeps the pair's
+# flicker noise near the first array's kT/C. The output sources (W 12, L 2) and the pfet cascodes (W 16) are
+# wide for about 0.12 V of VDSAT each; the VBPC diode BP1 (L 0.5) sets their cascode node about 0.2 V under
+# vdd and the VBNC diode B3 (L 1.0) sets the folding nodes near 0.17 V at tt. The nfet cascodes are long
+# (L 2), since the kit's nfets have an intrinsic gain of only about 20 to 30 at 0.15 V.
 dict set sizes ota_fc {rows {
     nsource  {kind nfet w 6.0 l 3.0 devices {QP 5 QN 5 B0 1 B1 1 B2 1}}
-    ndiode   {kind nfet w 0.42 l 2.0 devices {B3 1}}
-    ncascode {kind nfet w 2.0 l 0.5 devices {KP 2 KN 2 KB0 3 KB1 3}}
-    psource  {kind pfet w 4.0 l 2.0 devices {T 8 SP 1 SN 1 BP0 1 BP2 1}}
-    pcascode {kind pfet w 8.0 l 0.5 devices {CP 1 CN 1}}
-    pdiode   {kind pfet w 0.42 l 1.3 devices {BP1 1}}
-    pair     {kind pfet w 2.5 l 0.5 devices {IP 8 IN 8}}
+    ndiode   {kind nfet w 0.42 l 1.0 devices {B3 1}}
+    ncascode {kind nfet w 4.0 l 2.0 devices {KP 2 KN 2 KB0 3 KB1 3}}
+    psource  {kind pfet w 12.0 l 2.0 devices {T 8 SP 1 SN 1 BP0 1 BP2 1}}
+    pcascode {kind pfet w 16.0 l 0.5 devices {CP 1 CN 1}}
+    pdiode   {kind pfet w 0.42 l 0.5 devices {BP1 1}}
+    pair     {kind pfet w 6.0 l 0.25 devices {IP 8 IN 8}}
 }}
 
 # The OTA's switched-capacitor common-mode feedback, provisional: a sensing and a sampling unit a side, the
