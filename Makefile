@@ -24,7 +24,7 @@ LAYOUT_SOURCES = layout/lsl.tcl $(wildcard layout/prim/*.tcl) $(wildcard layout/
 	design/$(KIT)/sizes.tcl
 
 .PHONY: all layout check-drc check-structure signoff test pytest venv clean pictures lvs-klayout study study-check \
-	schematics schematics-check benches benches-check settle-check ota-plots cmfb-start-check
+	schematics schematics-check benches benches-check settle-check ota-plots cmfb-start-check datasheets
 all: study layout check-drc check-structure
 
 venv: $(VENV)/.done
@@ -122,6 +122,13 @@ ota-plots: venv layout
 	$(PYTHON) benches/signoff_sim.py signoff/dsm2-$(KIT).toml --corner tt ota_loop
 	$(PYTHON) benches/signoff_sim.py signoff/dsm2-$(KIT).toml --corner $(SETTLE_PLOT_CORNER) ota_settle
 	$(PYTHON) doc/ota_plots.py --kit $(KIT) --corner tt --settle-corner $(SETTLE_PLOT_CORNER)
+
+# The OTA's CACE datasheet (doc/cace/<kit>/, generated, committed): CACE runs the OTA benches' schematics at
+# the locked corners on the schematic netlists, at most three ngspice runs at a time; cace/datasheet.py writes
+# CACE's inputs and runs under build/cace/<kit>/. A missing CACE, a crashed run or a plot not drawn fails;
+# a missed bound is reported in the datasheet.
+datasheets: venv
+	$(PYTHON) cace/datasheet.py --kit $(KIT) --jobs 3
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

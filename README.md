@@ -93,3 +93,19 @@ are equal copies of the locked files (`signoff lock` compares them).
     tests/                pytest cases; tests/faults/ planted faults (patches)
     doc/                  primitives, matching and study reports, the OTA datasheet, design review table,
                           budget; doc/ota_plots.py draws the OTA's plots
+
+## CACE datasheets
+
+`make datasheets KIT=sky130` writes `doc/cace/sky130/ota_fc.md`, the OTA's datasheet as CACE 2.13.0 characterises
+it, with its plots beside it. CACE runs the OTA's four bench schematics (`ota_op`, `ota_loop`, `ota_noise`,
+`ota_settle`) at the seven locked corners on the schematic netlists and judges each figure against the bound of
+its row in `signoff/dsm2-<kit>.toml`. The datasheet is a characterisation view; `signoff run` on the extracted
+cells stays the sign-off.
+
+`cace/<kit>/ota_fc.yaml` is CACE's datasheet and `cace/<kit>/corner.spice` the kit's models for one corner.
+`cace/datasheet.py` turns each bench schematic into a CACE template (the bench unchanged, with its title line
+made a comment, a header that includes the corner and the cells, and a block that writes the figures), runs
+CACE through its Python API under `build/cace/<kit>/`, at most three ngspice runs at a time, and writes the
+datasheet. The target fails when CACE, ngspice or xschem is missing, when a run crashed or left a figure
+unwritten, and when a plot was not drawn; a missed bound is shown in the datasheet and does not fail it.
+`make datasheets KIT=sg13g2` exits non-zero today, for the reason in the pending row `bench:cace-sg13g2-loop`.
