@@ -313,13 +313,17 @@ def compare_netlists(kit, build):
     return False
 
 
-def git_commit():
-    """The commit the run stands on, marked when the work tree holds changes to what the runs read."""
+def git_commit(path=None):
+    """The commit the run stands on, or the last that changed a path; marked when the work tree holds
+    changes to what the runs read."""
     def git(*args):
         return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    changed = git("status", "--porcelain", "--", "xschem", "design", "cace", "signoff")
+    if path:
+        commit = git("log", "-1", "--format=%h", "--", path) or "unknown"
+    else:
+        commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    changed = git("status", "--porcelain", "--", *([path] if path else ["xschem", "design", "cace", "signoff"]))
     return f"{commit} with local changes" if changed else commit
 
 
@@ -388,6 +392,13 @@ def pending_rows(kit):
     return rows
 
 
+def cace_pending_rows(kit):
+    """The rows of signoff/pending about this kit's CACE datasheet: key -> reason."""
+    path = ROOT / "signoff" / "pending"
+    lines = path.read_text().splitlines() if path.is_file() else []
+    return dict(line.split(None, 1) for line in lines if line.startswith(f"bench:cace-{kit}"))
+
+
 def signoff_rows(kit):
     """The rows of signoff/dsm2-<kit>.toml: figure (BENCH.NAME) -> row name."""
     path = ROOT / "signoff" / f"dsm2-{kit}.toml"
@@ -400,10 +411,11 @@ def number(value):
 
 
 def run_failures(sheet, types, run_dir, corner_names):
-    """What did not run: a parameter CACE ended in an error, a run that wrote fewer figures than it names."""
+    """What did not run: a parameter CACE ended in an error, a run that wrote fewer figures than it names.
+    Returns the sentences and the parameters that hold a failed run."""
     from cace.parameter.parameter import ResultType
 
-    failures = []
+    failures, failed = [], set()
     for name, parameter in sheet["parameters"].items():
         if types.get(name) not in (ResultType.SUCCESS, ResultType.FAILURE):
             failures.append(f"CACE ended parameter {name} in {str(types.get(name)).split()[0].lower()}")
@@ -413,10 +425,11 @@ def run_failures(sheet, types, run_dir, corner_names):
         count = len(corner_names)
         for index, run in enumerate(run_values(run_dir, name, variables, count)):
             if run is None:
+                failed.add(name)
                 folder = f"parameters/{name}/run_{index:0{len(str(count))}d}"
                 failures.append(f"the run of {name} at {corner_names[index]} left a figure unwritten (ngspice's log "
                                 f"in {folder} of the run under {run_dir.parent.relative_to(ROOT)})")
-    return failures
+    return failures, failed
 
 
 def mark_generated(source, target, kit):
@@ -429,13 +442,15 @@ def mark_generated(source, target, kit):
         image.save(target, pnginfo=info)
 
 
-def copy_plots(sheet, run_dir, out, kit):
-    """The plots CACE drew, copied beside the document: (title, plot name) each, and the
-    plots it did not draw."""
+def copy_plots(sheet, run_dir, out, kit, failed):
+    """The plots CACE drew, copied beside the document: (title, plot name) each, and the plots it did not
+    draw. The plots of a parameter with a failed run are left out: CACE drew them from its misread rows."""
     for old in out.glob("*.png"):
         old.unlink()
     plots, missing = [], []
     for name, parameter in sheet["parameters"].items():
+        if name in failed:
+            continue
         for plot in parameter.get("plot", {}):
             source = run_dir / "parameters" / name / f"{plot}.png"
             if source.is_file():
@@ -451,8 +466,9 @@ def write_document(kit, sheet, results, types, run_dir, corners, out, netlist_sa
     corner_names = list(corners)
     rows = figure_rows(sheet, results, types, run_dir, corner_names)
     out.mkdir(parents=True, exist_ok=True)
-    plots, missing = copy_plots(sheet, run_dir, out, kit)
-    failures = run_failures(sheet, types, run_dir, corner_names) + missing
+    failures, failed = run_failures(sheet, types, run_dir, corner_names)
+    plots, missing = copy_plots(sheet, run_dir, out, kit, failed)
+    failures += missing
 
     # Introduce the datasheet
     kit_name = {"sky130": "SKY130", "sg13g2": "SG13G2"}.get(kit, kit)
@@ -469,13 +485,19 @@ def write_document(kit, sheet, results, types, run_dir, corners, out, netlist_sa
         "parasitics are in it, so its figures differ from those of the extracted cells, which sign the OTA off",
         f"with `signoff run signoff/dsm2-{kit}.toml`. This datasheet is a characterisation view.",
         "",
-        f"The runs stand on commit {git_commit()}. You remake this file with `make datasheets KIT={kit}`.",
+        f"The runs stand on commit {git_commit()}, and the OTA's sizes on commit {git_commit(f'design/{kit}/sizes.tcl')},",
+        f"the last that changed `design/{kit}/sizes.tcl`. You remake this file with `make datasheets KIT={kit}`.",
     ]
     if not netlist_same:
         lines += ["", f"CACE's netlist of the OTA differs from `design/{kit}/ota_fc.spice`, which has not been",
                   "netlisted again since the schematic or its sizes changed."]
     if failures:
         lines += ["", "Not everything ran, and `make datasheets` failed:", ""] + [f"- {text}" for text in failures]
+    for name in sorted(failed):
+        lines += ["", f"The plots of {name} are left out. CACE reads the failed run's short row into the wrong",
+                  "figures, so they would show misread values; the table below does not."]
+    for key, reason in cace_pending_rows(kit).items():
+        lines += ["", f"The pending row `{key}` says why: {reason}"]
 
     # List the corners
     lines += ["", "## Corners", "",
