@@ -41,7 +41,9 @@ means a text or a check claims more than it measures.
      - high
      - The OTA row is gain at ±0.6·VREF, the SG13G2 output stack is designed for about 0.12 V a device,
        and the loop uses the measured gain against output level.
-     - Not built yet (step 5): ``ota_loop`` ``gain_06_db`` at ss_hot and ss_cold on SG13G2.
+     - SG13G2, ``signoff run signoff/dsm2-sg13g2.toml`` on the sized OTA (``design/sg13g2/sizes.tcl``):
+       ``gain_06_db`` is 34.3 dB at ss_hot and 49.0 dB at ss_cold against 37.7, and 25.3 dB at ff_hot,
+       with no value at ff_cold (pending row ``dsm2-sg13g2:spec:ota_gain_06``). Open.
    * - O3
      - With a1 = b1 = 0.223, c1 = 0.67, a2 = 0.30 and quantiser gain 1 the poles move to 0.85 ± j0.36
        and the in-band NTF rises 16.5 dB.
@@ -101,7 +103,10 @@ means a text or a check claims more than it measures.
      - SKY130, ``signoff run signoff/dsm2-sky130.toml``: the OTA takes a pfet pair at 0.2 V input
        common mode, and at ss_cold its tail keeps 0.25 V of VSD and every conducting device 80 mV over
        VDSAT (``ota_op``, ``doc/ota.md``). An nfet pair at 1.0 V biased too (tail 0.29 V) but missed the
-       noise row. SG13G2 waits for step 5.
+       noise row. SG13G2, ``signoff run signoff/dsm2-sg13g2.toml``: the pfet pair at 0.2 V biases at
+       ss_cold (1.08 V, −40 °C) with 0.373 V of VSD on its tail, and every conducting device keeps 55 mV
+       over VDSAT there (``ota_op``); at ff_hot and ss_hot the sinks' cascoded bias does not (pending row
+       ``dsm2-sg13g2:spec:ota_sat_margin``).
    * - L5
      - HD3 from a 4096-point run with −72 dBFS noise reads −75.8 dBc on average and −71.3 dBc at worst,
        and trnoise does not repeat.
@@ -249,8 +254,10 @@ means a text or a check claims more than it measures.
        the loop's unity-gain frequency against its 60 fF share (row ``ota_input``, a pending miss), and one
        closed and one open top-plate switch ``switch_top`` add 5.1 to 5.4 fF against 20 (row
        ``switch_summing_cap``). Together they are within the 80 fF at five corners and reach 80.5 fF at
-       ss_cold, and the OTA's gain keeps 16 dB over the loop's need (``doc/ota.md``). SG13G2 and β in the
-       integrator wait for steps 5 and 7.
+       ss_cold, and the OTA's gain keeps 16 dB over the loop's need (``doc/ota.md``). SG13G2,
+       ``signoff run signoff/dsm2-sg13g2.toml``: the sized OTA adds 139 to 145 fF a node on the extracted
+       cell against its 55 fF share, so the finding stays open (pending row ``dsm2-sg13g2:spec:ota_input``);
+       the switches add 6.2 fF against 15. β in the integrator waits for step 7.
    * - A5
      - A bound of −75 dB on the charge-fit residual against the first integrator's own swing is −61 dB
        at the modulator input (divided by b1 = 0.21), 14 dB above the HD3 row.

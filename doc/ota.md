@@ -2,8 +2,8 @@
 
 This guide tells you what the integrators' amplifier is, why it is sized as it is, how it behaves in the
 first integrator with that integrator's own switches, which rows sign it off, and what the extracted cells
-give at the seven locked corners. The SG13G2 cells are drawn with provisional sizes and signed off for DRC,
-LVS and extraction only; their sizing and rows are the next step.
+give at the seven locked corners. The SG13G2 OTA is sized for 1.2 V and benched with the same decks; its
+section at the end shows where it stands.
 
 Unless a table says otherwise, every figure comes from `signoff run signoff/dsm2-sky130.toml` on the
 extracted cells at commit 4e0a253. Two OTA rows miss there, `ota_input` and `ota_step_nonlin`. Both are
@@ -420,3 +420,32 @@ sharing against 0.39 V in the bench at tt, within 10 %.
 - The integrators must draw the OTA's design load, `ota_load_ff`, as a capacitor at each output: the phase
   margin row and the step's summing-node dip are signed with it (`signoff/pending` row `cells:integrators`).
 - The OTA's noise is not yet in the coefficient study's loop model (`study:ota-noise`).
+
+## SG13G2
+
+The SG13G2 `ota_fc` keeps SKY130's rows and branch currents on `sg13_lv_nmos` and `sg13_lv_pmos`; only its
+sizes differ (`design/sg13g2/sizes.tcl`). The pair is a short, wide pfet (W 6 um, L 0.25 um, 8 fingers a
+side) at 0.2 V input common mode, the output sources and pfet cascodes are wide for about 0.12 V of VDSAT
+each, and the nfet cascodes are long. The kit's PSP models draw gate current, so `ota_loop` and `ota_noise`
+hold the summing nodes by inductors at DC, and `ota_noise` takes its in-band flicker from an open-loop copy
+of the OTA and the gate current's shot noise per clock period by hand (`gate_uv`).
+
+The figures below come from `signoff run signoff/dsm2-sg13g2.toml` on the extracted cells. The OTA is not
+yet signed off on this kit: seven rows are missed or not measured, each listed in `signoff/pending` with
+its reason.
+
+| row | bound | SKY130 worst | SG13G2 tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|---|---|
+| `ota_gain_06` (dB) | 37.5 / 37.7 | 53.6 | 38.7 | 34.3 | 49.0 | 25.3 | no value | 32.3 | 44.8 |
+| `ota_pm` (deg) | 60 | 72.5 | 63.3 | 63.2 | 62.1 | 64.1 | no value | 63.5 | 63.2 |
+| `ota_input` (fF) | 60 / 55 | 75.3 | 143 | 139 | 145 | 143 | no value | 144 | 142 |
+| `ota_noise` (of kT/C) | 1 | 0.884 | 0.927 | 0.972 | 0.905 | 0.926 | 0.871 | 0.919 | 0.936 |
+| `ota_settle` (%) | 2.4 | see above | 0.68 | 0.50 | 0.30 | 1.22 | 0.95 | 0.47 | 0.57 |
+| `ota_step_nonlin` (%) | 0.15 | 0.179 | 0.476 | 0.224 | 0.096 | 1.083 | 0.793 | 0.298 | 0.440 |
+| `ota_top_min` (V) | -0.25 | -0.224 | -0.560 | -0.488 | -0.478 | -0.569 | -0.611 | -0.535 | -0.524 |
+| `ota_sat_margin` (mV) | 50 | see above | -28.7 | -79.1 | 55.0 | -110 | 26.6 | -18.6 | -37.5 |
+
+Where two bounds are given, the first is SKY130's and the second SG13G2's. The SG13G2 current is 28.2 to
+29.7 uA against 60, its offset 3 sigma of 40 samples within 3.5 mV against 10.8 mV, and the switches add
+6.2 fF a node against 15. The CMFB's settling and error rows are met (9 cycles and 1.9 mV at worst), and
+its start from the rails takes 21 to 23 cycles against 20.

@@ -9,24 +9,14 @@ the project's own xschem benches (`xschem/tb_ota_op.sch`, `tb_ota_loop.sch`, `tb
 parasitics are in it, so its figures differ from those of the extracted cells, which sign the OTA off
 with `signoff run signoff/dsm2-sg13g2.toml`. This datasheet is a characterisation view.
 
-The runs stand on commit 0f9afbd, and the OTA's sizes on commit cc8397c,
+The runs stand on commit 01a5aa0, and the OTA's sizes on commit 5c4a703,
 the last that changed `design/sg13g2/sizes.tcl`. You remake this file with `make datasheets KIT=sg13g2`.
 
 Not everything ran, and `make datasheets` failed:
 
-- the run of ota_loop at ff_cold left a figure unwritten (ngspice's log in parameters/ota_loop/run_4 of the run under build/cace/sg13g2/runs)
-- CACE ended parameter ota_settle in error
-- the run of ota_settle at ss_cold left a figure unwritten (ngspice's log in parameters/ota_settle/run_2 of the run under build/cace/sg13g2/runs)
-- CACE ended parameter ota_noise in error
-- the run of ota_noise at ff_cold left a figure unwritten (ngspice's log in parameters/ota_noise/run_4 of the run under build/cace/sg13g2/runs)
+- the run of ota_loop at ss_cold left a figure unwritten (ngspice's log in parameters/ota_loop/run_2 of the run under build/cace/sg13g2/runs)
 
 The plots of ota_loop are left out. CACE reads the failed run's short row into the wrong
-figures, so they would show misread values; the table below does not.
-
-The plots of ota_noise are left out. CACE reads the failed run's short row into the wrong
-figures, so they would show misread values; the table below does not.
-
-The plots of ota_settle are left out. CACE reads the failed run's short row into the wrong
 figures, so they would show misread values; the table below does not.
 
 The pending row `bench:cace-sg13g2-loop` says why: make datasheets KIT=sg13g2 exits 1: on the provisional SG13G2 sizes the ota_loop run at ss_cold finds no operating point once its servo moves the output (signoff sim fails the same run), and at the other six corners the servo holds the differential output at 0.01 to 0.11 V in place of 0.6 vdd, so gain_06_db there is the gain near zero output (doc/cace/sg13g2/ota_fc.md shows vod_high_v and vod_low_v); it goes with the SG13G2 OTA's sizing (step 5)
@@ -52,29 +42,36 @@ without a row in the sign-off is shown for its trend. A run that failed shows a 
 
 | figure | unit | bound | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf | fs | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Gain at 10 Hz (`dc_gain_db`) | dB | none | 44.54 | 51.82 | 58.1 | 28.54 | - | 38.88 | 49.96 | trend |
-| Gain at +-0.6 VREF (`gain_06_db`) | dB | at least 37.7 | 35.69 | 32.24 | 48.11 | **22.26** | - | 29.56 | 42.22 | missed |
-| Phase margin (`pm_deg`) | deg | at least 60 | 72.74 | 72.5 | **71.68** | 73.09 | - | 72.86 | 72.6 | not measured |
-| OTA input on each summing node at the unity-gain frequency (`ota_input_ff`) | fF | at most 55 | 156.4 | 151.1 | **159.3** | 155.6 | - | 158.2 | 154.5 | missed |
-| Output held at +0.6 VREF (`vod_high_v`) | V | none | 0.7199 | 0.6478 | 0.6479 | 0.7919 | - | 0.7199 | 0.7199 | trend |
-| Output held at -0.6 VREF (`vod_low_v`) | V | none | -0.7199 | -0.6478 | -0.6479 | -0.7919 | - | -0.7199 | -0.7199 | trend |
-| Error of the largest step (`settle_err_pct`) | % | at most 2.4 | 1.354 | 0.8373 | - | **2.591** | 1.921 | 1.192 | 1.563 | missed |
-| Step-dependent error (`step_nonlin_pct`) | % | at most 0.15 | 1.224 | 0.6283 | - | **2.388** | 1.8 | 1.057 | 1.421 | missed |
-| Least top-plate voltage (`top_min_v`) | V | at least -0.25 | -0.7286 | -0.6472 | - | -0.751 | **-0.7883** | -0.7459 | -0.714 | missed |
-| In-band noise over kT/C (`noise_ratio`) |  | at most 1.0 | 0.9567 | **0.9993** | 0.9331 | 0.958 | - | 0.9486 | 0.9646 | not measured |
-| White noise density (`vn_white_nv`) | nV/sqrt(Hz) | none | 19.16 | 22.56 | 14.79 | 22.8 | - | 19.26 | 19.04 | trend |
-| Current from VDD with IBIAS (`idd_ua`) | uA | at most 60 | 28.79 | 28.52 | 28.16 | **29.66** | 29.23 | 28.85 | 28.73 | met |
+| Gain at 10 Hz (`dc_gain_db`) | dB | none | 43.9 | 47.25 | - | 29.54 | 39.42 | 38.9 | 48.31 | trend |
+| Gain at +-0.6 VREF (`gain_06_db`) | dB | at least 37.7 | 43.9 | 47.22 | - | **29.54** | 39.42 | 38.9 | 48.29 | missed |
+| Phase margin (`pm_deg`) | deg | at least 60 | 85.59 | 87.42 | - | **83.34** | 83.53 | 84.8 | 86.33 | not measured |
+| OTA input on each summing node at the unity-gain frequency (`ota_input_ff`) | fF | at most 55 | 70.96 | 55.8 | - | 88.36 | **89.92** | 77.67 | 64.67 | missed |
+| Output held at +0.6 VREF (`vod_high_v`) | V | none | 0.04875 | 0.1143 | - | 0.009663 | 0.03116 | 0.02643 | 0.09028 | trend |
+| Output held at -0.6 VREF (`vod_low_v`) | V | none | -0.05166 | -0.1144 | - | -0.009674 | -0.03116 | -0.02625 | -0.09079 | trend |
+| Error of the largest step (`settle_err_pct`) | % | at most 2.4 | 1.37 | 0.915 | 0.4056 | **2.69** | 1.864 | 1.216 | 1.493 | missed |
+| Step-dependent error (`step_nonlin_pct`) | % | at most 0.15 | 1.143 | 0.5747 | 0.1764 | **2.374** | 1.735 | 0.9786 | 1.271 | missed |
+| Least top-plate voltage (`top_min_v`) | V | at least -0.25 | -0.7251 | -0.6417 | -0.6353 | -0.7509 | **-0.7798** | -0.7424 | -0.7075 | missed |
+| In-band noise over kT/C (`noise_ratio`) |  | at most 1.0 | 1.986 | 1.54 | 2.715 | **3.904** | 3.447 | 2.49 | 1.68 | missed |
+| White noise density (`vn_white_nv`) | nV/sqrt(Hz) | none | 32.22 | 56.37 | 109.3 | 27.06 | 19.56 | 28.33 | 37.29 | trend |
+| Current from VDD with IBIAS (`idd_ua`) | uA | at most 60 | 28.63 | 28.29 | 28 | **29.69** | 29.1 | 28.7 | 28.58 | met |
 
 The schematic misses `gain_06_db`, and `signoff/pending` holds no row `dsm2-sg13g2:spec:ota_gain_06` for it.
 The schematic misses `ota_input_ff`, and `signoff/pending` holds no row `dsm2-sg13g2:spec:ota_input` for it.
 The schematic misses `settle_err_pct`, and `signoff/pending` holds no row `dsm2-sg13g2:spec:ota_settle` for it.
 The schematic misses `step_nonlin_pct`, and `signoff/pending` holds no row `dsm2-sg13g2:spec:ota_step_nonlin` for it.
 The schematic misses `top_min_v`, and `signoff/pending` holds no row `dsm2-sg13g2:spec:ota_top_min` for it.
+The schematic misses `noise_ratio`, and `signoff/pending` holds no row `dsm2-sg13g2:spec:ota_noise` for it.
 
 ## Plots
 
 ![Loop gain T at tt](loop_gain_tt.png)
 
 ![Phase of T at tt](loop_phase_tt.png)
+
+![Step-dependent error and its bound](step_nonlin_against_corner.png)
+
+![Least top-plate voltage and its bound](top_plate_against_corner.png)
+
+![In-band noise over kT/C and its bound](noise_against_corner.png)
 
 ![Current from VDD and its bound](current_against_corner.png)
