@@ -26,7 +26,7 @@ C {code_shown.sym} -1500 -563 0 0 {name=PARAMETERS only_toplevel=false place=hea
 
 * Set the differential DC servo
 * 10 V/V through a 10 s filter and 1e14 H summing-node paths: inductors, which hold each summing node at
-* its bias at DC whatever current the OTA's gates draw (SG13G2's PSP devices draw tens of pA, which a
+* its bias at DC whatever current the OTA's gates draw (PSP devices draw tens of pA, which a
 * 10 Tohm path turned into volts), and resonate with the node near 0.013 Hz; at 10 Hz each path's admittance
 * is 2e-6 of the node's and the servo adds under 2e-4 of T; the bench measures what both paths cost
 .param servo_gain = 10

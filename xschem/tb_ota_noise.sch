@@ -15,7 +15,7 @@ C {code_shown.sym} -1500 -900 0 0 {name=TITLE only_toplevel=false place=header v
 * White floor: the density's least value between 1 kHz and 100 MHz (white_at_mhz says where); above that
 * the cascodes' noise and the second pole raise it. Flicker in band: the band's integrated density, 62.5 Hz
 * to 4 kHz, less the white floor's share of it, from a second copy of the OTA in open loop with its inputs
-* on ideal sources: there the gates' tunnelling current (SG13G2's PSP models give it shot noise) flows into
+* on ideal sources: there the gates' tunnelling current (PSP models give it shot noise) flows into
 * the sources, where in the closed loop it would charge the summing nodes' capacitance and read as a 1/f^2
 * voltage. In the modulator that current adds charge to the integrator each cycle; its share in band,
 * sqrt(q Ig T / OSR) / Cs1 with Ig the two inputs' gate currents and T the clock period, is gate_uv.

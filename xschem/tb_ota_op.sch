@@ -84,9 +84,9 @@ print idd_ua vcmfb_v tail_v fp_v fn_v xp_v xn_v vbp_v vbpc_v vbnc_v ibias_v outp
 print tail_vsd_v pair_vsd_v sink_vds_v ncascode_vds_v pcascode_vsd_v source_vsd_v
 
 * Write the device table
-* one wide block a model, so that each device is one column; ota_op_margin.py reads it. SKY130's BSIM4
-* devices are m instances; SG13G2's PSP devices are OSDI n instances, which name the drain current ids and
-* the saturation voltage vdss; each kit's show of the other kind finds no device
+* one wide block a model, so that each device is one column; ota_op_margin.py reads it. BSIM4
+* devices are m instances, PSP devices OSDI n instances, which name the drain current ids and
+* the saturation voltage vdss; a show of a kind the netlist lacks finds no device
 set width=1000
 echo \\"device table begins\\"
 show m : id vds vdsat vgs vth gm gds
