@@ -4,7 +4,8 @@
 The post script of bench ota_op. The deck prints ngspice's device table (show) between the lines
 "device table begins" and "device table ends"; each block of it has a header line, a "device" row of names,
 a "model" row and one row a parameter, each with one column a device. PSP's rows ids and vdss are read as
-id and vdsat, and a show that found no device of its kind ("No matching instances or models") is passed. This script reads id, vds and vdsat
+id and vdsat, and a show that found no device of its kind ("No matching instances or models") is passed.
+This script reads id, vds and vdsat
 (and vgs and vth where they are there) of every device, leaves out the ones that carry no current (the
 row-end dummies, whose terminals all sit on one net), and prints each device's region and margin, then
 sat_margin_mv and the least device's row. Any line of the table it cannot read fails the run.
