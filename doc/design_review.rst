@@ -330,3 +330,9 @@ means a text or a check claims more than it measures.
        ``tests/test_signoff_sim.py`` (``make ota-checks`` and ``make ota-plots`` with a made-up
        ``signoff``: missing, crashed, no figures, stale logs), ``tests/test_ngspice_files.py`` and
        ``tests/test_study_inputs.py``.
+   * - C7
+     - At power-up with IBIAS from a source capped at VDD, the bias waits on KB1's leakage, past
+       ``record_start_cycles``. The CMFB figures, read after phase 2, read as holding always.
+     - low
+     - ``doc/ota.md`` states both.
+     - No bench, text only.

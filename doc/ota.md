@@ -50,6 +50,14 @@ From VDD the cell draws 14 units, 28 uA with IBIAS. The schematic is `xschem/ota
 both kits: its device lines take their model names from `kits/<kit>.tcl` and their sizes from
 `design/<kit>/sizes.tcl`, and `make schematics` writes the netlist that LVS compares, `design/<kit>/ota_fc.spice`.
 
+The bias network has no start-up circuit. VBNC, the gate of the cascodes KB0 and KB1, comes only from BP2
+mirroring VBP, and VBP comes only from B1 through KB1. At power-up, with IBIAS from a source that cannot
+rise above VDD, the IBIAS node goes to VDD while KB0 and KB1 stay nearly off. The OTA comes up only once
+leakage through KB1 has pulled VBP down far enough for BP2 to conduct. After a fast supply ramp the OTA is
+not biased within the 20 cycles (`record_start_cycles`) that the records allow, and at -40 C it can stay
+unbiased far longer. The benches here feed IBIAS from an ideal current source, which in a power-up
+transient drives the node far above VDD and hides this. Allow for it before you start a record.
+
 `cmfb_sc` is the classic switched-capacitor common-mode feedback. A sensing unit from each output to VCMFB
 holds the sinks' gate at VBIAS plus the output common mode's error. The sampling units of a side take VCM
 and VBIAS in phase 1 and join the sensing units in phase 2, which refreshes their charge every cycle. A side
@@ -337,7 +345,11 @@ feedback factor is measured again in the integrator.
 ## The common-mode feedback
 
 From either rail, with VCMFB at the sinks' bias, the output common mode comes within 5 mV of VCM in 6 to 13
-cycles and ends within 2.5 mV of it at every corner. Two things set that error, both found on the extracted cells at ff_hot.
+cycles and ends within 2.5 mV of it at every corner. These figures, and those of the start below, are read
+at the end of phase 2 with every Cs1 bottom plate at the common mode. In phase 1 only the sensing units tie
+the outputs to VCMFB, so the output common mode sits further from VCM. With the DAC switching, it also
+moves with the DAC's sign at the end of phase 2. No row bounds the common mode in either case. Two things set
+the error at the end of phase 2, both found on the extracted cells at ff_hot.
 
 - **The bias.** With an ideal CMFB the sinks' gate must sit a little off VBIAS to carry what the tail and
   output sources deliver. In the first drawing (`signoff run signoff/dsm2-sky130.toml` at commit c80f20d,
