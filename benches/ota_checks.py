@@ -64,6 +64,11 @@ GAIN_TOLERANCE_DB = 0.03
 LOW_FREQUENCY = 10.0
 ARRAY_FREQUENCY = 1e6
 
+# Hold the admittance decks' summing nodes by inductors, as ota_loop does
+# with a resistive path the gain read at 10 Hz moves with its value, 0.9 % from 1e11 to 1e17 ohm at the same
+# operating point, and freezing the servo does not move it; ota_loop's own reading holds from 1e10 to 1e14 H
+DC_PATH_HENRY = 1e14
+
 # Figures of ota_loop that the checks read
 LOOP_FIGURES = ["loop_gain_db", "ugf_mhz", "pm_deg", "beta_ota", "beta_array", "beta_ota_ugf", "dc_gain_db",
                 "ci_ff", "ota_input_ff", "ota_input_lf_ff", "vod_high_v", "vod_low_v", "gain_06_db"]
@@ -246,8 +251,8 @@ def admittance_deck(header, frequency_ugf, output_v=0.0):
              "Cservo servo 0 10u",
              "Bbias_p bias_p 0 V = ota_input_common_mode + v(servo) / 2",
              "Bbias_n bias_n 0 V = ota_input_common_mode - v(servo) / 2",
-             "Rdc_p sum_p bias_p 1e13",
-             "Rdc_n sum_n bias_n 1e13",
+             f"Ldc_p sum_p bias_p {DC_PATH_HENRY:g}",
+             f"Ldc_n sum_n bias_n {DC_PATH_HENRY:g}",
              "Idrive_p 0 sum_p dc 0 ac 0.5",
              "Idrive_n 0 sum_n dc 0 ac 0.5 180",
              ".control", "set num_threads=1"]

@@ -2,6 +2,7 @@
 just inside and just past, runs, files and figures it must refuse, and the input decks on stand-in cells. The
 deck runner needs ngspice and fails without it."""
 import math
+import re
 import subprocess
 import sys
 
@@ -129,6 +130,15 @@ def test_second_input_refuses_what_is_not_a_capacitance_or_a_gain(admittance, ar
 def test_second_input_refuses_no_deck_at_the_swing_edges():
     with pytest.raises(checks.CheckError, match="swing's edges"):
         checks.second_input(admittance_figures(), array_figures(), 1e7, [])
+
+
+def test_the_admittance_deck_holds_the_summing_nodes_as_ota_loop_does():
+    bench = (ROOT / "benches" / "ota_loop.sp").read_text()
+    henry = float(re.search(r"^\.param dc_path_henry = (\S+)$", bench, re.MULTILINE).group(1))
+    deck = checks.admittance_deck(["* header"], 1e7).splitlines()
+    paths = [line.split() for line in deck if "sum_p" in line.split() or "sum_n" in line.split()]
+    assert [path[0] for path in paths if path[0][0] in "RrLl"] == ["Ldc_p", "Ldc_n"]
+    assert all(float(path[3]) == henry for path in paths if path[0].startswith("Ldc"))
 
 
 SECOND = {"cin_10_ff": 100.0, "cin_ugf_ff": 50.0, "beta": 0.8, "gain_10_db": 75.0, "gain_06_db": 67.0}
