@@ -228,7 +228,7 @@ def test_missing_schematic_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the largest step's tail fits 0.67 of the single-pole time constant, outside 0.8 to 1.25; "
+                   reason="the largest step's tail fits 0.57 of the single-pole time constant, outside 0.8 to 1.25; "
                           "its cause is not traced (signoff/pending bench:settle-check-large)")
 def test_whole_check_passes_on_the_default_kit(tmp_path):
     code, output = run("--kit", "sky130", "--out", str(tmp_path / "out"))

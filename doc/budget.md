@@ -58,7 +58,7 @@ shares are plans. A cell that outgrows its share is redrawn before the top cell 
 | `capcc_int1`, measured | 9 772 | 10 629 | 9 772 | 10 629 |
 | `capcc_int2`, measured | 13 389 | 13 073 | 13 389 | 13 073 |
 | both arrays (at most 24 000) | 23 161 | 23 702 | 23 161 | 23 702 |
-| two `ota_fc`, measured 5 517 and 5 511 a cell | 8 000 | 8 000 | 3 000 | 2 800 |
+| two `ota_fc`, measured 5 517 and 7 025 a cell | 8 000 | 8 000 | 3 000 | 2 800 |
 | two `cmfb_sc`, measured 3 924 and 3 616 a cell | 4 000 | 4 000 | 800 | 700 |
 | the integrators' switches, about 26 | 8 000 | 8 000 | 1 500 | 1 400 |
 | `latch_sa`, `sr_latch` and the DAC drivers | 2 000 | 2 000 | 500 | 450 |
@@ -72,12 +72,13 @@ cells of the library's transistor primitives take 165 to 1 310 um^2 each with th
 aim holds only if the OTAs, switches and logic share rings and the wiring runs over the cells. The OTA issues
 measure their cells against the aim's shares, and the share columns stay the limit.
 
-The OTA and the CMFB are now drawn, and both are over their shares. Two OTAs and two CMFBs take 18 882 um^2
-on SKY130 and 18 254 um^2 on SG13G2 against the 12 000 their shares allow. With the arrays that is 42 043 and
-41 956 um^2, which leaves 17 957 and 18 044 um^2 of the specification's 60 000 for the switches, the latch,
+The OTA and the CMFB are now drawn, and both are over their shares. Their figures are `ota_fc.area_um2`
+and `cmfb_sc.area_um2` of `signoff run signoff/dsm2-<kit>.toml`. Two OTAs and two CMFBs take 18 882 um^2
+on SKY130 and 21 282 um^2 on SG13G2 against the 12 000 their shares allow. With the arrays that is 42 043 and
+44 984 um^2, which leaves 17 957 and 15 016 um^2 of the specification's 60 000 for the switches, the latch,
 the clock and the wiring, whose shares add up to 24 000. The plan holds only if those blocks come in about a
-quarter under their shares, or if the OTA and the CMFB are redrawn smaller (`signoff/pending` rows
-`area:ota_fc` and `area:cmfb_sc`, `doc/ota.md`).
+quarter under their shares on SKY130 and more than a third under on SG13G2, or if the OTA and the CMFB are
+redrawn smaller (`signoff/pending` rows `area:ota_fc` and `area:cmfb_sc`, `doc/ota.md`).
 
 ## The loop model's speed
 

@@ -61,9 +61,9 @@ transient drives the node far above VDD and hides this. Allow for it before you 
 `cmfb_sc` is the classic switched-capacitor common-mode feedback. A sensing unit from each output to VCMFB
 holds the sinks' gate at VBIAS plus the output common mode's error. The sampling units of a side take VCM
 and VBIAS in phase 1 and join the sensing units in phase 2, which refreshes their charge every cycle. A side
-has one sensing and two sampling units of 4 x 4 um (35.0 fF) inside a ring of 14 dummy units. Two sampling
-units bring the start from VCMFB at VDD within 20 cycles at ss_cold, and three such units load the output
-no more than two of the first array's units did. The eight switches are low-threshold transmission gates,
+has one sensing and two sampling units of 4 x 4 um (35.0 fF), in a 4 x 6 array whose other 18 units are
+dummies. Two sampling units bring the start from VCMFB at VDD within 20 cycles at ss_cold, and three such
+units load the output no more than two of the first array's units did. The eight switches are low-threshold transmission gates,
 one finger of each kind (`xschem/cmfb_sc.sch`).
 
 The integrator's switches are not part of the OTA, but they decide how its steps go and their capacitance
@@ -82,12 +82,12 @@ finger at each end. The pair and both cascode rows are in ABBA order. `lsl::cmfb
 
 | cell | SKY130 (um^2) | SG13G2 (um^2) | plan's share | plan's aim |
 |---|---|---|---|---|
-| `ota_fc` | 5 517 | 5 511 | 4 000 | 1 500 |
+| `ota_fc` | 5 517 | 7 025 | 4 000 | 1 500 |
 | `cmfb_sc` | 3 924 | 3 616 | 2 000 | 400 |
 
 Both cells are over their shares (`signoff/pending` rows `area:ota_fc` and `area:cmfb_sc`). The OTA is
 seven rows of separate fingers, each row with two routing channels, and the 3 um nfet fingers that the noise
-row needs make the widest row. The CMFB's four units need a 4 x 4 array with its dummy ring. Only narrow rows
+row needs make the widest row. The CMFB's units need their array's dummy ring, a 4 x 6 array for SKY130's six and 4 x 4 for SG13G2's four. Only narrow rows
 sit in the middle of a ring: on SKY130 a wide one there lies more than 15 um from every tap (LU.2 and LU.3),
 which is why the pfet cascodes are one wide finger each.
 
@@ -383,31 +383,32 @@ the check's 20 %. It does not model the overshoot at ss_cold.
 ## Second simulations and hand checks
 
 Each figure that signoff does not re-simulate is compared once with a second simulation or a hand
-calculation, on the schematic at tt. The figures below are from commit 4e0a253 with the figures' reader
-of this guide's run.
+calculation, on the schematic at tt. The figures below are from `make ota-checks KIT=sky130` and
+`make settle-check KIT=sky130` at commit 02a6eb4.
 
 `make ota-checks KIT=sky130` (benches/ota_checks.py):
 
 | check | bench | second figure | bound | verdict |
 |---|---|---|---|---|
-| T at 10 Hz, probe against open-loop A times `beta_ota` from a separate `.ac` | 4458 | 4425 | 5 % | pass |
-| A times `beta_ota_ugf` at the probe's unity-gain frequency | 0.989 | 1 | 10 % | pass |
-| phase margin, probe against 180 + phase of A | 81.83 deg | 81.79 deg | 5 deg | pass |
-| white density against 16kT/(3 gm1) with the sources' and sinks' share | 31.6 nV/sqrt(Hz) | 20.9 nV/sqrt(Hz) | factor 2 in power | **fail** |
-| folded white noise in band against white x sqrt(π/2 β f_u / OSR) | 13.63 uV | 13.82 uV | 15 % | pass |
+| T at 10 Hz, probe against open-loop A times `beta_ota` from a separate `.ac` | 4426 | 4426 | 5 % | pass |
+| A times `beta_ota_ugf` at the probe's unity-gain frequency | 0.999 | 1 | 10 % | pass |
+| phase margin, probe against 180 + phase of A | 81.91 deg | 81.87 deg | 5 deg | pass |
+| white density against 16kT/(3 gm1) with the sources' and sinks' share | 31.8 nV/sqrt(Hz) | 20.9 nV/sqrt(Hz) | factor 2 in power | **fail** |
+| folded white noise in band against white x sqrt(π/2 β f_u / OSR) | 13.68 uV | 13.95 uV | 15 % | pass |
 | supply current against IBIAS times 14 units | 27.73 uA | 28 uA | 6 % | pass |
-| `ota_input_lf_ff` against Im(Y)/ω of the OTA's input in the integrating phase, 10 Hz | 93.32 fF | 93.28 fF | 1 % | pass |
-| `ota_input_ff` against Im(Y)/ω at the unity-gain frequency | 49.72 fF | 49.73 fF | 1 % | pass |
-| `beta_ota` against Ci / (Ci + Cs + Cp + C_in) from an array deck | 0.78025 | 0.78027 | 0.5 % | pass |
-| `dc_gain_db` against the integrator's own \|v_out/v_in\| at 10 Hz | 75.137 dB | 75.137 dB | 0.03 dB | pass |
-| `gain_06_db` against \|v_out/v_in\| at ±0.6 vdd, the smaller | 67.174 dB | 67.175 dB | 0.03 dB | pass |
+| `ota_input_lf_ff` against Im(Y)/ω of the OTA's input in the integrating phase, 10 Hz | 92.886 fF | 92.887 fF | 1 % | pass |
+| `ota_input_ff` against Im(Y)/ω at the unity-gain frequency | 49.631 fF | 49.635 fF | 1 % | pass |
+| `beta_ota` against Ci / (Ci + Cs + Cp + C_in) from an array deck | 0.78046 | 0.78046 | 0.5 % | pass |
+| `dc_gain_db` against the integrator's own \|v_out/v_in\| at 10 Hz | 75.073 dB | 75.073 dB | 0.03 dB | pass |
+| `gain_06_db` against \|v_out/v_in\| at ±0.6 vdd, the smaller | 67.104 dB | 67.105 dB | 0.03 dB | pass |
 
 The input and gain checks drive a differential current into the summing nodes and read the OTA's input
-admittance through 0 V sources. Their bounds catch a factor of 2, a ratio of real parts, the drawn Ci1
-(1.4 %), the unity-gain frequency's β used at 10 Hz (0.3 dB) and β at zero output used at the swing's edges
-(0.06 dB).
+admittance through 0 V sources. Like `ota_loop`, they hold the summing nodes at DC by 1e14 H inductors,
+since through a resistor the gain read at 10 Hz moves with the resistor's value. Their bounds catch a
+factor of 2, a ratio of real parts, the drawn Ci1 (1.4 %), the unity-gain frequency's β used at 10 Hz
+(0.3 dB) and β at zero output used at the swing's edges (0.06 dB).
 
-The white density fails by 1.51 in amplitude (2.3 in power). The pair is in moderate inversion (gm/Id
+The white density fails by 1.53 in amplitude (2.3 in power). The pair is in moderate inversion (gm/Id
 16.2 /V), so the check uses 4kT(2/3)gm for every device. The kit's BSIM4 models use holistic thermal noise,
 which gives the 3 um sinks about 3.6 times that, and the sinks carry most of the white noise. The check stays
 a listed miss (`bench:ota-white-hand`). The folded figure, which the row uses, agrees within 2 %.
@@ -424,8 +425,7 @@ sharing against 0.39 V in the bench at tt, within 10 %.
 
 ## What is not done here
 
-- The SG13G2 OTA and CMFB are drawn with SKY130's row plan on the lv devices and pass DRC, LVS and
-  extraction; they have no bench or row yet.
+- The SG13G2 OTA is not signed off. The section "SG13G2" below says where it stands.
 - The `cmfb` and `cmfb_start` benches still use ideal switches on the Cs1 top plates and ideal clock phases;
   `ota_settle` has the integrator's own switches. The clock generator comes with a later step and is held to
   the timing in `design/sky130/bench.param`.

@@ -40,16 +40,18 @@ The sizes come from `design/<kit>/sizes.tcl` as `{w l sense sample switch {...}}
 `sample` are unit counts and `switch` holds `lsl::tgate`'s arguments. The test cell `layout/cells/cmfb_sc.tcl`
 declares `--arrays 1 --rings p:2,n:1 --fet-rows 2 --lone-fets 0` to the structure check.
 
+The table gives the bounding boxes of the cells that `make layout` draws, the area being `cmfb_sc.area_um2`
+of `signoff run signoff/dsm2-<kit>.toml`.
+
 | kit | cell (um) | area (um^2) | array with its ring | switch bank |
 |---|---|---|---|---|
-| SKY130 | 70.7 x 52.6 | 3 716 | 42.6 x 52.6 | 26.4 x 28.9 |
+| SKY130 | 80.8 x 48.6 | 3 924 | 52.8 x 48.5 | 26.4 x 28.9 |
 | SG13G2 | 65.3 x 55.4 | 3 616 | 37.0 x 55.4 | 26.3 x 30.1 |
 
-Both kits' cells are nearly twice the 2 000 um^2 that the area plan allows a CMFB. The array alone takes
-about 1 600 to 1 700 um^2: four active units need a 4 x 4 array with its dummy ring, and each unit carries
-the channels and gaps of `lsl::capcc`. Beside the array, the bank leaves about 400 um^2 empty above it. A
-bank with its two rings side by side, under the array, would cut the cell by about a seventh by estimate
-(not drawn).
+Both kits' cells are far over the 2 000 um^2 that the area plan allows a CMFB. SKY130's six active units
+need a 4 x 6 array and SG13G2's four a 4 x 4 one, each inside its dummy ring, and each unit carries the
+channels and gaps of `lsl::capcc`. The bank is lower than the array, so 602 um^2 (SKY130) and 777 um^2
+(SG13G2) of the bounding box hold neither.
 
 ## What a block script is
 
